@@ -1,0 +1,71 @@
+# Shared drawing procedures for the Magic Tcl generators
+#
+# Coordinates are in micrometres on the kit's 5 nm grid. Contacts are
+# drawn as single 0.16 um cuts, the kit's Magic style, and Magic adds
+# the implants and well markers when it writes GDS.
+
+namespace eval draw {
+    variable grid 0.005
+}
+
+# Check that a length lies on the 5 nm grid
+proc draw::on_grid {name value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$name = $value um is not on the 5 nm grid"
+    }
+    return $value
+}
+
+# Paint one rectangle
+proc draw::rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Paint a contact cut centred on x y with its metal pad
+proc draw::contact {type x y} {
+    rect $type [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Paint a via1 centred on x y with both metal pads
+proc draw::via1 {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect v1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# Label a port on metal
+proc draw::port {name layer x1 y1 x2 y2 index} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    magic::label $name c $layer
+    magic::port make $index
+}
+
+# Check DRC in Magic, then save the cell and write GDS
+#
+# Magic's rules are a first gate only. The kit's KLayout deck under
+# signoff decides.
+proc draw::finish {cell folder} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count 0
+    set report {}
+    foreach {why boxes} [drc listall why] {
+        incr count [llength $boxes]
+        lappend report "$why at [lindex $boxes 0]"
+    }
+    if {$count > 0} {
+        error "Magic DRC found $count errors in $cell: [join $report {; }]"
+    }
+    # Save from inside the folder, so that the cell keeps its plain name
+    set here [pwd]
+    cd $folder
+    save $cell
+    gds write $cell
+    cd $here
+}
