@@ -7,7 +7,7 @@
 * delay from the input of the first stage under test to the output of
 * the last, rising and falling, 50% to 50% of vsense.
 *
-* The runner bench/stage_delay.tcl fills in every ${name} below. The
+* The runner bench/stage_delay.tcl fills in every ${...} field below. The
 * single-stage table has one stage under test, the comparison run 20.
 
 * Select corner and temperature

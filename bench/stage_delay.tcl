@@ -27,17 +27,17 @@ namespace eval stage_delay {
 
     # Copy the six corners of the controller limits
     variable corners {
-        tt_cold mos_tt -40
-        tt_hot  mos_tt 125
-        ss_cold mos_ss -40
-        ss_hot  mos_ss 125
-        ff_cold mos_ff -40
-        ff_hot  mos_ff 125
+        tt_cold {mos_tt -40}
+        tt_hot  {mos_tt 125}
+        ss_cold {mos_ss -40}
+        ss_hot  {mos_ss 125}
+        ff_cold {mos_ff -40}
+        ff_hot  {mos_ff 125}
     }
 
     # Add ngspice's default temperature, outside the six corners
     variable extra_corners {
-        tt_27c  mos_tt 27
+        tt_27c  {mos_tt 27}
     }
 
     variable supplies {0.75 0.9 1.0}
@@ -238,6 +238,7 @@ proc stage_delay::parse_log {text} {
     set begin [lsearch -exact $lines stage_delay_results_begin]
     set end [lsearch -exact $lines stage_delay_results_end]
     set values [dict create]
+    set seen {}
     if {$begin < 0} {
         lappend problems "log has no results block, the deck did not reach its measurements"
     } elseif {$end < $begin} {
@@ -257,10 +258,11 @@ proc stage_delay::parse_log {text} {
                 lappend problems "unexpected result $name"
                 continue
             }
-            if {[dict exists $values $name]} {
+            if {$name in $seen} {
                 lappend problems "measurement $name is printed twice"
                 continue
             }
+            lappend seen $name
             if {![is_number $value]} {
                 lappend problems "measurement $name has a garbled number: $value"
                 continue
@@ -276,7 +278,7 @@ proc stage_delay::parse_log {text} {
     # Demand every measurement
     if {$begin >= 0 && $end > $begin} {
         foreach name $measurements {
-            if {![dict exists $values $name] && ![string match "*$name *" [join $problems \n]]} {
+            if {$name ni $seen} {
                 lappend problems "measurement $name is missing"
             }
         }
@@ -289,6 +291,8 @@ proc stage_delay::parse_log {text} {
 }
 
 # Judge one finished run from its exit status and log
+#
+# The status is an exit code, or a phrase such as "was killed by SIGKILL".
 proc stage_delay::judge_run {text status} {
     if {$status ne "0"} {
         set reasons {}
@@ -297,7 +301,11 @@ proc stage_delay::judge_run {text status} {
                 lappend reasons [string trim $line]
             }
         }
-        set message "ngspice exited with status $status"
+        if {[string is integer -strict $status]} {
+            set message "ngspice exited with status $status"
+        } else {
+            set message "ngspice $status"
+        }
         if {[llength $reasons] > 0} {
             append message ":\n" [join $reasons \n]
         }
@@ -333,7 +341,9 @@ proc stage_delay::start_run {point} {
         [list [namespace current]::time_out $channel]]
     fileevent $channel readable [list [namespace current]::collect $channel]
     incr pool(running)
-    say "start $name ([dict get $point corner], [dict get $point supply] V, [dict get $point stages] stage)"
+    set stages [dict get $point stages]
+    say "start $name ([dict get $point corner], [dict get $point supply] V,\
+        $stages [expr {$stages == 1 ? "stage" : "stages"}])"
 }
 
 # Kill one run that has gone past its time
@@ -360,7 +370,7 @@ proc stage_delay::collect {channel} {
         set code [dict get $options -errorcode]
         switch -- [lindex $code 0] {
             CHILDSTATUS { set status [lindex $code 2] }
-            CHILDKILLED { set status "killed by [lindex $code 2]" }
+            CHILDKILLED { set status "was killed by [lindex $code 2]" }
             default { set status $message }
         }
     }
@@ -381,9 +391,10 @@ proc stage_delay::finish {point status timed_out seconds} {
     set count "$pool(finished)/$pool(total)"
 
     if {$timed_out} {
-        set status "killed after [expr {$seconds}] s, past the time limit"
+        set status [format "was killed after %.1f s, past the time limit" $seconds]
     }
     if {[catch {judge_run [read_text $log] $status} message]} {
+        regsub {^stage_delay: } $message {} message
         say "FAIL $name ($count) after [format %.1f $seconds] s"
         lappend pool(failures) "$name (log $log):\n$message"
     } else {
@@ -433,12 +444,14 @@ proc stage_delay::run_points {points jobs spiceinit} {
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
 
     if {[llength $pool(failures)] > 0} {
-        fail "[llength $pool(failures)] of [llength $points] runs failed:\n[join $pool(failures) \n\n]"
+        set skipped [expr {[llength $points] - $pool(finished)}]
+        fail "[llength $pool(failures)] of [llength $points] runs failed,\
+            $skipped not started:\n[join $pool(failures) \n\n]"
     }
     return [list $pool(results) $wall]
 }
 
-# Sum up the wall times of single runs
+# Find the shortest, median and longest run time
 proc stage_delay::run_times {results} {
     set times [lsort -real [lmap {name result} $results {dict get $result seconds}]]
     set middle [lindex $times [expr {[llength $times] / 2}]]
@@ -490,11 +503,7 @@ proc stage_delay::rst_table {header rows} {
         }
     }
     set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set text "$rule\n"
-    foreach table_row [list $header] {
-        append text [rst_row $table_row $widths] \n
-    }
-    append text "$rule\n"
+    set text "$rule\n[rst_row $header $widths]\n$rule\n"
     foreach row $rows {
         append text [rst_row $row $widths] \n
     }
@@ -595,7 +604,8 @@ proc stage_delay::compare {results jobs spiceinit} {
         lassign [dict get $corners $corner] section temp
         lappend points [point $corner $section $temp $chain_supply $chain_stages]
     }
-    foreach {corner section temp} $extra_corners {
+    dict for {corner settings} $extra_corners {
+        lassign $settings section temp
         foreach supply $supplies {
             lappend points [point $corner $section $temp $supply 1]
         }
@@ -625,17 +635,16 @@ proc stage_delay::compare {results jobs spiceinit} {
     set rst [rst_table [list Corner "20 x stage (ns)" "Chain (ns)" Ratio] $rows]
 
     # Print the probe figures beside the bench's
-    append text "\nProbe table against $chain_stages times one stage, ns (tt_27c is an extra row, not a corner)\n"
-    append text [format "%-10s%10s%10s%10s%10s%10s%10s\n" corner \
-        "probe" "bench" ratio "probe" "bench" ratio]
-    append text [format "%-10s%30s%30s\n" "" "0.75 V" "1.0 V"]
+    append text "\nProbe table against $chain_stages times one stage, ns (tt_27c is an extra row at 27 C, not a corner)\n"
+    append text [format "%-10s%14s%14s%8s%14s%14s%8s\n" corner \
+        "probe 0.75 V" "bench 0.75 V" ratio "probe 1.0 V" "bench 1.0 V" ratio]
     set rows {}
     foreach corner [dict keys $probe] {
         append text [format %-10s $corner]
         set row [list $corner]
         foreach {supply figure} [dict get $probe $corner] {
             set bench [expr {$chain_stages * [dict get [result $results $corner $supply] mean]}]
-            append text [format "%10.0f%10.1f%10.3f" $figure $bench [expr {$bench / $figure}]]
+            append text [format "%14.0f%14.1f%8.3f" $figure $bench [expr {$bench / $figure}]]
             lappend row $figure [format %.1f $bench] [format %.3f [expr {$bench / $figure}]]
         }
         append text \n
@@ -649,7 +658,7 @@ proc stage_delay::compare {results jobs spiceinit} {
     if {[llength $failures] > 0} {
         fail "comparison failed:\n[join $failures \n]"
     }
-    return [list $rst $wall [run_times $extra]]
+    return $rst
 }
 
 # Parse the command line
@@ -697,12 +706,13 @@ proc stage_delay::main {arguments} {
     set compare_file [file join $build stage_delay_compare.rst]
     file delete -force [file join $build stage_delay] $csv $table_file $compare_file
 
-    say "command: tclsh bench/stage_delay.tcl [join $arguments]"
+    say "command: [join [list tclsh $::argv0 {*}$arguments]]"
     say "[ngspice_version], PDK=$::env(PDK), PDK_ROOT=$::env(PDK_ROOT)"
 
     # Run the table
     set points {}
-    foreach {corner section temp} $corners {
+    dict for {corner settings} $corners {
+        lassign $settings section temp
         foreach supply $supplies {
             lappend points [point $corner $section $temp $supply 1]
         }
@@ -723,7 +733,7 @@ proc stage_delay::main {arguments} {
 
     # Compare once with the chain and the probe
     if {[dict get $options compare]} {
-        lassign [compare $results $jobs $spiceinit] rst compare_wall times
+        set rst [compare $results $jobs $spiceinit]
         write_text $compare_file $rst
         say "wrote $compare_file"
         say "compare: PASS"
