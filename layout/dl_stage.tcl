@@ -84,6 +84,9 @@ draw::rect m1 0 $y1 [expr {$gate_a + 0.13}] $y2
 draw::rect m1 [expr {$drain_a - 0.13}] $y1 [expr {$gate_b + 0.13}] $y2
 draw::rect m1 [expr {$drain_b - 0.13}] $y1 $width $y2
 
+# Set the abutment box, one stage pitch wide and rail to rail
+draw::abutment 0 0 $width $height
+
 # Label the ports
 draw::port in m1 0 $y1 0.2 $y2 1
 draw::port out m1 [expr {$width - 0.2}] $y1 $width $y2 2

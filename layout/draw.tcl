@@ -44,6 +44,18 @@ proc draw::port {name layer x1 y1 x2 y2 index} {
     magic::port make $index
 }
 
+# Record the abutment box that tiling uses
+#
+# Keep it as the cell property abutment_um, in micrometres, because
+# Magic rescales FIXED_BBOX when it saves a cell.
+proc draw::abutment {x1 y1 x2 y2} {
+    set values {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend values [format %.3f [on_grid abutment $value]]
+    }
+    magic::property abutment_um [join $values]
+}
+
 # Check DRC in Magic, then save the cell and write GDS
 #
 # Magic's rules are a first gate only. The kit's KLayout deck under
@@ -68,4 +80,16 @@ proc draw::finish {cell folder} {
     save $cell
     gds write $cell
     cd $here
+}
+
+# Round a length to the 5 nm grid
+proc draw::snap {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# Paint a poly contact centred on x y with its poly and metal pads
+proc draw::poly_contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    contact pc $x $y
 }

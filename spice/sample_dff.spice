@@ -1,7 +1,8 @@
 * sample_dff: static master-slave flop, samples d on the falling clock edge
 *
 * The master latch is transparent while clk is high and the slave while
-* clk is low, so q takes the value of d at the falling edge of clk_ref.
+* clk is low, so q takes the value of d at the falling edge of clk. In
+* the controller, clk is the reference clock clk_ref.
 * Both latches hold their state with a feedback inverter and a
 * transmission gate, so the flop is static.
 *

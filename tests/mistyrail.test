@@ -175,4 +175,36 @@ test layout-off-grid-size {a size off the 5 nm grid fails in the generator} -bod
     list $status [regexp {dl_l = 3.0012 um is not on the 5 nm grid} $output]
 } -result {1 1}
 
+test layout-ignores-stale-cell {a stale cell of the same name in the working folder is not drawn over} -body {
+    global tclsh
+    set tree [scratch_tree]
+    run_tool $tree layout dl_stage --build [file join $tree clean]
+
+    # Plant a stale dl_stage.mag with extra metal in the working folder
+    set stale [makeDirectory stale[clock clicks]]
+    set channel [open [file join $tree clean layout dl_stage.mag] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $stale dl_stage.mag] w]
+    puts -nonewline $channel [string map {"<< metal1 >>\n" "<< metal1 >>\nrect 0 2000 400 2400\n"} $text]
+    close $channel
+
+    set here [pwd]
+    cd $stale
+    try {
+        lassign [run_tool $tree layout dl_stage --build [file join $tree again]] status output
+    } finally {
+        cd $here
+    }
+    set read_geometry {{path} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        regsub -line {^timestamp .*$} $text {} text
+        return $text
+    }}
+    list $status [expr {[apply $read_geometry [file join $tree clean layout dl_stage.mag]]
+        eq [apply $read_geometry [file join $tree again layout dl_stage.mag]]}]
+} -result {0 1}
+
 cleanupTests

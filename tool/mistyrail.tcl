@@ -218,6 +218,10 @@ proc mistyrail::run_magic {rcfile folder name generator sizes} {
     puts $channel [list set drawing [file join $root layout draw.tcl]]
     puts $channel [list set generator $generator]
     puts $channel {
+# Draw inside the fresh scratch folder, so that no stale cell of the
+# same name on Magic's search path is loaded and drawn over
+cd $out_folder
+
 if {[catch {
     source $drawing
     source $generator
