@@ -207,6 +207,9 @@ set clk_x [lindex [dict get $contacts {clk local_a}] 0]
 set clk_y $track(local_a)
 draw::rect m1 0 [expr {$clk_y - $track_half}] $clk_x [expr {$clk_y + $track_half}]
 
+# Set the abutment box, the cell width and rail to rail
+draw::abutment 0 0 $width $height
+
 # Label the ports
 draw::port d m2 [expr {$node_x(d) - $pad_half}] $nmid [expr {$node_x(d) + $pad_half}] $pmid 1
 draw::port clk m1 0 [expr {$clk_y - $track_half}] 0.2 [expr {$clk_y + $track_half}] 2

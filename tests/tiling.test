@@ -1,38 +1,40 @@
-# Tests of dl_stage tiling
+# Tests of row tiling
 #
-# Abuts built dl_stage cells in a row in Magic, at the pitch that the
-# cell records, and checks Magic's DRC and the extracted connectivity.
-# Needs build/layout/dl_stage.mag, which `make` writes.
+# Abuts built cells in a row in Magic, at the pitch that each cell
+# records, and checks Magic's DRC and the extracted connectivity. The
+# delay line abuts dl_stage cells and the sample block sample_dff cells.
+# Needs build/layout/, which `make` writes.
 
 package require tcltest
 namespace import ::tcltest::*
 configure -verbose {start pass error}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set layout [file join $root build layout dl_stage.mag]
+set layouts [file join $root build layout]
 set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
 # Build a row of stages in Magic and extract it
 #
 # Returns the DRC report and the extracted SPICE text.
-proc tile_row {count} {
-    global layout rcfile
+proc tile_row {cell count} {
+    global layouts rcfile
+    set layout [file join $layouts $cell.mag]
     if {![file readable $layout]} {
         error "$layout is missing, run make first"
     }
     set folder [makeDirectory row[clock clicks]]
-    file copy [file join [file dirname $layout] dl_stage.mag] $folder
+    file copy $layout $folder
     set script [file join $folder row.tcl]
     set channel [open $script w]
-    puts $channel [string map [list COUNT $count] {
-        load dl_stage
+    puts $channel [string map [list COUNT $count CELL $cell] {
+        load CELL
         set box [property abutment_um]
         set pitch [expr {[lindex $box 2] - [lindex $box 0]}]
         load row
         for {set index 0} {$index < COUNT} {incr index} {
             set x [expr {$index * $pitch}]
             box ${x}um 0um ${x}um 0um
-            getcell dl_stage
+            getcell CELL
         }
         select top cell
         drc style drc(full)
@@ -63,24 +65,25 @@ proc tile_row {count} {
     return [list $errors $spice]
 }
 
-# Read the instance nodes of the row
-proc row_instances {spice} {
+# Read the instance nodes of the row, by instance number
+proc row_instances {cell spice} {
+    regsub -all {\n\+} $spice { } spice
     set nodes {}
-    foreach {line index in out supply ground} [regexp -all -inline -line \
-            {^Xdl_stage_(\d+) (\S+) (\S+) (\S+) (\S+) dl_stage$} $spice] {
-        dict set nodes $index [list $in $out $supply $ground]
+    foreach {line index ports} [regexp -all -inline -line \
+            "^X${cell}_(\\d+) (.*) $cell\$" $spice] {
+        dict set nodes $index [split $ports]
     }
     return $nodes
 }
 
-test tiling-row-is-drc-clean {three abutted stages pass Magic's full DRC} -body {
-    lassign [tile_row 3] errors spice
+test tiling-stages-drc-clean {three abutted stages pass Magic's full DRC} -body {
+    lassign [tile_row dl_stage 3] errors spice
     set errors
 } -result 0
 
-test tiling-row-chains {each stage's output is the next stage's input, rails shared} -body {
-    lassign [tile_row 3] errors spice
-    set nodes [row_instances $spice]
+test tiling-stages-chain {each stage's output is the next stage's input, rails shared} -body {
+    lassign [tile_row dl_stage 3] errors spice
+    set nodes [row_instances dl_stage $spice]
     set result [dict size $nodes]
     foreach index {0 1} {
         set next [expr {$index + 1}]
@@ -91,8 +94,25 @@ test tiling-row-chains {each stage's output is the next stage's input, rails sha
     set result
 } -result {3 1 1 1 1 1 1}
 
-test tiling-parser-refuses-empty {the instance reader finds nothing in a netlist without the row} -body {
-    dict size [row_instances "* empty\n.subckt row\n.ends\n"]
+test tiling-flops-drc-clean {four abutted flops pass Magic's full DRC} -body {
+    lassign [tile_row sample_dff 4] errors spice
+    set errors
+} -result 0
+
+test tiling-flops-apart {four abutted flops share rails and keep d, clk and q apart} -body {
+    lassign [tile_row sample_dff 4] errors spice
+    set nodes [row_instances sample_dff $spice]
+    set signals {}
+    set rails {}
+    dict for {index ports} $nodes {
+        lappend signals {*}[lrange $ports 0 2]
+        lappend rails [lrange $ports 3 4]
+    }
+    list [dict size $nodes] [llength [lsort -unique $signals]] [llength [lsort -unique $rails]]
+} -result {4 12 1}
+
+test tiling-parser-finds-nothing {the instance reader finds nothing in a netlist without the row} -body {
+    dict size [row_instances dl_stage "* empty\n.subckt row\n.ends\n"]
 } -result 0
 
 cleanupTests
