@@ -96,7 +96,8 @@ Findings of the first review
        state at tt_cold, ss_hot and ff_cold. Until then the datasheet
        limits reference steps to under 2x and plan:startup stays pending.
      - Not built yet. Step 6 builds the start-up bench, which runs outside
-       CI.
+       CI. The False set point study shows the mechanism open loop with
+       the built cells at tt and 4 MHz. It covers no fix.
    * - 7
      - At 4 MHz the slow corners have no set point below vg and saturate,
        and at 1 MHz the fast corners collapse near 0.5 V. Both meet a
@@ -149,9 +150,11 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-None of these parts is built yet, so no case was simulated. Each rule
-below is the one that the part must follow when it is built, and each
-case stands on the pending list under the row named.
+None of the parts that these cases concern is built yet. Case 2 was
+simulated open loop with the built delay stage and flop (False set
+point study), and the others were not simulated. Each rule below is the
+one that the part must follow when it is built, and each case stands on
+the pending list under the row named.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +188,9 @@ case stands on the pending list under the row named.
        limit on reference steps only after steps across the whole clock
        range pass.
      - Not built yet. Step 2 (guard with the line) and step 6 (clock
-       steps across 1 to 4 MHz). Listed under plan:startup.
+       steps across 1 to 4 MHz). Listed under plan:startup. The False set
+       point study shows that the built line and flop read a too-early
+       period as passed, as the case describes.
    * - 3
      - The ramp's frequency is not stated. At 0.9 V the discharge duty
        lies 0.075 below the balance duty, which is 48 ns at 1.56 MHz but
