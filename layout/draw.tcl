@@ -6,6 +6,16 @@
 
 namespace eval draw {
     variable grid 0.005
+
+    # Name the layers that the generators paint
+    #
+    # Magic only prints a message for an unknown layer and paints nothing,
+    # so draw::rect refuses any other name.
+    variable layers {
+        nwell ndiff pdiff psd nsd poly
+        ndc pdc psc nsc pc
+        m1 v1 m2
+    }
 }
 
 # Check that a length lies on the 5 nm grid
@@ -20,6 +30,10 @@ proc draw::on_grid {name value} {
 
 # Paint one rectangle
 proc draw::rect {layer x1 y1 x2 y2} {
+    variable layers
+    if {$layer ni $layers} {
+        error "layer $layer is not one of the drawing layers: $layers"
+    }
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }

@@ -134,6 +134,16 @@ test layout-magic-error {an error inside the generator fails and writes nothing}
         [file exists [file join $tree build layout]]
 } -result {1 1 0}
 
+test layout-unknown-layer {a layer name that Magic does not know fails the generator} -body {
+    set tree [scratch_tree]
+    set channel [open [file join $tree layout dl_stage.tcl] a]
+    puts $channel "draw::rect metal7x 0 5 1 6"
+    close $channel
+    lassign [run_tool $tree layout dl_stage --build [file join $tree build]] status output
+    list $status [regexp {layer metal7x is not one of the drawing layers} $output] \
+        [file exists [file join $tree build layout]]
+} -result {1 1 0}
+
 test layout-magic-drc-error {a drawing that breaks Magic's rules fails} -body {
     set tree [scratch_tree]
     set channel [open [file join $tree layout dl_stage.tcl] a]
