@@ -2,28 +2,43 @@
 # Stage delay bench runner
 #
 # Usage: tclsh bench/stage_delay.tcl [--jobs N] [--compare]
+#                                    [--netlist schematic|extracted]
 #
-#   --jobs N    run up to N ngspice processes at once (default 4)
-#   --compare   also run a chain of 20 stages at tt_cold and tt_hot
-#               and 0.9 V, check it against 20 times the single-stage
-#               delay, and print the figures beside the probe table
-#               of the architecture
+#   --jobs N     run up to N ngspice processes at once (default 4)
+#   --compare    also run a chain of 20 stages at tt_cold and tt_hot
+#                and 0.9 V, check it against 20 times the single-stage
+#                delay, and print the figures beside the probe table
+#                of the architecture
+#   --netlist    simulate the schematic netlist (the default) or the
+#                netlist that Magic extracts from the layout, with its
+#                wiring capacitance
 #
 # The runner expands bench/stage_delay.sp for one dl_stage at six
 # corners and three supplies, runs each point in its own folder under
-# build/bench/stage_delay/, and prints the delay table. It writes
-# build/bench/stage_delay.csv and the tables for the report. Any failed
-# run, ngspice error or missing measurement stops the runner with a
-# message and a non-zero exit, and no table is written.
+# build/bench/stage_delay/ (stage_delay_extracted/ for the extracted
+# netlist), and prints the delay table. It writes the CSV file and the
+# tables for the report beside that folder. Any failed run, ngspice
+# error or missing measurement stops the runner with a message and a
+# non-zero exit, and no table is written.
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval stage_delay {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable build [file join $root build bench]
     variable template [file join $root bench stage_delay.sp]
-    variable netlist [file join $root build netlist dl_stage.spice]
     variable kit ihp-sg13g2
+
+    # Name each netlist with the command that writes it
+    variable netlists [dict create \
+        schematic [list [file join $root build netlist dl_stage.spice] \
+            "tclsh tool/mistyrail.tcl netlist"] \
+        extracted [list [file join $root build extracted dl_stage.spice] \
+            "signoff extract signoff/controller.toml dl_stage"]]
+
+    # Simulate the schematic unless told otherwise
+    variable netlist [lindex [dict get $netlists schematic] 0]
 
     # Copy the six corners of the controller limits
     variable corners {
@@ -61,59 +76,23 @@ namespace eval stage_delay {
     # output that has not switched by then fails its measurement loudly.
     variable settle_ns_per_stage 60
 
-    # Kill a run that takes longer than this
-    variable timeout_ms 600000
-
-    variable measurements {rise_delay fall_delay}
-    variable pool
+    # Describe the bench to the shared runner
+    variable spec [dict create \
+        name stage_delay \
+        measurements {rise_delay fall_delay} \
+        positive {rise_delay fall_delay} \
+        deck [namespace current]::deck \
+        accept [namespace current]::accept]
 }
 
 # Report an error and stop
 proc stage_delay::fail {message} {
-    return -code error -errorcode STAGE_DELAY "stage_delay: $message"
+    bench::fail stage_delay $message
 }
 
 # Print one progress line
 proc stage_delay::say {message} {
-    puts stdout "stage_delay: $message"
-    flush stdout
-}
-
-# Read a whole file
-proc stage_delay::read_text {path} {
-    if {![file readable $path]} {
-        fail "$path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Write a file by way of a scratch copy
-proc stage_delay::write_text {path text} {
-    file mkdir [file dirname $path]
-    set scratch $path.partial
-    set channel [open $scratch w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $scratch $path
-}
-
-# Expand the ${name} fields of a deck template
-#
-# Only ${name} is replaced, so ngspice's own $ syntax would pass through.
-proc stage_delay::expand {text values} {
-    set fields [lsort -unique [regexp -all -inline {\$\{[A-Za-z_][A-Za-z0-9_]*\}} $text]]
-    set mapping {}
-    foreach field $fields {
-        set name [string range $field 2 end-1]
-        if {![dict exists $values $name]} {
-            fail "deck template uses $name, which the runner does not set"
-        }
-        lappend mapping $field [dict get $values $name]
-    }
-    return [string map $mapping $text]
+    bench::say stage_delay $message
 }
 
 # Write the instance lines of the stages under test
@@ -140,7 +119,8 @@ proc stage_delay::point {corner section temp supply stages} {
     } else {
         set name chain${stages}_${corner}_$tag
     }
-    return [dict create name $name corner $corner section $section \
+    set label "$corner, $supply V, $stages [expr {$stages == 1 ? "stage" : "stages"}]"
+    return [dict create name $name label $label corner $corner section $section \
         temp $temp supply $supply stages $stages]
 }
 
@@ -166,296 +146,33 @@ proc stage_delay::deck_values {point} {
         stages [stage_lines $stages]]
 }
 
-# Check the kit, the models and the netlist
-proc stage_delay::check_setup {} {
-    variable kit
+# Write the deck of one point
+proc stage_delay::deck {point} {
+    variable template
+    return [bench::expand stage_delay [bench::read_text stage_delay $template] \
+        [deck_values $point]]
+}
+
+# Turn the measurements of one run into delays in ns
+proc stage_delay::accept {point values} {
+    set rise [expr {[dict get $values rise_delay] * 1e9}]
+    set fall [expr {[dict get $values fall_delay] * 1e9}]
+    set result [dict merge $point [dict create \
+        rise $rise fall $fall mean [expr {($rise + $fall) / 2.0}]]]
+    return [list $result [format "rise %.3f ns, fall %.3f ns" $rise $fall]]
+}
+
+# Choose the netlist under test
+#
+# Returns its path and the command that writes it.
+proc stage_delay::select_netlist {kind} {
+    variable netlists
     variable netlist
-    variable template
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        fail "PDK_ROOT is not set, so kit $kit cannot be found"
+    if {![dict exists $netlists $kind]} {
+        fail "--netlist takes schematic or extracted, not $kind"
     }
-    set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
-    set models [file join $::env(PDK_ROOT) $kit libs.tech ngspice models cornerMOSlv.lib]
-    foreach path [list $spiceinit $models] {
-        if {![file readable $path]} {
-            fail "kit file $path is missing"
-        }
-    }
-    if {![file readable $netlist]} {
-        fail "$netlist is missing, run `tclsh tool/mistyrail.tcl netlist` first"
-    }
-    if {![file readable $template]} {
-        fail "deck template $template is missing"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        fail "ngspice is not on PATH"
-    }
-    return $spiceinit
-}
-
-# Read the ngspice version
-proc stage_delay::ngspice_version {} {
-    catch {exec ngspice --version < /dev/null} text
-    if {![regexp {ngspice-[0-9A-Za-z.+-]+} $text version]} {
-        fail "cannot read the ngspice version from: [string range $text 0 200]"
-    }
-    return $version
-}
-
-# Write the deck and the kit's .spiceinit into the point's folder
-proc stage_delay::prepare {point folder spiceinit} {
-    variable template
-    file delete -force $folder
-    file mkdir $folder
-    set deck [expand [read_text $template] [deck_values $point]]
-    write_text [file join $folder stage_delay.sp] $deck
-    file copy -force $spiceinit [file join $folder .spiceinit]
-}
-
-# Check a number as ngspice prints it
-proc stage_delay::is_number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
-# Parse one ngspice log into its measurements, in seconds
-#
-# Every problem found is listed in one message: ngspice error lines,
-# a missing or unclosed results block, a garbled line inside it, and a
-# missing, repeated or non-positive measurement.
-proc stage_delay::parse_log {text} {
-    variable measurements
-    set problems {}
-    set lines [split $text \n]
-
-    # Find ngspice errors anywhere in the log
-    foreach line $lines {
-        if {[regexp -nocase {^\s*(error\M|fatal)|simulation\(s\) aborted|timestep too small} $line]} {
-            lappend problems "ngspice reported: [string trim $line]"
-        }
-    }
-
-    # Find the results block
-    set begin [lsearch -exact $lines stage_delay_results_begin]
-    set end [lsearch -exact $lines stage_delay_results_end]
-    set values [dict create]
-    set seen {}
-    if {$begin < 0} {
-        lappend problems "log has no results block, the deck did not reach its measurements"
-    } elseif {$end < $begin} {
-        lappend problems "results block is not closed, the run was cut short"
-    } else {
-
-        # Read name = number lines
-        foreach line [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]] {
-            if {[string trim $line] eq ""} {
-                continue
-            }
-            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-                lappend problems "garbled result line: [string trim $line]"
-                continue
-            }
-            if {$name ni $measurements} {
-                lappend problems "unexpected result $name"
-                continue
-            }
-            if {$name in $seen} {
-                lappend problems "measurement $name is printed twice"
-                continue
-            }
-            lappend seen $name
-            if {![is_number $value]} {
-                lappend problems "measurement $name has a garbled number: $value"
-                continue
-            }
-            if {$value <= 0} {
-                lappend problems "measurement $name is not positive: $value"
-                continue
-            }
-            dict set values $name $value
-        }
-    }
-
-    # Demand every measurement
-    if {$begin >= 0 && $end > $begin} {
-        foreach name $measurements {
-            if {$name ni $seen} {
-                lappend problems "measurement $name is missing"
-            }
-        }
-    }
-
-    if {[llength $problems] > 0} {
-        fail [join $problems \n]
-    }
-    return $values
-}
-
-# Judge one finished run from its exit status and log
-#
-# The status is an exit code, or a phrase such as "was killed by SIGKILL".
-proc stage_delay::judge_run {text status} {
-    if {$status ne "0"} {
-        set reasons {}
-        foreach line [split $text \n] {
-            if {[regexp -nocase {^\s*(error\M|fatal)} $line]} {
-                lappend reasons [string trim $line]
-            }
-        }
-        if {[string is integer -strict $status]} {
-            set message "ngspice exited with status $status"
-        } else {
-            set message "ngspice $status"
-        }
-        if {[llength $reasons] > 0} {
-            append message ":\n" [join $reasons \n]
-        }
-        fail $message
-    }
-    return [parse_log $text]
-}
-
-# Start one ngspice process in the point's folder
-#
-# ngspice reads .spiceinit from its working folder, so change into the
-# folder just long enough to start the process.
-proc stage_delay::start_run {point} {
-    variable build
-    variable pool
-    variable timeout_ms
-    set name [dict get $point name]
-    set folder [file join $build stage_delay $name]
-
-    set here [pwd]
-    cd $folder
-    try {
-        set channel [open |[list ngspice -b stage_delay.sp < /dev/null 2>@1] r]
-    } finally {
-        cd $here
-    }
-    fconfigure $channel -blocking 0
-    set log [open [file join $folder ngspice.log] w]
-
-    set pool($channel) [dict create point $point log $log \
-        start [clock milliseconds] timed_out 0]
-    dict set pool($channel) timer [after $timeout_ms \
-        [list [namespace current]::time_out $channel]]
-    fileevent $channel readable [list [namespace current]::collect $channel]
-    incr pool(running)
-    set stages [dict get $point stages]
-    say "start $name ([dict get $point corner], [dict get $point supply] V,\
-        $stages [expr {$stages == 1 ? "stage" : "stages"}])"
-}
-
-# Kill one run that has gone past its time
-proc stage_delay::time_out {channel} {
-    variable pool
-    dict set pool($channel) timed_out 1
-    catch {exec kill {*}[pid $channel]}
-}
-
-# Copy a run's output into its log and finish it at the end
-proc stage_delay::collect {channel} {
-    variable pool
-    set state $pool($channel)
-    puts -nonewline [dict get $state log] [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-
-    # Read the exit status
-    after cancel [dict get $state timer]
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS { set status [lindex $code 2] }
-            CHILDKILLED { set status "was killed by [lindex $code 2]" }
-            default { set status $message }
-        }
-    }
-    close [dict get $state log]
-    unset pool($channel)
-    finish [dict get $state point] $status [dict get $state timed_out] \
-        [expr {([clock milliseconds] - [dict get $state start]) / 1000.0}]
-}
-
-# Judge a finished run and record its result
-proc stage_delay::finish {point status timed_out seconds} {
-    variable build
-    variable pool
-    set name [dict get $point name]
-    set log [file join $build stage_delay $name ngspice.log]
-    incr pool(running) -1
-    incr pool(finished)
-    set count "$pool(finished)/$pool(total)"
-
-    if {$timed_out} {
-        set status [format "was killed after %.1f s, past the time limit" $seconds]
-    }
-    if {[catch {judge_run [read_text $log] $status} message]} {
-        regsub {^stage_delay: } $message {} message
-        say "FAIL $name ($count) after [format %.1f $seconds] s"
-        lappend pool(failures) "$name (log $log):\n$message"
-    } else {
-        set rise [expr {[dict get $message rise_delay] * 1e9}]
-        set fall [expr {[dict get $message fall_delay] * 1e9}]
-        dict set pool(results) $name [dict merge $point [dict create \
-            rise $rise fall $fall mean [expr {($rise + $fall) / 2.0}] \
-            seconds $seconds]]
-        say [format "done %s (%s) in %.1f s, rise %.3f ns, fall %.3f ns" \
-            $name $count $seconds $rise $fall]
-    }
-    set pool(event) 1
-}
-
-# Run points with up to jobs processes at once
-#
-# After a failure no new run starts, the running ones finish, and all
-# failures are reported together.
-proc stage_delay::run_points {points jobs spiceinit} {
-    variable build
-    variable pool
-    array unset pool
-    set pool(running) 0
-    set pool(finished) 0
-    set pool(total) [llength $points]
-    set pool(results) [dict create]
-    set pool(failures) {}
-
-    # Write every deck before starting any run
-    foreach point $points {
-        prepare $point [file join $build stage_delay [dict get $point name]] $spiceinit
-    }
-
-    set waiting $points
-    set start [clock milliseconds]
-    while {[llength $waiting] > 0 || $pool(running) > 0} {
-        while {$pool(running) < $jobs && [llength $waiting] > 0
-                && [llength $pool(failures)] == 0} {
-            set waiting [lassign $waiting point]
-            start_run $point
-        }
-        if {$pool(running) == 0} {
-            break
-        }
-        vwait [namespace current]::pool(event)
-    }
-    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
-
-    if {[llength $pool(failures)] > 0} {
-        set skipped [expr {[llength $points] - $pool(finished)}]
-        fail "[llength $pool(failures)] of [llength $points] runs failed,\
-            $skipped not started:\n[join $pool(failures) \n\n]"
-    }
-    return [list $pool(results) $wall]
-}
-
-# Find the shortest, median and longest run time
-proc stage_delay::run_times {results} {
-    set times [lsort -real [lmap {name result} $results {dict get $result seconds}]]
-    set middle [lindex $times [expr {[llength $times] / 2}]]
-    return [list [lindex $times 0] $middle [lindex $times end]]
+    set netlist [lindex [dict get $netlists $kind] 0]
+    return [dict get $netlists $kind]
 }
 
 # Look up one result by corner and supply
@@ -489,37 +206,6 @@ proc stage_delay::table_text {results corners} {
     return $text
 }
 
-# Format one reStructuredText simple table
-proc stage_delay::rst_table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set text "$rule\n[rst_row $header $widths]\n$rule\n"
-    foreach row $rows {
-        append text [rst_row $row $widths] \n
-    }
-    append text "$rule\n"
-    return $text
-}
-
-# Format one row of a simple table
-proc stage_delay::rst_row {row widths} {
-    set cells {}
-    foreach cell $row width $widths {
-        lappend cells [format %-${width}s $cell]
-    }
-    return [string trimright [join $cells "  "]]
-}
-
 # Format the tables for the report
 proc stage_delay::table_rst {results corners} {
     variable supplies
@@ -535,7 +221,7 @@ proc stage_delay::table_rst {results corners} {
         }
         lappend rows $row
     }
-    set text [rst_table $header $rows]
+    set text [bench::rst_table $header $rows]
 
     set header [list Corner]
     foreach supply $supplies {
@@ -550,7 +236,7 @@ proc stage_delay::table_rst {results corners} {
         }
         lappend rows $row
     }
-    append text \n [rst_table $header $rows]
+    append text \n [bench::rst_table $header $rows]
     return $text
 }
 
@@ -588,7 +274,8 @@ proc stage_delay::check_chain {chain single stages tolerance} {
 }
 
 # Run the comparison points and check them
-proc stage_delay::compare {results jobs spiceinit} {
+proc stage_delay::compare {results folder jobs spiceinit} {
+    variable spec
     variable corners
     variable extra_corners
     variable supplies
@@ -612,7 +299,7 @@ proc stage_delay::compare {results jobs spiceinit} {
     }
 
     say "compare: [llength $points] runs, $jobs at a time"
-    lassign [run_points $points $jobs $spiceinit] extra wall
+    lassign [bench::run_points $spec $folder $points $jobs $spiceinit] extra wall
     say [format "compare: %d runs took %.1f s of wall time" [llength $points] $wall]
     set results [dict merge $results $extra]
 
@@ -632,7 +319,7 @@ proc stage_delay::compare {results jobs spiceinit} {
             lappend failures "$corner: $message"
         }
     }
-    set rst [rst_table [list Corner "20 x stage (ns)" "Chain (ns)" Ratio] $rows]
+    set rst [bench::rst_table [list Corner "20 x stage (ns)" "Chain (ns)" Ratio] $rows]
 
     # Print the probe figures beside the bench's
     append text "\nProbe table against $chain_stages times one stage, ns (tt_27c is an extra row at 27 C, not a corner)\n"
@@ -650,7 +337,7 @@ proc stage_delay::compare {results jobs spiceinit} {
         append text \n
         lappend rows $row
     }
-    append rst \n [rst_table [list Corner "Probe 0.75 V" "Bench 0.75 V" Ratio \
+    append rst \n [bench::rst_table [list Corner "Probe 0.75 V" "Bench 0.75 V" Ratio \
         "Probe 1.0 V" "Bench 1.0 V" Ratio] $rows]
     puts -nonewline $text
     flush stdout
@@ -663,8 +350,9 @@ proc stage_delay::compare {results jobs spiceinit} {
 
 # Parse the command line
 proc stage_delay::parse_arguments {arguments} {
-    set options [dict create jobs 4 compare 0]
-    set usage "usage: tclsh bench/stage_delay.tcl \[--jobs N\] \[--compare\]"
+    set options [dict create jobs 4 compare 0 netlist schematic]
+    set usage "usage: tclsh bench/stage_delay.tcl \[--jobs N\] \[--compare\]\
+        \[--netlist schematic|extracted\]"
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         switch -- $word {
@@ -681,6 +369,16 @@ proc stage_delay::parse_arguments {arguments} {
             --compare {
                 dict set options compare 1
             }
+            --netlist {
+                if {[llength $arguments] == 0} {
+                    fail "--netlist needs a value\n$usage"
+                }
+                set arguments [lassign $arguments value]
+                if {$value ni {schematic extracted}} {
+                    fail "--netlist takes schematic or extracted, not $value"
+                }
+                dict set options netlist $value
+            }
             default {
                 fail "unknown argument $word\n$usage"
             }
@@ -695,19 +393,28 @@ proc stage_delay::main {arguments} {
     variable corners
     variable supplies
     variable kit
+    variable template
+    variable spec
     set options [parse_arguments $arguments]
     set jobs [dict get $options jobs]
-    set spiceinit [check_setup]
+    set kind [dict get $options netlist]
+    lassign [select_netlist $kind] netlist hint
+    set spiceinit [bench::check_setup stage_delay $kit $template $netlist $hint]
     set ::env(PDK) $kit
 
+    # Name the outputs after the netlist
+    set run [expr {$kind eq "schematic" ? "stage_delay" : "stage_delay_$kind"}]
+    set folder [file join $build $run]
+    set csv [file join $build $run.csv]
+    set table_file [file join $build ${run}_table.rst]
+    set compare_file [file join $build ${run}_compare.rst]
+
     # Remove the outputs of an earlier run
-    set csv [file join $build stage_delay.csv]
-    set table_file [file join $build stage_delay_table.rst]
-    set compare_file [file join $build stage_delay_compare.rst]
-    file delete -force [file join $build stage_delay] $csv $table_file $compare_file
+    file delete -force $folder $csv $table_file $compare_file
 
     say "command: [join [list tclsh $::argv0 {*}$arguments]]"
-    say "[ngspice_version], PDK=$::env(PDK), PDK_ROOT=$::env(PDK_ROOT)"
+    say "[bench::ngspice_version stage_delay], PDK=$::env(PDK), PDK_ROOT=$::env(PDK_ROOT)"
+    say "netlist: $kind, $netlist"
 
     # Run the table
     set points {}
@@ -718,23 +425,24 @@ proc stage_delay::main {arguments} {
         }
     }
     say "table: [llength $points] runs, $jobs at a time"
-    lassign [run_points $points $jobs $spiceinit] results wall
-    lassign [run_times $results] fastest middle slowest
+    lassign [bench::run_points $spec $folder $points $jobs $spiceinit] results wall
+    lassign [bench::run_times $results] fastest middle slowest
     say [format "table: %d runs took %.1f s of wall time, one run %.1f to %.1f s (median %.1f s)" \
         [llength $points] $wall $fastest $slowest $middle]
 
     # Print and write the table
     set names [dict keys $corners]
+    puts "\nNetlist: $kind"
     puts -nonewline [table_text $results $names]
     flush stdout
-    write_text $csv [table_csv $results $names]
-    write_text $table_file [table_rst $results $names]
+    bench::write_text $csv [table_csv $results $names]
+    bench::write_text $table_file [table_rst $results $names]
     say "wrote $csv and $table_file"
 
     # Compare once with the chain and the probe
     if {[dict get $options compare]} {
-        set rst [compare $results $jobs $spiceinit]
-        write_text $compare_file $rst
+        set rst [compare $results $folder $jobs $spiceinit]
+        bench::write_text $compare_file $rst
         say "wrote $compare_file"
         say "compare: PASS"
     }

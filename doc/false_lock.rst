@@ -43,6 +43,10 @@ The run of 2026-12-22 with ngspice-45 took 25 s of one core.
    * - q 115 ns after each of those edges
      - 1.2 V each time (edge passed)
 
+The first arrival agrees with the 302.3 ns that the stage delay bench
+gives for 20 stages at this supply and temperature, and with the
+architecture's probe figure of 302 ns (Budgets, Delay line).
+
 At each sampling edge the edge launched 125 ns earlier is still 176 ns
 away from tap 20, yet the tap is high with the edge launched one period
 before. The flop therefore reports that the edge has passed, which

@@ -1,7 +1,9 @@
 # Stage delay runner tests
 #
-# Tests the parsing and checking code of bench/stage_delay.tcl on the
-# hand-made ngspice logs in tests/cases/. No simulation runs.
+# Tests the bench's own code in bench/stage_delay.tcl: its reading of a
+# hand-made ngspice log from tests/cases/, the chain check, the deck, the
+# points and the command line. The shared parsing and the run pool are
+# tested in tests/ngspice.test. No simulation runs.
 #
 # Usage: tclsh tests/stage_delay.test
 
@@ -9,8 +11,8 @@ package require Tcl 8.6
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-# Print each test as it passes or fails
-configure -verbose {pass error skip}
+# Print each test as it starts, passes or fails
+configure -verbose {start pass error}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
@@ -20,74 +22,36 @@ source [file join $root bench stage_delay.tcl]
 
 # Read one case file
 proc case {name} {
-    return [stage_delay::read_text [file join $::cases stage_delay_$name.txt]]
+    return [bench::read_text test [file join $::cases stage_delay_$name.txt]]
 }
 
-# Parse good logs
+# Read logs with the bench's spec
 
 test parse-good {a good log gives both delays in seconds} -body {
-    stage_delay::parse_log [case good]
+    bench::parse_log $stage_delay::spec [case good]
 } -result {rise_delay 1.298801e-08 fall_delay 1.295271e-08}
 
-test judge-good {a good log with exit status 0 is accepted} -body {
-    dict get [stage_delay::judge_run [case good] 0] fall_delay
-} -result 1.295271e-08
+test accept-good {a good run gives rise, fall and mean delay in ns} -body {
+    set values [bench::judge_run $stage_delay::spec [case good] 0]
+    lassign [stage_delay::accept [stage_delay::point tt_cold mos_tt -40 0.75 1] $values] result summary
+    list [format %.4f [dict get $result rise]] [format %.4f [dict get $result fall]] \
+        [format %.4f [dict get $result mean]] $summary
+} -result {12.9880 12.9527 12.9704 {rise 12.988 ns, fall 12.953 ns}}
 
-# Reject bad logs
-
-test parse-missing {a log missing one measurement fails and names it} -body {
-    stage_delay::parse_log [case missing]
-} -returnCodes error -match glob -result "*measurement fall_delay is missing*"
-
-test parse-missing-error {the ngspice error of a failed measure is reported} -body {
-    stage_delay::parse_log [case missing]
-} -returnCodes error -match glob -result "*ngspice reported: Error: measure*fall_delay*"
-
-test parse-missing-quiet {a measurement missing without any error still fails} -body {
-    stage_delay::parse_log [string map {"rise_delay = 1.298801e-08\n" ""} [case good]]
-} -returnCodes error -result "stage_delay: measurement rise_delay is missing"
-
-test parse-garbled-number {a garbled number fails} -body {
-    stage_delay::parse_log [case garbled_number]
-} -returnCodes error -result "stage_delay: measurement rise_delay has a garbled number: 1.29880.1e-08"
-
-test parse-nan {a NaN delay fails as a garbled number} -body {
-    stage_delay::parse_log [string map {"= 1.298801e-08\n" "= nan\n"} [case good]]
-} -returnCodes error -match glob -result "*rise_delay has a garbled number: nan*"
-
-test parse-garbled-line {a result line without an equals sign fails} -body {
-    stage_delay::parse_log [case garbled_line]
-} -returnCodes error -match glob -result "*garbled result line: fall_delay 1.295271e-08*"
-
-test parse-zero {a zero delay fails} -body {
-    stage_delay::parse_log [case zero]
+test parse-zero {a zero delay fails, both delays must be positive} -body {
+    bench::parse_log $stage_delay::spec [case zero]
 } -returnCodes error -match glob -result "*fall_delay is not positive*"
 
-test parse-twice {a measurement printed twice fails} -body {
-    stage_delay::parse_log [string map {"rise_delay = 1.298801e-08\n" "rise_delay = 1.298801e-08\nrise_delay = 1.3e-08\n"} [case good]]
-} -returnCodes error -match glob -result "*rise_delay is printed twice*"
+test parse-missing {a log missing one measurement fails and names it} -body {
+    bench::parse_log $stage_delay::spec [case missing]
+} -returnCodes error -match glob -result "*measurement fall_delay is missing*"
 
-test parse-cut-short {a log that stops inside the results fails} -body {
-    stage_delay::parse_log [case cut_short]
-} -returnCodes error -match glob -result "*the run was cut short*"
-
-test parse-empty {an empty log fails} -body {
-    stage_delay::parse_log ""
-} -returnCodes error -match glob -result "*no results block*"
-
-# Reject failed runs
-
-test judge-failed {a failed ngspice run fails with its status and error} -body {
-    stage_delay::judge_run [case failed] 1
-} -returnCodes error -match glob -result "*exited with status 1*Could not find include file*"
-
-test parse-failed {a failed run's log fails even with status 0} -body {
-    stage_delay::parse_log [case failed]
-} -returnCodes error -match glob -result "*ngspice reported: Error: Could not find include file*no results block*"
-
-test judge-killed {a killed run fails even with a good log} -body {
-    stage_delay::judge_run [case good] "was killed by SIGKILL"
-} -returnCodes error -result "stage_delay: ngspice was killed by SIGKILL"
+test spec-deck {the deck prints exactly the measurements of the spec between its markers} -body {
+    set deck [bench::read_text test $stage_delay::template]
+    regexp {echo stage_delay_results_begin\n(.*)\necho stage_delay_results_end} $deck -> block
+    regsub -all {print } $block {} block
+    list [lsort [split $block \n]] [lsort [dict get $stage_delay::spec measurements]]
+} -result {{fall_delay rise_delay} {fall_delay rise_delay}}
 
 # Check the chain comparison, 20 stages of 10 ns against 200 ns
 
@@ -131,17 +95,12 @@ test chain-default-tolerance {the runner's tolerance is 10%} -body {
 
 test deck-expanded {the deck template expands with no field left} -body {
     set point [stage_delay::point tt_cold mos_tt -40 0.9 1]
-    set deck [stage_delay::expand [stage_delay::read_text $stage_delay::template] \
-        [stage_delay::deck_values $point]]
+    set deck [stage_delay::deck $point]
     list [regexp {\$\{[A-Za-z_]} $deck] \
         [string match "*.lib cornerMOSlv.lib mos_tt\n.temp -40\n*" $deck] \
         [string match "*val=0.45 rise=1 targ v(out) val=0.45 rise=1*" $deck] \
         [string match "*set num_threads=1*" $deck]
 } -result {0 1 1 1}
-
-test deck-unknown-field {a template field the runner does not set fails} -body {
-    stage_delay::expand "vsense vsense 0 DC \${supply} \${missing}" {supply 0.9}
-} -returnCodes error -result "stage_delay: deck template uses missing, which the runner does not set"
 
 test stages-one {one stage under test runs from in to out} -body {
     stage_delay::stage_lines 1
@@ -158,13 +117,21 @@ test point-name {a point is named by corner and supply} -body {
 
 # Parse the command line
 
-test arguments-default {the runner runs 4 jobs without comparison by default} -body {
+test arguments-default {the runner runs 4 jobs on the schematic without comparison by default} -body {
     stage_delay::parse_arguments {}
-} -result {jobs 4 compare 0}
+} -result {jobs 4 compare 0 netlist schematic}
 
 test arguments-given {the options are read} -body {
-    stage_delay::parse_arguments {--compare --jobs 2}
-} -result {jobs 2 compare 1}
+    stage_delay::parse_arguments {--compare --jobs 2 --netlist extracted}
+} -result {jobs 2 compare 1 netlist extracted}
+
+test arguments-bad-netlist {a netlist other than schematic or extracted fails} -body {
+    stage_delay::parse_arguments {--netlist layout}
+} -returnCodes error -result "stage_delay: --netlist takes schematic or extracted, not layout"
+
+test arguments-netlist-value {--netlist without a value fails} -body {
+    stage_delay::parse_arguments {--netlist}
+} -returnCodes error -match glob -result "stage_delay: --netlist needs a value*"
 
 test arguments-bad-jobs {a job count of zero fails} -body {
     stage_delay::parse_arguments {--jobs 0}
@@ -173,6 +140,28 @@ test arguments-bad-jobs {a job count of zero fails} -body {
 test arguments-unknown {an unknown argument fails} -body {
     stage_delay::parse_arguments {--fast}
 } -returnCodes error -match glob -result "*unknown argument --fast*"
+
+# Choose the netlist
+
+test netlist-schematic {the schematic netlist is the one mistyrail writes} -body {
+    lassign [stage_delay::select_netlist schematic] path hint
+    list [file tail [file dirname $path]] [file tail $path] $hint \
+        [file tail $stage_delay::netlist]
+} -result {netlist dl_stage.spice {tclsh tool/mistyrail.tcl netlist} dl_stage.spice}
+
+test netlist-extracted {the extracted netlist is the one signoff extract writes, and the deck uses it} -body {
+    lassign [stage_delay::select_netlist extracted] path hint
+    set deck [stage_delay::deck [stage_delay::point tt_cold mos_tt -40 0.9 1]]
+    stage_delay::select_netlist schematic
+    list [file tail [file dirname $path]] [file tail $path] $hint \
+        [string match "*.include \"$path\"*" $deck]
+} -result {extracted dl_stage.spice {signoff extract signoff/controller.toml dl_stage} 1}
+
+test netlist-extracted-missing {a missing extracted netlist fails and names signoff extract} -body {
+    lassign [stage_delay::select_netlist extracted] path hint
+    stage_delay::select_netlist schematic
+    bench::require_netlist stage_delay [file join [temporaryDirectory] dl_stage.spice] $hint
+} -returnCodes error -match glob -result "stage_delay: *dl_stage.spice is missing, run `signoff extract signoff/controller.toml dl_stage` first"
 
 # Report and exit non-zero on any failure
 set failed $::tcltest::numTests(Failed)
