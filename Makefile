@@ -1,21 +1,38 @@
 # misty-rail build and test
 #
 # make        build every netlist and layout for the default rail
-# make test   run the unit tests and both sign-off runs
+# make test   run the unit tests, the benches and both sign-off runs
 
 TCLSH ?= tclsh
+JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test unit signoff clean
+CELLS = dl_stage sample_dff
+
+.PHONY: all extract bench test unit signoff clean
 
 # Build netlists and layouts
 all:
 	$(TCLSH) tool/mistyrail.tcl all
 
-# Run every test, then both sign-off runs, and fail if any failed
+# Extract the drawn cells with their wiring capacitance
+extract: all
+	signoff extract signoff/controller.toml $(CELLS)
+
+# Run the cell benches on the schematic and the extracted netlists
+bench: extract
+	$(TCLSH) bench/stage_delay.tcl --jobs $(JOBS) --compare
+	$(TCLSH) bench/stage_delay.tcl --jobs $(JOBS) --compare --netlist extracted
+	$(TCLSH) bench/sample_dff.tcl --jobs $(JOBS) --compare
+	$(TCLSH) bench/sample_dff.tcl --jobs $(JOBS) --compare --netlist extracted
+
+# Run every test, the benches, then both sign-off runs, and fail if any failed
 test: all
 	@status=0; \
 	$(TCLSH) tests/all.tcl || status=1; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory bench || status=1; \
+	echo "benches took $$(( $$(date +%s) - start )) s wall time"; \
 	for config in controller bitcell; do \
 	  start=$$(date +%s); \
 	  signoff run signoff/$$config.toml || status=1; \

@@ -6,7 +6,8 @@ the delay line, at the six controller corners and at 0.75, 0.9 and 1.0 V
 on vsense. Its figures replace the probe figures for L = 3 um in the
 misty-rail architecture (section Budgets, Delay line). A second mode
 simulates a chain of 20 stages once and checks it against 20 times the
-single-stage delay.
+single-stage delay. The bench runs the schematic netlist by default and
+the netlist extracted from the layout on request.
 
 Set-up
 ------
@@ -88,12 +89,20 @@ repository.
    * - ``--compare``
      - Also runs the 20-stage chain at tt_cold and tt_hot and the extra
        tt row at 27 C, checks the chain and prints the probe comparison.
+   * - ``--netlist schematic``
+     - Simulates build/netlist/dl_stage.spice. This is the default.
+   * - ``--netlist extracted``
+     - Simulates build/extracted/dl_stage.spice, the flat netlist that
+       ``signoff extract signoff/controller.toml dl_stage`` writes from
+       the layout, with the wiring capacitance. The runner stops with a
+       message that names that command when the file is missing.
 
 The runner needs ``PDK_ROOT`` and sets ``PDK=ihp-sg13g2`` for ngspice
 itself. Each ngspice process runs on one thread. The runner expands the
 deck template bench/stage_delay.sp for each point and gives each point
 its own folder under build/bench/stage_delay/, with the deck, a copy of
-the kit's .spiceinit and the ngspice log. It prints a line as each run
+the kit's .spiceinit and the ngspice log. The extracted netlist runs in
+build/bench/stage_delay_extracted/ instead. It prints a line as each run
 starts and ends, then the tables.
 
 .. list-table::
@@ -109,15 +118,23 @@ starts and ends, then the tables.
    * - build/bench/stage_delay_compare.rst
      - The two comparison tables, written only with ``--compare``
 
+The extracted netlist writes the same files with ``_extracted`` after
+``stage_delay``.
+
 The runner stops with a message and a non-zero exit when ngspice exits
 with an error status, prints an error line, is killed, or leaves a log
 without its closing results line. It also stops when a measurement is
 missing, printed twice, garbled or not positive. It then writes no
-table. You run the tests of this parsing and checking code, which need
-no simulator, with
+table. The runner sets no time limit on a run. A run that hangs is left
+for ngspice to end, and you stop the runner yourself if you must.
+
+The parsing, the run folders and the pool of runs are shared with the
+sample flop bench. You run their tests and those of this bench's own
+code, which need no simulator, with
 
 ::
 
+    tclsh tests/ngspice.test
     tclsh tests/stage_delay.test
 
 Results
@@ -154,6 +171,77 @@ rising and one falling inverter output. Temperature moves the delay
 about as much as process at 0.75 V and more at 1.0 V. At every supply
 ff_hot is slower than ss_cold, so ss_hot is the slowest corner of the
 line and ff_cold the fastest.
+
+Extracted netlist
+-----------------
+
+With ``--netlist extracted`` the bench runs the netlist that Magic
+extracts from the dl_stage layout. It holds the drawn source and drain
+areas and 3.2 fF of wiring capacitance in all between the stage's nets,
+which the schematic lacks. The stage is placed and loaded as before, and
+each instance carries its own wiring. You extract the drawn layout and
+run the bench on it with
+
+::
+
+    signoff extract signoff/controller.toml dl_stage
+    tclsh bench/stage_delay.tcl --netlist extracted --compare
+
+Mean of the rise and fall delay of one extracted stage, in ns, with the
+schematic figures of the Results section beside them.
+
+=======  ==================  ==================  =================  =================  =================  =================
+Corner   0.75 V schematic    0.75 V extracted    0.9 V schematic    0.9 V extracted    1.0 V schematic    1.0 V extracted
+=======  ==================  ==================  =================  =================  =================  =================
+tt_cold  12.97               13.42               9.28               9.56               7.87               8.09
+tt_hot   17.88               18.43               13.99              14.38              12.28              12.62
+ss_cold  15.51               16.14               10.47              10.84              8.65               8.94
+ss_hot   20.73               21.47               15.61              16.11              13.46              13.87
+ff_cold  10.99               11.31               8.28               8.50               7.19               7.37
+ff_hot   15.69               16.10               12.68              13.00              11.32              11.59
+=======  ==================  ==================  =================  =================  =================  =================
+
+Rise and fall delay of one extracted stage, in ns.
+
+=======  ===========  ===========  ==========  ==========  ==========  ==========
+Corner   0.75 V rise  0.75 V fall  0.9 V rise  0.9 V fall  1.0 V rise  1.0 V fall
+=======  ===========  ===========  ==========  ==========  ==========  ==========
+tt_cold  13.43        13.40        9.57        9.55        8.10        8.08
+tt_hot   18.46        18.41        14.40       14.36       12.63       12.60
+ss_cold  16.16        16.12        10.85       10.82       8.95        8.92
+ss_hot   21.50        21.44        16.13       16.09       13.89       13.86
+ff_cold  11.33        11.30        8.51        8.49        7.38        7.37
+ff_hot   16.12        16.07        13.01       12.98       11.61       11.58
+=======  ===========  ===========  ==========  ==========  ==========  ==========
+
+The extracted stage is 2.4 to 4.0% slower than the schematic one, least
+at ff_hot and 1.0 V and most at ss_cold and 0.75 V. The order of the
+corners is unchanged.
+
+With ``--compare`` the extracted chain of 20 stages agrees with 20
+extracted single stages as closely as the schematic chain does.
+
+=======  ===============  ==========  =====
+Corner   20 x stage (ns)  Chain (ns)  Ratio
+=======  ===============  ==========  =====
+tt_cold  191.2            191.3       1.001
+tt_hot   287.7            287.8       1.000
+=======  ===============  ==========  =====
+
+Against the probe figures the extracted stage lies 2.4 to 3.6% above
+them, where the schematic stage lay within 0.4%.
+
+=======  ============  ============  =====  ===========  ===========  =====
+Corner   Probe 0.75 V  Bench 0.75 V  Ratio  Probe 1.0 V  Bench 1.0 V  Ratio
+=======  ============  ============  =====  ===========  ===========  =====
+tt_27c   302           312.3         1.034  192          197.3        1.028
+tt_cold  259           268.3         1.036  158          161.9        1.024
+ss_hot   415           429.4         1.035  270          277.5        1.028
+=======  ============  ============  =====  ===========  ===========  =====
+
+For the reach limits the extracted stage gives 20 x 21.47 = 429.4 ns at
+ss_hot and 0.75 V, 14% below the 500 ns limit, and 20 x 7.37 = 147.4 ns
+at ff_cold and 1.0 V, 18% above the 125 ns limit.
 
 Chain of 20 stages
 ------------------
@@ -232,13 +320,50 @@ The run that made these figures
 An earlier run of the same command gave the same delays to the last
 printed digit.
 
+After the runner moved its shared parts to the common ngspice runner and
+lost its time limit, the same command gave the same schematic figures to
+the last printed digit. The extracted figures come from the runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - Value
+   * - Extraction
+     - ``signoff extract signoff/controller.toml dl_stage``, from the top
+       of the repository, on the layout that ``tclsh tool/mistyrail.tcl
+       layout`` had drawn
+   * - Schematic command
+     - ``tclsh bench/stage_delay.tcl --compare``, with
+       ``PDK_ROOT=/opt/pdk``
+   * - Date, as printed by ``date``
+     - Tue Dec 22 21:53:15 UTC 2026
+   * - Schematic, 18-point table
+     - 3.1 s of wall time, one run 0.5 to 0.9 s (median 0.6 s)
+   * - Schematic, comparison with 5 runs
+     - 23.4 s of wall time, 26.5 s for the whole command
+   * - Extracted command
+     - ``tclsh bench/stage_delay.tcl --netlist extracted --compare``,
+       with ``PDK_ROOT=/opt/pdk``
+   * - Date, as printed by ``date``
+     - Tue Dec 22 21:57:37 UTC 2026
+   * - Simulator
+     - ngspice-45, 4 processes at once, one thread each
+   * - Extracted, 18-point table
+     - 3.5 s of wall time, one run 0.6 to 1.0 s (median 0.7 s)
+   * - Extracted, comparison with 5 runs
+     - 28.2 s of wall time, 31.8 s for the whole command
+
 What was run and what was not
 -----------------------------
 
-The bench ran the schematic netlist of dl_stage only. It did not run
-the layout-extracted netlist, so wiring capacitance is not in these
-figures. It ran the nominal models of the six corners and the extra tt
-row at 27 C, without mismatch and without the skewed corners sf and fs.
+The bench ran the schematic netlist of dl_stage and the netlist
+extracted from its layout. The extracted wiring capacitance is Magic's
+nominal figure at every corner. The bench did not scale it to the wcs
+and bcs corners that the controller limits name for ss and ff. It ran
+the nominal models of the six corners and the extra tt row at 27 C,
+without mismatch and without the skewed corners sf and fs.
 The supply was an ideal source at 0.75, 0.9 and 1.0 V, with no ripple.
 The chain was run at 0.9 V only. The 1 um rows of the probe table were
 not run.

@@ -3,11 +3,8 @@
 # Each test copies the tool, templates and generators into a scratch tree,
 # damages the copy where the case needs it, and runs the command there.
 
-package require tcltest
-namespace import ::tcltest::*
-configure -verbose {start pass error}
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set tclsh [info nameofexecutable]
 

@@ -7,14 +7,8 @@
 #
 # Usage: tclsh tests/stage_delay.test
 
-package require Tcl 8.6
-package require tcltest 2.5
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
-# Print each test as it starts, passes or fails
-configure -verbose {start pass error}
-
-set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 
 # Load the runner without running it
@@ -140,6 +134,20 @@ test arguments-bad-jobs {a job count of zero fails} -body {
 test arguments-unknown {an unknown argument fails} -body {
     stage_delay::parse_arguments {--fast}
 } -returnCodes error -match glob -result "*unknown argument --fast*"
+
+# Check the corners against the controller limits
+
+test corners-limits {the six corners are those of the controller limits} -body {
+    set text [bench::read_text test [file join $root signoff controller.limits.toml]]
+    set found {}
+    foreach block [regexp -all -inline {\[\[corner\]\][^\[]*} $text] {
+        regexp {name = "(\w+)"} $block -> name
+        regexp {process = "(\w+)"} $block -> process
+        regexp {temp = (-?\d+)} $block -> temp
+        lappend found $name [list mos_$process $temp]
+    }
+    expr {$found eq [lrange $stage_delay::corners 0 end]}
+} -result 1
 
 # Choose the netlist
 

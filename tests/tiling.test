@@ -5,11 +5,8 @@
 # delay line abuts dl_stage cells and the sample block sample_dff cells.
 # Needs build/layout/, which `make` writes.
 
-package require tcltest
-namespace import ::tcltest::*
-configure -verbose {start pass error}
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set layouts [file join $root build layout]
 set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 

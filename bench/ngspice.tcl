@@ -1,0 +1,403 @@
+# Shared ngspice runner
+#
+# The parts that every bench runner in bench/ shares: files, deck
+# expansion, the kit and simulator checks, run folders with the kit's
+# .spiceinit, log parsing and a pool of parallel ngspice runs.
+#
+# A runner describes its bench in a dictionary, its spec:
+#
+#   name          bench name, the prefix of every message and of the
+#                 NAME_results_begin and NAME_results_end markers
+#   measurements  names the deck prints between the markers
+#   positive      those of them that must be greater than zero
+#   deck          command prefix that returns the deck text of a point
+#   accept        command prefix that takes a point and its measurements,
+#                 returns its result and a summary line, or fails
+#
+# A point is a dictionary with at least a name, which names its run
+# folder, and a label for the progress lines. The pool runs each point
+# in its own folder, with the deck as NAME.sp, a copy of the kit's
+# .spiceinit and the log ngspice.log. It sets no time limit, so a stuck
+# run is left for ngspice to end.
+
+package require Tcl 8.6
+
+namespace eval bench {
+    variable pool
+}
+
+# Report an error and stop
+proc bench::fail {name message} {
+    return -code error -errorcode [list BENCH $name] "$name: $message"
+}
+
+# Print one progress line
+proc bench::say {name message} {
+    puts stdout "$name: $message"
+    flush stdout
+}
+
+# Read a whole file
+proc bench::read_text {name path} {
+    if {![file readable $path]} {
+        fail $name "$path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write a file by way of a scratch copy
+proc bench::write_text {path text} {
+    file mkdir [file dirname $path]
+    set scratch $path.partial
+    set channel [open $scratch w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $scratch $path
+}
+
+# Expand the ${name} fields of a deck template
+#
+# Only ${name} is replaced, so ngspice's own $ syntax would pass through.
+# Comment lines are left as they are, so a header may name ${name} as
+# text. Every field on the other lines must have a value.
+proc bench::expand {name text values} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\*} $line]} {
+            lappend lines $line
+            continue
+        }
+        set mapping {}
+        foreach field [lsort -unique [regexp -all -inline {\$\{[A-Za-z_][A-Za-z0-9_]*\}} $line]] {
+            set field_name [string range $field 2 end-1]
+            if {![dict exists $values $field_name]} {
+                fail $name "deck template uses $field_name, which the runner does not set"
+            }
+            lappend mapping $field [dict get $values $field_name]
+        }
+        lappend lines [string map $mapping $line]
+    }
+    return [join $lines \n]
+}
+
+# Check that a netlist exists
+#
+# The hint is the command that writes it.
+proc bench::require_netlist {name netlist hint} {
+    if {![file readable $netlist]} {
+        fail $name "$netlist is missing, run `$hint` first"
+    }
+}
+
+# Check the kit, the models, the netlist, the template and ngspice
+#
+# Returns the path of the kit's .spiceinit.
+proc bench::check_setup {name kit template netlist hint} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail $name "PDK_ROOT is not set, so kit $kit cannot be found"
+    }
+    set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
+    set models [file join $::env(PDK_ROOT) $kit libs.tech ngspice models cornerMOSlv.lib]
+    foreach path [list $spiceinit $models] {
+        if {![file readable $path]} {
+            fail $name "kit file $path is missing"
+        }
+    }
+    require_netlist $name $netlist $hint
+    if {![file readable $template]} {
+        fail $name "deck template $template is missing"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        fail $name "ngspice is not on PATH"
+    }
+    return $spiceinit
+}
+
+# Read the ngspice version
+proc bench::ngspice_version {name} {
+    catch {exec ngspice --version < /dev/null} text
+    if {![regexp {ngspice-[0-9A-Za-z.+-]+} $text version]} {
+        fail $name "cannot read the ngspice version from: [string range $text 0 200]"
+    }
+    return $version
+}
+
+# Write the deck and the kit's .spiceinit into a fresh run folder
+proc bench::prepare {name folder deck spiceinit} {
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder $name.sp] $deck
+    file copy -force $spiceinit [file join $folder .spiceinit]
+}
+
+# Check a number as ngspice prints it
+proc bench::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# Parse one ngspice log into its measurements, in SI units
+#
+# Every problem found is listed in one message: ngspice error lines,
+# a missing or unclosed results block, a garbled line inside it, and a
+# missing, repeated, unexpected or garbled measurement, or one that the
+# spec wants positive and is not.
+proc bench::parse_log {spec text} {
+    set name [dict get $spec name]
+    set measurements [dict get $spec measurements]
+    set positive [dict get $spec positive]
+    set problems {}
+    set lines [split $text \n]
+
+    # Find ngspice errors anywhere in the log
+    foreach line $lines {
+        if {[regexp -nocase {^\s*(error\M|fatal)|simulation\(s\) aborted|timestep too small} $line]} {
+            lappend problems "ngspice reported: [string trim $line]"
+        }
+    }
+
+    # Find the results block
+    set begin [lsearch -exact $lines ${name}_results_begin]
+    set end [lsearch -exact $lines ${name}_results_end]
+    set values [dict create]
+    set seen {}
+    if {$begin < 0} {
+        lappend problems "log has no results block, the deck did not reach its measurements"
+    } elseif {$end < $begin} {
+        lappend problems "results block is not closed, the run was cut short"
+    } else {
+
+        # Read name = number lines
+        foreach line [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]] {
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> measurement value]} {
+                lappend problems "garbled result line: [string trim $line]"
+                continue
+            }
+            if {$measurement ni $measurements} {
+                lappend problems "unexpected result $measurement"
+                continue
+            }
+            if {$measurement in $seen} {
+                lappend problems "measurement $measurement is printed twice"
+                continue
+            }
+            lappend seen $measurement
+            if {![is_number $value]} {
+                lappend problems "measurement $measurement has a garbled number: $value"
+                continue
+            }
+            if {$measurement in $positive && $value <= 0} {
+                lappend problems "measurement $measurement is not positive: $value"
+                continue
+            }
+            dict set values $measurement $value
+        }
+    }
+
+    # Demand every measurement
+    if {$begin >= 0 && $end > $begin} {
+        foreach measurement $measurements {
+            if {$measurement ni $seen} {
+                lappend problems "measurement $measurement is missing"
+            }
+        }
+    }
+
+    if {[llength $problems] > 0} {
+        fail $name [join $problems \n]
+    }
+    return $values
+}
+
+# Judge one finished run from its exit status and log
+#
+# The status is an exit code, or a phrase such as "was killed by SIGKILL".
+proc bench::judge_run {spec text status} {
+    if {$status ne "0"} {
+        set reasons {}
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*(error\M|fatal)} $line]} {
+                lappend reasons [string trim $line]
+            }
+        }
+        if {[string is integer -strict $status]} {
+            set message "ngspice exited with status $status"
+        } else {
+            set message "ngspice $status"
+        }
+        if {[llength $reasons] > 0} {
+            append message ":\n" [join $reasons \n]
+        }
+        fail [dict get $spec name] $message
+    }
+    return [parse_log $spec $text]
+}
+
+# Start one ngspice process in the point's folder
+#
+# ngspice reads .spiceinit from its working folder, so change into the
+# folder just long enough to start the process.
+proc bench::start_run {point} {
+    variable pool
+    set name [dict get $pool(spec) name]
+    set folder [file join $pool(folder) [dict get $point name]]
+
+    set here [pwd]
+    cd $folder
+    try {
+        set channel [open |[list ngspice -b $name.sp < /dev/null 2>@1] r]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -blocking 0
+    set log [open [file join $folder ngspice.log] w]
+
+    set pool($channel) [dict create point $point log $log start [clock milliseconds]]
+    fileevent $channel readable [list [namespace current]::collect $channel]
+    incr pool(running)
+    say $name "start [dict get $point name] ([dict get $point label])"
+}
+
+# Copy a run's output into its log and finish it at the end
+proc bench::collect {channel} {
+    variable pool
+    set state $pool($channel)
+    puts -nonewline [dict get $state log] [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+
+    # Read the exit status
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS { set status [lindex $code 2] }
+            CHILDKILLED { set status "was killed by [lindex $code 2]" }
+            default { set status $message }
+        }
+    }
+    close [dict get $state log]
+    unset pool($channel)
+    finish [dict get $state point] $status \
+        [expr {([clock milliseconds] - [dict get $state start]) / 1000.0}]
+}
+
+# Judge a finished run and record its result
+proc bench::finish {point status seconds} {
+    variable pool
+    set spec $pool(spec)
+    set name [dict get $spec name]
+    set point_name [dict get $point name]
+    set log [file join $pool(folder) $point_name ngspice.log]
+    incr pool(running) -1
+    incr pool(finished)
+    set count "$pool(finished)/$pool(total)"
+
+    # Judge the log, then let the runner check the figures
+    set failed [catch {
+        set values [judge_run $spec [read_text $name $log] $status]
+        lassign [{*}[dict get $spec accept] $point $values] result summary
+    } message]
+
+    if {$failed} {
+        regsub "^$name: " $message {} message
+        say $name "FAIL $point_name ($count) after [format %.1f $seconds] s"
+        lappend pool(failures) "$point_name (log $log):\n$message"
+    } else {
+        dict set result seconds $seconds
+        dict set pool(results) $point_name $result
+        say $name [format "done %s (%s) in %.1f s, %s" $point_name $count $seconds $summary]
+    }
+    set pool(event) 1
+}
+
+# Run points with up to jobs processes at once
+#
+# Each point runs in its own folder under folder. After a failure no new
+# run starts, the running ones finish, and all failures are reported
+# together. Returns the results by point name and the wall time in s.
+proc bench::run_points {spec folder points jobs spiceinit} {
+    variable pool
+    set name [dict get $spec name]
+    array unset pool
+    set pool(spec) $spec
+    set pool(folder) $folder
+    set pool(running) 0
+    set pool(finished) 0
+    set pool(total) [llength $points]
+    set pool(results) [dict create]
+    set pool(failures) {}
+
+    # Write every deck before starting any run
+    foreach point $points {
+        set deck [{*}[dict get $spec deck] $point]
+        prepare $name [file join $folder [dict get $point name]] $deck $spiceinit
+    }
+
+    set waiting $points
+    set start [clock milliseconds]
+    while {[llength $waiting] > 0 || $pool(running) > 0} {
+        while {$pool(running) < $jobs && [llength $waiting] > 0
+                && [llength $pool(failures)] == 0} {
+            set waiting [lassign $waiting point]
+            start_run $point
+        }
+        if {$pool(running) == 0} {
+            break
+        }
+        vwait [namespace current]::pool(event)
+    }
+    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    if {[llength $pool(failures)] > 0} {
+        set skipped [expr {[llength $points] - $pool(finished)}]
+        fail $name "[llength $pool(failures)] of [llength $points] runs failed,\
+            $skipped not started:\n[join $pool(failures) \n\n]"
+    }
+    return [list $pool(results) $wall]
+}
+
+# Find the shortest, median and longest run time
+proc bench::run_times {results} {
+    set times [lsort -real [lmap {point_name result} $results {dict get $result seconds}]]
+    set middle [lindex $times [expr {[llength $times] / 2}]]
+    return [list [lindex $times 0] $middle [lindex $times end]]
+}
+
+# Format one reStructuredText simple table
+proc bench::rst_table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set text "$rule\n[rst_row $header $widths]\n$rule\n"
+    foreach row $rows {
+        append text [rst_row $row $widths] \n
+    }
+    append text "$rule\n"
+    return $text
+}
+
+# Format one row of a simple table
+proc bench::rst_row {row widths} {
+    set cells {}
+    foreach cell $row width $widths {
+        lappend cells [format %-${width}s $cell]
+    }
+    return [string trimright [join $cells "  "]]
+}

@@ -27,7 +27,18 @@ and you run the unit tests and both sign-off runs with
 
     make test
 
-`make` writes build/netlist/ (SPICE) and build/layout/ (Magic .mag and GDS). `make test` ends with the verdict of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test` and prints signoff/pending.
+`make` writes build/netlist/ (SPICE) and build/layout/ (Magic .mag and GDS). `make test` runs the tcltest files in tests/, extracts the drawn cells, runs the cell benches on the schematic and the extracted netlists, and ends with the verdict of each sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test` and prints signoff/pending.
+
+## Benches
+
+Each bench is an ngspice deck in bench/ with a tclsh runner that gives every run its own folder under build/bench/, with the kit's .spiceinit beside the deck and one ngspice thread. A runner stops with a message and a non-zero exit on any failed run or missing, garbled or out-of-range figure.
+
+| bench | measures | report |
+|---|---|---|
+| `tclsh bench/stage_delay.tcl [--compare] [--netlist extracted]` | delay of one dl_stage in the line, six corners, 0.75, 0.9 and 1.0 V, and a 20-stage chain against 20 single stages | Stage delay bench |
+| `tclsh bench/sample_dff.tcl [--compare] [--netlist extracted]` | sampling on the falling edge and clock-to-q delay of sample_dff, six corners at 1.2 V, and a second measurement of clock to q from the waveform | Sample flop bench |
+
+The reports are in doc/, together with the cells guide, the design review table and the false set point study.
 
 ## Cells
 
