@@ -24,6 +24,91 @@ package require Tcl 8.6
 
 namespace eval bench {
     variable pool
+
+    # Copy the six corners of the controller limits
+    variable corners {
+        tt_cold {mos_tt -40}
+        tt_hot  {mos_tt 125}
+        ss_cold {mos_ss -40}
+        ss_hot  {mos_ss 125}
+        ff_cold {mos_ff -40}
+        ff_hot  {mos_ff 125}
+    }
+}
+
+# Name a cell's two netlists with the commands that write them
+proc bench::netlists {root cell} {
+    return [dict create \
+        schematic [list [file join $root build netlist $cell.spice] \
+            "tclsh tool/mistyrail.tcl netlist"] \
+        extracted [list [file join $root build extracted $cell.spice] \
+            "signoff extract signoff/controller.toml $cell"]]
+}
+
+# Pick a netlist and the command that writes it
+proc bench::select_netlist {name netlists kind} {
+    if {![dict exists $netlists $kind]} {
+        fail $name "--netlist takes schematic or extracted, not $kind"
+    }
+    return [dict get $netlists $kind]
+}
+
+# Parse a runner's command line
+proc bench::parse_arguments {name arguments} {
+    set options [dict create jobs 4 compare 0 netlist schematic]
+    set usage "usage: tclsh bench/$name.tcl \[--jobs N\] \[--compare\]\
+        \[--netlist schematic|extracted\]"
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        switch -- $word {
+            --jobs {
+                if {[llength $arguments] == 0} {
+                    fail $name "--jobs needs a value\n$usage"
+                }
+                set arguments [lassign $arguments value]
+                if {![string is integer -strict $value] || $value < 1} {
+                    fail $name "--jobs needs a positive integer, not $value"
+                }
+                dict set options jobs $value
+            }
+            --compare {
+                dict set options compare 1
+            }
+            --netlist {
+                if {[llength $arguments] == 0} {
+                    fail $name "--netlist needs a value\n$usage"
+                }
+                set arguments [lassign $arguments value]
+                if {$value ni {schematic extracted}} {
+                    fail $name "--netlist takes schematic or extracted, not $value"
+                }
+                dict set options netlist $value
+            }
+            default {
+                fail $name "unknown argument $word\n$usage"
+            }
+        }
+    }
+    return $options
+}
+
+# Start a bench run and name its outputs
+#
+# Names the run folder and the CSV, table and comparison files after the
+# netlist, removes those of an earlier run, and prints the set-up.
+proc bench::begin {name kind netlist build arguments} {
+    set run [expr {$kind eq "schematic" ? $name : "${name}_$kind"}]
+    set outputs [dict create \
+        folder [file join $build $run] \
+        csv [file join $build $run.csv] \
+        table [file join $build ${run}_table.rst] \
+        compare [file join $build ${run}_compare.rst]]
+    file delete -force {*}[dict values $outputs]
+
+    say $name "command: [join [list tclsh $::argv0 {*}$arguments]]"
+    say $name "[ngspice_version $name], PDK=$::env(PDK), PDK_ROOT=$::env(PDK_ROOT)"
+    say $name "netlist: $kind, $netlist"
+    return $outputs
 }
 
 # Report an error and stop

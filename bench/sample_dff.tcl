@@ -32,24 +32,13 @@ namespace eval sample_dff {
     variable kit ihp-sg13g2
 
     # Name each netlist with the command that writes it
-    variable netlists [dict create \
-        schematic [list [file join $root build netlist sample_dff.spice] \
-            "tclsh tool/mistyrail.tcl netlist"] \
-        extracted [list [file join $root build extracted sample_dff.spice] \
-            "signoff extract signoff/controller.toml sample_dff"]]
+    variable netlists [bench::netlists $root sample_dff]
 
     # Simulate the schematic unless told otherwise
     variable netlist [lindex [dict get $netlists schematic] 0]
 
-    # Copy the six corners of the controller limits
-    variable corners {
-        tt_cold {mos_tt -40}
-        tt_hot  {mos_tt 125}
-        ss_cold {mos_ss -40}
-        ss_hot  {mos_ss 125}
-        ff_cold {mos_ff -40}
-        ff_hot  {mos_ff 125}
-    }
+    # Run the six corners of the controller limits
+    variable corners $bench::corners
 
     # Run every corner at the controller's vdd
     variable supply 1.2
@@ -110,11 +99,9 @@ proc sample_dff::point {corner section temp {waves 0}} {
 proc sample_dff::select_netlist {kind} {
     variable netlists
     variable netlist
-    if {![dict exists $netlists $kind]} {
-        fail "--netlist takes schematic or extracted, not $kind"
-    }
-    set netlist [lindex [dict get $netlists $kind] 0]
-    return [dict get $netlists $kind]
+    set choice [bench::select_netlist sample_dff $netlists $kind]
+    set netlist [lindex $choice 0]
+    return $choice
 }
 
 # Write the deck of one point
@@ -416,45 +403,6 @@ proc sample_dff::table_csv {results corners kind} {
     return $text
 }
 
-# Parse the command line
-proc sample_dff::parse_arguments {arguments} {
-    set options [dict create jobs 4 compare 0 netlist schematic]
-    set usage "usage: tclsh bench/sample_dff.tcl \[--jobs N\] \[--compare\]\
-        \[--netlist schematic|extracted\]"
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments word]
-        switch -- $word {
-            --jobs {
-                if {[llength $arguments] == 0} {
-                    fail "--jobs needs a value\n$usage"
-                }
-                set arguments [lassign $arguments value]
-                if {![string is integer -strict $value] || $value < 1} {
-                    fail "--jobs needs a positive integer, not $value"
-                }
-                dict set options jobs $value
-            }
-            --compare {
-                dict set options compare 1
-            }
-            --netlist {
-                if {[llength $arguments] == 0} {
-                    fail "--netlist needs a value\n$usage"
-                }
-                set arguments [lassign $arguments value]
-                if {$value ni {schematic extracted}} {
-                    fail "--netlist takes schematic or extracted, not $value"
-                }
-                dict set options netlist $value
-            }
-            default {
-                fail "unknown argument $word\n$usage"
-            }
-        }
-    }
-    return $options
-}
-
 # Run the bench
 proc sample_dff::main {arguments} {
     variable build
@@ -464,7 +412,7 @@ proc sample_dff::main {arguments} {
     variable spec
     variable compare_corner
     variable waves_file
-    set options [parse_arguments $arguments]
+    set options [bench::parse_arguments sample_dff $arguments]
     set jobs [dict get $options jobs]
     set kind [dict get $options netlist]
     set comparing [dict get $options compare]
@@ -473,18 +421,11 @@ proc sample_dff::main {arguments} {
     set ::env(PDK) $kit
 
     # Name the outputs after the netlist
-    set run [expr {$kind eq "schematic" ? "sample_dff" : "sample_dff_$kind"}]
-    set folder [file join $build $run]
-    set csv [file join $build $run.csv]
-    set table_file [file join $build ${run}_table.rst]
-    set compare_file [file join $build ${run}_compare.rst]
-
-    # Remove the outputs of an earlier run
-    file delete -force $folder $csv $table_file $compare_file
-
-    say "command: [join [list tclsh $::argv0 {*}$arguments]]"
-    say "[bench::ngspice_version sample_dff], PDK=$::env(PDK), PDK_ROOT=$::env(PDK_ROOT)"
-    say "netlist: $kind, $netlist"
+    set outputs [bench::begin sample_dff $kind $netlist $build $arguments]
+    set folder [dict get $outputs folder]
+    set csv [dict get $outputs csv]
+    set table_file [dict get $outputs table]
+    set compare_file [dict get $outputs compare]
 
     # Run the six corners
     set points {}

@@ -31,24 +31,13 @@ namespace eval stage_delay {
     variable kit ihp-sg13g2
 
     # Name each netlist with the command that writes it
-    variable netlists [dict create \
-        schematic [list [file join $root build netlist dl_stage.spice] \
-            "tclsh tool/mistyrail.tcl netlist"] \
-        extracted [list [file join $root build extracted dl_stage.spice] \
-            "signoff extract signoff/controller.toml dl_stage"]]
+    variable netlists [bench::netlists $root dl_stage]
 
     # Simulate the schematic unless told otherwise
     variable netlist [lindex [dict get $netlists schematic] 0]
 
-    # Copy the six corners of the controller limits
-    variable corners {
-        tt_cold {mos_tt -40}
-        tt_hot  {mos_tt 125}
-        ss_cold {mos_ss -40}
-        ss_hot  {mos_ss 125}
-        ff_cold {mos_ff -40}
-        ff_hot  {mos_ff 125}
-    }
+    # Run the six corners of the controller limits
+    variable corners $bench::corners
 
     # Add ngspice's default temperature, outside the six corners
     variable extra_corners {
@@ -168,11 +157,9 @@ proc stage_delay::accept {point values} {
 proc stage_delay::select_netlist {kind} {
     variable netlists
     variable netlist
-    if {![dict exists $netlists $kind]} {
-        fail "--netlist takes schematic or extracted, not $kind"
-    }
-    set netlist [lindex [dict get $netlists $kind] 0]
-    return [dict get $netlists $kind]
+    set choice [bench::select_netlist stage_delay $netlists $kind]
+    set netlist [lindex $choice 0]
+    return $choice
 }
 
 # Look up one result by corner and supply
@@ -348,45 +335,6 @@ proc stage_delay::compare {results folder jobs spiceinit} {
     return $rst
 }
 
-# Parse the command line
-proc stage_delay::parse_arguments {arguments} {
-    set options [dict create jobs 4 compare 0 netlist schematic]
-    set usage "usage: tclsh bench/stage_delay.tcl \[--jobs N\] \[--compare\]\
-        \[--netlist schematic|extracted\]"
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments word]
-        switch -- $word {
-            --jobs {
-                if {[llength $arguments] == 0} {
-                    fail "--jobs needs a value\n$usage"
-                }
-                set arguments [lassign $arguments value]
-                if {![string is integer -strict $value] || $value < 1} {
-                    fail "--jobs needs a positive integer, not $value"
-                }
-                dict set options jobs $value
-            }
-            --compare {
-                dict set options compare 1
-            }
-            --netlist {
-                if {[llength $arguments] == 0} {
-                    fail "--netlist needs a value\n$usage"
-                }
-                set arguments [lassign $arguments value]
-                if {$value ni {schematic extracted}} {
-                    fail "--netlist takes schematic or extracted, not $value"
-                }
-                dict set options netlist $value
-            }
-            default {
-                fail "unknown argument $word\n$usage"
-            }
-        }
-    }
-    return $options
-}
-
 # Run the bench
 proc stage_delay::main {arguments} {
     variable build
@@ -395,7 +343,7 @@ proc stage_delay::main {arguments} {
     variable kit
     variable template
     variable spec
-    set options [parse_arguments $arguments]
+    set options [bench::parse_arguments stage_delay $arguments]
     set jobs [dict get $options jobs]
     set kind [dict get $options netlist]
     lassign [select_netlist $kind] netlist hint
@@ -403,18 +351,11 @@ proc stage_delay::main {arguments} {
     set ::env(PDK) $kit
 
     # Name the outputs after the netlist
-    set run [expr {$kind eq "schematic" ? "stage_delay" : "stage_delay_$kind"}]
-    set folder [file join $build $run]
-    set csv [file join $build $run.csv]
-    set table_file [file join $build ${run}_table.rst]
-    set compare_file [file join $build ${run}_compare.rst]
-
-    # Remove the outputs of an earlier run
-    file delete -force $folder $csv $table_file $compare_file
-
-    say "command: [join [list tclsh $::argv0 {*}$arguments]]"
-    say "[bench::ngspice_version stage_delay], PDK=$::env(PDK), PDK_ROOT=$::env(PDK_ROOT)"
-    say "netlist: $kind, $netlist"
+    set outputs [bench::begin stage_delay $kind $netlist $build $arguments]
+    set folder [dict get $outputs folder]
+    set csv [dict get $outputs csv]
+    set table_file [dict get $outputs table]
+    set compare_file [dict get $outputs compare]
 
     # Run the table
     set points {}

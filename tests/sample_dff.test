@@ -216,7 +216,7 @@ test deck-expanded {the deck expands with no field left, on one thread} -body {
 test deck-waves {the comparison deck writes v(clk) and v(q) once, in the same run} -body {
     set deck [sample_dff::deck [sample_dff::point tt_cold mos_tt -40 1]]
     list [regexp -all -line {^wrdata waves.txt v\(clk\) v\(q\)$} $deck] \
-        [regexp {tran 0.05n 1450n\n.*wrdata.*\necho sample_dff_results_begin} $deck]
+        [regexp {tran 0.01n 1450n\n.*wrdata.*\necho sample_dff_results_begin} $deck]
 } -result {1 1}
 
 test deck-bits {the runner's bits are those of the deck header} -body {
@@ -291,19 +291,19 @@ test netlist-extracted-missing {a missing extracted netlist fails and names sign
 # Parse the command line
 
 test arguments-default {the runner runs 4 jobs on the schematic without comparison by default} -body {
-    sample_dff::parse_arguments {}
+    bench::parse_arguments sample_dff {}
 } -result {jobs 4 compare 0 netlist schematic}
 
 test arguments-given {the options are read} -body {
-    sample_dff::parse_arguments {--netlist extracted --compare --jobs 3}
+    bench::parse_arguments sample_dff {--netlist extracted --compare --jobs 3}
 } -result {jobs 3 compare 1 netlist extracted}
 
 test arguments-bad-netlist {a netlist other than schematic or extracted fails} -body {
-    sample_dff::parse_arguments {--netlist layout}
+    bench::parse_arguments sample_dff {--netlist layout}
 } -returnCodes error -result "sample_dff: --netlist takes schematic or extracted, not layout"
 
 test arguments-unknown {an unknown argument fails} -body {
-    sample_dff::parse_arguments {--quick}
+    bench::parse_arguments sample_dff {--quick}
 } -returnCodes error -match glob -result "*unknown argument --quick*"
 
 # Report and exit non-zero on any failure

@@ -112,27 +112,27 @@ test point-name {a point is named by corner and supply} -body {
 # Parse the command line
 
 test arguments-default {the runner runs 4 jobs on the schematic without comparison by default} -body {
-    stage_delay::parse_arguments {}
+    bench::parse_arguments stage_delay {}
 } -result {jobs 4 compare 0 netlist schematic}
 
 test arguments-given {the options are read} -body {
-    stage_delay::parse_arguments {--compare --jobs 2 --netlist extracted}
+    bench::parse_arguments stage_delay {--compare --jobs 2 --netlist extracted}
 } -result {jobs 2 compare 1 netlist extracted}
 
 test arguments-bad-netlist {a netlist other than schematic or extracted fails} -body {
-    stage_delay::parse_arguments {--netlist layout}
+    bench::parse_arguments stage_delay {--netlist layout}
 } -returnCodes error -result "stage_delay: --netlist takes schematic or extracted, not layout"
 
 test arguments-netlist-value {--netlist without a value fails} -body {
-    stage_delay::parse_arguments {--netlist}
+    bench::parse_arguments stage_delay {--netlist}
 } -returnCodes error -match glob -result "stage_delay: --netlist needs a value*"
 
 test arguments-bad-jobs {a job count of zero fails} -body {
-    stage_delay::parse_arguments {--jobs 0}
+    bench::parse_arguments stage_delay {--jobs 0}
 } -returnCodes error -match glob -result "*--jobs needs a positive integer, not 0*"
 
 test arguments-unknown {an unknown argument fails} -body {
-    stage_delay::parse_arguments {--fast}
+    bench::parse_arguments stage_delay {--fast}
 } -returnCodes error -match glob -result "*unknown argument --fast*"
 
 # Check the corners against the controller limits
