@@ -92,11 +92,17 @@ proc bench::parse_arguments {name arguments} {
     return $options
 }
 
-# Start a bench run and name its outputs
+# Set up a bench run and name its outputs
 #
-# Names the run folder and the CSV, table and comparison files after the
-# netlist, removes those of an earlier run, and prints the set-up.
-proc bench::begin {name kind netlist build arguments} {
+# Checks the kit, the deck and the netlist, names the run folder and the
+# CSV, table and comparison files after the netlist, removes those of an
+# earlier run, and prints the set-up. Returns the output paths and the
+# kit's .spiceinit.
+proc bench::setup {name kit template netlist hint build options arguments} {
+    set spiceinit [check_setup $name $kit $template $netlist $hint]
+    set ::env(PDK) $kit
+
+    set kind [dict get $options netlist]
     set run [expr {$kind eq "schematic" ? $name : "${name}_$kind"}]
     set outputs [dict create \
         folder [file join $build $run] \
@@ -108,7 +114,18 @@ proc bench::begin {name kind netlist build arguments} {
     say $name "command: [join [list tclsh $::argv0 {*}$arguments]]"
     say $name "[ngspice_version $name], PDK=$::env(PDK), PDK_ROOT=$::env(PDK_ROOT)"
     say $name "netlist: $kind, $netlist"
+    dict set outputs spiceinit $spiceinit
     return $outputs
+}
+
+# Run the points of a table and print its wall times
+proc bench::run_table {name spec folder points jobs spiceinit} {
+    say $name "table: [llength $points] runs, $jobs at a time"
+    lassign [run_points $spec $folder $points $jobs $spiceinit] results wall
+    lassign [run_times $results] fastest middle slowest
+    say $name [format "table: %d runs took %.1f s of wall time, one run %.1f to %.1f s (median %.1f s)" \
+        [llength $points] $wall $fastest $slowest $middle]
+    return $results
 }
 
 # Report an error and stop

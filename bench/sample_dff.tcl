@@ -417,11 +417,10 @@ proc sample_dff::main {arguments} {
     set kind [dict get $options netlist]
     set comparing [dict get $options compare]
     lassign [select_netlist $kind] netlist hint
-    set spiceinit [bench::check_setup sample_dff $kit $template $netlist $hint]
-    set ::env(PDK) $kit
 
-    # Name the outputs after the netlist
-    set outputs [bench::begin sample_dff $kind $netlist $build $arguments]
+    # Check the set-up and name the outputs after the netlist
+    set outputs [bench::setup sample_dff $kit $template $netlist $hint $build $options $arguments]
+    set spiceinit [dict get $outputs spiceinit]
     set folder [dict get $outputs folder]
     set csv [dict get $outputs csv]
     set table_file [dict get $outputs table]
@@ -434,11 +433,7 @@ proc sample_dff::main {arguments} {
         lappend points [point $corner $section $temp \
             [expr {$comparing && $corner eq $compare_corner}]]
     }
-    say "table: [llength $points] runs, $jobs at a time"
-    lassign [bench::run_points $spec $folder $points $jobs $spiceinit] results wall
-    lassign [bench::run_times $results] fastest middle slowest
-    say [format "table: %d runs took %.1f s of wall time, one run %.1f to %.1f s (median %.1f s)" \
-        [llength $points] $wall $fastest $slowest $middle]
+    set results [bench::run_table sample_dff $spec $folder $points $jobs $spiceinit]
 
     # Print and write the table
     set names [dict keys $corners]

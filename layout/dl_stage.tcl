@@ -9,12 +9,7 @@
 #
 # Sizes come from the sizing file: dl_l, dl_wn, dl_wp.
 
-set length [draw::on_grid dl_l $dl_l]
-set nwidth [draw::on_grid dl_wn $dl_wn]
-set pwidth [draw::on_grid dl_wp $dl_wp]
-if {$nwidth < 0.3 || $pwidth < 0.3} {
-    error "dl_stage needs widths of at least 0.3 um for one contact"
-}
+lassign [draw::device_sizes dl_stage dl_l dl_wn dl_wp] length nwidth pwidth
 
 load $cell_name
 
@@ -35,15 +30,7 @@ set pitch [expr {$length + 0.95}]
 set width [expr {2 * $pitch}]
 
 # Draw the rails with their taps
-draw::rect m1 0 0 $width $rail
-draw::rect psd 0 0.03 $width 0.33
-draw::rect m1 0 [expr {$height - $rail}] $width $height
-draw::rect nsd 0 [expr {$height - 0.33}] $width [expr {$height - 0.03}]
-draw::rect nwell -0.24 $well_bottom [expr {$width + 0.24}] [expr {$height + 0.24}]
-for {set x 0.30} {$x < $width - 0.2} {set x [expr {$x + 0.50}]} {
-    draw::rect psc [expr {$x - 0.08}] 0.10 [expr {$x + 0.08}] 0.26
-    draw::rect nsc [expr {$x - 0.08}] [expr {$height - 0.26}] [expr {$x + 0.08}] [expr {$height - 0.10}]
-}
+draw::rails $width $height $rail $well_bottom
 
 # Draw one inverter at x0
 proc dl_inverter {x0 length nbottom ntop pbottom ptop nmid pmid gate_mid height} {

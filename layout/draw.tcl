@@ -51,6 +51,42 @@ proc draw::via1 {x y} {
     rect v1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
+# Check the device sizes of a row cell
+#
+# Takes the names of the sizing variables for length, NMOS width and PMOS
+# width, and returns their values, each on the grid and wide enough for
+# one contact.
+proc draw::device_sizes {cell length_name nwidth_name pwidth_name} {
+    set values {}
+    foreach name [list $length_name $nwidth_name $pwidth_name] {
+        upvar #0 $name value
+        lappend values [on_grid $name $value]
+    }
+    lassign $values length nwidth pwidth
+    if {$nwidth < 0.3 || $pwidth < 0.3} {
+        error "$cell needs widths of at least 0.3 um for one contact"
+    }
+    return $values
+}
+
+# Draw the rails of a row cell with their taps and well
+#
+# The vss rail runs along the bottom over a p-tap strip and the supply
+# rail along the top over an n-tap strip, both the whole cell wide, so
+# that abutted cells share them. The n-well reaches from well_bottom to
+# 0.24 um past the n-tap on every side (NW.e).
+proc draw::rails {width height rail well_bottom} {
+    rect m1 0 0 $width $rail
+    rect psd 0 0.03 $width 0.33
+    rect m1 0 [expr {$height - $rail}] $width $height
+    rect nsd 0 [expr {$height - 0.33}] $width [expr {$height - 0.03}]
+    rect nwell -0.24 $well_bottom [expr {$width + 0.24}] [expr {$height + 0.24}]
+    for {set x 0.30} {$x < $width - 0.2} {set x [expr {$x + 0.50}]} {
+        rect psc [expr {$x - 0.08}] 0.10 [expr {$x + 0.08}] 0.26
+        rect nsc [expr {$x - 0.08}] [expr {$height - 0.26}] [expr {$x + 0.08}] [expr {$height - 0.10}]
+    }
+}
+
 # Label a port on metal
 proc draw::port {name layer x1 y1 x2 y2 index} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]

@@ -14,12 +14,7 @@
 #
 # Sizes come from the sizing file: ff_l, ff_wn, ff_wp.
 
-set length [draw::on_grid ff_l $ff_l]
-set nwidth [draw::on_grid ff_wn $ff_wn]
-set pwidth [draw::on_grid ff_wp $ff_wp]
-if {$nwidth < 0.3 || $pwidth < 0.3} {
-    error "sample_dff needs widths of at least 0.3 um for one contact"
-}
+lassign [draw::device_sizes sample_dff ff_l ff_wn ff_wp] length nwidth pwidth
 
 load $cell_name
 
@@ -125,15 +120,7 @@ foreach chain $chains {
 set width [expr {$x - $chain_gap + $edge_to_contact}]
 
 # Draw the rails with their taps
-draw::rect m1 0 0 $width $rail
-draw::rect psd 0 0.03 $width 0.33
-draw::rect m1 0 [expr {$height - $rail}] $width $height
-draw::rect nsd 0 [expr {$height - 0.33}] $width [expr {$height - 0.03}]
-draw::rect nwell -0.24 $well_bottom [expr {$width + 0.24}] [expr {$height + 0.24}]
-for {set x 0.30} {$x < $width - 0.2} {set x [expr {$x + 0.50}]} {
-    draw::rect psc [expr {$x - 0.08}] 0.10 [expr {$x + 0.08}] 0.26
-    draw::rect nsc [expr {$x - 0.08}] [expr {$height - 0.26}] [expr {$x + 0.08}] [expr {$height - 0.10}]
-}
+draw::rails $width $height $rail $well_bottom
 
 # Paint the diffusion of both chains
 foreach span $spans {
