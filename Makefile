@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CELLS = dl_stage sample_dff
 
-.PHONY: all extract bench test unit signoff clean
+.PHONY: all extract bench benches test unit signoff clean
 
 # Build netlists and layouts
 all:
@@ -21,17 +21,21 @@ extract: all
 
 # Run the cell benches on the schematic and the extracted netlists
 bench: extract
+	$(MAKE) --no-print-directory benches
+
+# Run the benches on what is built already
+benches:
 	$(TCLSH) bench/stage_delay.tcl --jobs $(JOBS) --compare
 	$(TCLSH) bench/stage_delay.tcl --jobs $(JOBS) --compare --netlist extracted
 	$(TCLSH) bench/sample_dff.tcl --jobs $(JOBS) --compare
 	$(TCLSH) bench/sample_dff.tcl --jobs $(JOBS) --compare --netlist extracted
 
 # Run every test, the benches, then both sign-off runs, and fail if any failed
-test: all
+test: extract
 	@status=0; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	start=$$(date +%s); \
-	$(MAKE) --no-print-directory bench || status=1; \
+	$(MAKE) --no-print-directory benches || status=1; \
 	echo "benches took $$(( $$(date +%s) - start )) s wall time"; \
 	for config in controller bitcell; do \
 	  start=$$(date +%s); \
