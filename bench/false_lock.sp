@@ -1,7 +1,7 @@
 * False set point study
 *
-* Shows the hazard of the design review's finding 6 and the second
-* review's case 2 with the built cells. Twenty dl_stage cells at
+* Shows the hazard of the design review's findings 6 and 12 with the
+* built cells, with every stage's clear held at ground. Twenty dl_stage cells at
 * vsense = 0.75 V (tt, 27 C) delay each rising clock edge by about
 * 302 ns, and a sample_dff clocked by the same 4 MHz reference samples
 * tap 20 at each falling edge, 125 ns after the launch. The current edge
@@ -29,27 +29,27 @@ vclk clk 0 PULSE(0 1.2 0 0.5n 0.5n 124.5n 250n)
 vlaunch t0 0 PULSE(0 0.75 0 0.5n 0.5n 124.5n 250n)
 
 * Twenty stages to the decision tap
-x1 t0 t1 vsense 0 dl_stage
-x2 t1 t2 vsense 0 dl_stage
-x3 t2 t3 vsense 0 dl_stage
-x4 t3 t4 vsense 0 dl_stage
-x5 t4 t5 vsense 0 dl_stage
-x6 t5 t6 vsense 0 dl_stage
-x7 t6 t7 vsense 0 dl_stage
-x8 t7 t8 vsense 0 dl_stage
-x9 t8 t9 vsense 0 dl_stage
-x10 t9 t10 vsense 0 dl_stage
-x11 t10 t11 vsense 0 dl_stage
-x12 t11 t12 vsense 0 dl_stage
-x13 t12 t13 vsense 0 dl_stage
-x14 t13 t14 vsense 0 dl_stage
-x15 t14 t15 vsense 0 dl_stage
-x16 t15 t16 vsense 0 dl_stage
-x17 t16 t17 vsense 0 dl_stage
-x18 t17 t18 vsense 0 dl_stage
-x19 t18 t19 vsense 0 dl_stage
-x20 t19 t20 vsense 0 dl_stage
-x21 t20 t21 vsense 0 dl_stage
+x1 t0 t1 0 vsense 0 dl_stage
+x2 t1 t2 0 vsense 0 dl_stage
+x3 t2 t3 0 vsense 0 dl_stage
+x4 t3 t4 0 vsense 0 dl_stage
+x5 t4 t5 0 vsense 0 dl_stage
+x6 t5 t6 0 vsense 0 dl_stage
+x7 t6 t7 0 vsense 0 dl_stage
+x8 t7 t8 0 vsense 0 dl_stage
+x9 t8 t9 0 vsense 0 dl_stage
+x10 t9 t10 0 vsense 0 dl_stage
+x11 t10 t11 0 vsense 0 dl_stage
+x12 t11 t12 0 vsense 0 dl_stage
+x13 t12 t13 0 vsense 0 dl_stage
+x14 t13 t14 0 vsense 0 dl_stage
+x15 t14 t15 0 vsense 0 dl_stage
+x16 t15 t16 0 vsense 0 dl_stage
+x17 t16 t17 0 vsense 0 dl_stage
+x18 t17 t18 0 vsense 0 dl_stage
+x19 t18 t19 0 vsense 0 dl_stage
+x20 t19 t20 0 vsense 0 dl_stage
+x21 t20 t21 0 vsense 0 dl_stage
 
 * Flop on tap 20
 xflop t20 clk q vdd 0 sample_dff

@@ -5,7 +5,8 @@
 * under test follow, and one more stage loads the last of them, as a
 * stage sits in the 21-stage line. The bench measures the propagation
 * delay from the input of the first stage under test to the output of
-* the last, rising and falling, 50% to 50% of vsense.
+* the last, rising and falling, 50% to 50% of vsense. Every stage holds
+* its clear input at ground, as the line does while an edge runs.
 *
 * The runner bench/stage_delay.tcl fills in every ${...} field below. The
 * single-stage table has one stage under test, the comparison run 20.
@@ -24,20 +25,20 @@ vsense vsense 0 DC ${supply}
 vdrive drive 0 PULSE(0 ${supply} 5n 1n 1n ${width}n ${period}n)
 
 * Shape the input edge
-xshape drive in vsense 0 dl_stage
+xshape drive in 0 vsense 0 dl_stage
 
 * Place the stages under test
 ${stages}
 
 * Load the last stage under test
-xload out tail vsense 0 dl_stage
+xload out tail 0 vsense 0 dl_stage
 
 .control
 * Run each ngspice on one thread, the runner runs several at once
 set num_threads=1
 
-* Simulate, steps of 0.1 ns or shorter
-tran 0.1n ${stop}n
+* Simulate, steps of 0.1 ns or shorter from 0.75 V up
+tran ${step}n ${stop}n
 
 * Measure rise and fall delay
 meas tran rise_delay trig v(in) val=${half} rise=1 targ v(out) val=${half} rise=1

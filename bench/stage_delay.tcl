@@ -65,6 +65,9 @@ namespace eval stage_delay {
     # output that has not switched by then fails its measurement loudly.
     variable settle_ns_per_stage 60
 
+    # Set the time step at and above 0.75 V
+    variable step_ns 0.1
+
     # Describe the bench to the shared runner
     variable spec [dict create \
         name stage_delay \
@@ -95,7 +98,7 @@ proc stage_delay::stage_lines {count} {
     for {set index 1} {$index <= $count} {incr index} {
         set from [expr {$index == 1 ? "in" : "n[expr {$index - 1}]"}]
         set to [expr {$index == $count ? "out" : "n$index"}]
-        lappend lines "xdut$index $from $to vsense 0 dl_stage"
+        lappend lines "xdut$index $from $to 0 vsense 0 dl_stage"
     }
     return [join $lines \n]
 }
@@ -113,15 +116,31 @@ proc stage_delay::point {corner section temp supply stages} {
         temp $temp supply $supply stages $stages]
 }
 
+# Find how much slower a stage is than at 0.75 V, roughly
+#
+# Below 0.75 V the stage slows about as (V - 0.3 V)^-2, 137 ns at
+# 0.45 V at ss_cold against 15.5 ns at 0.75 V. The pulse and the time
+# step are stretched by this factor, so a sweep down to 0.45 V settles
+# without a 0.1 ns step over microseconds. A step of 0.9 ns at 0.45 V
+# moved the delay by less than 0.05%.
+proc stage_delay::slowdown {supply} {
+    if {![string is double -strict $supply] || $supply <= 0.35} {
+        fail "supply must be a number above 0.35 V, not $supply"
+    }
+    return [expr {max(1.0, ((0.75 - 0.3) / ($supply - 0.3)) ** 2)}]
+}
+
 # Fill in the deck fields of one point
 proc stage_delay::deck_values {point} {
     variable netlist
     variable settle_ns_per_stage
+    variable step_ns
     set supply [dict get $point supply]
     set stages [dict get $point stages]
+    set slowdown [slowdown $supply]
 
     # Hold the pulse high while the whole chain switches
-    set width [expr {$settle_ns_per_stage * ($stages + 2)}]
+    set width [expr {round($settle_ns_per_stage * $slowdown * ($stages + 2))}]
 
     return [dict create \
         section [dict get $point section] \
@@ -132,6 +151,7 @@ proc stage_delay::deck_values {point} {
         width $width \
         period [expr {2 * $width + 10}] \
         stop [expr {2 * $width + 5}] \
+        step [format %.3g [expr {$step_ns * $slowdown}]] \
         stages [stage_lines $stages]]
 }
 

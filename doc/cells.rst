@@ -16,6 +16,11 @@ adaptive pulse-train converter (Integrated Adaptive DC/DC Conversion
 with Adaptive Pulse-Train Technique for Low-Ripple Fast-Response
 Regulation, section 2).
 
+A small NMOS pulls the stage output to vss while clear is high. You
+drive clear at 1.2 V levels from the vdd domain, high from shortly
+after the sampling edge until the next rising edge of the reference
+clock, so the line holds no edge from an earlier period.
+
 .. list-table::
    :header-rows: 1
 
@@ -28,6 +33,9 @@ Regulation, section 2).
    * - out
      - output
      - stage output, metal1 at the right edge, at the height of in
+   * - clear
+     - input
+     - high pulls out to vss, metal2 strip over the vsense rail
    * - vsense
      - supply
      - top rail, metal1, ties the n-well
@@ -45,26 +53,44 @@ Regulation, section 2).
    * - inverter PMOS (two)
      - sg13_lv_pmos
      - 0.6 um (dl_wp)
-     - 3 um (dl_l)
+     - 3.02 um (dl_l)
    * - inverter NMOS (two)
      - sg13_lv_nmos
      - 0.3 um (dl_wn)
-     - 3 um (dl_l)
+     - 3.02 um (dl_l)
+   * - clear NMOS
+     - sg13_lv_nmos
+     - 0.15 um (dl_clear_w)
+     - 0.13 um (dl_clear_l)
 
 Each inverter is a horizontal NMOS under a horizontal PMOS with one
 vertical gate. The vss rail runs over a p-tap strip and the vsense rail
-over an n-tap strip. At the default sizes the stage is 7.9 um wide
-between its abutment edges and 2.94 um tall from rail edge to rail edge.
-The width grows with the gate length as 2 (L + 0.95) um. The generator
+over an n-tap strip.
+
+The clear NMOS sits right of the second inverter and shares the drain
+diffusion of its NMOS. Its diffusion narrows to 0.15 um under the gate,
+the kit's minimum, and is 0.3 um wide under the contacts. The gate rises
+past the out route to a poly contact with a via1 on top, and a metal2
+strap takes it up to the clear strip. The clear strip runs over the
+vsense rail the whole cell wide, so that clear runs along the row like
+a third rail.
+
+At dl_l 3.02 um the stage is 8.51 um wide between its abutment edges and
+2.94 um tall from rail edge to rail edge. The width grows with the gate
+lengths as 2 (dl_l + 0.95) + dl_clear_l + 0.44 um. The generator
 records the abutment box in the cell property abutment_um.
 
 You tile stages by plain abutment at that pitch. The output of one
-stage then meets the input of the next on metal1, and the rails, taps
-and well merge. The unit test tests/tiling.test abuts three stages in
-Magic and checks Magic's DRC and that the extracted stages chain. Do not
-mirror a stage against its neighbour. A trial with two mirrored copies
-failed the kit's KLayout deck at the join (Act.b and pSD.b), because the
-diffusion ends 0.07 um from the right edge.
+stage then meets the input of the next on metal1, the clear strips join
+into one metal2 line, and the rails, taps and well merge. The unit test
+tests/tiling.test abuts three stages in Magic and checks Magic's DRC,
+that the extracted stages chain, and that clear is one net along the
+row. A plain row of 21 abutted stages at dl_l 3.02 um passed the kit's
+KLayout DRC decks with no violation.
+
+Do not mirror a stage against its neighbour. A trial with two mirrored
+copies failed the kit's KLayout deck at the join (Act.b and pSD.b),
+because the diffusion ends 0.07 um from the right edge.
 
 sample_dff
 ----------
@@ -118,7 +144,8 @@ Sign-off figures
 ----------------
 
 These figures come from ``signoff run signoff/controller.toml --only
-drc,lvs,pex -v`` with signoff 1.6c on the default sizes. Area counts
+drc,lvs,pex -v`` with signoff 1.6c on the cells that ``tclsh
+tool/mistyrail.tcl all`` builds, where dl_l is 3.02 um. Area counts
 the n-well's 0.24 um overhang on each side. Wiring capacitance is
 Magic's extracted capacitance, without wire resistance.
 
@@ -132,9 +159,9 @@ Magic's extracted capacitance, without wire resistance.
      - Wiring capacitance
    * - dl_stage
      - no violation
-     - 4 devices and 4 ports match
-     - 26.648 um2
-     - 3.18 fF
+     - 5 devices and 5 ports match
+     - 28.588 um2
+     - 4.53 fF
    * - sample_dff
      - no violation
      - 20 devices and 5 ports match

@@ -69,6 +69,27 @@ proc draw::device_sizes {cell length_name nwidth_name pwidth_name} {
     return $values
 }
 
+# Check the sizes of a device narrower than its row
+#
+# Takes the names of the sizing variables for length and width, and the
+# row's diffusion width. Returns both values, each on the grid, the width
+# from the kit's 0.15 um minimum (Act.a) up to the row's width.
+proc draw::narrow_sizes {cell length_name width_name row_width} {
+    set values {}
+    foreach name [list $length_name $width_name] {
+        upvar #0 $name value
+        lappend values [on_grid $name $value]
+    }
+    lassign $values length width
+    if {$length < 0.13} {
+        error "$cell needs $length_name of at least 0.13 um"
+    }
+    if {$width < 0.15 || $width > $row_width} {
+        error "$cell needs $width_name from 0.15 um to the row's $row_width um"
+    }
+    return $values
+}
+
 # Draw the rails of a row cell with their taps and well
 #
 # The vss rail runs along the bottom over a p-tap strip and the supply

@@ -98,11 +98,11 @@ test deck-expanded {the deck template expands with no field left} -body {
 
 test stages-one {one stage under test runs from in to out} -body {
     stage_delay::stage_lines 1
-} -result "xdut1 in out vsense 0 dl_stage"
+} -result "xdut1 in out 0 vsense 0 dl_stage"
 
 test stages-three {three stages under test are chained} -body {
     stage_delay::stage_lines 3
-} -result "xdut1 in n1 vsense 0 dl_stage\nxdut2 n1 n2 vsense 0 dl_stage\nxdut3 n2 out vsense 0 dl_stage"
+} -result "xdut1 in n1 0 vsense 0 dl_stage\nxdut2 n1 n2 0 vsense 0 dl_stage\nxdut3 n2 out 0 vsense 0 dl_stage"
 
 test point-name {a point is named by corner and supply} -body {
     list [dict get [stage_delay::point ss_hot mos_ss 125 0.75 1] name] \

@@ -78,18 +78,31 @@ test tiling-stages-drc-clean {three abutted stages pass Magic's full DRC} -body 
     set errors
 } -result 0
 
-test tiling-stages-chain {each stage's output is the next stage's input, rails shared} -body {
+test tiling-stages-chain {each stage's output is the next stage's input, clear and rails shared} -body {
     lassign [tile_row dl_stage 3] errors spice
     set nodes [row_instances dl_stage $spice]
     set result [dict size $nodes]
     foreach index {0 1} {
         set next [expr {$index + 1}]
         lappend result [expr {[lindex [dict get $nodes $index] 1] eq [lindex [dict get $nodes $next] 0]}]
-        lappend result [expr {[lindex [dict get $nodes $index] 2] eq [lindex [dict get $nodes $next] 2]}]
-        lappend result [expr {[lindex [dict get $nodes $index] 3] eq [lindex [dict get $nodes $next] 3]}]
+        foreach port {2 3 4} {
+            lappend result [expr {[lindex [dict get $nodes $index] $port] eq [lindex [dict get $nodes $next] $port]}]
+        }
     }
     set result
-} -result {3 1 1 1 1 1 1}
+} -result {3 1 1 1 1 1 1 1 1}
+
+test tiling-stages-clear {clear is one net along the row, apart from every other net} -body {
+    lassign [tile_row dl_stage 3] errors spice
+    set nodes [row_instances dl_stage $spice]
+    set clears {}
+    set others {}
+    dict for {index ports} $nodes {
+        lappend clears [lindex $ports 2]
+        lappend others {*}[lreplace $ports 2 2]
+    }
+    list [llength [lsort -unique $clears]] [expr {[lindex $clears 0] in $others}]
+} -result {1 0}
 
 test tiling-flops-drc-clean {four abutted flops pass Magic's full DRC} -body {
     lassign [tile_row sample_dff 4] errors spice
