@@ -1,6 +1,7 @@
 # misty-rail build and test
 #
-# make        build every netlist and layout for the default rail
+# make        size the line, fit and predict, and build every netlist
+#             and layout for the default rail
 # make test   run the unit tests, the benches and both sign-off runs
 
 TCLSH ?= tclsh
@@ -11,9 +12,9 @@ CELLS = dl_stage sample_dff
 
 .PHONY: all extract bench benches test unit signoff clean
 
-# Build netlists and layouts
+# Size, fit and predict, then build netlists and layouts
 all:
-	$(TCLSH) tool/mistyrail.tcl all
+	$(TCLSH) tool/mistyrail.tcl all --jobs $(JOBS)
 
 # Extract the drawn cells with their wiring capacitance
 extract: all

@@ -34,7 +34,7 @@ test netlist-writes-sized-cells {netlist expands both templates with the default
     lassign [run_tool $tree netlist --build [file join $tree build]] status output
     set text [read [set channel [open [file join $tree build netlist dl_stage.spice]]]]
     close $channel
-    list $status [regexp {l=3u} $text] [string first "\$" $text] \
+    list $status [regexp {l=3.02u} $text] [string first "\$" $text] \
         [file exists [file join $tree build netlist sample_dff.spice]]
 } -result {0 1 -1 1}
 

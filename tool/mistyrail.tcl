@@ -1,20 +1,9 @@
 #!/usr/bin/env tclsh
 # misty-rail sizing tool
 #
-# Usage: tclsh tool/mistyrail.tcl COMMAND [options] [CELL ...]
-#
-#   netlist   expand the SPICE templates in spice/ into build/netlist/
-#   layout    run the Magic Tcl generators in layout/ into build/layout/
-#   all       every step above for the default rail
-#
-# Options:
-#   --sizing FILE   sizing file (default tool/sizing.tcl)
-#   --kit NAME      process kit under PDK_ROOT (default ihp-sg13g2)
-#   --build DIR     build folder (default build)
-#
 # Every step writes into a scratch folder and moves its results into
 # place only when the whole step has succeeded, so a failed run leaves
-# nothing half-done behind.
+# nothing half-done behind. The README lists the commands and options.
 
 package require Tcl 8.6
 
@@ -25,8 +14,20 @@ namespace eval mistyrail {
     array set options [list \
         sizing [file join $root tool sizing.tcl] \
         kit ihp-sg13g2 \
-        build [file join $root build]]
+        build [file join $root build] \
+        limits [file join $root signoff controller.limits.toml] \
+        jobs 4 \
+        from {} \
+        fit {} \
+        compare 0 \
+        frequency {} \
+        corner {} \
+        vmin 0.75 \
+        vmax 1.0]
 }
+
+source [file join $mistyrail::root tool model.tcl]
+source [file join $mistyrail::root tool flow.tcl]
 
 # Report an error and stop
 proc mistyrail::fail {message} {
@@ -125,10 +126,15 @@ proc mistyrail::expand {template sizes} {
 }
 
 # Move a finished scratch folder's files into place
+#
+# Delete an earlier entry first, because a folder cannot be renamed over
+# one that holds files.
 proc mistyrail::publish {scratch target} {
     file mkdir $target
     foreach path [glob -nocomplain -directory $scratch *] {
-        file rename -force $path [file join $target [file tail $path]]
+        set destination [file join $target [file tail $path]]
+        file delete -force $destination
+        file rename $path $destination
     }
     file delete -force $scratch
 }
@@ -264,8 +270,9 @@ quit -noprompt
 # Parse the command line
 proc mistyrail::main {arguments} {
     variable options
+    set usage "usage: mistyrail fit|size|predict|netlist|layout|all \[options\] \[CELL ...\]"
     if {[llength $arguments] == 0} {
-        fail "usage: mistyrail netlist|layout|all \[--sizing FILE\] \[--kit NAME\] \[--build DIR\] \[CELL ...\]"
+        fail $usage
     }
     set command [lindex $arguments 0]
     set names {}
@@ -273,15 +280,30 @@ proc mistyrail::main {arguments} {
     while {[llength $rest] > 0} {
         set rest [lassign $rest word]
         switch -- $word {
-            --sizing - --kit - --build {
-                if {[llength $rest] == 0} {
-                    fail "$word needs a value"
-                }
-                set rest [lassign $rest value]
+            --sizing - --build - --limits - --from - --fit {
+                set rest [option_value $word $rest value]
                 set options([string range $word 2 end]) [file normalize $value]
-                if {$word eq "--kit"} {
-                    set options(kit) $value
+            }
+            --kit - --corner {
+                set rest [option_value $word $rest value]
+                set options([string range $word 2 end]) $value
+            }
+            --jobs {
+                set rest [option_value $word $rest value]
+                if {![string is integer -strict $value] || $value < 1} {
+                    fail "--jobs needs a positive integer, not $value"
                 }
+                set options(jobs) $value
+            }
+            --frequency - --vmin - --vmax {
+                set rest [option_value $word $rest value]
+                if {![string is double -strict $value] || $value <= 0} {
+                    fail "$word needs a positive number, not $value"
+                }
+                set options([string range $word 2 end]) $value
+            }
+            --compare {
+                set options(compare) 1
             }
             default {
                 if {[string index $word 0] eq "-"} {
@@ -291,16 +313,35 @@ proc mistyrail::main {arguments} {
             }
         }
     }
+    if {$command in {fit size predict} && [llength $names] > 0} {
+        fail "$command takes no cell names"
+    }
 
     switch -- $command {
+        fit { fit }
+        size { size }
+        predict { predict }
         netlist { netlist $names }
         layout { layout $names }
         all {
+            size
+            set options(sizing) [file join $options(build) sizing.tcl]
+            fit
+            predict
             netlist $names
             layout $names
         }
-        default { fail "unknown command $command (netlist, layout or all)" }
+        default { fail "unknown command $command\n$usage" }
     }
+}
+
+# Take the value of an option
+proc mistyrail::option_value {word rest name} {
+    upvar 1 $name value
+    if {[llength $rest] == 0} {
+        fail "$word needs a value"
+    }
+    return [lassign $rest value]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,436 @@
+# Simulation steps of the sizing tool
+#
+# fit, size and predict. They run dl_stage through the stage delay
+# bench's deck and the shared ngspice runner, and leave the model and
+# its checks to model.tcl.
+
+namespace eval mistyrail {
+    # Sweep the stage from 0.45 to 1.2 V in 50 mV steps
+    variable sweep_mv {450 1200 50}
+
+    # Compare the fitted t20 with a 20-stage chain at one corner
+    variable compare_corner tt_hot
+    variable compare_supplies {0.75 0.9 1.0}
+    variable compare_tolerance 0.10
+
+    # Give the reference frequencies of these rails
+    variable rails {0.75 0.9 1.0}
+
+    # Stop the length search after this many rounds
+    variable size_rounds 3
+
+    # Snap the length to 10 nm
+    variable length_grid 0.01
+}
+
+# Load the stage delay bench as a library
+proc mistyrail::load_bench {} {
+    variable root
+    if {[namespace exists ::stage_delay]} {
+        return
+    }
+    uplevel #0 [list source [file join $root bench stage_delay.tcl]]
+}
+
+# Turn a corner of the limits file into its model section and temperature
+proc mistyrail::corner_settings {limits corner} {
+    set entry [dict get $limits corners $corner]
+    set process [dict get $entry process]
+    if {$process ni {tt ss ff sf fs}} {
+        fail "corner $corner has the process $process, which cornerMOSlv.lib lacks"
+    }
+    return [list mos_$process [dict get $entry temp]]
+}
+
+# Simulate dl_stage at the given sizes in a folder
+#
+# Writes the netlist, runs one point for each corner and supply with the
+# given number of stages, and returns the results by point name.
+proc mistyrail::simulate_stage {sizes folder limits corners supplies stages} {
+    variable root
+    variable options
+    load_bench
+
+    # Write the netlist of these sizes
+    file mkdir $folder
+    set netlist [file join $folder dl_stage.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel [expand [file join $root spice dl_stage.spice] $sizes]
+    close $channel
+    set stage_delay::netlist $netlist
+
+    # Check the kit and ngspice
+    set spiceinit [bench::check_setup mistyrail $options(kit) $stage_delay::template \
+        $netlist "tclsh tool/mistyrail.tcl netlist"]
+    set ::env(PDK) $options(kit)
+
+    # Run the points
+    set points {}
+    foreach corner $corners {
+        lassign [corner_settings $limits $corner] section temp
+        foreach supply $supplies {
+            lappend points [stage_delay::point $corner $section $temp $supply $stages]
+        }
+    }
+    set runs [file join $folder runs]
+    lassign [bench::run_points $stage_delay::spec $runs $points $options(jobs) $spiceinit] \
+        results wall
+    say [format "%d runs took %.1f s of wall time" [llength $points] $wall]
+    return $results
+}
+
+# Find one result by corner and supply
+proc mistyrail::stage_result {results corner supply {stages 1}} {
+    set name [dict get [stage_delay::point $corner - 0 $supply $stages] name]
+    if {![dict exists $results $name]} {
+        fail "no stage result for $name"
+    }
+    return [dict get $results $name]
+}
+
+# Write a file into a folder
+proc mistyrail::write_file {folder name text} {
+    set channel [open [file join $folder $name] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Fit K and Vth at every corner
+proc mistyrail::fit {} {
+    variable options
+    variable sweep_mv
+    variable sweep_header
+    variable rails
+    check_kit $options(kit)
+    set limits [read_limits $options(limits)]
+    set corners [dict keys [dict get $limits corners]]
+
+    set scratch [file join $options(build) .fit.partial]
+    file delete -force $scratch
+    file mkdir $scratch
+
+    # Sweep the stage, or read an earlier sweep
+    if {$options(from) ne ""} {
+        say "fit: reading the sweep $options(from)"
+        set sweep_file $options(from)
+    } else {
+        set sizes [read_sizing $options(sizing)]
+        lassign $sweep_mv first last step
+        set supplies {}
+        for {set mv $first} {$mv <= $last} {incr mv $step} {
+            lappend supplies [format %.2f [expr {$mv / 1000.0}]]
+        }
+        say "fit: sweeping dl_stage at L [dict get $sizes dl_l] um,\
+            [llength $corners] corners, [llength $supplies] supplies from\
+            [lindex $supplies 0] to [lindex $supplies end] V"
+        set results [simulate_stage $sizes [file join $scratch sweep] $limits \
+            $corners $supplies 1]
+        set text "# Written by mistyrail fit\n[join $sweep_header ,]\n"
+        foreach corner $corners {
+            foreach supply $supplies {
+                set entry [stage_result $results $corner $supply]
+                append text [format "%s,%s,%s,%.4f,%.4f\n" $corner [dict get $sizes dl_l] \
+                    $supply [dict get $entry rise] [dict get $entry fall]]
+            }
+        }
+        set sweep_file [file join $scratch sweep.csv]
+        write_file $scratch sweep.csv $text
+    }
+    set sweep [read_sweep $sweep_file $limits]
+
+    # Fit both edges at every corner
+    set rows [fit_sweep $sweep $limits]
+    write_file $scratch fit.csv [fit_csv $rows]
+    set table [fit_table $rows [rail_residuals $sweep $rows $rails]]
+    write_file $scratch fit.txt $table
+    puts -nonewline $table
+    flush stdout
+
+    # Compare with a chain once
+    if {$options(compare)} {
+        set compare [compare_chain $sweep [read_fit [file join $scratch fit.csv] $limits] \
+            $limits $scratch]
+        write_file $scratch compare.txt $compare
+    }
+
+    publish $scratch [file join $options(build) fit]
+    say "fit: wrote [file join $options(build) fit]"
+}
+
+# Format the fit as a table
+#
+# Gives K, Vth and the worst residual of each edge, then the rising
+# fit's residual at each rail.
+proc mistyrail::fit_table {rows residuals} {
+    variable rails
+    set text [format "\n%-9s %-5s %9s %9s %10s\n" corner edge "K (ns V)" "Vth (V)" "worst (%)"]
+    foreach row $rows {
+        dict with row {
+            append text [format "%-9s %-5s %9.4f %9.4f %10.2f\n" $corner $edge \
+                $k_ns_v $vth_v $worst_residual_pct]
+        }
+    }
+    append text "\nRising fit less the sweep at the rails, %, and the set-point error it gives, mV\n"
+    append text [format %-9s corner]
+    foreach rail $rails {
+        append text [format %18s "$rail V"]
+    }
+    append text \n
+    dict for {corner list} $residuals {
+        append text [format %-9s $corner]
+        foreach pair $list {
+            lassign $pair percent millivolts
+            append text [format "%+9.2f %+5.1f mV" $percent $millivolts]
+        }
+        append text \n
+    }
+    return $text
+}
+
+# Check the fitted t20 against a 20-stage chain
+#
+# Runs the chain at one corner and three supplies, and fails when the
+# fitted t20 lies further than the tolerance from it.
+proc mistyrail::compare_chain {sweep model limits scratch} {
+    variable options
+    variable compare_corner
+    variable compare_supplies
+    variable compare_tolerance
+    variable decision_stages
+    check_corner $limits $compare_corner
+
+    # Run the chain at the sweep's length
+    set sizes [read_sizing $options(sizing)]
+    if {[dict get $sizes dl_l] != [dict get $sweep length]} {
+        fail "the sizing file has L [dict get $sizes dl_l] um but the sweep [dict get $sweep length] um"
+    }
+    say "fit: comparing with a $decision_stages-stage chain at $compare_corner"
+    set results [simulate_stage $sizes [file join $scratch compare] $limits \
+        [list $compare_corner] $compare_supplies $decision_stages]
+
+    set text [format "\n%-8s %12s %12s %8s\n" "vsense" "fitted t20" "chain" ratio]
+    set failures {}
+    lassign [dict get $model $compare_corner rise] k vth
+    foreach supply $compare_supplies {
+        set fitted [model_delay $k $vth $supply $decision_stages]
+        set chain [dict get [stage_result $results $compare_corner $supply $decision_stages] rise]
+        set ratio [expr {$fitted / $chain}]
+        append text [format "%-8s %9.1f ns %9.1f ns %8.3f\n" "$supply V" $fitted $chain $ratio]
+        if {abs($ratio - 1.0) > $compare_tolerance} {
+            lappend failures [format "%s V: fitted %.1f ns against %.1f ns" $supply $fitted $chain]
+        }
+    }
+    puts -nonewline $text
+    flush stdout
+    if {[llength $failures] > 0} {
+        fail "fitted t20 at $compare_corner is outside [expr {round($compare_tolerance * 100)}]% of the chain: [join $failures {; }]"
+    }
+    say "fit: chain comparison PASS"
+    return $text
+}
+
+# Pick the stage length that balances the reach margins
+#
+# Simulates the decision delay at both rail ends at every corner, finds
+# the delay scale that balances the worst margins, and moves the length
+# by the scale to the power 1/p. p starts at 2, a long channel's, and is
+# measured from the last two lengths after that.
+proc mistyrail::size {} {
+    variable options
+    variable decision_stages
+    variable size_rounds
+    variable length_grid
+    check_kit $options(kit)
+    set limits [read_limits $options(limits)]
+    set corners [dict keys [dict get $limits corners]]
+    set fmin [spec_bound $limits reach_low min]
+    set fmax [spec_bound $limits reach_high max]
+    set vlow $options(vmin)
+    set vhigh $options(vmax)
+    if {$vlow >= $vhigh} {
+        fail "--vmin $vlow must lie below --vmax $vhigh"
+    }
+    set sizes [read_sizing $options(sizing)]
+
+    set scratch [file join $options(build) .size.partial]
+    file delete -force $scratch
+    file mkdir $scratch
+
+    # Search the length
+    set length [dict get $sizes dl_l]
+    set exponent 2.0
+    set previous {}
+    for {set round 1} {$round <= $size_rounds} {incr round} {
+        say "size: round $round, L $length um"
+        dict set sizes dl_l $length
+        set results [simulate_stage $sizes [file join $scratch [format L%.2f $length]] \
+            $limits $corners [list $vlow $vhigh] 1]
+        set line [dict create]
+        foreach corner $corners {
+            dict set line $corner [lmap supply [list $vlow $vhigh] {
+                expr {$decision_stages * [dict get [stage_result $results $corner $supply] rise]}
+            }]
+        }
+
+        # Measure the length exponent
+        if {$previous ne ""} {
+            lassign $previous last_length last_line
+            set exponent [length_exponent $last_line $line [expr {$length / $last_length}]]
+            say [format "size: delay goes as L to the power %.3f" $exponent]
+        }
+        set previous [list $length $line]
+
+        # Move the length
+        set scale [balance_scale $line $fmin $fmax]
+        set next [expr {round($length * $scale ** (1.0 / $exponent) / $length_grid) * $length_grid}]
+        set next [format %.2f $next]
+        say [format "size: balance needs %.4f times the delay, L %s um" $scale $next]
+        if {$next == $length} {
+            break
+        }
+        if {$round == $size_rounds} {
+            say "size: kept L $length um, the last simulated length, after $size_rounds rounds"
+            break
+        }
+        set length $next
+    }
+
+    # Judge the last simulated length
+    set delays [dict map {corner pair} $line {
+        lmap value $pair {expr {$value + [decision_overhead]}}
+    }]
+    set margins [reach_margins $delays $fmin $fmax]
+    set table [margin_table $margins $length $vlow $vhigh]
+    puts -nonewline $table
+    flush stdout
+    check_reach $margins $vlow $vhigh $fmin $fmax
+
+    # Write the sized file
+    write_file $scratch margins.txt $table
+    write_file $scratch sizing.tcl [sizing_text $sizes $options(sizing)]
+    file delete -force [file join $options(build) size]
+    file rename -force [file join $scratch sizing.tcl] [file join $options(build) sizing.tcl]
+    publish $scratch [file join $options(build) size]
+    say "size: wrote [file join $options(build) sizing.tcl] with L $length um"
+}
+
+# Measure how the delay goes with length
+#
+# Takes the line delays of two lengths and their ratio, and returns the
+# median of ln(delay ratio) / ln(length ratio) over every point.
+proc mistyrail::length_exponent {before after ratio} {
+    if {abs(log($ratio)) < 1e-9} {
+        fail "the two lengths are equal, so the exponent is undecided"
+    }
+    set exponents {}
+    dict for {corner pair} $after {
+        foreach new $pair old [dict get $before $corner] {
+            lappend exponents [expr {log($new / $old) / log($ratio)}]
+        }
+    }
+    set exponents [lsort -real $exponents]
+    set exponent [lindex $exponents [expr {[llength $exponents] / 2}]]
+    if {$exponent < 0.5 || $exponent > 4.0} {
+        fail [format "the delay goes as L to the power %.3f, outside 0.5 to 4" $exponent]
+    }
+    return $exponent
+}
+
+# Format the margins as a table
+proc mistyrail::margin_table {margins length vlow vhigh} {
+    set worst_low [dict get $margins worst_low]
+    set worst_high [dict get $margins worst_high]
+    set text [format "\nReach margins at L %s um, decision delay with %.1f ns of shift and set-up\n" \
+        $length [decision_overhead]]
+    append text [format "%-9s %14s %9s %14s %9s\n" corner "f($vlow V)" margin "f($vhigh V)" margin]
+    dict for {corner entry} [dict get $margins corners] {
+        dict with entry {
+            append text [format "%-9s %10.4f MHz %8.1f%% %10.4f MHz %8.1f%%\n" $corner \
+                $f_low [expr {$margin_low * 100}] $f_high [expr {$margin_high * 100}]]
+        }
+    }
+    append text "limiting corner at $vlow V: $worst_low, at $vhigh V: $worst_high\n"
+    return $text
+}
+
+# Write a sizing file with the chosen sizes
+proc mistyrail::sizing_text {sizes source} {
+    set text "# Sizes chosen by mistyrail size from [file tail $source]. Generated, do not edit.\n"
+    dict for {name value} $sizes {
+        append text [list set $name $value] \n
+    }
+    return $text
+}
+
+# Predict reference frequencies and set points
+proc mistyrail::predict {} {
+    variable options
+    variable rails
+    check_kit $options(kit)
+    set limits [read_limits $options(limits)]
+    set fit_file [expr {$options(fit) ne "" ? $options(fit)
+        : [file join $options(build) fit fit.csv]}]
+    set model [read_fit $fit_file $limits]
+    set corners [dict keys [dict get $limits corners]]
+    if {$options(corner) ne ""} {
+        check_corner $limits $options(corner)
+        set corners [list $options(corner)]
+    }
+    set frequency $options(frequency)
+
+    # Compute every corner
+    set header [list corner {*}[lmap rail $rails {format "f_%03.0f_mhz" [expr {$rail * 100}]}]]
+    if {$frequency ne ""} {
+        lappend header state setpoint_v
+    }
+    set csv "[join $header ,]\n"
+    set text [format "\n%-9s" corner]
+    foreach rail $rails {
+        append text [format "%14s" "f($rail V)"]
+    }
+    if {$frequency ne ""} {
+        append text [format "%24s" "set point at $frequency MHz"]
+    }
+    append text \n
+    set failures {}
+    foreach corner $corners {
+        set vg [dict get $limits corners $corner vdd]
+        lassign [dict get $model $corner range] vmin vmax
+        set row [list $corner]
+        append text [format %-9s $corner]
+        foreach rail $rails {
+            if {$rail < $vmin || $rail > $vmax || $rail > $vg} {
+                fail "$rail V lies outside the fitted range $vmin to $vmax V of $corner"
+            }
+            set mhz [reference_mhz [decision_delay $model $corner $rail]]
+            lappend row [format %.4f $mhz]
+            append text [format "%10.4f MHz" $mhz]
+        }
+        if {$frequency ne ""} {
+            lassign [setpoint $model $corner $frequency $vg] state supply
+            lappend row $state [format %.4f $supply]
+            if {$state eq "regulated"} {
+                append text [format "%22.4f V" $supply]
+            } else {
+                set word [expr {$state eq "saturated" ? "above" : "below"}]
+                append text [format "%24s" "$state, $word $supply V"]
+                lappend failures "$corner is $state at $frequency MHz, its set point lies $word $supply V"
+            }
+        }
+        append text \n
+        append csv [join $row ,] \n
+    }
+    puts -nonewline $text
+    flush stdout
+    if {[llength $failures] > 0} {
+        fail "predict: no set point: [join $failures {; }]"
+    }
+
+    # Write the table
+    set scratch [file join $options(build) .predict.partial]
+    file delete -force $scratch
+    file mkdir $scratch
+    write_file $scratch predict.csv $csv
+    publish $scratch [file join $options(build) predict]
+    say "predict: wrote [file join $options(build) predict predict.csv]"
+}

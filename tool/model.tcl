@@ -1,0 +1,538 @@
+# Delay-line model of the sizing tool
+#
+# The limits file, the sweep and fit files, the least-squares fit of
+# td = 2 n K V / (V - Vth)^2, the reach margins and the set point.
+# Nothing here runs a simulator, so the tests call it directly.
+# Delays are in ns, voltages in V, frequencies in MHz, K in ns V.
+
+namespace eval mistyrail {
+    # Count the stages from the line input to the decision tap
+    variable decision_stages 20
+
+    # Add the level shift and the flop's set-up time to the decision
+    #
+    # First estimates, 1.0 ns for a shifter driven from a 0.75 V tap and
+    # 0.2 ns of set-up for sample_dff at 1.2 V. The line bench of the
+    # sensor replaces them with measured figures.
+    variable shift_ns 1.0
+    variable setup_ns 0.2
+
+    # Name the columns of the sweep and fit files
+    variable sweep_header {corner length_um vsense_v rise_ns fall_ns}
+    variable fit_header {corner edge length_um k_ns_v vth_v worst_residual_pct vmin_v vmax_v}
+}
+
+# Return the delay added to the line's tap arrival
+proc mistyrail::decision_overhead {} {
+    variable shift_ns
+    variable setup_ns
+    return [expr {$shift_ns + $setup_ns}]
+}
+
+# Read a number that must be one
+proc mistyrail::number {where name text} {
+    if {![string is double -strict $text]} {
+        fail "$where: $name is not a number: $text"
+    }
+    return $text
+}
+
+# Read the corners and rows of a limits file
+#
+# Keeps only the [[corner]] and [[spec]] tables, one `key = value` a
+# line. Returns a dict with corners (name to process, temp and vdd, in
+# file order) and specs (name to its keys).
+proc mistyrail::read_limits {path} {
+    if {![file readable $path]} {
+        fail "limits file $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Collect the tables
+    set tables {}
+    set current {}
+    set kind {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[(\w+)\]\]$|^\[(\w+)\]$} $line -> name single]} {
+            if {$kind ne ""} {
+                lappend tables $kind $current
+            }
+            set kind [expr {$name ne "" ? $name : "table $single"}]
+            set current [dict create]
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            fail "limits file $path line $number is garbled: $line"
+        }
+        regexp {^"([^"]*)"$} $value -> value
+        if {$kind ne ""} {
+            dict set current $key $value
+        }
+    }
+    if {$kind ne ""} {
+        lappend tables $kind $current
+    }
+
+    # Check the corners and rows
+    set corners [dict create]
+    set specs [dict create]
+    foreach {kind table} $tables {
+        if {$kind eq "corner"} {
+            foreach key {name process temp vdd} {
+                if {![dict exists $table $key]} {
+                    fail "limits file $path has a corner without $key"
+                }
+            }
+            set name [dict get $table name]
+            number "limits file $path, corner $name" temp [dict get $table temp]
+            number "limits file $path, corner $name" vdd [dict get $table vdd]
+            dict set corners $name [dict filter $table key process temp vdd]
+        } elseif {$kind eq "spec" && [dict exists $table name]} {
+            dict set specs [dict get $table name] $table
+        }
+    }
+    if {[dict size $corners] == 0} {
+        fail "limits file $path names no corner"
+    }
+    return [dict create corners $corners specs $specs]
+}
+
+# Read one bound of a limits row
+proc mistyrail::spec_bound {limits row bound} {
+    set specs [dict get $limits specs]
+    if {![dict exists $specs $row $bound]} {
+        fail "limits file has no $bound for the row $row"
+    }
+    return [number "limits row $row" $bound [dict get $specs $row $bound]]
+}
+
+# Check a corner name against the limits file
+proc mistyrail::check_corner {limits corner} {
+    set names [dict keys [dict get $limits corners]]
+    if {$corner ni $names} {
+        fail "corner $corner is not in the limits file (it names [join $names {, }])"
+    }
+}
+
+# Read a CSV file with a known header
+#
+# Returns the line number and a dict keyed by the header for each row.
+# Comment lines may stand before the header. A wrong field count fails.
+proc mistyrail::read_csv {path what header} {
+    if {![file readable $path]} {
+        fail "$what $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+
+    # Skip the leading comments
+    set number 0
+    while {[string index [lindex $lines $number] 0] eq "#"} {
+        incr number
+    }
+    if {[lindex $lines $number] ne [join $header ,]} {
+        fail "$what $path does not start with the header [join $header ,]"
+    }
+    set rows {}
+    incr number
+    foreach line [lrange $lines $number end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            fail "$what $path line $number is garbled: $line"
+        }
+        set row [dict create]
+        foreach key $header field $fields {
+            dict set row $key [string trim $field]
+        }
+        lappend rows $number $row
+    }
+    if {[llength $rows] == 0} {
+        fail "$what $path holds no rows"
+    }
+    return $rows
+}
+
+# Check that the rows hold every corner of the limits file, and no other
+proc mistyrail::check_row_corners {limits what seen} {
+    foreach corner [lsort -unique $seen] {
+        if {[catch {check_corner $limits $corner} message]} {
+            fail "$what: $message"
+        }
+    }
+    foreach corner [dict keys [dict get $limits corners]] {
+        if {$corner ni $seen} {
+            fail "$what has no rows for the corner $corner"
+        }
+    }
+}
+
+# Read a sweep file
+#
+# Returns the length and, for each corner, the points as a list of
+# {vsense rise fall}, sorted by vsense.
+proc mistyrail::read_sweep {path limits} {
+    variable sweep_header
+    set rows [read_csv $path "sweep file" $sweep_header]
+    set points [dict create]
+    set lengths {}
+    foreach {number row} $rows {
+        set where "sweep file $path line $number"
+        dict with row {
+            foreach name {length_um vsense_v rise_ns fall_ns} {
+                number $where $name [set $name]
+                if {[set $name] <= 0} {
+                    fail "$where: $name must be positive, not [set $name]"
+                }
+            }
+            lappend lengths $length_um
+            if {[dict exists $points $corner]} {
+                foreach point [dict get $points $corner] {
+                    if {[lindex $point 0] == $vsense_v} {
+                        fail "$where repeats $corner at $vsense_v V"
+                    }
+                }
+            }
+            dict lappend points $corner [list $vsense_v $rise_ns $fall_ns]
+        }
+    }
+    check_row_corners $limits "sweep file $path" [dict keys $points]
+    if {[llength [lsort -unique -real $lengths]] != 1} {
+        fail "sweep file $path mixes lengths [lsort -unique -real $lengths]"
+    }
+    dict for {corner list} $points {
+        if {[llength $list] < 3} {
+            fail "sweep file $path has [llength $list] points for $corner, and a fit needs 3"
+        }
+        dict set points $corner [lsort -real -index 0 $list]
+    }
+    return [dict create length [lindex $lengths 0] points $points]
+}
+
+# Evaluate the stage model of n stages
+proc mistyrail::model_delay {k vth supply {stages 1}} {
+    if {$supply <= $vth} {
+        fail "the model has no delay at $supply V, at or below Vth = $vth V"
+    }
+    return [expr {2.0 * $stages * $k * $supply / (($supply - $vth) ** 2)}]
+}
+
+# Fit K for a given Vth and return K and the sum of squares
+#
+# Minimises the relative residuals model / measured - 1, so the slow
+# points at 0.45 V do not outweigh the fast ones.
+proc mistyrail::fit_k {points vth} {
+    set sum_ratio 0.0
+    set sum_square 0.0
+    foreach point $points {
+        lassign $point supply delay
+        set ratio [expr {[model_delay 1.0 $vth $supply] / $delay}]
+        set sum_ratio [expr {$sum_ratio + $ratio}]
+        set sum_square [expr {$sum_square + $ratio * $ratio}]
+    }
+    set k [expr {$sum_ratio / $sum_square}]
+    set residual 0.0
+    foreach point $points {
+        lassign $point supply delay
+        set error [expr {$k * [model_delay 1.0 $vth $supply] / $delay - 1.0}]
+        set residual [expr {$residual + $error * $error}]
+    }
+    return [list $k $residual]
+}
+
+# Fit K and Vth to points of {supply delay} by least squares
+#
+# K follows from Vth in closed form, so Vth alone is searched, on a
+# 1 mV grid from 0 V to 10 mV below the lowest supply and then by
+# golden section within 1 mV of the best grid point. Returns K, Vth and
+# the worst relative residual in percent.
+proc mistyrail::fit_points {points} {
+    if {[llength $points] < 3} {
+        fail "a fit needs 3 points, not [llength $points]"
+    }
+    set lowest [lindex [lsort -real -index 0 $points] 0 0]
+    set top [expr {$lowest - 0.010}]
+    if {$top <= 0} {
+        fail "a fit needs supplies above 10 mV, not $lowest V"
+    }
+
+    # Search the grid
+    set best_vth 0.0
+    set best [lindex [fit_k $points 0.0] 1]
+    for {set step 1} {$step * 0.001 <= $top} {incr step} {
+        set vth [expr {$step * 0.001}]
+        set residual [lindex [fit_k $points $vth] 1]
+        if {$residual < $best} {
+            set best $residual
+            set best_vth $vth
+        }
+    }
+
+    # Refine by golden section
+    set low [expr {max(0.0, $best_vth - 0.001)}]
+    set high [expr {min($top, $best_vth + 0.001)}]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set round 0} {$round < 30} {incr round} {
+        set left [expr {$high - $golden * ($high - $low)}]
+        set right [expr {$low + $golden * ($high - $low)}]
+        if {[lindex [fit_k $points $left] 1] < [lindex [fit_k $points $right] 1]} {
+            set high $right
+        } else {
+            set low $left
+        }
+    }
+    set vth [expr {($low + $high) / 2.0}]
+    set k [lindex [fit_k $points $vth] 0]
+
+    # Find the worst residual
+    set worst 0.0
+    foreach point $points {
+        lassign $point supply delay
+        set error [expr {abs([model_delay $k $vth $supply] / $delay - 1.0) * 100.0}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return [list $k $vth $worst]
+}
+
+# Fit every corner of a sweep, both edges
+#
+# Returns rows of the fit file, in the limits file's corner order.
+proc mistyrail::fit_sweep {sweep limits} {
+    set rows {}
+    foreach corner [dict keys [dict get $limits corners]] {
+        set points [dict get $sweep points $corner]
+        set vmin [lindex $points 0 0]
+        set vmax [lindex $points end 0]
+        foreach edge {rise fall} column {1 2} {
+            set pairs [lmap point $points {list [lindex $point 0] [lindex $point $column]}]
+            lassign [fit_points $pairs] k vth worst
+            lappend rows [dict create corner $corner edge $edge \
+                length_um [dict get $sweep length] k_ns_v $k vth_v $vth \
+                worst_residual_pct $worst vmin_v $vmin vmax_v $vmax]
+        }
+    }
+    return $rows
+}
+
+# Find the rising fit's residual at the rails
+#
+# Each rail must be a point of the sweep. Returns, for each corner and
+# rail, the residual in percent and the set-point error that it gives in
+# mV, ln(1 + r) over the model's slope of ln(delay) against supply. A
+# model that is too slow places the set point too high.
+proc mistyrail::rail_residuals {sweep rows rails} {
+    set residuals [dict create]
+    foreach row $rows {
+        if {[dict get $row edge] ne "rise"} {
+            continue
+        }
+        set corner [dict get $row corner]
+        set k [dict get $row k_ns_v]
+        set vth [dict get $row vth_v]
+        foreach rail $rails {
+            set found 0
+            foreach point [dict get $sweep points $corner] {
+                lassign $point supply rise
+                if {abs($supply - $rail) < 1e-6} {
+                    set ratio [expr {[model_delay $k $vth $supply] / $rise}]
+                    set slope [expr {2.0 / ($supply - $vth) - 1.0 / $supply}]
+                    dict lappend residuals $corner [list [expr {($ratio - 1.0) * 100.0}] \
+                        [expr {log($ratio) / $slope * 1000.0}]]
+                    set found 1
+                }
+            }
+            if {!$found} {
+                fail "the sweep has no point at $rail V for $corner"
+            }
+        }
+    }
+    return $residuals
+}
+
+# Format fit rows as CSV
+proc mistyrail::fit_csv {rows} {
+    variable fit_header
+    set text "# Written by mistyrail fit\n[join $fit_header ,]\n"
+    foreach row $rows {
+        dict with row {
+            append text [format "%s,%s,%s,%.5f,%.5f,%.3f,%s,%s\n" $corner $edge \
+                $length_um $k_ns_v $vth_v $worst_residual_pct $vmin_v $vmax_v]
+        }
+    }
+    return $text
+}
+
+# Read a fit file
+#
+# Returns, for each corner, a dict of rise and fall (each K, Vth and
+# worst residual) with the length and the fitted supply range.
+proc mistyrail::read_fit {path limits} {
+    variable fit_header
+    set rows [read_csv $path "fit file" $fit_header]
+    set model [dict create]
+    foreach {number row} $rows {
+        set where "fit file $path line $number"
+        dict with row {
+            foreach name {length_um k_ns_v vth_v worst_residual_pct vmin_v vmax_v} {
+                number $where $name [set $name]
+            }
+            if {$edge ni {rise fall}} {
+                fail "$where: edge must be rise or fall, not $edge"
+            }
+            if {$k_ns_v <= 0 || $vth_v < 0 || $vmin_v <= $vth_v || $vmax_v <= $vmin_v} {
+                fail "$where: K must be positive and Vth below vmin below vmax"
+            }
+            if {[dict exists $model $corner $edge]} {
+                fail "$where repeats the $edge edge of $corner"
+            }
+            dict set model $corner $edge [list $k_ns_v $vth_v $worst_residual_pct]
+            dict set model $corner range [list $vmin_v $vmax_v]
+            dict set model $corner length $length_um
+        }
+    }
+    check_row_corners $limits "fit file $path" [dict keys $model]
+    dict for {corner entry} $model {
+        foreach edge {rise fall} {
+            if {![dict exists $entry $edge]} {
+                fail "fit file $path has no $edge edge for $corner"
+            }
+        }
+    }
+    return $model
+}
+
+# Return the decision delay of a corner at a supply
+#
+# The launch edge rises at every tap, so the rising fit counts.
+proc mistyrail::decision_delay {model corner supply} {
+    variable decision_stages
+    lassign [dict get $model $corner rise] k vth
+    return [expr {[model_delay $k $vth $supply $decision_stages] + [decision_overhead]}]
+}
+
+# Return the reference frequency that places the set point at a supply
+proc mistyrail::reference_mhz {decision_ns} {
+    return [expr {1000.0 / (2.0 * $decision_ns)}]
+}
+
+# Find the set point of a corner at a reference frequency
+#
+# Solves decision delay = half the period in closed form, with
+# V / (V - Vth)^2 = c. Returns {regulated V}, {saturated V} or
+# {collapsed V}, where V is the range end that was passed. The model is
+# never read outside its fitted range, and never above vg.
+proc mistyrail::setpoint {model corner mhz vg} {
+    variable decision_stages
+    if {![string is double -strict $mhz] || $mhz <= 0} {
+        fail "the reference frequency must be a positive number of MHz, not $mhz"
+    }
+    lassign [dict get $model $corner rise] k vth
+    lassign [dict get $model $corner range] vmin vmax
+    set vmax [expr {min($vmax, $vg)}]
+    set half [expr {1000.0 / (2.0 * $mhz)}]
+
+    # Check the range ends
+    if {$half <= [decision_delay $model $corner $vmax]} {
+        return [list saturated $vmax]
+    }
+    if {$half > [decision_delay $model $corner $vmin]} {
+        return [list collapsed $vmin]
+    }
+
+    # Solve the quadratic, larger root
+    set c [expr {($half - [decision_overhead]) / (2.0 * $decision_stages * $k)}]
+    set supply [expr {((2.0 * $c * $vth + 1.0) + sqrt(4.0 * $c * $vth + 1.0)) / (2.0 * $c)}]
+    return [list regulated $supply]
+}
+
+# Compute the reach margins of measured or modelled decision delays
+#
+# Takes, for each corner, the decision delay at the low and the high end
+# of the rail, and the frequency limits. The low margin is
+# f(vlow) / fmin - 1, the high margin fmax / f(vhigh) - 1, both the
+# share by which the delay may still grow or shrink. Returns per-corner
+# figures and the worst corner of each margin.
+proc mistyrail::reach_margins {delays fmin fmax} {
+    set corners [dict create]
+    set worst_low {}
+    set worst_high {}
+    dict for {corner pair} $delays {
+        lassign $pair low_ns high_ns
+        foreach value [list $low_ns $high_ns] {
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "decision delay of $corner must be a positive number, not $value"
+            }
+        }
+        set f_low [reference_mhz $low_ns]
+        set f_high [reference_mhz $high_ns]
+        set margin_low [expr {$f_low / $fmin - 1.0}]
+        set margin_high [expr {$fmax / $f_high - 1.0}]
+        dict set corners $corner [dict create f_low $f_low f_high $f_high \
+            margin_low $margin_low margin_high $margin_high]
+        if {$worst_low eq "" || $margin_low < [dict get $corners $worst_low margin_low]} {
+            set worst_low $corner
+        }
+        if {$worst_high eq "" || $margin_high < [dict get $corners $worst_high margin_high]} {
+            set worst_high $corner
+        }
+    }
+    if {[dict size $corners] == 0} {
+        fail "no decision delays to judge"
+    }
+    return [dict create corners $corners worst_low $worst_low worst_high $worst_high]
+}
+
+# Fail when a worst margin is negative
+proc mistyrail::check_reach {margins vlow vhigh fmin fmax} {
+    set problems {}
+    set corner [dict get $margins worst_low]
+    set entry [dict get $margins corners $corner]
+    if {[dict get $entry margin_low] < 0} {
+        lappend problems [format "%s needs %.4f MHz for %s V, below the %s MHz limit" \
+            $corner [dict get $entry f_low] $vlow $fmin]
+    }
+    set corner [dict get $margins worst_high]
+    set entry [dict get $margins corners $corner]
+    if {[dict get $entry margin_high] < 0} {
+        lappend problems [format "%s needs %.4f MHz for %s V, above the %s MHz limit" \
+            $corner [dict get $entry f_high] $vhigh $fmax]
+    }
+    if {[llength $problems] > 0} {
+        fail "no reach: [join $problems {; }]"
+    }
+}
+
+# Find the delay scale that balances the worst margins
+#
+# Scales the line's share of each decision delay, not the fixed
+# overhead, and bisects on the scale until the worst low and high
+# margins are equal. Takes the delays of the line alone.
+proc mistyrail::balance_scale {line_delays fmin fmax} {
+    set overhead [decision_overhead]
+    set low 0.1
+    set high 10.0
+    for {set round 0} {$round < 60} {incr round} {
+        set scale [expr {sqrt($low * $high)}]
+        set delays [dict map {corner pair} $line_delays {
+            lmap value $pair {expr {$value * $scale + $overhead}}
+        }]
+        set margins [reach_margins $delays $fmin $fmax]
+        set low_margin [dict get $margins corners [dict get $margins worst_low] margin_low]
+        set high_margin [dict get $margins corners [dict get $margins worst_high] margin_high]
+        if {$low_margin > $high_margin} {
+            set low $scale
+        } else {
+            set high $scale
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}

@@ -19,7 +19,7 @@ The tool is written in Tcl and runs under tclsh. It uses only the kit's low-volt
 
 ## Building and testing
 
-You build every netlist and layout for the default rail with
+You size the delay line, fit and predict it, and build every netlist and layout for the default rail with
 
     make
 
@@ -27,7 +27,7 @@ and you run the unit tests and both sign-off runs with
 
     make test
 
-`make` writes build/netlist/ (SPICE) and build/layout/ (Magic .mag and GDS). `make test` runs the tcltest files in tests/, extracts the drawn cells, runs the cell benches on the schematic and the extracted netlists, and ends with the verdict of each sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test` and prints signoff/pending.
+`make` writes build/sizing.tcl, build/fit/, build/predict/, build/netlist/ (SPICE) and build/layout/ (Magic .mag and GDS). `make test` runs the tcltest files in tests/, extracts the drawn cells, runs the cell benches on the schematic and the extracted netlists, and ends with the verdict of each sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test` and prints signoff/pending.
 
 ## Benches
 
@@ -38,43 +38,67 @@ Each bench is an ngspice deck in bench/ with a tclsh runner that gives every run
 | `tclsh bench/stage_delay.tcl [--compare] [--netlist extracted]` | delay of one dl_stage in the line, six corners, 0.75, 0.9 and 1.0 V, and a 20-stage chain against 20 single stages | Stage delay bench |
 | `tclsh bench/sample_dff.tcl [--compare] [--netlist extracted]` | sampling on the falling edge and clock-to-q delay of sample_dff, six corners at 1.2 V, and a second measurement of clock to q from the waveform | Sample flop bench |
 
-The reports are in doc/, together with the cells guide, the design review table and the false set point study.
+The reports are in doc/, together with the cells guide, the delay model report, the design review table and the false set point study.
 
 ## Cells
 
-These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl.
+These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl, where `mistyrail size` confirms the stage length.
 
 | cell | function | supply | devices |
 |---|---|---|---|
-| dl_stage | one non-inverting delay stage, two inverters | vsense | W 0.3 / 0.6, L 3 |
+| dl_stage | one non-inverting delay stage, two inverters and a clear NMOS | vsense | W 0.3 / 0.6, L 3.02, clear W 0.15, L 0.13 |
 | sample_dff | static master-slave flop, samples on the falling clock edge | vdd | W 0.3 / 0.6, L 0.13 |
 
 | cell | ports in order |
 |---|---|
-| dl_stage | in out vsense vss |
+| dl_stage | in out clear vsense vss |
 | sample_dff | d clk q vdd vss |
 
-dl_stage is drawn so that stages abut in a row and share their rails, taps and well. The input enters on metal1 at the left edge and the output leaves at the same height on the right edge.
+dl_stage is drawn so that stages abut in a row and share their rails, taps, well and clear line. The input enters on metal1 at the left edge and the output leaves at the same height on the right edge. Clear is at 1.2 V levels and pulls the output to vss.
 
 ## The tool
 
+The tool first sizes the delay line, then fits its delay model and predicts the reference frequencies, and then writes the netlists and layouts.
+
+    tclsh tool/mistyrail.tcl size [--vmin 0.75] [--vmax 1.0]
+    tclsh tool/mistyrail.tcl fit [--from SWEEP] [--compare]
+    tclsh tool/mistyrail.tcl predict [--frequency MHZ] [--corner NAME]
     tclsh tool/mistyrail.tcl netlist [CELL ...]
     tclsh tool/mistyrail.tcl layout [CELL ...]
     tclsh tool/mistyrail.tcl all
 
+| command | does | writes |
+|---|---|---|
+| size | picks the stage length that balances the two reach margins, from simulations of one stage at both rail ends | build/sizing.tcl, build/size/ |
+| fit | sweeps one stage from 0.45 to 1.2 V at every corner and fits K and Vth of td = 2nKV/(V - Vth)^2 to each edge | build/fit/ (sweep.csv, fit.csv, fit.txt) |
+| predict | reference frequencies for 0.75, 0.9 and 1.0 V at every corner, and the set point at a given frequency | build/predict/predict.csv |
+| netlist | expands the SPICE templates with the sizes | build/netlist/ |
+| layout | runs the Magic generators | build/layout/ |
+| all | size, then fit, predict, netlist and layout with the sized file | all of the above |
+
 | option | meaning | default |
 |---|---|---|
-| --sizing FILE | sizing file of `set NAME NUMBER` lines | tool/sizing.tcl |
+| --sizing FILE | sizing file of `set NAME NUMBER` lines | tool/sizing.tcl, and build/sizing.tcl after size in `all` |
 | --kit NAME | process kit under PDK_ROOT | ihp-sg13g2 |
 | --build DIR | output folder | build |
+| --limits FILE | limits file that names the corners and the reach limits | signoff/controller.limits.toml |
+| --jobs N | ngspice runs at once, one thread each | 4 |
+| --vmin V, --vmax V | rail ends that size balances | 0.75 and 1.0 |
+| --from FILE | fit an earlier sweep instead of simulating | none |
+| --compare | also check the fitted t20 at tt_hot against a 20-stage chain, within 10% | off |
+| --fit FILE | fit file that predict reads | build/fit/fit.csv |
+| --frequency MHZ | reference frequency of the set point | none |
+| --corner NAME | predict one corner only | every corner |
 
-The tool prints its progress per cell. It stops with a message and a non-zero exit on a missing template or generator, an unknown cell, a garbled sizing file, a kit that is not on the machine, a missing Magic or any Magic error, including a Magic DRC error. It writes into a scratch folder and moves the results into place only after the whole step has succeeded, so a failed run leaves the earlier results as they were.
+The corners and the reach limits (1 and 4 MHz) come from the limits file. The decision delay is 20 stages of the rising edge plus an estimate of 1.2 ns for the level shift and the flop's set-up time. predict never reads the model outside its fitted range or above vg. When a corner has no set point there, it prints the corner as saturated or collapsed and exits non-zero. The delay model report in doc/ gives the figures of the default rail.
+
+The tool prints its progress per step and per cell. It stops with a message and a non-zero exit on a missing template or generator, an unknown cell or corner, a garbled sizing, sweep, fit or limits file, a kit that is not on the machine, a missing Magic or any Magic error, including a Magic DRC error, a failed simulation, and a length at which a reach limit fails. It writes into a scratch folder and moves the results into place only after the whole step has succeeded, so a failed run leaves the earlier results as they were.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| tool/ | the mistyrail command and the default sizing file |
+| tool/ | the mistyrail command, its delay model and simulation steps, and the default sizing file |
 | spice/ | hand-written SPICE templates, one file for each cell |
 | layout/ | Magic Tcl generators, one file for each cell, and the shared drawing procedures |
 | bench/ | ngspice decks and their tclsh runners |
