@@ -1,20 +1,21 @@
 Design review
 =============
 
-This table keeps the findings of the design review of the plan and the
-project's answer to each. The first ten rows are the findings of the
-three independent reviews of the plan (the review that accompanies the
-architecture, sections 1 to 10). The rows marked "second review" are the
-cases of the second review of the plan, which was made by reading and
-without simulation.
+This table holds every finding of the design review of the architecture,
+with its failing case, its severity, the project's fix and the test or
+run that covers it. Each row names the step of the misty-rail
+architecture, section Order of work, that builds that test or run, says
+"Not built yet." until it is built, and names the rows of the pending
+list that keep it open. Finding 7 is covered in part by the unit tests
+of the tool's prediction. No other finding is covered yet by a test or
+run of this repository.
 
-A finding whose test or run is not built yet says so, and names the step
-of the order of work (architecture, Order of work) that builds it. No
-row below is covered yet by a test or run of this repository unless its
-last column names one.
+First review
+------------
 
-Findings of the first review
-----------------------------
+Three independent reviews read the requirements and the plan side by
+side before design work started. Their figures are hand estimates and
+simple loop models, not simulations of the design.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +24,7 @@ Findings of the first review
    * - No.
      - Failing case
      - Severity
-     - Fix, or reason for none
+     - Fix or reason for none
      - Test or run that covers it
    * - 1
      - At ss_hot the 0.9 V reference is about 1.56 MHz. A full-period
@@ -34,10 +35,10 @@ Findings of the first review
      - high
      - Pulse-train the discharge too in quasi-steady mode, at a PMOS duty
        of about 0.9 Vout/Vg from a second comparator on 9/11 of vsense.
-     - Not built yet. Step 3 builds the regulate bench at ss_hot and
-       tt_hot on the schematic, and step 4 a unit test of the tool's
+     - Not built yet. Step 4 builds the regulate bench at ss_hot and
+       tt_hot on the schematic, and step 5 a unit test of the tool's
        ripple for a 640 ns full-period discharge against 12.3 mV plus
-       11 mV.
+       11 mV. Listed under controller:spec:ripple and plan:prediction.
    * - 2
      - A 2 to 20 mA load step stays inside the window, so the tied-window
        fault changes nothing, recovery is zero in both modes, the ratio
@@ -48,8 +49,11 @@ Findings of the first review
        failed measure. Compare the modes on a reference step from the
        0.8 V to the 0.9 V frequency, and judge xor_window_tied with the
        project's check that adaptive recovery is shorter than always-on.
-     - Not built yet. Step 3 builds the step bench at tt_hot, clean and
-       with the tied window, and step 4 the modes bench.
+     - Not built yet. Step 4 builds the step bench at tt_hot, run clean
+       and with the tied-window patch, and step 5 builds the modes bench
+       and the xor_window_tied fault. Listed under
+       controller:spec:recovery_rise, controller:spec:recovery_fall,
+       plan:modes_bench and controller:faults:xor_window_tied.
    * - 3
      - At ss_hot and 20 mA the first limit cycle after the initial state
        is about 18 us long, so a short window reads an efficiency of 66 to
@@ -58,8 +62,9 @@ Findings of the first review
      - Compute efficiency from the energy balance less the change of
        energy stored in L and C, over whole limit cycles that start after
        the first discharge decision.
-     - Not built yet. Step 3 runs the heavy bench at ss_hot with two
-       window placements, which must agree within one point.
+     - Not built yet. Step 4 runs the heavy bench at ss_hot with two
+       window placements, which must agree within one point. Listed under
+       controller:spec:efficiency.
    * - 4
      - A signed output error is negative at every corner and fails a lone
        maximum. Moving the decision to tap 19 shifts the set point by 26
@@ -72,7 +77,8 @@ Findings of the first review
        samples after the clean and faulted set points are measured side
        by side, and keep it listed if it is not caught.
      - Not built yet. Step 2 builds the line bench at every corner, clean
-       and faulted.
+       and faulted. Listed under controller:spec:setpoint_mc and
+       controller:faults:nineteen_stages.
    * - 5
      - Each dead time with negative inductor current lifts lx to about
        1.9 V against the 1.5 V rating, and each dead time with positive
@@ -84,20 +90,28 @@ Findings of the first review
        stretch rows, give the power stage guard rings and the delay line
        its own ground. A zero-current detector is left for a later
        release.
-     - Not built yet. Step 3 runs the regulate bench at ff_cold and
-       ss_hot, and step 5 reviews the layout.
+     - Not built yet. Step 4 runs the regulate bench at ff_cold and
+       ss_hot, and step 6 reviews the layout. Listed under
+       controller:spec:lx_high, controller:spec:lx_low and
+       plan:controller_layout.
    * - 6
      - The flop reads the edge as passed whenever t20 mod T lies in
        (0, T/2], so the loop also locks at t20 = 1.5 T. A start from 0 V
-       passes through it, and every bench starts from an initial state in
-       regulation, so CI never sees it.
+       passes through it, and so does a clock step from 1 to 4 MHz. Every
+       bench starts from an initial state in regulation, so CI never sees
+       it.
      - high
-     - Add a capture guard, and show start-up from 0 V without an initial
-       state at tt_cold, ss_hot and ff_cold. Until then the datasheet
-       limits reference steps to under 2x and plan:startup stays pending.
-     - Not built yet. Step 6 builds the start-up bench, which runs outside
-       CI. The False set point study shows the mechanism open loop with
-       the built cells at tt and 4 MHz. It covers no fix.
+     - Clear the line after every sampling edge as finding 12 describes,
+       which removes the false set point in every reference period. Show
+       start-up from 0 V without an initial state at tt_cold, ss_hot and
+       ff_cold in the start-up runs of finding 11. Until then the
+       datasheet limits reference steps to under 2x.
+     - Not built yet. Step 2 builds the open-loop run of the cleared
+       line, step 4 the start-up runs from 0 V outside CI, and step 5 the
+       clock steps across 1 to 4 MHz outside CI. The False set point
+       study shows the mechanism open loop with the built line and flop
+       at tt and 4 MHz. It covers no fix. Listed under plan:startup,
+       plan:line_clear and plan:clock_steps.
    * - 7
      - At 4 MHz the slow corners have no set point below vg and saturate,
        and at 1 MHz the fast corners collapse near 0.5 V. Both meet a
@@ -107,22 +121,28 @@ Findings of the first review
        1.0 V, which must lie in 1 to 4 MHz, and hold the closed loop at
        those frequencies within 30 mV. `predict` reports saturated or
        collapsed and exits non-zero, and the fit sweeps 0.45 to 1.2 V.
-     - Not built yet. Step 2 builds a unit test in which 4 MHz at ss_hot
-       returns saturated, and step 3 the reach bench at ff_cold and
-       ss_hot.
+     - In part. The unit test predict-ss-hot-saturated in
+       tests/model.test asks predict for 4 MHz at ss_hot, which must
+       report saturated and exit non-zero, and predict-collapsed does the
+       same for 0.3 MHz at ff_cold. The fit sweeps 0.45 to 1.2 V (Delay
+       model report). The reach bench at ff_cold and ss_hot is not built
+       yet. Step 4 builds it. Listed under controller:spec:reach_low,
+       controller:spec:reach_high, controller:spec:band_low and
+       controller:spec:band_high.
    * - 8
      - A transistor-level closed loop of the whole controller costs about
        15 to 20 s of one core per simulated microsecond, so the first
        plan's 2,600 us would take about 14 core-hours.
      - high
      - Start closed-loop benches from the predicted limit-cycle state, run
-       windows of 10 to 12 us, give efficiency its own short bench, run
-       the mode comparison at tt_hot only, and print each bench's wall
-       time. The budget is 230 core-minutes. On a 2-core machine it would
-       take about two hours, which stays a listed risk.
-     - Not built yet. Step 3 measures the cost per simulated microsecond
-       and times a run of both configurations. CI prints the wall time of
-       each sign-off run from this step on.
+       windows of whole limit cycles, give efficiency its own short bench,
+       and run the mode comparison at tt_hot only. A behavioural converter
+       in place of the transistor-level loop was not taken, because the
+       specification is judged on the extracted netlist. The budget is now
+       that of finding 15, about 100 core-minutes for both sign-off runs.
+     - Not built yet. Step 4 measures the cost per simulated microsecond
+       of each closed-loop bench and times the whole CI run on 2 cores.
+       Listed with the closed-loop rows, such as controller:spec:ripple.
    * - 9
      - A supply search for each mismatch sample costs about 105 s a run,
        about 2.5 core-hours for the mismatch rows.
@@ -131,7 +151,9 @@ Findings of the first review
        with one edge at each level, and take the set points from the tap
        arrivals, about 6 s a sample.
      - Not built yet. Step 2 compares the three-point set points at one tt
-       sample with a full search, within 2 mV.
+       sample with a full search, within 2 mV. Listed under
+       controller:spec:setpoint_mc, controller:spec:reach_low_mc and
+       controller:spec:reach_high_mc.
    * - 10
      - With the pulse-trained discharge a quarter-width PMOS still gives
        90 to 92% efficiency, so the 80% row does not fail. A single 4 mm
@@ -143,76 +165,256 @@ Findings of the first review
        the faulted efficiency above 80% at every corner, list the miss
        with those figures and add an entry that checks switch conduction
        loss against the tool's prediction within 25%.
-     - Not built yet. Step 3 runs the heavy bench at every corner, clean
+     - Not built yet. Step 4 runs the heavy bench at every corner, clean
        and faulted, and a unit test of the tool's switch resistance
-       against a kit simulation.
+       against a kit simulation. Listed under
+       controller:faults:quarter_power_pmos and
+       plan:fault:quarter_power_pmos.
 
-Cases of the second review
---------------------------
+Second review
+-------------
 
-None of the parts that these cases concern is built yet. Case 2 was
-simulated open loop with the built delay stage and flop (False set
-point study), and the others were not simulated. Each rule below is the
-one that the part must follow when it is built, and each case stands on
-the pending list under the row named.
+A second reading of the plan, by the requirements and the plan alone,
+gave four more cases. They were worked from the plan's own figures,
+with nothing simulated.
 
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
 
-   * - Case
+   * - No.
      - Failing case
      - Severity
-     - Rule for the part
+     - Fix or reason for none
      - Test or run that covers it
-   * - 1
-     - In always-on pulse-train mode, q = 1 only selects the charge pulse,
-       whose duty is Vout/Vramp. From 0 V that duty is zero, so the PMOS
-       never turns on and the output never rises, whatever the capture
-       guard does.
+   * - 11
+     - In always-on mode a charge decision only selects the charge pulse,
+       whose duty Vout/Vramp is zero at 0 V, so the PMOS never turns on.
+       At a residual 50 mV the net drive is about 5 mV, less than a 10 mA
+       load drops in the switch and inductor. Every closed-loop bench
+       starts in regulation, so no row sees it.
      - high
-     - Until the guard has seen a valid edge, drive the PMOS with a
-       start-up pattern that depends neither on vsense nor on the mode
-       pins, and run start-up from 0 V in all three modes.
-     - Not built yet. Step 6 (start-up bench, all three modes). Listed
-       under plan:startup.
-   * - 2
-     - A guard that acts only at start-up lets a later clock step lock the
-       loop at t20 = 1.5 T. Settled at 1 MHz at tt (t20 = 500 ns), a step
-       to 2.6 MHz gives T = 385 ns, tap 20 still shows the previous pulse
-       at the sampling edge, q = 0, and the output falls to t20 = 577 ns
-       and stays there.
+     - The soft path. While the edge has not reached tap 12 at the
+       sampling edge, the PMOS runs the charge pulse train at a duty of
+       max(D_floor, Vout/Vramp) in every mode, with D_floor about 0.15
+       from a fixed divider of vdd.
+     - Not built yet. Step 3 builds the modulator with the soft path, and
+       step 4 runs start-up from 0 V in each of the three modes at
+       tt_cold, ss_hot and ff_cold, outside CI. Listed under
+       plan:soft_path and plan:startup.
+   * - 12
+     - Settled at 1 MHz at tt (t20 = 500 ns), the clock steps to 2.6 MHz
+       to ask for 1.0 V, so T is 385 ns and 1.5 T is 577 ns. At the
+       sampling edge tap 20 still shows the previous pulse, q = 0, and the
+       output falls until t20 = 577 ns and stays there. A guard that acts
+       only at start-up does not prevent it.
      - high
-     - Make the guard work in every reference period, and design it with
-       the delay line, before the controller is laid out. Lift the 2x
-       limit on reference steps only after steps across the whole clock
-       range pass.
-     - Not built yet. Step 2 (guard with the line) and step 6 (clock
-       steps across 1 to 4 MHz). Listed under plan:startup. The False set
-       point study shows that the built line and flop read a too-early
-       period as passed, as the case describes.
-   * - 3
-     - The ramp's frequency is not stated. At 0.9 V the discharge duty
-       lies 0.075 below the balance duty, which is 48 ns at 1.56 MHz but
-       3.75 ns at 20 MHz. A comparator that turns the PMOS off 5 ns later
-       than on adds 0.1 to the duty at 20 MHz, and the always-on mode can
-       no longer discharge.
-     - medium
-     - State the ramp's frequency range and its relation to clk_ref in the
-       pin table, budget comparator and driver delay mismatch against the
-       0.075 duty margin, and run the closed-loop benches at the highest
-       ramp frequency.
-     - Not built yet. Step 3 (comparator bench and closed-loop benches).
+     - Clear the line through one NMOS per stage from shortly after each
+       sampling edge, once the flops' hold time has passed, to the next
+       rising edge. No edge of an earlier period is then ever in the
+       line. This changes dl_stage, so the clear is designed with the
+       line.
+     - Not built yet. dl_stage now has its clear device, but nothing
+       yet shows the cleared line's decision.
+       Step 2 builds the open-loop run of the cleared line and flops,
+       which sweeps vsense so that t20 spans 0.2 T to 3 T and must show
+       q = 1 exactly where t20 > T/2. Step 5 runs clock steps from 1 to
+       4 MHz and back outside CI. Listed under plan:line_clear and
+       plan:clock_steps.
+   * - 13
+     - At 0.9 V the discharge duty lies 0.075 below the balance duty,
+       which is 48 ns at 1.56 MHz but 3.75 ns at 20 MHz. A comparator that
+       turns the PMOS off 5 ns later than on adds 0.1 to the duty at
+       20 MHz, and the always-on mode can no longer discharge. A bench
+       with a slow ramp passes every row.
+     - high
+     - The ramp runs at four times the reference frequency, 4 to 16 MHz,
+       so every reference period holds four pulses. The skew of the path
+       from ramp crossing to PMOS gate, rising against falling, is held
+       under 1.5 ns at every corner, and the closed-loop benches run the
+       ramp at four times their own clock.
+     - Not built yet. Step 3 builds the comparator and driver block bench
+       at 16 MHz at six corners, and step 4 the closed-loop benches.
        Listed under controller:spec:ripple.
-   * - 4
-     - Start-up has no current limit. With sqrt(L/C) of 0.69 ohm and 0.6
-       to 0.9 ohm in series, the switches carry 0.85 to 1 A, the output
-       overshoots to about 1.05 V, the NMOS then drives the current
+   * - 14
+     - From 0 V in normal mode the window reports transient mode and the
+       PMOS stays on period after period. With sqrt(L/C) of 0.69 ohm and
+       0.6 to 0.9 ohm in series the current peaks near 0.85 to 1 A, the
+       output overshoots to about 1.05 V, the NMOS then drives the current
        hundreds of mA negative, and the next dead time lifts lx to about
        2 V against the 1.5 V rating.
      - high
-     - Add a soft start or a current limit to the controller blocks and
-       design it before layout. Check peak switch current and lx in the
-       start-up runs.
-     - Not built yet. Step 3 (block) and step 6 (start-up runs). Listed
-       under plan:startup.
+     - The soft path of finding 11 also carries start-up in normal mode,
+       so the drive above the output stays under about 0.18 V and the
+       peak current near 0.15 A. A reference step down still discharges
+       on whole periods, so its negative current and lx are printed in
+       the reference-step runs.
+     - Not built yet. Step 4 runs start-up from 0 V as in finding 11,
+       with peak inductor current and the lx extremes printed, and step 5
+       runs the reference steps. Listed under plan:soft_path,
+       plan:startup and plan:clock_steps.
+
+Simulation cost probe
+---------------------
+
+Two probe runs of a bare power stage checked the plan's cost budget
+against a 2-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 15
+     - Magic extracts one device per finger. A bare power stage with 400
+       and 200 separate 10 um switch instances took 57 core-s per
+       simulated microsecond with a 0.1 ns step, against 0.3 for two
+       instances with ng. The earlier budget of 230 core-minutes takes
+       about two hours on 2 cores, and CI must end within 60 minutes.
+     - high
+     - The closed-loop decks set a step of about 5 ns and let ngspice
+       shorten it at the edges, which gave 3.9 core-s per microsecond in
+       the same probe, after one window is checked against a 0.1 ns cap.
+       Switches are no wider than efficiency needs. Both sign-off runs
+       get about 100 core-minutes, and the whole CI run is timed on 2
+       cores before a closed-loop bench joins CI.
+     - Not built yet. Step 4 measures the cost per simulated microsecond
+       of each closed-loop bench and times the 2-core run. Listed with
+       the closed-loop rows, such as controller:spec:ripple.
+
+Third review
+------------
+
+One reviewer with no part in the plan read the revised plan against the
+requirements, fitted the delay model to the measured stage delays and
+ran a small averaged loop model. Its figures are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 16
+     - Without uic, ngspice ignores the inductor's initial current and
+       solves an operating point with the inductor as a short. The ramp
+       starts below vsense, so the PMOS is on and the window starts with
+       0.39 to 0.61 A instead of 10 mA. The model then gives 71 to 173 mV
+       peak to peak in the first 12 us, and the output enters the 2% band
+       only after 11 to 20 us, so a sound design would fail the ripple and
+       Vout rows.
+     - high
+     - Closed-loop benches start with uic. The bench sets the inductor
+       current, the output and the ESR node, and on-chip nodes start at
+       0 V. Each bench prints the inductor current at the start of its
+       window beside the prediction.
+     - Not built yet. Step 4 builds the closed-loop benches with that
+       printed current, and one window at tt_hot that starts at twice the
+       predicted inductor current and must give the same ripple within
+       1 mV. Listed under controller:spec:ripple and controller:spec:vout.
+   * - 17
+     - At 3.9 core-s per simulated microsecond the clean closed-loop set
+       takes about 29 core-minutes and the three converter faults about
+       12. The 80 mismatch line runs and their repeat under
+       nineteen_stages, on the extracted top with its 600 switch fingers,
+       add about 52. That is 93 of the 100 core-minutes before DRC, LVS,
+       extraction and the bitcell.
+     - high
+     - The line bench and its mismatch samples run on the extracted sensor
+       cell (line, shifters, flops and clear), never on the controller
+       top. The budget counts every corner, sample and fault, and the
+       whole CI run is timed on 2 cores before a closed-loop bench joins
+       CI.
+     - Not built yet. Step 2 builds the line bench, which prints its cost,
+       and step 4 times the 2-core run. Listed under
+       controller:spec:setpoint_mc and controller:faults:nineteen_stages.
+   * - 18
+     - Tap 12 is reached 190 to 320 mV below a 0.9 V target. If the soft
+       path ends there, the adaptive mode charges on whole periods over
+       about 170 mV until tap 18. The model peaks at 0.147 A on the soft
+       path but at 0.37 to 0.44 A after the handover, and overshoots to
+       0.94 V at a 0.9 V target and 1.04 V at a 1.0 V target, past the
+       window.
+     - medium
+     - A flop clocked by clk_ref keeps the soft path on until the edge
+       reaches tap 18. It needs no power-on reset.
+     - Not built yet. Step 3 builds the flop with the modulator, and step
+       4 runs start-up from 0 V in the three modes with the peak inductor
+       current printed. Listed under plan:soft_path and plan:startup.
+   * - 19
+     - At power-up vsense is 0 V. The clear holds each tap at 0 V and its
+       complement is also near 0 V, so a cross-coupled level shifter keeps
+       the state it woke in. If the shifters of taps 12 and 18 to 21 wake
+       high, the window reads transient with q = 0, the NMOS stays on, and
+       the converter never starts.
+     - medium
+     - The clear also resets the shifters' outputs in the vdd domain, so a
+       tap reads 1 only if it drove its shifter in the current period.
+     - Not built yet. dl_stage now has its clear device, but nothing
+       yet shows the cleared line's decision.
+       Step 2 builds an open-loop case at vsense 0, 0.3 and 0.5 V with the
+       shifters preset high, which must read all zeros. Listed under
+       plan:line_clear and plan:startup.
+   * - 20
+     - At tt_hot a step from the 0.8 V to the 0.9 V clock charges on whole
+       periods until tap 18 (0.83 V) and builds about 0.17 A. The
+       pulse-trained discharge removes it at 19 mA/us, so the output rises
+       a further 76 mV, past the window and the 2% band. The model gives
+       13.2 us adaptive against 11.5 us always-on, so the xor_window_tied
+       check would fail on the clean design.
+     - medium
+     - Add a brake after each run of whole-period charging or discharging,
+       sized by the tool from its loop model, and record the model's
+       recovery at all six corners before the brake is drawn. Finding 21
+       shows that the first brake tried is not enough, so the transient
+       logic is now settled as that finding describes.
+     - Not built yet. Step 5 builds the tool's loop model, the modes bench
+       at tt_hot and the xor_window_tied fault. Listed under
+       plan:modes_bench, controller:spec:recovery_ratio and
+       controller:faults:xor_window_tied.
+
+Loop model probe
+----------------
+
+After the third review an averaged-switching loop model was run outside
+the project, with the delay fitted to the measured stage delays at each
+corner and the ramp at four times the clock. Its figures are model
+estimates, not circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 21
+     - With the pulse-trained discharge the always-on mode already
+       recovers from the 0.8 to 0.9 V clock step in 11 to 21 us, and the
+       paper's adaptive scheme overshoots by 32 to 39 mV and takes 9 to
+       22 us, a ratio of 0.73 to 1.11. The xor_window_tied check would
+       fail on the clean design at tt_hot and ss_hot, and the 0.6 stretch
+       row would be missed. A brake at window entry made it worse, because
+       the window's lower edge is about 58 mV below the target.
+     - medium
+     - Settle the adaptive mode's transient logic with the tool's loop
+       model before it is drawn, judged on steps up and down at all six
+       corners with the peak currents printed. Holding whole-period
+       charging to the crossing and then braking gave 0.23 of the
+       always-on time at tt_hot but 0.90 at ss_hot and 1.16 at tt_cold,
+       and the same brake after discharge runs drove -0.5 to -0.8 A, so
+       that variant is only a starting point. Until then the modulator
+       holds the paper's scheme and the soft path.
+     - Not built yet. Step 5 builds the loop model's step table in the
+       tool's report and the modes bench at tt_hot. Listed under
+       plan:modes_bench, plan:prediction, controller:spec:recovery_ratio
+       and controller:spec:reference_recovery.

@@ -3,10 +3,11 @@ False set point study
 
 The delay-line loop has a false set point wherever the decision-tap
 delay t20 equals 1.5 reference periods, because the sample flop cannot
-tell the current edge from the one launched a period earlier (design
-review of the plan, finding 6, and the second review's case 2). This
-study shows the mechanism with the cells that are built, before the
-capture guard exists. It is an open-loop run and judges no row.
+tell the current edge from the one launched a period earlier (Design
+review, findings 6 and 12). This study shows the mechanism with the
+cells as they were built before the line clear was added, which empties
+the line through one NMOS per stage after each sampling edge. It is an
+open-loop run and judges no row.
 
 Set-up
 ------
@@ -27,7 +28,9 @@ netlists and the kit's .spiceinit::
 Result
 ------
 
-The run of 2026-12-22 with ngspice-45 took 25 s of one core.
+The run of 2026-12-22 with ngspice-45 took 25 s of one core. It used
+the earlier dl_stage at L 3 um without the clear device, and its figures
+stay as that run gave them.
 
 .. list-table::
    :header-rows: 1
@@ -44,14 +47,18 @@ The run of 2026-12-22 with ngspice-45 took 25 s of one core.
      - 1.2 V each time (edge passed)
 
 The first arrival agrees with the 302.3 ns that the stage delay bench
-gives for 20 stages at this supply and temperature, and with the
+gave for 20 stages at this supply and temperature, and with the
 architecture's probe figure of 302 ns (Budgets, Delay line).
+A rerun of the same deck on Tue Dec 22 2026 with the current stage
+(L 3.02 um, clear held at ground in every stage) gave the first edge at
+305.9 ns and the second at 555.9 ns, with tap 20 high and q at 1.2 V
+after each of the three falling edges, as before.
 
 At each sampling edge the edge launched 125 ns earlier is still 176 ns
 away from tap 20, yet the tap is high with the edge launched one period
 before. The flop therefore reports that the edge has passed, which
 commands a discharge, although the output lies far below the 4 MHz set
 point (t20 = 125 ns). A loop in this state falls until t20 = 1.5 T and
-stays there. This is the case that the capture guard must prevent in
-every reference period, and it stands on the pending list under
-plan:startup.
+stays there. This is the case that the line clear must prevent in every
+reference period, and it stands on the pending list under plan:startup
+and plan:line_clear.
