@@ -214,8 +214,9 @@ The runs that made these figures
        build/fit/fit.csv`` for F of 1, 1.5 and 4 MHz, on Tue Dec 22
        23:36:58 UTC 2026
    * - Search from 3 um
-     - ``tclsh tool/mistyrail.tcl size`` with dl_l at 3 um in
-       tool/sizing.tcl, before the length was committed as 3.02 um
+     - ``tclsh tool/mistyrail.tcl size --sizing FILE --jobs 4`` with a
+       copy of tool/sizing.tcl that sets dl_l to 3 um, on Tue Dec 22
+       23:41:44 UTC 2026
 
 What was run and what was not
 -----------------------------

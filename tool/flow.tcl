@@ -95,19 +95,28 @@ proc mistyrail::write_file {folder name text} {
     close $channel
 }
 
+# Start a step of the model
+#
+# Checks the kit, reads the limits file and makes a fresh scratch
+# folder. Returns the limits and the scratch folder.
+proc mistyrail::start_step {name} {
+    variable options
+    check_kit $options(kit)
+    set limits [read_limits $options(limits)]
+    set scratch [file join $options(build) .$name.partial]
+    file delete -force $scratch
+    file mkdir $scratch
+    return [list $limits $scratch]
+}
+
 # Fit K and Vth at every corner
 proc mistyrail::fit {} {
     variable options
     variable sweep_mv
     variable sweep_header
     variable rails
-    check_kit $options(kit)
-    set limits [read_limits $options(limits)]
+    lassign [start_step fit] limits scratch
     set corners [dict keys [dict get $limits corners]]
-
-    set scratch [file join $options(build) .fit.partial]
-    file delete -force $scratch
-    file mkdir $scratch
 
     # Sweep the stage, or read an earlier sweep
     if {$options(from) ne ""} {
@@ -240,8 +249,7 @@ proc mistyrail::size {} {
     variable decision_stages
     variable size_rounds
     variable length_grid
-    check_kit $options(kit)
-    set limits [read_limits $options(limits)]
+    lassign [start_step size] limits scratch
     set corners [dict keys [dict get $limits corners]]
     set fmin [spec_bound $limits reach_low min]
     set fmax [spec_bound $limits reach_high max]
@@ -251,10 +259,6 @@ proc mistyrail::size {} {
         fail "--vmin $vlow must lie below --vmax $vhigh"
     }
     set sizes [read_sizing $options(sizing)]
-
-    set scratch [file join $options(build) .size.partial]
-    file delete -force $scratch
-    file mkdir $scratch
 
     # Search the length
     set length [dict get $sizes dl_l]
@@ -366,8 +370,7 @@ proc mistyrail::sizing_text {sizes source} {
 proc mistyrail::predict {} {
     variable options
     variable rails
-    check_kit $options(kit)
-    set limits [read_limits $options(limits)]
+    lassign [start_step predict] limits scratch
     set fit_file [expr {$options(fit) ne "" ? $options(fit)
         : [file join $options(build) fit fit.csv]}]
     set model [read_fit $fit_file $limits]
@@ -427,9 +430,6 @@ proc mistyrail::predict {} {
     }
 
     # Write the table
-    set scratch [file join $options(build) .predict.partial]
-    file delete -force $scratch
-    file mkdir $scratch
     write_file $scratch predict.csv $csv
     publish $scratch [file join $options(build) predict]
     say "predict: wrote [file join $options(build) predict predict.csv]"
