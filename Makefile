@@ -1,24 +1,21 @@
 # misty-rail build and test
 #
-# make        size the line, fit and predict, and build every netlist
-#             and layout for the default rail
+# make        size the line, build every netlist and layout, extract
+#             them, and fit and predict on the extracted netlists
 # make test   run the unit tests, the benches and both sign-off runs
 
 TCLSH ?= tclsh
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-CELLS = dl_stage sample_dff
-
 .PHONY: all extract bench benches test unit signoff clean
 
-# Size, fit and predict, then build netlists and layouts
+# Size, build netlists and layouts, extract, then fit and predict
 all:
 	$(TCLSH) tool/mistyrail.tcl all --jobs $(JOBS)
 
-# Extract the drawn cells with their wiring capacitance
+# Extract the drawn cells, which the tool's all step does
 extract: all
-	signoff extract signoff/controller.toml $(CELLS)
 
 # Run the cell benches on the schematic and the extracted netlists
 bench: extract

@@ -14,8 +14,15 @@ namespace eval draw {
     variable layers {
         nwell ndiff pdiff psd nsd poly
         ndc pdc psc nsc pc
-        m1 v1 m2
+        m1 v1 m2 v2 m3
     }
+
+    # Keep the cells of the flop row at the height of sample_dff
+    #
+    # sample_dff sets it from rail edge to rail edge at its default
+    # sizes. The other cells of that row draw to it, so the row shares
+    # its rails, and tests/tiling.test checks a mixed row.
+    variable row_height 4.87
 }
 
 # Check that a length lies on the 5 nm grid
@@ -49,6 +56,13 @@ proc draw::via1 {x y} {
     rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect v1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# Paint a via2 centred on x y with both metal pads
+proc draw::via2 {x y} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect v2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
 # Check the device sizes of a row cell
@@ -163,4 +177,28 @@ proc draw::snap {value} {
 proc draw::poly_contact {x y} {
     rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     contact pc $x $y
+}
+
+# Paint a column of contacts across a diffusion from y1 to y2
+#
+# Spaces the cuts evenly, one more for each 0.36 um of width past the
+# first 0.3 um, and joins their pads into one metal1 strip. Returns the
+# centres from bottom to top.
+proc draw::contact_column {type x y1 y2} {
+    set count [expr {int(floor(($y2 - $y1 - 0.30) / 0.36 + 1e-6)) + 1}]
+    set first [expr {$y1 + 0.15}]
+    set last [expr {$y2 - 0.15}]
+    set centres {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {$count == 1} {
+            set y [snap [expr {($y1 + $y2) / 2.0}]]
+        } else {
+            set y [snap [expr {$first + $index * ($last - $first) / ($count - 1)}]]
+        }
+        contact $type $x $y
+        lappend centres $y
+    }
+    rect m1 [expr {$x - 0.13}] [expr {[lindex $centres 0] - 0.13}] \
+        [expr {$x + 0.13}] [expr {[lindex $centres end] + 0.13}]
+    return $centres
 }

@@ -34,7 +34,7 @@ test netlist-writes-sized-cells {netlist expands both templates with the default
     lassign [run_tool $tree netlist --build [file join $tree build]] status output
     set text [read [set channel [open [file join $tree build netlist dl_stage.spice]]]]
     close $channel
-    list $status [regexp {l=3.02u} $text] [string first "\$" $text] \
+    list $status [regexp {l=3.01u} $text] [string first "\$" $text] \
         [file exists [file join $tree build netlist sample_dff.spice]]
 } -result {0 1 -1 1}
 
@@ -49,7 +49,7 @@ test netlist-missing-template {a missing template fails and writes nothing} -bod
 test netlist-unknown-cell {an unknown cell fails with the known names} -body {
     set tree [scratch_tree]
     lassign [run_tool $tree netlist nocell --build [file join $tree build]] status output
-    list $status [regexp {unknown cell nocell \(known: dl_stage, sample_dff\)} $output]
+    list $status [regexp {unknown cell nocell \(known: dl_stage, sample_dff, level_shift, clear_gen, delay_line, sensor\)} $output]
 } -result {1 1}
 
 test netlist-garbled-sizing {a sizing line that is not set NAME NUMBER fails} -body {
@@ -170,6 +170,32 @@ test layout-no-magic {layout fails when magic is not on PATH} -body {
         set env(PATH) $saved
     }
     list $status [regexp {magic is not on PATH} $output]
+} -result {1 1}
+
+test layout-subcells-first {a hierarchical cell draws its subcells first, in list order} -body {
+    set tree [scratch_tree]
+    set status [catch {
+        exec [info nameofexecutable] << [format {
+            source %s
+            puts [mistyrail::with_subcells sensor]
+            puts [mistyrail::with_subcells {delay_line sample_dff}]
+        } [file join $tree tool mistyrail.tcl]]
+    } output]
+    list $status $output
+} -result {0 {dl_stage sample_dff level_shift clear_gen delay_line sensor
+dl_stage sample_dff delay_line}}
+
+test extract-no-signoff {extract fails when signoff is not on PATH} -body {
+    global env
+    set tree [scratch_tree]
+    set saved $env(PATH)
+    set env(PATH) [file dirname [info nameofexecutable]]
+    try {
+        lassign [run_tool $tree extract dl_stage --build [file join $tree build]] status output
+    } finally {
+        set env(PATH) $saved
+    }
+    list $status [regexp {signoff is not on PATH} $output]
 } -result {1 1}
 
 test layout-off-grid-size {a size off the 5 nm grid fails in the generator} -body {

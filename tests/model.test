@@ -194,12 +194,13 @@ test balance-hand {the balancing scale matches the quadratic by hand} -body {
     # 500 / (400 s + 1.2) = (130 s + 1.2) / 125 gives
     # 52000 s^2 + 636 s - 62498.56 = 0
     set hand [expr {(-636 + sqrt(636 ** 2 + 4 * 52000 * 62498.56)) / (2 * 52000)}]
-    set scale [mistyrail::balance_scale {a {400 130}} 1.0 4.0]
+    set scale [mistyrail::balance_scale {a {400 130}} {a {1.2 1.2}} 1.0 4.0]
     expr {abs($scale - $hand) < 1e-6}
 } -result 1
 
 test balance-worst-corners {the scale balances the slow corner's low and the fast corner's high margin} -body {
-    set scale [mistyrail::balance_scale {slow {420 200} fast {250 120}} 1.0 4.0]
+    set scale [mistyrail::balance_scale {slow {420 200} fast {250 120}} \
+        {slow {1.2 1.2} fast {1.2 1.2}} 1.0 4.0]
     set delays [dict map {corner pair} {slow {420 200} fast {250 120}} {
         lmap value $pair {expr {$value * $scale + 1.2}}
     }]
@@ -235,47 +236,73 @@ test size-nokit {size fails on a kit that is not on the machine} -body {
 
 # Set point and predict
 
+# Give corner a a flat overhead of 1.2 ns
+set flat {a {{0.75 1.2} {1.0 1.2}}}
+
 test setpoint-hand {the set point inverts a hand-calculated frequency} -body {
     # 20 stages at K 2 ns V, Vth 0.3 V: 200 ns at 0.9 V, plus 1.2 ns
     set model [dict create a [dict create rise {2.0 0.3 0} fall {2.0 0.3 0} \
         range {0.45 1.2} length 3]]
     set mhz [expr {1000.0 / (2 * 201.2)}]
-    lassign [mistyrail::setpoint $model a $mhz 1.2] state supply
+    global flat
+    lassign [mistyrail::setpoint $model $flat a $mhz 1.2] state supply
     list $state [format %.6f $supply] [format %.5f [mistyrail::reference_mhz \
-        [mistyrail::decision_delay $model a 0.9]]]
+        [mistyrail::decision_delay $model $flat a 0.9]]]
 } -result {regulated 0.900000 2.48509}
+
+test overhead-between-and-beyond {the overhead is read linearly between levels and held beyond them} -body {
+    set overhead {a {{0.75 6.0} {0.9 3.0} {1.0 2.0}}}
+    lmap supply {0.5 0.75 0.8 0.95 1.0 1.2} {
+        format %.3f [mistyrail::overhead_at $overhead a $supply]
+    }
+} -result {6.000 6.000 5.000 2.500 2.000 2.000}
+
+test overhead-missing-corner {a corner without overhead fails} -body {
+    mistyrail::overhead_at {a {{0.75 6.0}}} b 0.9
+} -returnCodes error -result "mistyrail: no decision overhead for the corner b"
+
+test overhead-garbled {a garbled overhead file fails with its line} -body {
+    mistyrail::read_overhead [file join $cases overhead_garbled.csv] $limits
+} -returnCodes error -match glob -result "*overhead_garbled.csv line 4: flop_ns is not a number: 26x.97"
+
+test overhead-negative {a negative overhead fails} -body {
+    mistyrail::read_overhead [file join $cases overhead_negative.csv] $limits
+} -returnCodes error -match glob -result "*overhead_negative.csv line 3: overhead_ns must not be negative*"
+
 
 test setpoint-never-above-vg {a range above vg is cut at vg} -body {
     set model [dict create a [dict create rise {2.0 0.3 0} fall {2.0 0.3 0} \
         range {0.45 1.5} length 3]]
-    set mhz [mistyrail::reference_mhz [mistyrail::decision_delay $model a 1.3]]
-    mistyrail::setpoint $model a $mhz 1.2
+    global flat
+    set mhz [mistyrail::reference_mhz [mistyrail::decision_delay $model $flat a 1.3]]
+    mistyrail::setpoint $model $flat a $mhz 1.2
 } -result {saturated 1.2}
 
 test setpoint-just-past-ends {frequencies just past either end of the range are refused} -body {
     set model [dict create a [dict create rise {2.0 0.3 0} fall {2.0 0.3 0} \
         range {0.45 1.2} length 3]]
-    set top [mistyrail::reference_mhz [mistyrail::decision_delay $model a 1.2]]
-    set bottom [mistyrail::reference_mhz [mistyrail::decision_delay $model a 0.45]]
+    global flat
+    set top [mistyrail::reference_mhz [mistyrail::decision_delay $model $flat a 1.2]]
+    set bottom [mistyrail::reference_mhz [mistyrail::decision_delay $model $flat a 0.45]]
     lmap mhz [list [expr {$top * 1.0001}] [expr {$top * 0.9999}] \
             [expr {$bottom * 1.0001}] [expr {$bottom * 0.9999}]] {
-        lindex [mistyrail::setpoint $model a $mhz 1.2] 0
+        lindex [mistyrail::setpoint $model $flat a $mhz 1.2] 0
     }
 } -result {saturated regulated regulated collapsed}
 
 test predict-ss-hot-saturated {4 MHz at ss_hot is saturated, and predict exits non-zero} -body {
-    run_tool predict --fit [file join $cases fit_design.csv] --frequency 4 --corner ss_hot \
+    run_tool predict --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --frequency 4 --corner ss_hot \
         --build [makeDirectory saturated]
 } -match glob -result {1 *ss_hot is saturated at 4 MHz, its set point lies above 1.2 V*}
 
 test predict-collapsed {0.3 MHz at ff_cold is collapsed} -body {
-    run_tool predict --fit [file join $cases fit_design.csv] --frequency 0.3 --corner ff_cold \
+    run_tool predict --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --frequency 0.3 --corner ff_cold \
         --build [makeDirectory collapsed]
 } -match glob -result {1 *ff_cold is collapsed at 0.3 MHz, its set point lies below 0.45 V*}
 
 test predict-regulated {1.5 MHz sets a point at every corner and writes the table} -body {
     set build [makeDirectory regulated]
-    lassign [run_tool predict --fit [file join $cases fit_design.csv] --frequency 1.5 \
+    lassign [run_tool predict --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --frequency 1.5 \
         --build $build] status output
     set channel [open [file join $build predict predict.csv] r]
     set lines [split [string trim [read $channel]] \n]
@@ -284,20 +311,21 @@ test predict-regulated {1.5 MHz sets a point at every corner and writes the tabl
 } -result {0 corner,f_075_mhz,f_090_mhz,f_100_mhz,state,setpoint_v 7}
 
 test predict-unknown-corner {a corner that is not in the limits file fails} -body {
-    run_tool predict --fit [file join $cases fit_design.csv] --corner warm_typical \
+    run_tool predict --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --corner warm_typical \
         --build [makeDirectory unknown]
 } -match glob -result {1 *corner warm_typical is not in the limits file*}
 
 test predict-garbled-fit {a garbled fit file fails with its line} -body {
-    run_tool predict --fit [file join $cases fit_garbled.csv] --build [makeDirectory garbledfit]
+    run_tool predict --fit [file join $cases fit_garbled.csv] --overhead [file join $cases overhead_design.csv] --build [makeDirectory garbledfit]
 } -match glob -result {1 *fit_garbled.csv line 14: vth_v is not a number: 0.07x1*}
 
 test predict-missing-fit {a missing fit file fails} -body {
-    run_tool predict --fit [file join $cases no_such_fit.csv] --build [makeDirectory missingfit]
+    run_tool predict --fit [file join $cases no_such_fit.csv] --overhead [file join $cases overhead_design.csv] --build [makeDirectory missingfit]
 } -match glob -result {1 *fit file * is missing or unreadable*}
 
 test predict-nokit {predict fails on a kit that is not on the machine} -body {
     run_tool predict --kit nokit --fit [file join $cases fit_design.csv] \
+        --overhead [file join $cases overhead_design.csv] \
         --build [makeDirectory predictnokit]
 } -match glob -result {1 *kit nokit is not on this machine*}
 

@@ -2,36 +2,45 @@
 #
 # Abuts built cells in a row in Magic, at the pitch that each cell
 # records, and checks Magic's DRC and the extracted connectivity. The
-# delay line abuts dl_stage cells and the sample block sample_dff cells.
-# Needs build/layout/, which `make` writes.
+# delay line abuts dl_stage cells, and the flop row abuts level_shift,
+# sample_dff and clear_gen cells. Needs build/layout/, which `make`
+# writes.
 
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 set layouts [file join $root build layout]
 set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
-# Build a row of stages in Magic and extract it
+# Build a row of cells in Magic and extract it
 #
-# Returns the DRC report and the extracted SPICE text.
-proc tile_row {cell count} {
+# Places the cells from left to right, each with its origin where the
+# one before ends, at the pitch that it records. Returns the DRC error
+# count and the extracted SPICE text.
+proc tile_cells {cells} {
     global layouts rcfile
-    set layout [file join $layouts $cell.mag]
-    if {![file readable $layout]} {
-        error "$layout is missing, run make first"
-    }
     set folder [makeDirectory row[clock clicks]]
-    file copy $layout $folder
+    foreach cell [lsort -unique $cells] {
+        set layout [file join $layouts $cell.mag]
+        if {![file readable $layout]} {
+            error "$layout is missing, run make first"
+        }
+        file copy $layout $folder
+    }
     set script [file join $folder row.tcl]
     set channel [open $script w]
-    puts $channel [string map [list COUNT $count CELL $cell] {
-        load CELL
-        set box [property abutment_um]
-        set pitch [expr {[lindex $box 2] - [lindex $box 0]}]
+    puts $channel [string map [list CELLS [list $cells]] {
+        set cells CELLS
+        foreach cell [lsort -unique $cells] {
+            load $cell
+            set box [property abutment_um]
+            set pitch($cell) [expr {[lindex $box 2] - [lindex $box 0]}]
+        }
         load row
-        for {set index 0} {$index < COUNT} {incr index} {
-            set x [expr {$index * $pitch}]
+        set x 0
+        foreach cell $cells {
             box ${x}um 0um ${x}um 0um
-            getcell CELL
+            getcell $cell child 0 0
+            set x [expr {$x + $pitch($cell)}]
         }
         select top cell
         drc style drc(full)
@@ -60,6 +69,11 @@ proc tile_row {cell count} {
     set spice [read $channel]
     close $channel
     return [list $errors $spice]
+}
+
+# Build a row of one cell
+proc tile_row {cell count} {
+    return [tile_cells [lrepeat $count $cell]]
 }
 
 # Read the instance nodes of the row, by instance number
@@ -120,6 +134,51 @@ test tiling-flops-apart {four abutted flops share rails and keep d, clk and q ap
     }
     list [dict size $nodes] [llength [lsort -unique $signals]] [llength [lsort -unique $rails]]
 } -result {4 12 1}
+
+test tiling-shifters-drc-clean {four abutted level shifters pass Magic's full DRC} -body {
+    lassign [tile_row level_shift 4] errors spice
+    set errors
+} -result 0
+
+test tiling-shifters-apart {four abutted level shifters share vsense, vdd and vss and keep in, clear and out apart} -body {
+    lassign [tile_row level_shift 4] errors spice
+    set nodes [row_instances level_shift $spice]
+    set signals {}
+    set rails {}
+    dict for {index ports} $nodes {
+        lappend signals {*}[lrange $ports 0 2]
+        lappend rails [lrange $ports 3 5]
+    }
+    list [dict size $nodes] [llength [lsort -unique $signals]] [llength [lsort -unique $rails]]
+} -result {4 12 1}
+
+# Abut every ordered pair of the three flop-row cells once
+set flop_row {level_shift sample_dff clear_gen level_shift clear_gen sample_dff level_shift}
+
+test tiling-flop-row-drc-clean {a mixed flop row passes Magic's full DRC} -body {
+    lassign [tile_cells $flop_row] errors spice
+    set errors
+} -result 0
+
+test tiling-flop-row-apart {a mixed flop row shares vdd and vss and keeps every signal and vsense apart} -body {
+    lassign [tile_cells $flop_row] errors spice
+    set signals {}
+    set senses {}
+    set rails {}
+    set count 0
+    foreach {cell signal_count} {level_shift 3 sample_dff 3 clear_gen 2} {
+        dict for {index ports} [row_instances $cell $spice] {
+            incr count
+            lappend signals {*}[lrange $ports 0 [expr {$signal_count - 1}]]
+            if {$cell eq "level_shift"} {
+                lappend senses [lindex $ports 3]
+            }
+            lappend rails [lrange $ports end-1 end]
+        }
+    }
+    set nets [concat $signals $senses [lsort -unique [join $rails]]]
+    list $count [llength [lsort -unique $rails]] [llength $nets] [llength [lsort -unique $nets]]
+} -result {7 1 24 24}
 
 test tiling-parser-finds-nothing {the instance reader finds nothing in a netlist without the row} -body {
     dict size [row_instances dl_stage "* empty\n.subckt row\n.ends\n"]

@@ -16,6 +16,9 @@ namespace eval mistyrail {
     # Give the reference frequencies of these rails
     variable rails {0.75 0.9 1.0}
 
+    # Name the cells of the sensor, subcells first
+    variable sensor_cells {dl_stage delay_line level_shift clear_gen sample_dff sensor}
+
     # Stop the length search after this many rounds
     variable size_rounds 3
 
@@ -51,12 +54,14 @@ proc mistyrail::simulate_stage {sizes folder limits corners supplies stages} {
     variable options
     load_bench
 
-    # Write the netlist of these sizes
+    # Write the netlist of these sizes, or take the extracted one
     file mkdir $folder
     set netlist [file join $folder dl_stage.spice]
-    set channel [open $netlist w]
-    puts -nonewline $channel [expand [file join $root spice dl_stage.spice] $sizes]
-    close $channel
+    if {$options(netlist) eq "extracted"} {
+        set netlist [extracted_netlist dl_stage]
+    } else {
+        write_file $folder dl_stage.spice [expand [file join $root spice dl_stage.spice] $sizes]
+    }
     set stage_delay::netlist $netlist
 
     # Check the kit and ngspice
@@ -77,6 +82,109 @@ proc mistyrail::simulate_stage {sizes folder limits corners supplies stages} {
         results wall
     say [format "%d runs took %.1f s of wall time" [llength $points] $wall]
     return $results
+}
+
+# Find the netlist that signoff extracted from a cell's layout
+proc mistyrail::extracted_netlist {cell} {
+    variable options
+    set path [file join $options(build) extracted $cell.spice]
+    if {![file readable $path]} {
+        fail "$path is missing, run `tclsh tool/mistyrail.tcl extract` first"
+    }
+    return $path
+}
+
+# Extract the drawn cells with signoff
+#
+# signoff writes the flat netlist with the schematic's port order and
+# net names, which the fit then simulates.
+proc mistyrail::extract {names} {
+    variable root
+    variable options
+    set names [check_cells $names]
+    if {[auto_execok signoff] eq ""} {
+        fail "signoff is not on PATH"
+    }
+    say "extract [join $names {, }]"
+    set here [pwd]
+    cd $root
+    try {
+        set status [catch {
+            exec signoff extract signoff/controller.toml {*}$names 2>@1
+        } output]
+    } finally {
+        cd $here
+    }
+    if {$status} {
+        fail "signoff extract failed: [string range $output 0 2000]"
+    }
+    foreach name $names {
+        set path [file join $root build extracted $name.spice]
+        if {![file readable $path]} {
+            fail "signoff extract wrote no $path"
+        }
+    }
+    say "extract wrote [llength $names] cells to [file join $root build extracted]"
+}
+
+# Load the line bench as a library
+proc mistyrail::load_line {} {
+    variable root
+    if {[namespace exists ::line]} {
+        return
+    }
+    uplevel #0 [list source [file join $root bench line.tcl]]
+}
+
+# Measure the arrivals at tap 20 and at the decision flop
+#
+# Runs the line bench's deck on the schematic sensor at these sizes, at
+# every corner without mismatch. Returns, for each corner, a list of
+# {supply tap flop} in ns.
+proc mistyrail::measure_overhead {sizes folder limits corners} {
+    variable root
+    variable options
+    variable sensor_cells
+    load_bench
+    load_line
+
+    # Write the sensor's netlists, or take the extracted one
+    file mkdir $folder
+    set includes {}
+    if {$options(netlist) eq "extracted"} {
+        set path [extracted_netlist sensor]
+        lappend includes ".include \"$path\""
+    } else {
+        foreach cell $sensor_cells {
+            set path [file join $folder $cell.spice]
+            write_file $folder $cell.spice [expand [file join $root spice $cell.spice] $sizes]
+            lappend includes ".include \"$path\""
+        }
+    }
+    set spiceinit [bench::check_setup mistyrail $options(kit) $line::template \
+        $path "tclsh tool/mistyrail.tcl netlist"]
+    set ::env(PDK) $options(kit)
+
+    # Run one point for each corner
+    set points {}
+    foreach corner $corners {
+        lassign [corner_settings $limits $corner] section temp
+        lappend points [dict create name $corner label "$corner, sensor" \
+            models ".lib cornerMOSlv.lib $section\n.temp $temp" \
+            netlists [join $includes \n]]
+    }
+    lassign [bench::run_points $line::spec [file join $folder runs] $points \
+        $options(jobs) $spiceinit] results wall
+    say [format "%d sensor runs took %.1f s of wall time" [llength $points] $wall]
+
+    set arrivals [dict create]
+    foreach corner $corners {
+        set entry [dict get $results $corner]
+        dict set arrivals $corner [lmap supply $line::levels index {1 2 3} {
+            list $supply [dict get $entry tap_$index] [dict get $entry flop_$index]
+        }]
+    }
+    return $arrivals
 }
 
 # Find one result by corner and supply
@@ -144,6 +252,12 @@ proc mistyrail::fit {} {
         }
         set sweep_file [file join $scratch sweep.csv]
         write_file $scratch sweep.csv $text
+
+        # Measure the level shift and set-up for predict
+        say "fit: measuring the decision overhead on the sensor"
+        set arrivals [measure_overhead $sizes [file join $scratch overhead] $limits $corners]
+        write_file $scratch overhead.csv [overhead_csv $arrivals $line::setup_ns]
+        read_overhead [file join $scratch overhead.csv] $limits
     }
     set sweep [read_sweep $sweep_file $limits]
 
@@ -260,6 +374,18 @@ proc mistyrail::size {} {
     }
     set sizes [read_sizing $options(sizing)]
 
+    # Measure the level shift and set-up at the starting length
+    say "size: measuring the decision overhead at L [dict get $sizes dl_l] um"
+    set arrivals [measure_overhead $sizes [file join $scratch overhead] $limits $corners]
+    write_file $scratch overhead.csv [overhead_csv $arrivals $line::setup_ns]
+    set overhead [read_overhead [file join $scratch overhead.csv] $limits]
+    set overheads [dict create]
+    foreach corner $corners {
+        dict set overheads $corner [lmap supply [list $vlow $vhigh] {
+            overhead_at $overhead $corner $supply
+        }]
+    }
+
     # Search the length
     set length [dict get $sizes dl_l]
     set exponent 2.0
@@ -285,7 +411,7 @@ proc mistyrail::size {} {
         set previous [list $length $line]
 
         # Move the length
-        set scale [balance_scale $line $fmin $fmax]
+        set scale [balance_scale $line $overheads $fmin $fmax]
         set next [expr {round($length * $scale ** (1.0 / $exponent) / $length_grid) * $length_grid}]
         set next [format %.2f $next]
         say [format "size: balance needs %.4f times the delay, L %s um" $scale $next]
@@ -301,10 +427,10 @@ proc mistyrail::size {} {
 
     # Judge the last simulated length
     set delays [dict map {corner pair} $line {
-        lmap value $pair {expr {$value + [decision_overhead]}}
+        lmap value $pair extra [dict get $overheads $corner] {expr {$value + $extra}}
     }]
     set margins [reach_margins $delays $fmin $fmax]
-    set table [margin_table $margins $length $vlow $vhigh]
+    set table [margin_table $margins $overheads $length $vlow $vhigh]
     puts -nonewline $table
     flush stdout
     check_reach $margins $vlow $vhigh $fmin $fmax
@@ -341,16 +467,18 @@ proc mistyrail::length_exponent {before after ratio} {
 }
 
 # Format the margins as a table
-proc mistyrail::margin_table {margins length vlow vhigh} {
+proc mistyrail::margin_table {margins overheads length vlow vhigh} {
     set worst_low [dict get $margins worst_low]
     set worst_high [dict get $margins worst_high]
-    set text [format "\nReach margins at L %s um, decision delay with %.1f ns of shift and set-up\n" \
-        $length [decision_overhead]]
-    append text [format "%-9s %14s %9s %14s %9s\n" corner "f($vlow V)" margin "f($vhigh V)" margin]
+    set text "\nReach margins at L $length um, with the measured level shift and set-up\n"
+    append text [format "%-9s %14s %9s %9s %14s %9s %9s\n" corner "f($vlow V)" margin shift \
+        "f($vhigh V)" margin shift]
     dict for {corner entry} [dict get $margins corners] {
+        lassign [dict get $overheads $corner] shift_low shift_high
         dict with entry {
-            append text [format "%-9s %10.4f MHz %8.1f%% %10.4f MHz %8.1f%%\n" $corner \
-                $f_low [expr {$margin_low * 100}] $f_high [expr {$margin_high * 100}]]
+            append text [format "%-9s %10.4f MHz %8.1f%% %6.2f ns %10.4f MHz %8.1f%% %6.2f ns\n" \
+                $corner $f_low [expr {$margin_low * 100}] $shift_low \
+                $f_high [expr {$margin_high * 100}] $shift_high]
         }
     }
     append text "limiting corner at $vlow V: $worst_low, at $vhigh V: $worst_high\n"
@@ -374,6 +502,9 @@ proc mistyrail::predict {} {
     set fit_file [expr {$options(fit) ne "" ? $options(fit)
         : [file join $options(build) fit fit.csv]}]
     set model [read_fit $fit_file $limits]
+    set overhead_file [expr {$options(overhead) ne "" ? $options(overhead)
+        : [file join $options(build) fit overhead.csv]}]
+    set overhead [read_overhead $overhead_file $limits]
     set corners [dict keys [dict get $limits corners]]
     if {$options(corner) ne ""} {
         check_corner $limits $options(corner)
@@ -405,12 +536,12 @@ proc mistyrail::predict {} {
             if {$rail < $vmin || $rail > $vmax || $rail > $vg} {
                 fail "$rail V lies outside the fitted range $vmin to $vmax V of $corner"
             }
-            set mhz [reference_mhz [decision_delay $model $corner $rail]]
+            set mhz [reference_mhz [decision_delay $model $overhead $corner $rail]]
             lappend row [format %.4f $mhz]
             append text [format "%10.4f MHz" $mhz]
         }
         if {$frequency ne ""} {
-            lassign [setpoint $model $corner $frequency $vg] state supply
+            lassign [setpoint $model $overhead $corner $frequency $vg] state supply
             lappend row $state [format %.4f $supply]
             if {$state eq "regulated"} {
                 append text [format "%22.4f V" $supply]

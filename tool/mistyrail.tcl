@@ -9,7 +9,13 @@ package require Tcl 8.6
 
 namespace eval mistyrail {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable cells {dl_stage sample_dff}
+    variable cells {dl_stage sample_dff level_shift clear_gen delay_line sensor}
+
+    # Name the subcells that a layout places
+    variable subcells {
+        delay_line {dl_stage}
+        sensor {delay_line level_shift clear_gen sample_dff}
+    }
     variable options
     array set options [list \
         sizing [file join $root tool sizing.tcl] \
@@ -19,6 +25,8 @@ namespace eval mistyrail {
         jobs 4 \
         from {} \
         fit {} \
+        overhead {} \
+        netlist schematic \
         compare 0 \
         frequency {} \
         corner {} \
@@ -104,6 +112,29 @@ proc mistyrail::check_cells {names} {
     return $names
 }
 
+# Add the subcells of the named cells, in the order of the cells list
+#
+# A generator places its subcells from the scratch folder, so they are
+# drawn first, in the same run.
+proc mistyrail::with_subcells {names} {
+    variable cells
+    variable subcells
+    set wanted $names
+    set index 0
+    while {$index < [llength $wanted]} {
+        set name [lindex $wanted $index]
+        if {[dict exists $subcells $name]} {
+            foreach child [dict get $subcells $name] {
+                if {$child ni $wanted} {
+                    lappend wanted $child
+                }
+            }
+        }
+        incr index
+    }
+    return [lmap name $cells {expr {$name in $wanted ? $name : [continue]}}]
+}
+
 # Expand one template with the sizes
 proc mistyrail::expand {template sizes} {
     if {![file readable $template]} {
@@ -173,7 +204,7 @@ proc mistyrail::layout {names} {
     variable root
     variable options
     set kit_folder [check_kit $options(kit)]
-    set names [check_cells $names]
+    set names [with_subcells [check_cells $names]]
     set sizes [read_sizing $options(sizing)]
 
     set rcfile [file join $kit_folder libs.tech magic $options(kit).magicrc]
@@ -270,7 +301,7 @@ quit -noprompt
 # Parse the command line
 proc mistyrail::main {arguments} {
     variable options
-    set usage "usage: mistyrail fit|size|predict|netlist|layout|all \[options\] \[CELL ...\]"
+    set usage "usage: mistyrail size|netlist|layout|extract|fit|predict|all \[options\] \[CELL ...\]"
     if {[llength $arguments] == 0} {
         fail $usage
     }
@@ -280,13 +311,20 @@ proc mistyrail::main {arguments} {
     while {[llength $rest] > 0} {
         set rest [lassign $rest word]
         switch -- $word {
-            --sizing - --build - --limits - --from - --fit {
+            --sizing - --build - --limits - --from - --fit - --overhead {
                 set rest [option_value $word $rest value]
                 set options([string range $word 2 end]) [file normalize $value]
             }
             --kit - --corner {
                 set rest [option_value $word $rest value]
                 set options([string range $word 2 end]) $value
+            }
+            --netlist {
+                set rest [option_value $word $rest value]
+                if {$value ni {schematic extracted}} {
+                    fail "--netlist takes schematic or extracted, not $value"
+                }
+                set options(netlist) $value
             }
             --jobs {
                 set rest [option_value $word $rest value]
@@ -323,13 +361,16 @@ proc mistyrail::main {arguments} {
         predict { predict }
         netlist { netlist $names }
         layout { layout $names }
+        extract { extract $names }
         all {
             size
             set options(sizing) [file join $options(build) sizing.tcl]
-            fit
-            predict
             netlist $names
             layout $names
+            extract $names
+            set options(netlist) extracted
+            fit
+            predict
         }
         default { fail "unknown command $command\n$usage" }
     }

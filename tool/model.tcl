@@ -9,24 +9,35 @@ namespace eval mistyrail {
     # Count the stages from the line input to the decision tap
     variable decision_stages 20
 
-    # Add the level shift and the flop's set-up time to the decision
-    #
-    # First estimates, 1.0 ns for a shifter driven from a 0.75 V tap and
-    # 0.2 ns of set-up for sample_dff at 1.2 V. The line bench of the
-    # sensor replaces them with measured figures.
-    variable shift_ns 1.0
-    variable setup_ns 0.2
-
     # Name the columns of the sweep and fit files
     variable sweep_header {corner length_um vsense_v rise_ns fall_ns}
     variable fit_header {corner edge length_um k_ns_v vth_v worst_residual_pct vmin_v vmax_v}
+    variable overhead_header {corner vsense_v tap_ns flop_ns overhead_ns}
 }
 
-# Return the delay added to the line's tap arrival
-proc mistyrail::decision_overhead {} {
-    variable shift_ns
-    variable setup_ns
-    return [expr {$shift_ns + $setup_ns}]
+# Return the delay from tap 20 to the flop's decision at a supply
+#
+# Takes the overhead of each corner as a list of {supply ns} pairs,
+# measured by the line bench's deck, with the flop's set-up time. Reads
+# it linearly between the measured supplies and holds the end values
+# outside them, since the level shift is a few ns against hundreds.
+proc mistyrail::overhead_at {overhead corner supply} {
+    if {![dict exists $overhead $corner]} {
+        fail "no decision overhead for the corner $corner"
+    }
+    set pairs [lsort -real -index 0 [dict get $overhead $corner]]
+    if {$supply <= [lindex $pairs 0 0]} {
+        return [lindex $pairs 0 1]
+    }
+    foreach pair $pairs next [lrange $pairs 1 end] {
+        if {$next eq "" || $supply > [lindex $next 0]} {
+            continue
+        }
+        lassign $pair x0 y0
+        lassign $next x1 y1
+        return [expr {$y0 + ($y1 - $y0) * ($supply - $x0) / ($x1 - $x0)}]
+    }
+    return [lindex $pairs end 1]
 }
 
 # Read a number that must be one
@@ -413,10 +424,11 @@ proc mistyrail::read_fit {path limits} {
 # Return the decision delay of a corner at a supply
 #
 # The launch edge rises at every tap, so the rising fit counts.
-proc mistyrail::decision_delay {model corner supply} {
+proc mistyrail::decision_delay {model overhead corner supply} {
     variable decision_stages
     lassign [dict get $model $corner rise] k vth
-    return [expr {[model_delay $k $vth $supply $decision_stages] + [decision_overhead]}]
+    return [expr {[model_delay $k $vth $supply $decision_stages]
+        + [overhead_at $overhead $corner $supply]}]
 }
 
 # Return the reference frequency that places the set point at a supply
@@ -426,32 +438,36 @@ proc mistyrail::reference_mhz {decision_ns} {
 
 # Find the set point of a corner at a reference frequency
 #
-# Solves decision delay = half the period in closed form, with
-# V / (V - Vth)^2 = c. Returns {regulated V}, {saturated V} or
-# {collapsed V}, where V is the range end that was passed. The model is
-# never read outside its fitted range, and never above vg.
-proc mistyrail::setpoint {model corner mhz vg} {
-    variable decision_stages
+# Bisects decision delay = half the period between the ends of the
+# fitted range. Returns {regulated V}, {saturated V} or {collapsed V},
+# where V is the range end that was passed. The model is never read
+# outside its fitted range, and never above vg.
+proc mistyrail::setpoint {model overhead corner mhz vg} {
     if {![string is double -strict $mhz] || $mhz <= 0} {
         fail "the reference frequency must be a positive number of MHz, not $mhz"
     }
-    lassign [dict get $model $corner rise] k vth
-    lassign [dict get $model $corner range] vmin vmax
-    set vmax [expr {min($vmax, $vg)}]
+    lassign [dict get $model $corner range] low high
+    set high [expr {min($high, $vg)}]
     set half [expr {1000.0 / (2.0 * $mhz)}]
 
     # Check the range ends
-    if {$half <= [decision_delay $model $corner $vmax]} {
-        return [list saturated $vmax]
+    if {$half <= [decision_delay $model $overhead $corner $high]} {
+        return [list saturated $high]
     }
-    if {$half > [decision_delay $model $corner $vmin]} {
-        return [list collapsed $vmin]
+    if {$half > [decision_delay $model $overhead $corner $low]} {
+        return [list collapsed $low]
     }
 
-    # Solve the quadratic, larger root
-    set c [expr {($half - [decision_overhead]) / (2.0 * $decision_stages * $k)}]
-    set supply [expr {((2.0 * $c * $vth + 1.0) + sqrt(4.0 * $c * $vth + 1.0)) / (2.0 * $c)}]
-    return [list regulated $supply]
+    # Bisect, the delay falls as the supply rises
+    for {set round 0} {$round < 60} {incr round} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[decision_delay $model $overhead $corner $middle] > $half} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [list regulated [expr {($low + $high) / 2.0}]]
 }
 
 # Compute the reach margins of measured or modelled decision delays
@@ -513,17 +529,19 @@ proc mistyrail::check_reach {margins vlow vhigh fmin fmax} {
 
 # Find the delay scale that balances the worst margins
 #
-# Scales the line's share of each decision delay, not the fixed
-# overhead, and bisects on the scale until the worst low and high
-# margins are equal. Takes the delays of the line alone.
-proc mistyrail::balance_scale {line_delays fmin fmax} {
-    set overhead [decision_overhead]
+# Scales the line's share of each decision delay, not the overhead of
+# level shift and set-up, and bisects on the scale until the worst low
+# and high margins are equal. Takes the line's delays and the overheads
+# at both rail ends for each corner.
+proc mistyrail::balance_scale {line_delays overheads fmin fmax} {
     set low 0.1
     set high 10.0
     for {set round 0} {$round < 60} {incr round} {
         set scale [expr {sqrt($low * $high)}]
         set delays [dict map {corner pair} $line_delays {
-            lmap value $pair {expr {$value * $scale + $overhead}}
+            lmap value $pair extra [dict get $overheads $corner] {
+                expr {$value * $scale + $extra}
+            }
         }]
         set margins [reach_margins $delays $fmin $fmax]
         set low_margin [dict get $margins corners [dict get $margins worst_low] margin_low]
@@ -535,4 +553,43 @@ proc mistyrail::balance_scale {line_delays fmin fmax} {
         }
     }
     return [expr {sqrt($low * $high)}]
+}
+
+# Format overhead rows as CSV
+#
+# Takes the arrivals of each corner as a list of {supply tap flop}.
+proc mistyrail::overhead_csv {arrivals setup_ns} {
+    variable overhead_header
+    set text "# Written by mistyrail fit\n[join $overhead_header ,]\n"
+    dict for {corner list} $arrivals {
+        foreach entry $list {
+            lassign $entry supply tap flop
+            append text [format "%s,%s,%.4f,%.4f,%.4f\n" $corner $supply $tap $flop \
+                [expr {$flop - $tap + $setup_ns}]]
+        }
+    }
+    return $text
+}
+
+# Read an overhead file
+#
+# Returns, for each corner, the {supply ns} pairs that overhead_at reads.
+proc mistyrail::read_overhead {path limits} {
+    variable overhead_header
+    set rows [read_csv $path "overhead file" $overhead_header]
+    set overhead [dict create]
+    foreach {number row} $rows {
+        set where "overhead file $path line $number"
+        dict with row {
+            foreach name {vsense_v tap_ns flop_ns overhead_ns} {
+                number $where $name [set $name]
+            }
+            if {$overhead_ns < 0} {
+                fail "$where: overhead_ns must not be negative, not $overhead_ns"
+            }
+            dict lappend overhead $corner [list $vsense_v $overhead_ns]
+        }
+    }
+    check_row_corners $limits "overhead file $path" [dict keys $overhead]
+    return $overhead
 }
