@@ -13,6 +13,9 @@
 #   deck          command prefix that returns the deck text of a point
 #   accept        command prefix that takes a point and its measurements,
 #                 returns its result and a summary line, or fails
+#   retries       optional list of string maps, each a change of the deck
+#                 to try in turn when ngspice stops on a too-small time
+#                 step, such as another integration method or step
 #
 # A point is a dictionary with at least a name, which names its run
 # folder, and a label for the progress lines. The pool runs each point
@@ -403,10 +406,26 @@ proc bench::finish {point status seconds} {
     set count "$pool(finished)/$pool(total)"
 
     # Judge the log, then let the runner check the figures
+    set text [read_text $name $log]
     set failed [catch {
-        set values [judge_run $spec [read_text $name $log] $status]
+        set values [judge_run $spec $text $status]
         lassign [{*}[dict get $spec accept] $point $values] result summary
     } message]
+
+    # Try the next change of the deck after a too-small time step
+    set attempt [expr {[dict exists $point attempt] ? [dict get $point attempt] : 0}]
+    set retries [expr {[dict exists $spec retries] ? [dict get $spec retries] : {}}]
+    if {$failed && [too_small $text] && $attempt < [llength $retries]} {
+        incr pool(finished) -1
+        set deck [read_text $name [file join $pool(folder) $point_name $name.sp]]
+        write_text [file join $pool(folder) $point_name $name.sp] \
+            [retry_deck $deck [lindex $retries $attempt]]
+        dict set point attempt [expr {$attempt + 1}]
+        say $name "retry $point_name with [lindex $retries $attempt] after a too-small time step"
+        start_run $point
+        set pool(event) 1
+        return
+    }
 
     if {$failed} {
         regsub "^$name: " $message {} message
@@ -418,6 +437,20 @@ proc bench::finish {point status seconds} {
         say $name [format "done %s (%s) in %.1f s, %s" $point_name $count $seconds $summary]
     }
     set pool(event) 1
+}
+
+# Tell whether ngspice stopped on a too-small time step
+proc bench::too_small {text} {
+    return [regexp -nocase {timestep too small} $text]
+}
+
+# Apply one retry change to a deck, and fail if it changes nothing
+proc bench::retry_deck {deck change} {
+    set changed [string map $change $deck]
+    if {$changed eq $deck} {
+        error "the retry change $change does not apply to the deck"
+    }
+    return $changed
 }
 
 # Run points with up to jobs processes at once

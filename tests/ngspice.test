@@ -207,6 +207,52 @@ test pool-accept-fails {a run whose figures the runner refuses fails the pool} -
 } -match glob -result "pool: 1 of 2 runs failed, 0 not started:\nb (log */b/ngspice.log):\ndelay 5.0 is too long" \
     -output "*pool: FAIL b (?/2)*"
 
+test pool-retry {a too-small time step is retried with the next change of the deck} -body {
+    set folder [file join $scratch pool_retry]
+    set spec [dict merge [pool_spec] [dict create retries {{{step A} {step B}} {{step B} {step C}}}]]
+    set point [pool_point a 0.1 status 1]
+    proc pool_deck {point} {
+        return "step A\ndoAnalyses: TRAN:  Timestep too small\nexit 1\n"
+    }
+    try {
+        catch {bench::run_points $spec $folder [list $point] 1 $spiceinit} message
+    } finally {
+        proc pool_deck {point} {
+            set text "pool_results_begin\ndelay = [dict get $point delay]\npool_results_end\n"
+            if {[dict exists $point status]} {
+                append text "exit [dict get $point status]\n"
+            }
+            return $text
+        }
+    }
+    list [string match "*1 of 1 runs failed*exited with status 1*" $message] \
+        [string trim [lindex [split [bench::read_text pool [file join $folder a pool.sp]] \n] 0]]
+} -match glob -result {1 {step C}} -output "*retry a with*retry a with*FAIL a*"
+
+test pool-retry-passes {a retried run that then passes gives its result} -body {
+    set folder [file join $scratch pool_retry_pass]
+    set spec [dict merge [pool_spec] [dict create retries {{{Timestep too small} {fine}}}]]
+    proc pool_deck {point} {
+        return "pool_results_begin\ndelay = 0.4\npool_results_end\nTimestep too small\n"
+    }
+    try {
+        lassign [bench::run_points $spec $folder [list [pool_point a 0.4]] 1 $spiceinit] results
+    } finally {
+        proc pool_deck {point} {
+            set text "pool_results_begin\ndelay = [dict get $point delay]\npool_results_end\n"
+            if {[dict exists $point status]} {
+                append text "exit [dict get $point status]\n"
+            }
+            return $text
+        }
+    }
+    dict get $results a delay
+} -match glob -result 0.4 -output "*retry a with*done a*"
+
+test retry-change-missing {a retry change that does not apply to the deck fails} -body {
+    bench::retry_deck "tran 1n 2u" {{tran 0.5n } {tran 0.25n }}
+} -returnCodes error -match glob -result "*does not apply to the deck"
+
 test pool-garbled {a run with a garbled measurement fails the pool} -body {
     set folder [file join $scratch pool_garbled]
     catch {bench::run_points [pool_spec] $folder [list [pool_point a 0.1.2]] 1 $spiceinit} message

@@ -1,0 +1,255 @@
+#!/usr/bin/env tclsh
+# Line bench runner
+#
+# signoff runs this once for each corner and mismatch sample, with cell
+# sensor, in the run folder that SIGNOFF_DIR names. It simulates
+# bench/line.sp on the netlist that SIGNOFF_NETLIST holds, turns the
+# arrivals at the decision flop into reference frequencies and a set
+# point, and prints them as "name = number". The tool's fit uses the
+# deck and the arithmetic below on the schematic.
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+
+namespace eval line {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable template [file join $root bench line.sp]
+    variable kit ihp-sg13g2
+
+    # Step vsense through the two rail ends and the middle
+    variable levels {0.75 0.9 1.0}
+
+    # Add the sample flop's set-up time to the arrival at its input
+    #
+    # An estimate for sample_dff at 1.2 V, a few hundredths of a percent
+    # of the half period.
+    variable setup_ns 0.2
+
+    # Simulate this long, as the deck's tran line says
+    variable simulated_us 1.65
+
+    # Retry a too-small time step with trapezoidal integration, then
+    # with half the step, then with Gear at half the step
+    #
+    # ngspice stops on a too-small step in the line in about one run of
+    # ten, at random corners, samples, methods and steps of 1 and
+    # 0.5 ns. Each change moved the arrivals by 0.3% or less.
+    variable retries {
+        {{.option method=gear} {.option method=trap}}
+        {{tran 1n } {tran 0.5n }}
+        {{.option method=trap} {.option method=gear}}
+    }
+
+    # Describe the bench to the shared runner
+    variable spec [dict create \
+        name line \
+        measurements {tap_1 tap_2 tap_3 flop_1 flop_2 flop_3} \
+        positive {tap_1 tap_2 tap_3 flop_1 flop_2 flop_3} \
+        deck [namespace current]::point_deck \
+        accept [namespace current]::accept \
+        retries $retries]
+}
+
+# Report an error and stop
+proc line::fail {message} {
+    bench::fail line $message
+}
+
+# Write the deck for models and netlists given as SPICE lines
+proc line::deck {models netlists} {
+    variable template
+    variable levels
+    set values [dict create models $models netlists $netlists]
+    set index 0
+    foreach level $levels {
+        incr index
+        dict set values level$index $level
+        dict set values half$index [expr {$level / 2.0}]
+    }
+    return [bench::expand line [bench::read_text line $template] $values]
+}
+
+# Write the deck of one point of the shared runner
+#
+# The point holds its models and netlist lines.
+proc line::point_deck {point} {
+    return [deck [dict get $point models] [dict get $point netlists]]
+}
+
+# Turn one run's measurements into arrivals in ns
+proc line::accept {point values} {
+    set result $point
+    foreach name {tap_1 tap_2 tap_3 flop_1 flop_2 flop_3} {
+        dict set result $name [expr {[dict get $values $name] * 1e9}]
+    }
+    return [list $result [format "flop %.1f, %.1f, %.1f ns" \
+        [dict get $result flop_1] [dict get $result flop_2] [dict get $result flop_3]]]
+}
+
+# Return the decision delays at the levels, in ns
+proc line::decision_delays {arrivals} {
+    variable setup_ns
+    return [lmap name {flop_1 flop_2 flop_3} {
+        expr {[dict get $arrivals $name] + $setup_ns}
+    }]
+}
+
+# Find the supply at which the decision delay is half the period
+#
+# Fits ln(delay) through the three levels as a parabola in the supply
+# and bisects it between the outer levels. A half period outside the
+# delays of the outer levels has no set point there, and fails.
+proc line::setpoint {levels delays half_ns} {
+    if {[llength $levels] != 3 || [llength $delays] != 3} {
+        fail "a set point needs three levels and three delays"
+    }
+    foreach delay $delays {
+        if {![string is double -strict $delay] || $delay <= 0} {
+            fail "decision delay must be a positive number, not $delay"
+        }
+    }
+    lassign $levels x0 x1 x2
+    lassign [lmap delay $delays {expr {log($delay)}}] y0 y1 y2
+    set target [expr {log($half_ns)}]
+
+    # Evaluate the parabola through the three points
+    set curve [list apply {{x x0 x1 x2 y0 y1 y2} {
+        expr {$y0 * ($x - $x1) * ($x - $x2) / (($x0 - $x1) * ($x0 - $x2))
+            + $y1 * ($x - $x0) * ($x - $x2) / (($x1 - $x0) * ($x1 - $x2))
+            + $y2 * ($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}
+    }}]
+    set low $x0
+    set high $x2
+    set at_low [expr {[{*}$curve $low $x0 $x1 $x2 $y0 $y1 $y2] - $target}]
+    set at_high [expr {[{*}$curve $high $x0 $x1 $x2 $y0 $y1 $y2] - $target}]
+    if {$at_low < 0 || $at_high > 0} {
+        fail [format "half period %.2f ns lies outside the decision delays %.2f to %.2f ns" \
+            $half_ns [lindex $delays 2] [lindex $delays 0]]
+    }
+    for {set round 0} {$round < 60} {incr round} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[{*}$curve $middle $x0 $x1 $x2 $y0 $y1 $y2] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Compute the bench's figures
+#
+# Takes the decision delays at 0.75, 0.9 and 1.0 V and the predicted
+# reference frequency for 0.9 V.
+proc line::figures {delays predicted_mhz} {
+    variable levels
+    if {![string is double -strict $predicted_mhz] || $predicted_mhz <= 0} {
+        fail "predicted frequency must be a positive number, not $predicted_mhz"
+    }
+    set half [expr {1000.0 / (2.0 * $predicted_mhz)}]
+    set supply [setpoint $levels $delays $half]
+    set target [lindex $levels 1]
+    set signed [expr {($supply - $target) * 1000.0}]
+    return [dict create \
+        f_075_mhz [expr {1000.0 / (2.0 * [lindex $delays 0])}] \
+        f_100_mhz [expr {1000.0 / (2.0 * [lindex $delays 2])}] \
+        setpoint_v $supply \
+        setpoint_signed_mv $signed \
+        setpoint_error_mv [expr {abs($signed)}]]
+}
+
+# Read the predicted frequency for 0.9 V of a corner
+proc line::predicted_mhz {path corner} {
+    set text [bench::read_text line $path]
+    set lines [split [string trim $text] \n]
+    set header [split [lindex $lines 0] ,]
+    set column [lsearch -exact $header f_090_mhz]
+    if {[lindex $header 0] ne "corner" || $column < 0} {
+        fail "$path has no corner and f_090_mhz columns"
+    }
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq $corner} {
+            set value [lindex $fields $column]
+            if {![bench::is_number $value] || $value <= 0} {
+                fail "$path gives a garbled frequency for $corner: $value"
+            }
+            return $value
+        }
+    }
+    fail "$path has no prediction for the corner $corner"
+}
+
+# Run one sign-off corner or sample
+proc line::main {} {
+    variable root
+    variable kit
+    variable spec
+    variable retries
+    variable simulated_us
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "$name is not set, so signoff did not start this run"
+        }
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set corner $::env(SIGNOFF_CORNER)
+    set predicted [predicted_mhz [file join $root build predict predict.csv] $corner]
+
+    # Write the deck beside the kit's .spiceinit
+    set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
+    if {![file readable $spiceinit]} {
+        fail "kit file $spiceinit is missing"
+    }
+    file copy -force $spiceinit [file join $folder .spiceinit]
+    set text [deck ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
+
+    # Run ngspice, retrying a too-small time step
+    set ::env(PDK) $kit
+    set seconds 0.0
+    set attempt 0
+    while 1 {
+        bench::write_text [file join $folder line.sp] $text
+        set start [clock milliseconds]
+        set status [catch {
+            exec ngspice -b [file join $folder line.sp] < /dev/null > [file join $folder ngspice.log] 2>@1
+        } message options]
+        set seconds [expr {$seconds + ([clock milliseconds] - $start) / 1000.0}]
+        set exit 0
+        if {$status} {
+            set code [dict get $options -errorcode]
+            set exit [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
+        }
+        set log [bench::read_text line [file join $folder ngspice.log]]
+        if {![bench::too_small $log] || $attempt >= [llength $retries]} {
+            break
+        }
+        set text [bench::retry_deck $text [lindex $retries $attempt]]
+        incr attempt
+    }
+    set values [bench::judge_run $spec $log $exit]
+    lassign [accept {} $values] arrivals
+
+    # Print the figures
+    set figures [figures [decision_delays $arrivals] $predicted]
+    puts [format "f_075_mhz = %.5f" [dict get $figures f_075_mhz]]
+    puts [format "f_100_mhz = %.5f" [dict get $figures f_100_mhz]]
+    puts [format "setpoint_error_mv = %.3f" [dict get $figures setpoint_error_mv]]
+    puts [format "setpoint_signed_mv = %.3f" [dict get $figures setpoint_signed_mv]]
+    puts [format "setpoint_v = %.5f" [dict get $figures setpoint_v]]
+    puts [format "predicted_f_090_mhz = %.5f" $predicted]
+    foreach index {1 2 3} level {075 090 100} {
+        puts [format "shift_%s_ns = %.4f" $level \
+            [expr {[dict get $arrivals flop_$index] - [dict get $arrivals tap_$index]}]]
+    }
+    puts [format "core_s_per_us = %.3f" [expr {$seconds / $simulated_us}]]
+    puts "retries = $attempt"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {line::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+    exit 0
+}

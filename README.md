@@ -19,7 +19,7 @@ The tool is written in Tcl and runs under tclsh. It uses only the kit's low-volt
 
 ## Building and testing
 
-You size the delay line, fit and predict it, and build every netlist and layout for the default rail with
+You size the delay line, build every netlist and layout, extract them, and fit and predict the line on the extracted netlists for the default rail with
 
     make
 
@@ -27,7 +27,7 @@ and you run the unit tests and both sign-off runs with
 
     make test
 
-`make` writes build/sizing.tcl, build/fit/, build/predict/, build/netlist/ (SPICE) and build/layout/ (Magic .mag and GDS). `make test` runs the tcltest files in tests/, extracts the drawn cells, runs the cell benches on the schematic and the extracted netlists, and ends with the verdict of each sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test` and prints signoff/pending.
+`make` writes build/sizing.tcl, build/netlist/ (SPICE), build/layout/ (Magic .mag and GDS), build/extracted/, build/fit/ and build/predict/. `make test` runs the tcltest files in tests/, runs the cell benches on the schematic and the extracted netlists, and ends with the verdict of each sign-off run. The line bench of the controller runs inside its sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test` and prints signoff/pending.
 
 ## Benches
 
@@ -37,8 +37,11 @@ Each bench is an ngspice deck in bench/ with a tclsh runner that gives every run
 |---|---|---|
 | `tclsh bench/stage_delay.tcl [--compare] [--netlist extracted]` | delay of one dl_stage in the line, six corners, 0.75, 0.9 and 1.0 V, and a 20-stage chain against 20 single stages | Stage delay bench |
 | `tclsh bench/sample_dff.tcl [--compare] [--netlist extracted]` | sampling on the falling edge and clock-to-q delay of sample_dff, six corners at 1.2 V, and a second measurement of clock to q from the waveform | Sample flop bench |
+| line, in `signoff run signoff/controller.toml` | reference frequencies for 0.75 and 1.0 V and the set point at the predicted 0.9 V frequency, on the extracted sensor, six corners and 40 mismatch samples at each tt corner | Line bench |
+| `tclsh bench/decision.tcl` | the sensor's decision open loop as vsense steps at 2 MHz, a dead line with its shifters preset high, and the hold margin of the clear, outside CI | Line bench |
+| `tclsh bench/line_search.tcl RUN_FOLDER` | a search on the supply that checks the line bench's set point for one run, outside CI | Line bench |
 
-The reports are in doc/, together with the cells guide, the delay model report, the design review table and the false set point study.
+The reports are in doc/, together with the cells guide, the delay model report, the design review table and the false set point study. The line bench prints its core-seconds per simulated microsecond as core_s_per_us.
 
 ## Cells
 
@@ -46,35 +49,45 @@ These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl, wh
 
 | cell | function | supply | devices |
 |---|---|---|---|
-| dl_stage | one non-inverting delay stage, two inverters and a clear NMOS | vsense | W 0.3 / 0.6, L 3.02, clear W 0.15, L 0.13 |
+| dl_stage | one non-inverting delay stage, two inverters and a clear NMOS | vsense | W 0.3 / 0.6, L 3.01, clear W 0.15, L 0.13 |
 | sample_dff | static master-slave flop, samples on the falling clock edge | vdd | W 0.3 / 0.6, L 0.13 |
+| level_shift | tap sample from vsense to vdd, reset by clear | vsense, vdd | input NMOS W 1.0, loads W 0.3 L 0.5 |
+| clear_gen | clear pulse from shortly after the falling clock edge to the rising edge | vdd | delay chain L 1.5 |
+| delay_line | 21 dl_stage with taps 12 and 18 to 21 | vsense | |
+| sensor | line, clear generator, five level shifters and five sample flops | vsense, vdd | |
 
 | cell | ports in order |
 |---|---|
 | dl_stage | in out clear vsense vss |
 | sample_dff | d clk q vdd vss |
+| level_shift | in clear out vsense vdd vss |
+| clear_gen | clk clear vdd vss |
+| delay_line | in clear tap12 tap18 tap19 tap20 tap21 vsense vss |
+| sensor | clk_ref passed12 passed18 passed19 passed20 passed21 vsense vdd vss |
 
-dl_stage is drawn so that stages abut in a row and share their rails, taps, well and clear line. The input enters on metal1 at the left edge and the output leaves at the same height on the right edge. Clear is at 1.2 V levels and pulls the output to vss.
+dl_stage is drawn so that stages abut in a row and share their rails, taps, well and clear line. The input enters on metal1 at the left edge and the output leaves at the same height on the right edge. Clear is at 1.2 V levels and pulls the output to vss. In the sensor, each passed output is high when the launch edge had reached its tap by the falling clock edge, so passed20 low is the decision to charge. The cells guide in doc/ gives the floor plans and port places.
 
 ## The tool
 
-The tool first sizes the delay line, then fits its delay model and predicts the reference frequencies, and then writes the netlists and layouts.
+The tool first sizes the delay line and writes the netlists and layouts, then extracts them and fits and predicts the line on the extracted netlists.
 
     tclsh tool/mistyrail.tcl size [--vmin 0.75] [--vmax 1.0]
-    tclsh tool/mistyrail.tcl fit [--from SWEEP] [--compare]
-    tclsh tool/mistyrail.tcl predict [--frequency MHZ] [--corner NAME]
     tclsh tool/mistyrail.tcl netlist [CELL ...]
     tclsh tool/mistyrail.tcl layout [CELL ...]
+    tclsh tool/mistyrail.tcl extract [CELL ...]
+    tclsh tool/mistyrail.tcl fit [--netlist extracted] [--from SWEEP] [--compare]
+    tclsh tool/mistyrail.tcl predict [--frequency MHZ] [--corner NAME]
     tclsh tool/mistyrail.tcl all
 
 | command | does | writes |
 |---|---|---|
-| size | picks the stage length that balances the two reach margins, from simulations of one stage at both rail ends | build/sizing.tcl, build/size/ |
-| fit | sweeps one stage from 0.45 to 1.2 V at every corner and fits K and Vth of td = 2nKV/(V - Vth)^2 to each edge | build/fit/ (sweep.csv, fit.csv, fit.txt) |
-| predict | reference frequencies for 0.75, 0.9 and 1.0 V at every corner, and the set point at a given frequency | build/predict/predict.csv |
+| size | measures the level shift and set-up on the sensor, then picks the stage length that balances the two reach margins, from simulations of one stage at both rail ends | build/sizing.tcl, build/size/ |
 | netlist | expands the SPICE templates with the sizes | build/netlist/ |
-| layout | runs the Magic generators | build/layout/ |
-| all | size, then fit, predict, netlist and layout with the sized file | all of the above |
+| layout | runs the Magic generators, subcells first | build/layout/ |
+| extract | runs `signoff extract` on the drawn cells | build/extracted/ |
+| fit | sweeps one stage from 0.45 to 1.2 V at every corner, fits K and Vth of td = 2nKV/(V - Vth)^2 to each edge, and measures the level shift and set-up on the sensor | build/fit/ (sweep.csv, fit.csv, fit.txt, overhead.csv) |
+| predict | reference frequencies for 0.75, 0.9 and 1.0 V at every corner, and the set point at a given frequency | build/predict/predict.csv |
+| all | size, then netlist, layout and extract with the sized file, then fit and predict on the extracted netlists | all of the above |
 
 | option | meaning | default |
 |---|---|---|
@@ -84,13 +97,14 @@ The tool first sizes the delay line, then fits its delay model and predicts the 
 | --limits FILE | limits file that names the corners and the reach limits | signoff/controller.limits.toml |
 | --jobs N | ngspice runs at once, one thread each | 4 |
 | --vmin V, --vmax V | rail ends that size balances | 0.75 and 1.0 |
+| --netlist KIND | schematic, or extracted for the netlists that extract wrote | schematic, extracted in `all` |
 | --from FILE | fit an earlier sweep instead of simulating | none |
 | --compare | also check the fitted t20 at tt_hot against a 20-stage chain, within 10% | off |
-| --fit FILE | fit file that predict reads | build/fit/fit.csv |
+| --fit FILE, --overhead FILE | fit and overhead files that predict reads | build/fit/fit.csv, build/fit/overhead.csv |
 | --frequency MHZ | reference frequency of the set point | none |
 | --corner NAME | predict one corner only | every corner |
 
-The corners and the reach limits (1 and 4 MHz) come from the limits file. The decision delay is 20 stages of the rising edge plus an estimate of 1.2 ns for the level shift and the flop's set-up time. predict never reads the model outside its fitted range or above vg. When a corner has no set point there, it prints the corner as saturated or collapsed and exits non-zero. The delay model report in doc/ gives the figures of the default rail.
+The corners and the reach limits (1 and 4 MHz) come from the limits file. The decision delay is 20 stages of the rising edge plus the level shift, measured on the sensor with the line bench's deck, and an estimate of 0.2 ns for the flop's set-up time. predict never reads the model outside its fitted range or above vg. When a corner has no set point there, it prints the corner as saturated or collapsed and exits non-zero. The delay model report in doc/ gives the figures of the default rail.
 
 The tool prints its progress per step and per cell. It stops with a message and a non-zero exit on a missing template or generator, an unknown cell or corner, a garbled sizing, sweep, fit or limits file, a kit that is not on the machine, a missing Magic or any Magic error, including a Magic DRC error, a failed simulation, and a length at which a reach limit fails. It writes into a scratch folder and moves the results into place only after the whole step has succeeded, so a failed run leaves the earlier results as they were.
 
