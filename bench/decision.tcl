@@ -8,6 +8,10 @@
 # every level shifter high with vsense at 0, 0.3 and 0.5 V, and every
 # passed output must read low. The hold case measures, at the six
 # corners, how long after the flop closes the clear reaches its input.
+#
+# t20 comes from the fit's sweep in build/fit/, which make runs on the
+# extracted stage, so run the cases on the extracted sensor with
+# --netlist extracted to compare like with like.
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
@@ -18,6 +22,9 @@ namespace eval decision {
     variable template [file join $root bench decision.sp]
     variable kit ihp-sg13g2
     variable cells {dl_stage delay_line level_shift clear_gen sample_dff sensor}
+
+    # Simulate the schematic unless told otherwise
+    variable netlist schematic
     variable taps {12 18 19 20 21}
 
     # Step at 2 MHz, at the typical corners
@@ -113,14 +120,31 @@ proc decision::judge_level {t20 half passed} {
 }
 
 # Write the model and netlist lines of a corner
+#
+# The extracted sensor is one flat subcircuit from signoff extract.
 proc decision::models {corner} {
     variable cells
     variable root
+    variable netlist
     lassign [dict get $bench::corners $corner] section temp
-    set includes [lmap cell $cells {
-        format ".include \"%s\"" [file join $root build netlist $cell.spice]
-    }]
+    if {$netlist eq "extracted"} {
+        set includes [list [format ".include \"%s\"" [file join $root build extracted sensor.spice]]]
+    } else {
+        set includes [lmap cell $cells {
+            format ".include \"%s\"" [file join $root build netlist $cell.spice]
+        }]
+    }
     return [list ".lib cornerMOSlv.lib $section\n.temp $temp" [join $includes \n]]
+}
+
+# Name a node inside a subcell of the sensor
+#
+# The flat extracted netlist joins the instance and node with an
+# underscore, where the schematic has a hierarchy.
+proc decision::inner {instance node} {
+    variable netlist
+    set separator [expr {$netlist eq "extracted" ? "_" : "."}]
+    return "xsensor.$instance$separator$node"
 }
 
 # Make the points of the step case
@@ -174,7 +198,7 @@ proc decision::dead_points {} {
 
     # Preset every shifter high, a low and b high
     set initial [join [lmap tap $taps {
-        format ".ic v(xsensor.xshift%d.a)=0 v(xsensor.xshift%d.b)=1.2" $tap $tap
+        format ".ic v(%s)=0 v(%s)=1.2" [inner xshift$tap a] [inner xshift$tap b]
     }] \n]
     set points {}
     foreach corner $dead_corners {
@@ -217,8 +241,8 @@ proc decision::hold_points {} {
     variable first_ns
     set fall [expr {$first_ns + $hold_period_ns / 2}]
     set measures [join [list \
-        "meas tran clkp_closed trig v(clk) val=0.6 fall=1 targ v(xsensor.xflop20.clkp) val=0.12 fall=1" \
-        "meas tran clkn_closed trig v(clk) val=0.6 fall=1 targ v(xsensor.xflop20.clkn) val=1.08 rise=1" \
+        "meas tran clkp_closed trig v(clk) val=0.6 fall=1 targ v([inner xflop20 clkp]) val=0.12 fall=1" \
+        "meas tran clkn_closed trig v(clk) val=0.6 fall=1 targ v([inner xflop20 clkn]) val=1.08 rise=1" \
         "meas tran input_cleared trig v(clk) val=0.6 fall=1 targ v(xsensor.s20) val=0.6 fall=1" \
         [format "meas tran passed_after find v(passed20) at=%.0fn" [expr {$fall + 200}]]] \n]
     set names {clkp_closed clkn_closed input_cleared passed_after}
@@ -339,13 +363,16 @@ proc decision::main {arguments} {
     variable build
     variable kit
     variable template
+    variable netlist
     set options [bench::parse_arguments decision $arguments]
     set jobs [dict get $options jobs]
-    set netlist [file join $root build netlist sensor.spice]
-    set spiceinit [bench::check_setup decision $kit $template $netlist "tclsh tool/mistyrail.tcl netlist"]
+    set netlist [dict get $options netlist]
+    set path [file join $root build [expr {$netlist eq "extracted" ? "extracted" : "netlist"}] sensor.spice]
+    set spiceinit [bench::check_setup decision $kit $template $path "tclsh tool/mistyrail.tcl all"]
     set ::env(PDK) $kit
     say "[bench::ngspice_version decision], PDK=$kit, PDK_ROOT=$::env(PDK_ROOT)"
-    set folder [file join $build decision]
+    say "netlist: $netlist, $path"
+    set folder [file join $build [expr {$netlist eq "extracted" ? "decision_extracted" : "decision"}]]
     set sweep [read_sweep [file join $root build fit sweep.csv]]
 
     # Run the three cases
@@ -361,8 +388,9 @@ proc decision::main {arguments} {
         append report $text
         lappend failures {*}$found
     }
-    bench::write_text [file join $build decision.txt] $report
-    say "wrote [file join $build decision.txt]"
+    set report_file [file join $build [file tail $folder].txt]
+    bench::write_text $report_file $report
+    say "wrote $report_file"
     if {[llength $failures] > 0} {
         fail "decision run failed:\n[join $failures \n]"
     }

@@ -39,13 +39,13 @@ xsensor clk passed12 passed18 passed19 passed20 passed21 vsense vdd 0 sensor
 * Run each ngspice on one thread, the runner runs several at once
 set num_threads=1
 
-* Simulate three levels, steps of 1 ns or shorter
+* Simulate three levels, steps of 0.5 ns or shorter
 *
-* Steps of 1 ns moved the arrivals by 0.2% or less against 0.5 ns at
-* tt_hot, where a cap of 5 ns moved them by 2%. ngspice stops on a
-* too-small step in about one run of ten at 1 and at 0.5 ns alike, and
-* the runner then retries with other settings.
-tran 1n 1.65u
+* Steps of 1 ns read the arrival at the flop 0.3% late against 0.2 ns at
+* a tt_hot sample, about 1.5 mV of set point, and 0.5 ns within 0.04%.
+* ngspice stops on a too-small step in about one run of ten at 1 and at
+* 0.5 ns alike, and the runner then retries with other settings.
+tran 0.5n 1.65u
 
 * Measure the arrivals at tap 20 and at the flop input
 meas tran tap_1 trig v(clk) val=0.6 rise=1 targ v(xsensor.t20) val=${half1} rise=1

@@ -36,7 +36,7 @@ namespace eval line {
     # 0.5 ns. Each change moved the arrivals by 0.3% or less.
     variable retries {
         {{.option method=gear} {.option method=trap}}
-        {{tran 1n } {tran 0.5n }}
+        {{tran 0.5n } {tran 0.25n }}
         {{.option method=trap} {.option method=gear}}
     }
 

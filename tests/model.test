@@ -265,9 +265,24 @@ test overhead-garbled {a garbled overhead file fails with its line} -body {
     mistyrail::read_overhead [file join $cases overhead_garbled.csv] $limits
 } -returnCodes error -match glob -result "*overhead_garbled.csv line 4: flop_ns is not a number: 26x.97"
 
-test overhead-negative {a negative overhead fails} -body {
+test overhead-far-negative {an overhead past -5 ns fails} -body {
     mistyrail::read_overhead [file join $cases overhead_negative.csv] $limits
-} -returnCodes error -match glob -result "*overhead_negative.csv line 3: overhead_ns must not be negative*"
+} -returnCodes error -match glob -result "*overhead_negative.csv line 3: overhead_ns must lie between -5 and 50 ns, not -5.1"
+
+test overhead-past-high {an overhead past 50 ns fails} -body {
+    set path [makeFile [string map {tt_cold,0.75,263.1,269.0,6.1 tt_cold,0.75,263.1,313.0,50.1} \
+        [string trim [read [set channel [open [file join $cases overhead_design.csv]]]]]] high.csv]
+    close $channel
+    mistyrail::read_overhead $path $limits
+} -returnCodes error -match glob -result "*overhead_ns must lie between -5 and 50 ns, not 50.1"
+
+test overhead-small-negative {a flop input just ahead of the tap is kept} -body {
+    set overhead [mistyrail::read_overhead [file join $cases overhead_design.csv] $limits]
+    set path [makeFile [string map {tt_cold,0.75,263.1,269.0,6.1 tt_cold,0.75,263.1,262.9,-0.0004} \
+        [string trim [read [set channel [open [file join $cases overhead_design.csv]]]]]] small.csv]
+    close $channel
+    lindex [dict get [mistyrail::read_overhead $path $limits] tt_cold] 0
+} -result {0.75 -0.0004}
 
 
 test setpoint-never-above-vg {a range above vg is cut at vg} -body {

@@ -85,9 +85,12 @@ proc mistyrail::simulate_stage {sizes folder limits corners supplies stages} {
 }
 
 # Find the netlist that signoff extracted from a cell's layout
+#
+# signoff writes it under the project's own build folder, whatever
+# --build says.
 proc mistyrail::extracted_netlist {cell} {
-    variable options
-    set path [file join $options(build) extracted $cell.spice]
+    variable root
+    set path [file join $root build extracted $cell.spice]
     if {![file readable $path]} {
         fail "$path is missing, run `tclsh tool/mistyrail.tcl extract` first"
     }

@@ -574,6 +574,9 @@ proc mistyrail::overhead_csv {arrivals setup_ns} {
 # Read an overhead file
 #
 # Returns, for each corner, the {supply ns} pairs that overhead_at reads.
+# The flop input may cross half of vdd slightly before tap 20 crosses
+# half of vsense, so a small negative overhead is real. One past -5 or
+# 50 ns is not a level shift, and fails.
 proc mistyrail::read_overhead {path limits} {
     variable overhead_header
     set rows [read_csv $path "overhead file" $overhead_header]
@@ -584,8 +587,8 @@ proc mistyrail::read_overhead {path limits} {
             foreach name {vsense_v tap_ns flop_ns overhead_ns} {
                 number $where $name [set $name]
             }
-            if {$overhead_ns < 0} {
-                fail "$where: overhead_ns must not be negative, not $overhead_ns"
+            if {$overhead_ns < -5 || $overhead_ns > 50} {
+                fail "$where: overhead_ns must lie between -5 and 50 ns, not $overhead_ns"
             }
             dict lappend overhead $corner [list $vsense_v $overhead_ns]
         }
