@@ -6,9 +6,10 @@ with its failing case, its severity, the project's fix and the test or
 run that covers it. Each row names the step of the misty-rail
 architecture, section Order of work, that builds that test or run, says
 "Not built yet." until it is built, and names the rows of the pending
-list that keep it open. Finding 7 is covered in part by the unit tests
-of the tool's prediction. No other finding is covered yet by a test or
-run of this repository.
+list that keep it open. The line bench, the decision run and the
+tool's unit tests now cover findings 9 and 19 and parts of findings 4,
+7, 12 and 17. No other finding is covered yet by a test or run of this
+repository.
 
 First review
 ------------
@@ -76,9 +77,13 @@ simple loop models, not simulations of the design.
        level-shift delay. Judge nineteen_stages on setpoint_mc over 40
        samples after the clean and faulted set points are measured side
        by side, and keep it listed if it is not caught.
-     - Not built yet. Step 2 builds the line bench at every corner, clean
-       and faulted. Listed under controller:spec:setpoint_mc and
-       controller:faults:nineteen_stages.
+     - In part. The line bench prints setpoint_error_mv as a magnitude
+       and setpoint_signed_mv beside it, at every corner and over 40
+       samples at each tt corner, and the prediction counts the measured
+       level shift (Line bench, Delay model). nineteen_stages moved the
+       nominal set points down by 22 to 38 mV and is caught by setpoint_mc
+       at tt_hot. The limit-cycle offset is not in the prediction yet.
+       Step 5 adds it, listed under plan:prediction.
    * - 5
      - Each dead time with negative inductor current lifts lx to about
        1.9 V against the 1.5 V rating, and each dead time with positive
@@ -125,9 +130,11 @@ simple loop models, not simulations of the design.
        tests/model.test asks predict for 4 MHz at ss_hot, which must
        report saturated and exit non-zero, and predict-collapsed does the
        same for 0.3 MHz at ff_cold. The fit sweeps 0.45 to 1.2 V (Delay
-       model report). The reach bench at ff_cold and ss_hot is not built
-       yet. Step 4 builds it. Listed under controller:spec:reach_low,
-       controller:spec:reach_high, controller:spec:band_low and
+       model report). The line bench gives the reach rows as the
+       frequencies for 0.75 and 1.0 V at every corner and over the
+       mismatch samples, and they pass (Line bench). The closed-loop
+       reach bench at ff_cold and ss_hot is not built yet. Step 4 builds
+       it. Listed under controller:spec:band_low and
        controller:spec:band_high.
    * - 8
      - A transistor-level closed loop of the whole controller costs about
@@ -150,10 +157,9 @@ simple loop models, not simulations of the design.
      - Step vsense through 0.75, 0.9 and 1.0 V in one transient per sample
        with one edge at each level, and take the set points from the tap
        arrivals, about 6 s a sample.
-     - Not built yet. Step 2 compares the three-point set points at one tt
-       sample with a full search, within 2 mV. Listed under
-       controller:spec:setpoint_mc, controller:spec:reach_low_mc and
-       controller:spec:reach_high_mc.
+     - Covered by the line bench, one transient of 1.65 us a sample, and
+       by its check against a search on the supply at one tt_hot sample,
+       which agreed within 0.12 mV (Line bench).
    * - 10
      - With the pulse-trained discharge a quarter-width PMOS still gives
        90 to 92% efficiency, so the 80% row does not fail. A single 4 mm
@@ -214,12 +220,13 @@ with nothing simulated.
        rising edge. No edge of an earlier period is then ever in the
        line. This changes dl_stage, so the clear is designed with the
        line.
-     - Not built yet. dl_stage now has its clear device, but nothing
-       yet shows the cleared line's decision.
-       Step 2 builds the open-loop run of the cleared line and flops,
-       which sweeps vsense so that t20 spans 0.2 T to 3 T and must show
-       q = 1 exactly where t20 > T/2. Step 5 runs clock steps from 1 to
-       4 MHz and back outside CI. Listed under plan:line_clear and
+     - In part. The step case of the decision run (Line bench) steps
+       vsense once a period at 2 MHz from 1.2 down to 0.45 V and back up
+       on the extracted sensor, so that t20 spans 0.26 T to 2.7 T at
+       tt_cold and 0.42 T to 1.8 T at tt_hot, and the decision is right
+       at every level, with no false set point near 1.5 T. The 0.2 T and
+       3 T ends are not reached within the sweep's 0.45 to 1.2 V. Step 5
+       runs clock steps from 1 to 4 MHz and back outside CI. Listed under
        plan:clock_steps.
    * - 13
      - At 0.9 V the discharge duty lies 0.075 below the balance duty,
@@ -332,9 +339,9 @@ ran a small averaged loop model. Its figures are estimates.
        top. The budget counts every corner, sample and fault, and the
        whole CI run is timed on 2 cores before a closed-loop bench joins
        CI.
-     - Not built yet. Step 2 builds the line bench, which prints its cost,
-       and step 4 times the 2-core run. Listed under
-       controller:spec:setpoint_mc and controller:faults:nineteen_stages.
+     - In part. The line bench runs on the extracted sensor and prints
+       core_s_per_us (Line bench). The whole CI run on 2 cores is timed
+       in step 4, before a closed-loop bench joins CI.
    * - 18
      - Tap 12 is reached 190 to 320 mV below a 0.9 V target. If the soft
        path ends there, the adaptive mode charges on whole periods over
@@ -357,11 +364,11 @@ ran a small averaged loop model. Its figures are estimates.
      - medium
      - The clear also resets the shifters' outputs in the vdd domain, so a
        tap reads 1 only if it drove its shifter in the current period.
-     - Not built yet. dl_stage now has its clear device, but nothing
-       yet shows the cleared line's decision.
-       Step 2 builds an open-loop case at vsense 0, 0.3 and 0.5 V with the
-       shifters preset high, which must read all zeros. Listed under
-       plan:line_clear and plan:startup.
+     - Covered by the dead case of the decision run (Line bench). With
+       every shifter preset high and vsense at 0, 0.3 and 0.5 V, every
+       passed output read low at each of three sampling edges at tt_cold
+       and tt_hot. Start-up from 0 V, which needs the whole controller,
+       stays under plan:startup.
    * - 20
      - At tt_hot a step from the 0.8 V to the 0.9 V clock charges on whole
        periods until tap 18 (0.83 V) and builds about 0.17 A. The

@@ -15,7 +15,7 @@ Set-up
 
 The stage under test is the schematic netlist of dl_stage that
 ``tclsh tool/mistyrail.tcl netlist`` writes. It has two inverters of
-sg13_lv_pmos W 0.6 um and sg13_lv_nmos W 0.3 um, both at L 3.02 um, the
+sg13_lv_pmos W 0.6 um and sg13_lv_nmos W 0.3 um, both at L 3.01 um, the
 length that ``tclsh tool/mistyrail.tcl size`` picks to balance the two
 reach margins. A clear NMOS of sg13_lv_nmos W 0.15 um and L 0.13 um runs
 from out to vss. Every stage of the bench holds its clear input at
@@ -157,12 +157,12 @@ Mean of the rise and fall delay of one stage, in ns.
 =======  ======  =====  =====
 Corner   0.75 V  0.9 V  1.0 V
 =======  ======  =====  =====
-tt_cold  13.17   9.42   7.99
-tt_hot   18.16   14.20  12.47
-ss_cold  15.76   10.63  8.79
-ss_hot   21.06   15.85  13.67
-ff_cold  11.16   8.41   7.30
-ff_hot   15.92   12.88  11.49
+tt_cold  13.09   9.36   7.94
+tt_hot   18.05   14.11  12.39
+ss_cold  15.66   10.57  8.73
+ss_hot   20.93   15.75  13.58
+ff_cold  11.09   8.36   7.25
+ff_hot   15.82   12.79  11.42
 =======  ======  =====  =====
 
 Rise and fall delay of one stage, in ns.
@@ -170,15 +170,15 @@ Rise and fall delay of one stage, in ns.
 =======  ===========  ===========  ==========  ==========  ==========  ==========
 Corner   0.75 V rise  0.75 V fall  0.9 V rise  0.9 V fall  1.0 V rise  1.0 V fall
 =======  ===========  ===========  ==========  ==========  ==========  ==========
-tt_cold  13.21        13.14        9.44        9.40        8.00        7.97
-tt_hot   18.20        18.12        14.23       14.18       12.49       12.45
-ss_cold  15.80        15.72        10.66       10.61       8.80        8.77
-ss_hot   21.11        21.01        15.89       15.82       13.70       13.64
-ff_cold  11.19        11.14        8.43        8.39        7.31        7.29
-ff_hot   15.96        15.89        12.90       12.85       11.51       11.47
+tt_cold  13.12        13.06        9.38        9.34        7.95        7.92
+tt_hot   18.09        18.01        14.14       14.08       12.41       12.37
+ss_cold  15.70        15.62        10.59       10.54       8.75        8.71
+ss_hot   20.98        20.88        15.79       15.72       13.61       13.56
+ff_cold  11.12        11.07        8.37        8.34        7.27        7.24
+ff_hot   15.86        15.79        12.82       12.77       11.44       11.40
 =======  ===========  ===========  ==========  ==========  ==========  ==========
 
-The rise delay is 0.35 to 0.52% longer than the fall delay at every
+The rise delay is 0.35 to 0.53% longer than the fall delay at every
 point. The two stay this close because each edge passes one rising and
 one falling inverter output. Temperature moves the delay about as much
 as process at 0.75 V and more at 1.0 V. At every supply ff_hot is slower
@@ -203,34 +203,34 @@ run the bench on it with
 Mean of the rise and fall delay of one extracted stage, in ns, with the
 schematic figures of the Results section beside them.
 
-=======  ==================  ==================  =================  =================  =================  =================
-Corner   0.75 V schematic    0.75 V extracted    0.9 V schematic    0.9 V extracted    1.0 V schematic    1.0 V extracted
-=======  ==================  ==================  =================  =================  =================  =================
-tt_cold  13.17               13.70               9.42               9.75               7.99               8.25
-tt_hot   18.16               18.81               14.20              14.67              12.47              12.86
-ss_cold  15.76               16.49               10.63              11.06              8.79               9.12
-ss_hot   21.06               21.92               15.85              16.44              13.67              14.15
-ff_cold  11.16               11.54               8.41               8.67               7.30               7.52
-ff_hot   15.92               16.41               12.88              13.25              11.49              11.81
-=======  ==================  ==================  =================  =================  =================  =================
+=======  ================  ================  ===============  ===============  ===============  ===============
+Corner   0.75 V schematic  0.75 V extracted  0.9 V schematic  0.9 V extracted  1.0 V schematic  1.0 V extracted
+=======  ================  ================  ===============  ===============  ===============  ===============
+tt_cold  13.09             13.61             9.36             9.69             7.94             8.20
+tt_hot   18.05             18.69             14.11            14.57            12.39            12.78
+ss_cold  15.66             16.39             10.57            10.99            8.73             9.06
+ss_hot   20.93             21.78             15.75            16.34            13.58            14.06
+ff_cold  11.09             11.47             8.36             8.62             7.25             7.47
+ff_hot   15.82             16.31             12.79            13.16            11.42            11.74
+=======  ================  ================  ===============  ===============  ===============  ===============
 
 Rise and fall delay of one extracted stage, in ns.
 
 =======  ===========  ===========  ==========  ==========  ==========  ==========
 Corner   0.75 V rise  0.75 V fall  0.9 V rise  0.9 V fall  1.0 V rise  1.0 V fall
 =======  ===========  ===========  ==========  ==========  ==========  ==========
-tt_cold  13.74        13.65        9.78        9.73        8.27        8.23
-tt_hot   18.85        18.76        14.70       14.64       12.89       12.84
-ss_cold  16.54        16.43        11.09       11.03       9.14        9.09
-ss_hot   21.97        21.86        16.48       16.40       14.18       14.12
-ff_cold  11.57        11.51        8.69        8.65        7.53        7.50
-ff_hot   16.45        16.37        13.27       13.22       11.83       11.79
+tt_cold  13.65        13.57        9.72        9.67        8.22        8.18
+tt_hot   18.73        18.64        14.60       14.54       12.81       12.76
+ss_cold  16.44        16.33        11.02       10.96       9.08        9.04
+ss_hot   21.84        21.73        16.37       16.30       14.09       14.03
+ff_cold  11.50        11.44        8.64        8.60        7.48        7.45
+ff_hot   16.35        16.26        13.19       13.13       11.76       11.71
 =======  ===========  ===========  ==========  ==========  ==========  ==========
 
 The extracted stage is 2.8 to 4.6% slower than the schematic one, least
 at ff_hot and 1.0 V and most at ss_cold and 0.75 V. ss_hot stays the
 slowest corner and ff_cold the fastest. At 0.75 V the extracted ss_cold
-stage (16.49 ns) is slightly slower than ff_hot (16.41 ns), which
+stage (16.39 ns) is slightly slower than ff_hot (16.31 ns), which
 reverses the order of these two corners in the schematic table.
 
 With ``--compare`` the extracted chain of 20 stages agrees with 20
@@ -239,24 +239,24 @@ extracted single stages as closely as the schematic chain does.
 =======  ===============  ==========  =====
 Corner   20 x stage (ns)  Chain (ns)  Ratio
 =======  ===============  ==========  =====
-tt_cold  195.1            195.2       1.001
-tt_hot   293.3            293.5       1.001
+tt_cold  193.9            194.0       1.001
+tt_hot   291.5            291.6       1.000
 =======  ===============  ==========  =====
 
-Against the probe figures the extracted stage lies 4.5 to 5.8% above
-them, where the schematic stage lies 1.1 to 1.7% above.
+Against the probe figures the extracted stage lies 3.8 to 5.1% above
+them, where the schematic stage lies 0.4 to 1.1% above.
 
 =======  ============  ============  =====  ===========  ===========  =====
 Corner   Probe 0.75 V  Bench 0.75 V  Ratio  Probe 1.0 V  Bench 1.0 V  Ratio
 =======  ============  ============  =====  ===========  ===========  =====
-tt_27c   302           318.8         1.056  192          201.2        1.048
-tt_cold  259           273.9         1.058  158          165.1        1.045
-ss_hot   415           438.4         1.056  270          283.1        1.048
+tt_27c   302           316.8         1.049  192          199.9        1.041
+tt_cold  259           272.2         1.051  158          164.0        1.038
+ss_hot   415           435.6         1.050  270          281.3        1.042
 =======  ============  ============  =====  ===========  ===========  =====
 
-For the reach limits the extracted stage gives 20 x 21.92 = 438.4 ns at
-ss_hot and 0.75 V, 12% below the 500 ns limit, and 20 x 7.52 = 150.4 ns
-at ff_cold and 1.0 V, 20% above the 125 ns limit.
+For the reach limits the extracted stage gives 20 x 21.78 = 435.6 ns at
+ss_hot and 0.75 V, 12.9% below the 500 ns limit, and 20 x 7.47 =
+149.4 ns at ff_cold and 1.0 V, 19.5% above the 125 ns limit.
 
 Chain of 20 stages
 ------------------
@@ -271,8 +271,8 @@ off by a factor of 2 and leaves room for small differences in edge shape.
 =======  ===============  ==========  =====
 Corner   20 x stage (ns)  Chain (ns)  Ratio
 =======  ===============  ==========  =====
-tt_cold  188.4            188.5       1.001
-tt_hot   284.0            284.2       1.000
+tt_cold  187.2            187.3       1.001
+tt_hot   282.2            282.4       1.000
 =======  ===============  ==========  =====
 
 The chain agrees with 20 single stages within 0.1%, so the single-stage
@@ -290,40 +290,41 @@ comparison.
 =======  ============  ============  =====  ===========  ===========  =====
 Corner   Probe 0.75 V  Bench 0.75 V  Ratio  Probe 1.0 V  Bench 1.0 V  Ratio
 =======  ============  ============  =====  ===========  ===========  =====
-tt_27c   302           307.0         1.017  192          194.8        1.014
-tt_cold  259           263.5         1.017  158          159.7        1.011
-ss_hot   415           421.2         1.015  270          273.4        1.013
+tt_27c   302           305.1         1.010  192          193.5        1.008
+tt_cold  259           261.8         1.011  158          158.7        1.004
+ss_hot   415           418.6         1.009  270          271.7        1.006
 =======  ============  ============  =====  ===========  ===========  =====
 
-Every bench figure lies 1.1 to 1.7% above the probe figure, because the
+Every bench figure lies 0.4 to 1.1% above the probe figure, because the
 probe run used a stage at L 3 um without the clear device and both
-changes since then slow the stage. The longer L of 3.02 um makes the 18
-mean delays of the Results section 1.24 to 1.30% longer than those of
+changes since then slow the stage. The longer L of 3.01 um makes the 18
+mean delays of the Results section 0.62 to 0.65% longer than those of
 the fit sweep of the stage with the clear device at L 3 um. The clear
 device itself lengthens the rise delay by 0.23% (ff_hot, 1.0 V) to
 0.50% (ss_cold, 0.75 V) and the fall delay by 0.12 to 0.25%, 0.27% on
 average over the 18 points, as the fit sweep at L 3 um shows against
 the rise and fall table of the earlier run without the clear device,
 whose rounding to 0.01 ns leaves each figure good to 0.07 points or
-better. Together the two add 1.5 to 1.6%, which is how far each ratio
+better. Together the two add 0.8 to 1.0%, which is how far each ratio
 has moved since the earlier run, where every bench figure lay within
 0.4% of the probe figure.
 
 The reach limits of the same section ask for a 20-stage delay below
 500 ns at 0.75 V and above 125 ns at 1.0 V at every corner. The bench
-gives 421.2 ns at ss_hot and 0.75 V, 16% below the limit, where the
-budget says 17%. It gives 146.0 ns at ff_cold and 1.0 V, 17% above the
+gives 418.6 ns at ss_hot and 0.75 V, 16% below the limit, where the
+budget says 17%. It gives 145.0 ns at ff_cold and 1.0 V, 16% above the
 limit, where the budget estimated 7 to 10%. These figures leave out the
-delay of the sample flop and the level shift, which the set point
-includes.
+delay of the level shift and the flop's set-up, which the set point
+includes (Delay model, Decision overhead).
 
 The runs that made these figures
 --------------------------------
 
-``make test`` ran the bench twice, on the schematic netlist and on the
-extracted one, after ``tclsh tool/mistyrail.tcl all --jobs 8`` had sized
-the stage and built its netlist and layout and ``signoff extract
-signoff/controller.toml dl_stage sample_dff`` had extracted the layout.
+The bench ran twice, on the schematic netlist and on the extracted one,
+with the netlist and the extracted netlist of dl_stage at L 3.01 um
+that ``make JOBS=8 all`` had built. That command, started on Wed Dec 23
+00:44:54 UTC 2026, sized the stage, wrote the netlists and layouts and
+ran ``signoff extract`` on them.
 
 .. list-table::
    :header-rows: 1
@@ -332,40 +333,41 @@ signoff/controller.toml dl_stage sample_dff`` had extracted the layout.
    * - Item
      - Value
    * - Schematic command
-     - ``tclsh bench/stage_delay.tcl --jobs 8 --compare``, from the top
-       of the repository with ``PDK_ROOT=/opt/pdk``
+     - ``tclsh bench/stage_delay.tcl --jobs 4 --compare``, from the top
+       of the repository with ``PDK_ROOT=/opt/pdk``, started Wed Dec 23
+       00:59:52 UTC 2026
    * - Extracted command
-     - ``tclsh bench/stage_delay.tcl --jobs 8 --compare --netlist
-       extracted``, likewise
-   * - Date, as printed by ``date`` at the start of ``make test``
-     - Tue Dec 22 23:30:29 UTC 2026
+     - ``tclsh bench/stage_delay.tcl --jobs 4 --compare --netlist
+       extracted``, likewise, started Wed Dec 23 01:01:02 UTC 2026
    * - Simulator
      - ngspice-45
    * - Jobs
-     - 8 ngspice processes at once, one thread each
+     - 4 ngspice processes at once, one thread each
    * - Schematic, 18-point table
-     - 4.9 s of wall time, one run 1.2 to 2.4 s (median 1.9 s)
+     - 7.0 s of wall time, one run 1.0 to 1.7 s (median 1.5 s)
    * - Schematic, comparison with 5 runs
-     - 46.0 s of wall time, of which the 20-stage chains took 43.1 s
-       (tt_cold) and 46.0 s (tt_hot)
+     - 61.9 s of wall time, of which the 20-stage chains took 58.3 s
+       (tt_cold) and 61.9 s (tt_hot)
+   * - Schematic, whole command
+     - 69.0 s of wall time
    * - Extracted, 18-point table
-     - 3.3 s of wall time, one run 1.0 to 1.5 s (median 1.3 s)
+     - 7.8 s of wall time, one run 1.3 to 1.8 s (median 1.7 s)
    * - Extracted, comparison with 5 runs
-     - 53.1 s of wall time, of which the 20-stage chains took 50.4 s
-       (tt_cold) and 53.1 s (tt_hot)
-   * - All four bench commands of ``make test``
-     - 299 s of wall time, the two runs of the sample flop bench included
+     - 56.4 s of wall time, of which the 20-stage chains took 54.2 s
+       (tt_cold) and 56.4 s (tt_hot)
+   * - Extracted, whole command
+     - 64.3 s of wall time
 
-The runner prints no wall time for a whole command. The fit sweep below
-ran on the same machine while ``make test`` ran, so these wall times may
-be longer than on an idle machine.
+The runner prints no wall time for a whole command, so the shell's
+clock timed it. Other simulations ran on the same machine at the same
+time, so these wall times may be longer than on an idle machine.
 
 The figures of the stage with the clear device at L 3 um come from
 ``tclsh tool/mistyrail.tcl fit --sizing FILE --build DIR --jobs 3``,
 with a sizing file that sets dl_l to 3 um, started on Tue Dec 22
-23:32:41 UTC 2026. It swept the stage with the deck of this bench at the
-six corners from 0.45 to 1.2 V, 96 runs in 43.1 s of wall time, and this
-report uses its rows at 0.75, 0.9 and 1.0 V.
+23:32:41 UTC 2026. It swept the schematic stage with the deck of this
+bench at the six corners from 0.45 to 1.2 V, 96 runs in 43.1 s of wall
+time, and this report uses its rows at 0.75, 0.9 and 1.0 V.
 
 The figures of the stage without the clear device at L 3 um came from
 the earlier run of ``tclsh bench/stage_delay.tcl --compare`` on Tue Dec
@@ -384,6 +386,6 @@ It ran the nominal models of the six corners and the extra tt row at
 27 C, without mismatch and without the skewed corners sf and fs. The
 supply was an ideal source at 0.75, 0.9 and 1.0 V, with no ripple. The
 chain was run at 0.9 V only. The effect of the clear device was measured
-at L 3 um only, not at 3.02 um. The sweep from 0.45 to 1.2 V belongs to
+at L 3 um only, not at 3.01 um. The sweep from 0.45 to 1.2 V belongs to
 the Delay model report, and this bench ran no point below 0.75 V. The
 1 um rows of the probe table were not run.
