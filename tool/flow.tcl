@@ -64,10 +64,7 @@ proc mistyrail::simulate_stage {sizes folder limits corners supplies stages} {
     }
     set stage_delay::netlist $netlist
 
-    # Check the kit and ngspice
-    set spiceinit [bench::check_setup mistyrail $options(kit) $stage_delay::template \
-        $netlist "tclsh tool/mistyrail.tcl netlist"]
-    set ::env(PDK) $options(kit)
+    set spiceinit [check_simulator $stage_delay::template $netlist]
 
     # Run the points
     set points {}
@@ -164,9 +161,7 @@ proc mistyrail::measure_overhead {sizes folder limits corners} {
             lappend includes ".include \"$path\""
         }
     }
-    set spiceinit [bench::check_setup mistyrail $options(kit) $line::template \
-        $path "tclsh tool/mistyrail.tcl netlist"]
-    set ::env(PDK) $options(kit)
+    set spiceinit [check_simulator $line::template $path]
 
     # Run one point for each corner
     set points {}
@@ -188,6 +183,17 @@ proc mistyrail::measure_overhead {sizes folder limits corners} {
         }]
     }
     return $arrivals
+}
+
+# Check the kit, ngspice, a deck and a netlist before a simulation
+#
+# Sets PDK for ngspice and returns the kit's .spiceinit.
+proc mistyrail::check_simulator {template netlist} {
+    variable options
+    set spiceinit [bench::check_setup mistyrail $options(kit) $template $netlist \
+        "tclsh tool/mistyrail.tcl netlist"]
+    set ::env(PDK) $options(kit)
+    return $spiceinit
 }
 
 # Find one result by corner and supply
