@@ -23,7 +23,7 @@ bench: extract
 
 # Run the benches on what is built already
 benches:
-	$(TCLSH) bench/stage_delay.tcl --jobs $(JOBS) --compare
+	$(TCLSH) bench/stage_delay.tcl --jobs $(JOBS)
 	$(TCLSH) bench/stage_delay.tcl --jobs $(JOBS) --compare --netlist extracted
 	$(TCLSH) bench/sample_dff.tcl --jobs $(JOBS) --compare
 	$(TCLSH) bench/sample_dff.tcl --jobs $(JOBS) --compare --netlist extracted

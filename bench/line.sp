@@ -2,12 +2,11 @@
 *
 * The sensor with vsense stepped through three levels, one launch edge
 * at each. clk_ref stays high after each launch until the edge has
-* reached tap 20 and its level shifter at every corner with room for
-* mismatch, 560, 400 and 340 ns, then low for 100 ns while clear empties
-* the line and vsense moves to the next level. The bench measures, for
-* each edge, the arrival at tap 20 (half of vsense) and at the decision
-* flop's input s20 (half of vdd), from the launch edge's crossing of
-* half of vdd.
+* reached tap 20 and its level shifter, then low for 100 ns while clear
+* empties the line and vsense moves to the next level. The bench
+* measures, for each edge, the arrival at tap 20 (half of vsense) and at
+* the decision flop's input s20 (half of vdd), from the launch edge's
+* crossing of half of vdd.
 *
 * The runners bench/line.tcl (sign-off, one run per corner and sample)
 * and the tool's fit (nominal corners) fill in every ${...} field below.
@@ -20,10 +19,10 @@ ${netlists}
 
 * Power the controller side and the sensed output
 vvdd vdd 0 DC 1.2
-vvsense vsense 0 PWL(0 ${level1} 690n ${level1} 710n ${level2} 1190n ${level2} 1210n ${level3})
+vvsense vsense 0 PWL(${vsense})
 
-* Launch one edge per level, at 100, 760 and 1262 ns
-vclk clk 0 PWL(0 0 100n 0 101n 1.2 660n 1.2 661n 0 760n 0 761n 1.2 1161n 1.2 1162n 0 1262n 0 1263n 1.2 1603n 1.2 1604n 0)
+* Launch one edge per level, the first at 100 ns
+vclk clk 0 PWL(${clock})
 
 * Integrate with Gear
 *
@@ -45,7 +44,7 @@ set num_threads=1
 * a tt_hot sample, about 1.5 mV of set point, and 0.5 ns within 0.04%.
 * ngspice stops on a too-small step in about one run of ten at 1 and at
 * 0.5 ns alike, and the runner then retries with other settings.
-tran 0.5n 1.65u
+tran 0.5n ${stop}n
 
 * Measure the arrivals at tap 20 and at the flop input
 meas tran tap_1 trig v(clk) val=0.6 rise=1 targ v(xsensor.t20) val=${half1} rise=1

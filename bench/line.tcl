@@ -25,9 +25,6 @@ namespace eval line {
     # of the half period.
     variable setup_ns 0.2
 
-    # Simulate this long, as the deck's tran line says
-    variable simulated_us 1.65
-
     # Retry a too-small time step with trapezoidal integration, then
     # with half the step, then with Gear at half the step
     #
@@ -56,24 +53,60 @@ proc line::fail {message} {
 }
 
 # Write the deck for models and netlists given as SPICE lines
-proc line::deck {models netlists} {
+#
+# Takes the time that clk_ref stays high after each launch, in ns. The
+# clock is low for 100 ns between launches, and vsense moves 30 ns into
+# that gap. Returns the deck and its simulated time in ns.
+proc line::deck {models netlists {windows {560 400 340}}} {
     variable template
     variable levels
+    if {[llength $windows] != [llength $levels]} {
+        fail "the deck needs one window for each of the [llength $levels] levels"
+    }
     set values [dict create models $models netlists $netlists]
+    set clock {0 0}
+    set supply [list 0 [lindex $levels 0]]
+    set rise 100.0
     set index 0
-    foreach level $levels {
+    foreach level $levels window $windows {
         incr index
+        if {![string is double -strict $window] || $window <= 0} {
+            fail "window $index must be a positive number of ns, not $window"
+        }
         dict set values level$index $level
         dict set values half$index [expr {$level / 2.0}]
+        set fall [expr {$rise + 1 + $window}]
+        lappend clock [format %.1fn $rise] 0 [format %.1fn [expr {$rise + 1}]] 1.2 \
+            [format %.1fn $fall] 1.2 [format %.1fn [expr {$fall + 1}]] 0
+        if {$index < [llength $levels]} {
+            lappend supply [format %.1fn [expr {$fall + 30}]] $level \
+                [format %.1fn [expr {$fall + 50}]] [lindex $levels $index]
+        }
+        set rise [expr {$fall + 100}]
     }
-    return [bench::expand line [bench::read_text line $template] $values]
+    set stop [expr {$fall + 40}]
+    dict set values clock [join $clock]
+    dict set values vsense [join $supply]
+    dict set values stop [format %.0f $stop]
+    return [list [bench::expand line [bench::read_text line $template] $values] $stop]
+}
+
+# Size the windows from the prediction for a corner
+#
+# Gives each level 1.15 times its predicted decision delay and 20 ns,
+# so a sample a few percent slower still arrives inside its window.
+proc line::windows {path corner} {
+    set frequencies [predicted $path $corner {f_075_mhz f_090_mhz f_100_mhz}]
+    return [lmap mhz $frequencies {
+        format %.0f [expr {1.15 * 1000.0 / (2.0 * $mhz) + 20}]
+    }]
 }
 
 # Write the deck of one point of the shared runner
 #
 # The point holds its models and netlist lines.
 proc line::point_deck {point} {
-    return [deck [dict get $point models] [dict get $point netlists]]
+    return [lindex [deck [dict get $point models] [dict get $point netlists]] 0]
 }
 
 # Turn one run's measurements into arrivals in ns
@@ -158,26 +191,33 @@ proc line::figures {delays predicted_mhz} {
         setpoint_error_mv [expr {abs($signed)}]]
 }
 
-# Read the predicted frequency for 0.9 V of a corner
-proc line::predicted_mhz {path corner} {
+# Read predicted frequencies of a corner
+proc line::predicted {path corner columns} {
     set text [bench::read_text line $path]
     set lines [split [string trim $text] \n]
     set header [split [lindex $lines 0] ,]
-    set column [lsearch -exact $header f_090_mhz]
-    if {[lindex $header 0] ne "corner" || $column < 0} {
-        fail "$path has no corner and f_090_mhz columns"
+    set indices [lmap column $columns {lsearch -exact $header $column}]
+    if {[lindex $header 0] ne "corner" || -1 in $indices} {
+        fail "$path has no corner and [join $columns {, }] columns"
     }
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
         if {[lindex $fields 0] eq $corner} {
-            set value [lindex $fields $column]
-            if {![bench::is_number $value] || $value <= 0} {
-                fail "$path gives a garbled frequency for $corner: $value"
-            }
-            return $value
+            return [lmap index $indices {
+                set value [lindex $fields $index]
+                if {![bench::is_number $value] || $value <= 0} {
+                    fail "$path gives a garbled frequency for $corner: $value"
+                }
+                set value
+            }]
         }
     }
     fail "$path has no prediction for the corner $corner"
+}
+
+# Read the predicted frequency for 0.9 V of a corner
+proc line::predicted_mhz {path corner} {
+    return [lindex [predicted $path $corner f_090_mhz] 0]
 }
 
 # Run one sign-off corner or sample
@@ -186,7 +226,6 @@ proc line::main {} {
     variable kit
     variable spec
     variable retries
-    variable simulated_us
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             fail "$name is not set, so signoff did not start this run"
@@ -194,7 +233,8 @@ proc line::main {} {
     }
     set folder $::env(SIGNOFF_DIR)
     set corner $::env(SIGNOFF_CORNER)
-    set predicted [predicted_mhz [file join $root build predict predict.csv] $corner]
+    set prediction [file join $root build predict predict.csv]
+    set predicted [predicted_mhz $prediction $corner]
 
     # Write the deck beside the kit's .spiceinit
     set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
@@ -202,7 +242,8 @@ proc line::main {} {
         fail "kit file $spiceinit is missing"
     }
     file copy -force $spiceinit [file join $folder .spiceinit]
-    set text [deck ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
+    lassign [deck ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" \
+        [windows $prediction $corner]] text stop_ns
 
     # Run ngspice, retrying a too-small time step
     set ::env(PDK) $kit
@@ -242,7 +283,7 @@ proc line::main {} {
         puts [format "shift_%s_ns = %.4f" $level \
             [expr {[dict get $arrivals flop_$index] - [dict get $arrivals tap_$index]}]]
     }
-    puts [format "core_s_per_us = %.3f" [expr {$seconds / $simulated_us}]]
+    puts [format "core_s_per_us = %.3f" [expr {$seconds / ($stop_ns / 1000.0)}]]
     puts "retries = $attempt"
 }
 

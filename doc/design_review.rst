@@ -157,9 +157,9 @@ simple loop models, not simulations of the design.
      - Step vsense through 0.75, 0.9 and 1.0 V in one transient per sample
        with one edge at each level, and take the set points from the tap
        arrivals, about 6 s a sample.
-     - Covered by the line bench, one transient of 1.65 us a sample, and
-       by its check against a search on the supply at one tt_hot sample,
-       which agreed within 0.12 mV (Line bench).
+     - Covered by the line bench, one transient of 0.9 to 1.6 us a
+       sample, and by its check against a search on the supply at one
+       tt_hot sample, which agreed within 0.12 mV (Line bench).
    * - 10
      - With the pulse-trained discharge a quarter-width PMOS still gives
        90 to 92% efficiency, so the 80% row does not fail. A single 4 mm

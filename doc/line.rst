@@ -72,9 +72,11 @@ bench/line.tcl"``, ``cell = "sensor"``). signoff runs it once for each
 corner and each mismatch sample, on the netlist that it extracts from
 the sensor's layout, never on the controller top. One transient steps
 vsense through 0.75, 0.9 and 1.0 V and launches one edge at each level.
-clk_ref stays high for 560, 400 and 340 ns after the three launches,
-long enough for the slowest corner with mismatch, and low for 100 ns
-between them while clear empties the line. The deck is bench/line.sp.
+clk_ref stays high after each launch for 1.15 times the decision delay
+that the tool predicts for the corner and level, plus 20 ns, and low for
+100 ns between launches while clear empties the line. A fast corner
+therefore simulates less time than a slow one, about 0.9 us at tt_cold
+against 1.6 us at ss_hot. The deck is bench/line.sp.
 
 For each edge the bench measures the arrival at the input of the
 decision flop (s20 at half of vdd) from the launch edge and adds 0.2 ns
@@ -359,5 +361,10 @@ case was run with 5 ns clock edges only. Clock steps, start-up from
 
 The line bench's cost per simulated microsecond was printed under load,
 with eight runs at once on 8 cores and other jobs beside them, at 23
-core-seconds on average. A single run on its own took 19 to 25 s for
-the 1.65 us of the deck.
+core-seconds on average. The figures of this report came from runs
+that held the clock high for a fixed 560, 400 and 340 ns at every
+corner. The windows from the prediction came after them, to save time
+in CI. A check of the new windows at tt_cold and ss_hot, without
+mismatch, gave the same frequencies to the five printed digits and set
+points within 0.05 mV of the table above. Those two runs took 23 and
+26 s on their own, the tt_cold one with one retry.
