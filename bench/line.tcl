@@ -1,12 +1,9 @@
 #!/usr/bin/env tclsh
 # Line bench runner
 #
-# signoff runs this once for each corner and mismatch sample, with cell
-# sensor, in the run folder that SIGNOFF_DIR names. It simulates
-# bench/line.sp on the netlist that SIGNOFF_NETLIST holds, turns the
-# arrivals at the decision flop into reference frequencies and a set
-# point, and prints them as "name = number". The tool's fit uses the
-# deck and the arithmetic below on the schematic.
+# signoff runs this once for each corner and mismatch sample, in the
+# folder that SIGNOFF_DIR names, and reads the figures that it prints.
+# The tool's size and fit measure the level shift with the same deck.
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]

@@ -1,16 +1,10 @@
 #!/usr/bin/env tclsh
 # Line bench search check
 #
-# Usage: tclsh bench/line_search.tcl RUN_FOLDER [--jobs N]
-#
-# Checks the line bench's three-point set point of one corner or sample
-# against a search on the supply. RUN_FOLDER is a folder of the line
-# bench under build/signoff/controller/spec/line/, which holds the run's
-# header, extracted netlist and printed figures. At the predicted 0.9 V
-# frequency the search runs the sensor at a grid of constant supplies,
-# reads the decision flop after the second sampling edge, and narrows
-# the grid around the supply where the flop turns from charge to
-# discharge. Run it outside CI, once, for the report.
+# Takes a run folder of the line bench, which holds the run's header,
+# extracted netlist and figures, and searches the supply at which the
+# decision flop turns at the predicted 0.9 V frequency. Run it outside
+# CI, once, for the report.
 
 package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]

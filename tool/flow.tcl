@@ -1,8 +1,8 @@
 # Simulation steps of the sizing tool
 #
-# fit, size and predict. They run dl_stage through the stage delay
-# bench's deck and the shared ngspice runner, and leave the model and
-# its checks to model.tcl.
+# size, extract, fit and predict. They run dl_stage through the stage
+# delay bench's deck and the sensor through the line bench's, with the
+# shared ngspice runner, and leave the model to model.tcl.
 
 namespace eval mistyrail {
     # Sweep the stage from 0.45 to 1.2 V in 50 mV steps
