@@ -536,3 +536,96 @@ proc bench::rst_row {row widths} {
     }
     return [string trimright [join $cells "  "]]
 }
+
+# Run a block bench at every corner and print its table
+#
+# A block runner is a deck and a short list of points. Its namespace
+# holds these variables, and a proc judge that takes a point and its
+# measurements and returns the figures for the table, or fails:
+#
+#   template      deck template, with ${models}, ${netlists} and the
+#                 fields of each point
+#   cells         cells whose schematic netlists the deck includes
+#   extracted     the laid-out cell whose extracted netlist replaces
+#                 them with --netlist extracted, or "" for none
+#   measurements  names that the deck prints between its markers
+#   positive      those that must be greater than zero
+#   points        list of {suffix fields}, each run at every corner
+#   columns       list of {figure format}, the table's columns
+proc bench::block_main {name arguments} {
+    variable corners
+    set runner ::$name
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set build [file join $root build bench]
+    set options [parse_arguments $name $arguments]
+    set kind [dict get $options netlist]
+
+    # Pick the netlists
+    set includes {}
+    if {$kind eq "extracted"} {
+        set cell [set ${runner}::extracted]
+        if {$cell eq ""} {
+            fail $name "this bench has no laid-out cell, so it runs on the schematic only"
+        }
+        set netlist [file join $root build extracted $cell.spice]
+        set hint "signoff extract signoff/controller.toml $cell"
+        lappend includes ".include \"$netlist\""
+    } else {
+        set hint "tclsh tool/mistyrail.tcl netlist"
+        foreach cell [set ${runner}::cells] {
+            set netlist [file join $root build netlist $cell.spice]
+            require_netlist $name $netlist $hint
+            lappend includes ".include \"$netlist\""
+        }
+    }
+    set template [set ${runner}::template]
+    set outputs [setup $name ihp-sg13g2 $template $netlist $hint $build $options $arguments]
+
+    # Make the points, every runner point at every corner
+    set text [read_text $name $template]
+    set points {}
+    dict for {corner settings} $corners {
+        lassign $settings section temp
+        foreach {suffix fields} [set ${runner}::points] {
+            set point_name [expr {$suffix eq "" ? $corner : "${corner}_$suffix"}]
+            set values [dict merge $fields [dict create \
+                models ".lib cornerMOSlv.lib $section\n.temp $temp" \
+                netlists [join $includes \n]]]
+            lappend points [dict create name $point_name corner $corner suffix $suffix \
+                label "$section, $temp C[expr {$suffix eq "" ? "" : ", $suffix"}]" \
+                deck [expand $name $text $values]]
+        }
+    }
+    set spec [dict create name $name \
+        measurements [set ${runner}::measurements] \
+        positive [set ${runner}::positive] \
+        deck [list apply {{point} {dict get $point deck}}] \
+        accept [list apply {{runner point values} {
+            set figures [${runner}::judge $point $values]
+            set summary [join [lmap {key value} $figures {format "%s %s" $key $value}] ", "]
+            return [list [dict merge $point [dict create figures $figures]] $summary]
+        }} $runner]]
+    set results [run_table $name $spec [dict get $outputs folder] $points \
+        [dict get $options jobs] [dict get $outputs spiceinit]]
+
+    # Print and write the table
+    set columns [set ${runner}::columns]
+    set header [list Corner Point {*}[lmap {figure format} $columns {set figure}]]
+    set rows {}
+    foreach point $points {
+        set figures [dict get $results [dict get $point name] figures]
+        lappend rows [list [dict get $point corner] [dict get $point suffix] \
+            {*}[lmap {figure format} $columns {format $format [dict get $figures $figure]}]]
+    }
+    set table [rst_table $header $rows]
+    puts -nonewline "\n$table"
+    flush stdout
+    set csv "[join [lmap cell $header {string tolower [string map {{ } _} $cell]}] ,]\n"
+    foreach row $rows {
+        append csv [join $row ,] \n
+    }
+    write_text [dict get $outputs csv] $csv
+    write_text [dict get $outputs table] $table
+    say $name "wrote [dict get $outputs csv] and [dict get $outputs table]"
+    return $results
+}

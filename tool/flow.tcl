@@ -101,7 +101,7 @@ proc mistyrail::extracted_netlist {cell} {
 proc mistyrail::extract {names} {
     variable root
     variable options
-    set names [check_cells $names]
+    set names [check_drawn $names]
     if {[auto_execok signoff] eq ""} {
         fail "signoff is not on PATH"
     }

@@ -9,12 +9,19 @@ package require Tcl 8.6
 
 namespace eval mistyrail {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable cells {dl_stage sample_dff level_shift clear_gen delay_line sensor}
+    variable cells {
+        dl_stage sample_dff level_shift clear_gen delay_line sensor
+        window ramp_compare modulator dead_time gate_driver power_switch controller
+    }
+
+    # Name the cells that have no layout generator yet
+    variable schematic_only {ramp_compare gate_driver power_switch controller}
 
     # Name the subcells that a layout places
     variable subcells {
         delay_line {dl_stage}
         sensor {delay_line level_shift clear_gen sample_dff}
+        modulator {sample_dff}
     }
     variable options
     array set options [list \
@@ -112,6 +119,24 @@ proc mistyrail::check_cells {names} {
     return $names
 }
 
+# Check the names of cells to draw or extract
+#
+# With no names, take every cell that has a layout generator.
+proc mistyrail::check_drawn {names} {
+    variable cells
+    variable schematic_only
+    if {[llength $names] == 0} {
+        return [lmap name $cells {expr {$name in $schematic_only ? [continue] : $name}}]
+    }
+    set names [check_cells $names]
+    foreach name $names {
+        if {$name in $schematic_only} {
+            fail "cell $name has no layout yet, only a schematic"
+        }
+    }
+    return $names
+}
+
 # Add the subcells of the named cells, in the order of the cells list
 #
 # A generator places its subcells from the scratch folder, so they are
@@ -204,7 +229,7 @@ proc mistyrail::layout {names} {
     variable root
     variable options
     set kit_folder [check_kit $options(kit)]
-    set names [with_subcells [check_cells $names]]
+    set names [with_subcells [check_drawn $names]]
     set sizes [read_sizing $options(sizing)]
 
     set rcfile [file join $kit_folder libs.tech magic $options(kit).magicrc]

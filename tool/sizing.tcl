@@ -35,3 +35,90 @@ set cg_wp 0.6
 set cg_wp_nor 1.2
 set cg_wn_drive 0.6
 set cg_wp_drive 1.2
+
+# Logic of the window, modulator and dead time
+set lg_l 0.13
+set lg_wn 0.3
+set lg_wp 0.6
+set lg_wn2 0.6
+set lg_wp2 1.2
+set lg_wp3 1.8
+
+# Long inverters of the dead time's gate sense, which centre the path skew
+set dt_l_sense 1.0
+
+# Ramp comparators, pairs at minimum length, tails and loads long
+set cmp_l 0.13
+set cmp_wn_input 2
+set cmp_wp_mirror 1
+set cmp_wp_stage 2
+set cmp_wp_input 4
+set cmp_wn_mirror 0.5
+set cmp_wn_stage 1
+set cmp_l_tail 2
+set cmp_wn_tail 2
+set cmp_wn_load 2
+set cmp_wp_tail 4
+set cmp_wp_load 4
+
+# First inverter of the NMOS comparators, its threshold set high
+set cmp_wp_sense 1.2
+set cmp_wn_sense 0.15
+
+# Comparator bias, a long PMOS into the tail diode
+set cmp_wp_bias 0.3
+set cmp_l_bias 4
+
+# Divider strings, wide and short for a few nA in weak inversion
+set cmp_w_divider 100
+set cmp_l_divider 0.13
+set cmp_ng_divider 10
+set cmp_w_floor 10
+set cmp_ng_floor 1
+
+# Capacitor across each divider stage, for equal division at the ramp frequency
+set cmp_w_cap 4
+set cmp_l_cap 4
+
+# Power switches, fingers of 10 um at minimum length
+set sw_l 0.13
+set sw_wp 600
+set sw_ngp 60
+set sw_wn 300
+set sw_ngn 30
+
+# PMOS gate driver, four stages about fanout 5 apart
+set drv_p_wn1 0.3
+set drv_p_wp1 0.6
+set drv_p_ngn1 1
+set drv_p_ngp1 1
+set drv_p_wn2 1.52
+set drv_p_wp2 3.04
+set drv_p_ngn2 1
+set drv_p_ngp2 1
+set drv_p_wn3 7.74
+set drv_p_wp3 15.48
+set drv_p_ngn3 1
+set drv_p_ngp3 2
+set drv_p_wn4 39.3
+set drv_p_wp4 78.6
+set drv_p_ngn4 4
+set drv_p_ngp4 8
+
+# NMOS gate driver, four stages about fanout 4 apart
+set drv_n_wn1 0.3
+set drv_n_wp1 0.6
+set drv_n_ngn1 1
+set drv_n_ngp1 1
+set drv_n_wn2 1.28
+set drv_n_wp2 2.56
+set drv_n_ngn2 1
+set drv_n_ngp2 1
+set drv_n_wn3 5.47
+set drv_n_wp3 10.94
+set drv_n_ngn3 1
+set drv_n_ngp3 2
+set drv_n_wn4 23.4
+set drv_n_wp4 46.8
+set drv_n_ngn4 3
+set drv_n_ngp4 5
