@@ -27,6 +27,12 @@ benches:
 	$(TCLSH) bench/stage_delay.tcl --jobs $(JOBS) --compare --netlist extracted
 	$(TCLSH) bench/sample_dff.tcl --jobs $(JOBS) --compare
 	$(TCLSH) bench/sample_dff.tcl --jobs $(JOBS) --compare --netlist extracted
+	$(TCLSH) bench/window.tcl --jobs $(JOBS)
+	$(TCLSH) bench/window.tcl --jobs $(JOBS) --netlist extracted
+	$(TCLSH) bench/modulator.tcl --jobs $(JOBS)
+	$(TCLSH) bench/ramp_compare.tcl --jobs $(JOBS)
+	$(TCLSH) bench/dead_time.tcl --jobs $(JOBS)
+	$(TCLSH) bench/power_switch.tcl --jobs $(JOBS)
 
 # Run every test, the benches, then both sign-off runs, and fail if any failed
 test: extract

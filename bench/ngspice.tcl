@@ -199,6 +199,7 @@ proc bench::require_netlist {name netlist hint} {
 
 # Check the kit, the models, the netlist, the template and ngspice
 #
+# An empty netlist is a deck that places the kit's devices itself.
 # Returns the path of the kit's .spiceinit.
 proc bench::check_setup {name kit template netlist hint} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -211,7 +212,9 @@ proc bench::check_setup {name kit template netlist hint} {
             fail $name "kit file $path is missing"
         }
     }
-    require_netlist $name $netlist $hint
+    if {$netlist ne ""} {
+        require_netlist $name $netlist $hint
+    }
     if {![file readable $template]} {
         fail $name "deck template $template is missing"
     }
@@ -550,8 +553,9 @@ proc bench::rst_row {row widths} {
 #                 them with --netlist extracted, or "" for none
 #   measurements  names that the deck prints between its markers
 #   positive      those that must be greater than zero
-#   points        list of {suffix fields}, each run at every corner
-#   columns       list of {figure format}, the table's columns
+#   points        flat list of suffix and fields, each point run at
+#                 every corner, "" for a bench of one point
+#   columns       flat list of figure and format, the table's columns
 proc bench::block_main {name arguments} {
     variable corners
     set runner ::$name
@@ -559,6 +563,9 @@ proc bench::block_main {name arguments} {
     set build [file join $root build bench]
     set options [parse_arguments $name $arguments]
     set kind [dict get $options netlist]
+    if {[dict get $options compare]} {
+        fail $name "--compare is not a choice of this bench"
+    }
 
     # Pick the netlists
     set includes {}
@@ -602,7 +609,9 @@ proc bench::block_main {name arguments} {
         deck [list apply {{point} {dict get $point deck}}] \
         accept [list apply {{runner point values} {
             set figures [${runner}::judge $point $values]
-            set summary [join [lmap {key value} $figures {format "%s %s" $key $value}] ", "]
+            set summary [join [lmap {key value} $figures {
+                format "%s %s" $key [expr {[string is double -strict $value] ? [format %.4g $value] : $value}]
+            }] ", "]
             return [list [dict merge $point [dict create figures $figures]] $summary]
         }} $runner]]
     set results [run_table $name $spec [dict get $outputs folder] $points \

@@ -1,16 +1,20 @@
 Cells
 =====
 
-This guide describes the controller cells that are built so far. They
+This guide describes the controller cells that are drawn so far. They
 are the delay stage dl_stage, the delay line delay_line, the sample flop
 sample_dff, the level shifter level_shift, the clear generator
-clear_gen and the sensor that joins them. All are drawn by Magic Tcl generators from the sizes in
-tool/sizing.tcl, and all pass DRC, LVS and extraction under ``signoff
-run signoff/controller.toml``.
+clear_gen and the sensor that joins them, and the window, the modulator
+and the dead time of the pulse-train path. All are drawn by Magic Tcl
+generators from the sizes in tool/sizing.tcl, and all pass DRC, LVS and
+extraction under ``signoff run signoff/controller.toml``. The ramp
+comparators, the gate driver, the power switch and the controller top
+are schematics only so far. The controller blocks report describes
+their circuits and benches.
 
-level_shift, sample_dff and clear_gen are drawn at one height, 4.87 um
-from rail edge to rail edge, so that they abut in one row, the flop row
-under the delay line.
+level_shift, sample_dff, clear_gen, window, modulator and dead_time are
+drawn at one height, 4.87 um from rail edge to rail edge, so that they
+abut in one row.
 
 dl_stage
 --------
@@ -556,6 +560,53 @@ other cells. It checks that each tap is its shifter's in, that each
 shifter's out is its flop's d, that clk_ref reaches the line, clear_gen
 and all five flops, and that clear reaches the line and all five
 shifters.
+
+window
+------
+
+window is one row cell, 14.715 um wide, with vss along the bottom and
+vdd along the top. From left to right it holds the inverter of tap 18,
+XOR(18, 19), the inverter of tap 19, XOR(19, 20), the inverter of tap
+20, XOR(20, 21), the inverter of tap 21, and the NOR3 with the output
+inverter. Each XOR takes a and its complement from the inverter on its
+left and b and its complement from the one on its right, so no more
+than three input tracks of metal1 pass any point between the rows.
+
+The XOR outputs x1 to x3 run to the NOR on metal3 and drop onto its
+poly contacts on metal2. An assembly that routes metal3 over the cell
+must keep clear of the band from about 2.18 to 3.50 um above the
+bottom edge. The ports passed18 to passed21 and steady are metal2
+straps that end at the lower edge of the vdd rail, and vdd and vss are
+the metal1 rails.
+
+modulator
+---------
+
+modulator is one row cell, 43.38 um wide. Its 22 logic gates take the
+left 37.11 um in pairs, each pair one diffusion chain that shares its
+middle rail node, and the soft flop, an instance of sample_dff, abuts
+on the right and shares the rails. Every gate and every contacted node
+has its own vertical metal2 lane at a pitch of 0.51 um. Nets with more
+than one connection run on horizontal metal3 tracks, which the
+generator assigns itself, and it stops with a message when they do not
+fit between the rails. clkb is the last column of the row and enters
+the flop's clock on metal1.
+
+The eleven signal ports are metal2 lanes that end at the lower edge of
+the vdd rail. An assembly reaches them from above and needs metal4 to
+cross the cell, because the cell uses metal3.
+
+dead_time
+---------
+
+dead_time is one row cell, 10.11 um wide. Five diffusion chains hold,
+from left to right, the two short inverters of the ng sense, the two
+1.0 um inverters that lengthen it, the p_on NOR with the p_off inverter,
+the n_on NOR with the hs inverter, and the pg inverter. Two metal1
+tracks run between the rows, and metal2 straps join each shared node.
+The ports hs, pg, ng, p_off and n_on are metal2 straps that end at the
+lower edge of the vdd rail. The generator stops with a message when two
+nets on one track come closer than the metal1 spacing.
 
 Sign-off figures
 ----------------

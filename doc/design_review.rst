@@ -95,8 +95,10 @@ simple loop models, not simulations of the design.
        stretch rows, give the power stage guard rings and the delay line
        its own ground. A zero-current detector is left for a later
        release.
-     - Not built yet. Step 4 runs the regulate bench at ff_cold and
-       ss_hot, and step 6 reviews the layout. Listed under
+     - In part. The dead time bench (Controller blocks) shows both dead
+       times positive at the six corners, the longer one 0.9 to 1.6 ns,
+       from the switch gates themselves. Step 4 runs the regulate bench
+       at ff_cold and ss_hot, and step 6 reviews the layout. Listed under
        controller:spec:lx_high, controller:spec:lx_low and
        plan:controller_layout.
    * - 6
@@ -171,10 +173,12 @@ simple loop models, not simulations of the design.
        the faulted efficiency above 80% at every corner, list the miss
        with those figures and add an entry that checks switch conduction
        loss against the tool's prediction within 25%.
-     - Not built yet. Step 4 runs the heavy bench at every corner, clean
-       and faulted, and a unit test of the tool's switch resistance
-       against a kit simulation. Listed under
-       controller:faults:quarter_power_pmos and
+     - In part. `mistyrail size` picks the narrowest switches that its
+       loss estimate gives 90% at every corner, in 10 um fingers, and
+       the power switch bench checks the predicted on-resistance against
+       a kit simulation of the whole switch at every corner (Controller
+       blocks). Step 4 runs the heavy bench at every corner, clean and
+       faulted. Listed under controller:faults:quarter_power_pmos and
        plan:fault:quarter_power_pmos.
 
 Second review
@@ -204,10 +208,13 @@ with nothing simulated.
        sampling edge, the PMOS runs the charge pulse train at a duty of
        max(D_floor, Vout/Vramp) in every mode, with D_floor about 0.15
        from a fixed divider of vdd.
-     - Not built yet. Step 3 builds the modulator with the soft path, and
-       step 4 runs start-up from 0 V in each of the three modes at
-       tt_cold, ss_hot and ff_cold, outside CI. Listed under
-       plan:soft_path and plan:startup.
+     - In part. The modulator holds the soft path in every mode, and the
+       modulator bench checks hs on the soft path in all sixteen states
+       of the mode pins, steady and passed20 at six corners. The ramp
+       comparator bench measures the floor duty at 0.15 to 0.19 with the
+       ramp at 16 MHz (Controller blocks). Step 4 runs start-up from 0 V
+       in each of the three modes at tt_cold, ss_hot and ff_cold,
+       outside CI. Listed under plan:soft_path and plan:startup.
    * - 12
      - Settled at 1 MHz at tt (t20 = 500 ns), the clock steps to 2.6 MHz
        to ask for 1.0 V, so T is 385 ns and 1.5 T is 577 ns. At the
@@ -240,9 +247,12 @@ with nothing simulated.
        from ramp crossing to PMOS gate, rising against falling, is held
        under 1.5 ns at every corner, and the closed-loop benches run the
        ramp at four times their own clock.
-     - Not built yet. Step 3 builds the comparator and driver block bench
-       at 16 MHz at six corners, and step 4 the closed-loop benches.
-       Listed under controller:spec:ripple.
+     - In part. The ramp comparator bench runs the ramp at 16 MHz
+       through the comparators, modulator, dead time and drivers to pg at
+       six corners and 0.75, 0.9 and 1.0 V, and fails on a skew of
+       1.5 ns or more. The skews lie between -0.6 and 0.6 ns (Controller
+       blocks). Step 4 builds the closed-loop benches. Listed under
+       controller:spec:ripple.
    * - 14
      - From 0 V in normal mode the window reports transient mode and the
        PMOS stays on period after period. With sqrt(L/C) of 0.69 ohm and
@@ -256,10 +266,11 @@ with nothing simulated.
        peak current near 0.15 A. A reference step down still discharges
        on whole periods, so its negative current and lx are printed in
        the reference-step runs.
-     - Not built yet. Step 4 runs start-up from 0 V as in finding 11,
-       with peak inductor current and the lx extremes printed, and step 5
-       runs the reference steps. Listed under plan:soft_path,
-       plan:startup and plan:clock_steps.
+     - In part. The soft path is built and checked at block level as in
+       finding 11 (Controller blocks). Step 4 runs start-up from 0 V as in
+       finding 11, with peak inductor current and the lx extremes
+       printed, and step 5 runs the reference steps. Listed under
+       plan:soft_path, plan:startup and plan:clock_steps.
 
 Simulation cost probe
 ---------------------
@@ -352,9 +363,12 @@ ran a small averaged loop model. Its figures are estimates.
      - medium
      - A flop clocked by clk_ref keeps the soft path on until the edge
        reaches tap 18. It needs no power-on reset.
-     - Not built yet. Step 3 builds the flop with the modulator, and step
-       4 runs start-up from 0 V in the three modes with the peak inductor
-       current printed. Listed under plan:soft_path and plan:startup.
+     - In part. The soft flop is in the modulator, and the modulator
+       bench checks its entry below tap 12, its hold until tap 18 and its
+       exit, from either power-up state, at six corners (Controller
+       blocks). Step 4 runs start-up from 0 V in the three modes with the
+       peak inductor current printed. Listed under plan:soft_path and
+       plan:startup.
    * - 19
      - At power-up vsense is 0 V. The clear holds each tap at 0 V and its
        complement is also near 0 V, so a cross-coupled level shifter keeps

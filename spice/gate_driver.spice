@@ -1,9 +1,9 @@
 * gate_driver: tapered inverter chains from vdrv to the switch gates
 *
 * Two chains of four inverters, so each gate follows its command: pg
-* follows p_off and ng follows n_on. Each stage is about fanout 4 wider
-* than the one before it, from a logic gate to the switch's gate, and
-* `mistyrail size` picks the widths from the switch widths. A stage
+* follows p_off and ng follows n_on. Each stage is the same factor wider
+* than the one before it, from a 0.9 um inverter to the switch's gate,
+* and `mistyrail size` picks the widths from the switch widths. A stage
 * wider than 10 um is split into fingers with the ng parameter.
 * Sizes are Tcl variables that `mistyrail netlist` fills in.
 

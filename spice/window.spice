@@ -1,9 +1,9 @@
 * window: quasi-steady detector over the samples of taps 18 to 21
 *
 * Three XORs compare adjacent samples (18/19, 19/20 and 20/21), and an
-* OR of the three gives steady. steady is high when the edge lay at tap
-* 19, 20 or 21 at the sampling edge, so the output is within about one
-* stage of its target (architecture, The converter).
+* OR of the three gives steady. steady is high when the edge had passed
+* tap 18 but not tap 21 at the sampling edge, so the output is within
+* about one stage of its target (architecture, The converter).
 * Each XOR is a static complex gate, out = NOT(a.b + an.bn), fed by the
 * shared input inverters.
 * Sizes are Tcl variables that `mistyrail netlist` fills in.

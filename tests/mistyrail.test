@@ -49,7 +49,7 @@ test netlist-missing-template {a missing template fails and writes nothing} -bod
 test netlist-unknown-cell {an unknown cell fails with the known names} -body {
     set tree [scratch_tree]
     lassign [run_tool $tree netlist nocell --build [file join $tree build]] status output
-    list $status [regexp {unknown cell nocell \(known: dl_stage, sample_dff, level_shift, clear_gen, delay_line, sensor\)} $output]
+    list $status [regexp {unknown cell nocell \(known: dl_stage, sample_dff, level_shift, clear_gen, delay_line, sensor, window, ramp_compare, modulator, dead_time, gate_driver, power_switch, controller\)} $output]
 } -result {1 1}
 
 test netlist-garbled-sizing {a sizing line that is not set NAME NUMBER fails} -body {
@@ -156,6 +156,13 @@ test layout-missing-generator {a missing generator fails and writes nothing} -bo
     file delete [file join $tree layout sample_dff.tcl]
     lassign [run_tool $tree layout --build [file join $tree build]] status output
     list $status [regexp {layout generator .*sample_dff.tcl is missing} $output] \
+        [file exists [file join $tree build layout]]
+} -result {1 1 0}
+
+test layout-schematic-only {a cell with only a schematic fails and writes nothing} -body {
+    set tree [scratch_tree]
+    lassign [run_tool $tree layout power_switch --build [file join $tree build]] status output
+    list $status [regexp {cell power_switch has no layout yet, only a schematic} $output] \
         [file exists [file join $tree build layout]]
 } -result {1 1 0}
 

@@ -1,8 +1,9 @@
 # Simulation steps of the sizing tool
 #
 # size, extract, fit and predict. They run dl_stage through the stage
-# delay bench's deck and the sensor through the line bench's, with the
-# shared ngspice runner, and leave the model to model.tcl.
+# delay bench's deck, the sensor through the line bench's and one finger
+# of each power switch through bench/switch_finger.sp, with the shared
+# ngspice runner, and leave the models to model.tcl.
 
 namespace eval mistyrail {
     # Sweep the stage from 0.45 to 1.2 V in 50 mV steps
@@ -24,6 +25,22 @@ namespace eval mistyrail {
 
     # Snap the length to 10 nm
     variable length_grid 0.01
+
+    # Read a finger's on-resistance at 50 mV on its drain, near the drop of
+    # a sized switch at 20 mA
+    variable finger_vds 0.05
+
+    # Ramp a finger's gate from 0.5 to 1.5 ns and settle until 3 ns
+    variable finger_ramp_ns {0.5 1.5 3.0}
+    variable finger_step_ns 0.005
+
+    # Describe the finger deck to the shared runner
+    variable finger_spec [dict create \
+        name switch_finger \
+        measurements {rp_finger rn_finger qp_finger qn_finger} \
+        positive {rp_finger rn_finger qp_finger qn_finger} \
+        deck [namespace current]::finger_deck \
+        accept [namespace current]::finger_accept]
 }
 
 # Load the stage delay bench as a library
@@ -187,7 +204,8 @@ proc mistyrail::measure_overhead {sizes folder limits corners} {
 
 # Check the kit, ngspice, a deck and a netlist before a simulation
 #
-# Sets PDK for ngspice and returns the kit's .spiceinit.
+# An empty netlist is a deck that places the kit's devices itself. Sets
+# PDK for ngspice and returns the kit's .spiceinit.
 proc mistyrail::check_simulator {template netlist} {
     variable options
     set spiceinit [bench::check_setup mistyrail $options(kit) $template $netlist \
@@ -383,6 +401,10 @@ proc mistyrail::size {} {
     }
     set sizes [read_sizing $options(sizing)]
 
+    # Check the switch sizes and target before the long simulations
+    size_of $sizes sw_l
+    switch_target $sizes $limits
+
     # Measure the level shift and set-up at the starting length
     say "size: measuring the decision overhead at L [dict get $sizes dl_l] um"
     set arrivals [measure_overhead $sizes [file join $scratch overhead] $limits $corners]
@@ -443,14 +465,206 @@ proc mistyrail::size {} {
     puts -nonewline $table
     flush stdout
     check_reach $margins $vlow $vhigh $fmin $fmax
+    write_file $scratch margins.txt $table
+
+    # Size the power switches and their drivers
+    set sizes [size_switches $sizes $limits $scratch]
 
     # Write the sized file
-    write_file $scratch margins.txt $table
     write_file $scratch sizing.tcl [sizing_text $sizes $options(sizing)]
     file delete -force [file join $options(build) size]
     file rename -force [file join $scratch sizing.tcl] [file join $options(build) sizing.tcl]
     publish $scratch [file join $options(build) size]
-    say "size: wrote [file join $options(build) sizing.tcl] with L $length um"
+    say [format "size: wrote %s with L %s um, sw_wp %s um and sw_wn %s um" \
+        [file join $options(build) sizing.tcl] $length \
+        [dict get $sizes sw_wp] [dict get $sizes sw_wn]]
+}
+
+# Read a size that a step needs from the sizing file
+proc mistyrail::size_of {sizes name} {
+    variable options
+    if {![dict exists $sizes $name]} {
+        fail "sizing file $options(sizing) does not set $name"
+    }
+    return [dict get $sizes $name]
+}
+
+# Read the efficiency target of the switches
+#
+# Returns the target in percent, the efficiency row's minimum and the
+# sizing file's margin that make it, and the controller power in mW at
+# its row's limit.
+proc mistyrail::switch_target {sizes limits} {
+    set margin [size_of $sizes sw_efficiency_margin]
+    spec_unit $limits efficiency %
+    spec_unit $limits controller_power uW
+    set minimum [spec_bound $limits efficiency min]
+    set controller_mw [expr {[spec_bound $limits controller_power max] / 1000.0}]
+    return [list [expr {$minimum + $margin}] $minimum $margin $controller_mw]
+}
+
+# Size the power switches and their drivers
+#
+# Simulates one finger of each switch at every corner, picks the
+# narrowest switches whose predicted efficiency reaches the efficiency
+# row's minimum and the sizing file's margin at every corner, and
+# tapers both driver chains to them. Writes switches.csv and
+# switches.txt into the scratch folder. Returns the sizes with the
+# switch and driver sizes set.
+proc mistyrail::size_switches {sizes limits scratch} {
+    variable finger_um
+    set corners [dict keys [dict get $limits corners]]
+    set length [size_of $sizes sw_l]
+    lassign [switch_target $sizes $limits] target minimum margin controller_mw
+
+    # Simulate one finger of each switch
+    say "size: simulating one $finger_um um finger of each switch at L $length um,\
+        [llength $corners] corners"
+    set fingers [simulate_fingers $length [file join $scratch fingers] $limits $corners]
+
+    # Pick the switches
+    set choice [choose_switches $fingers $target $controller_mw]
+    dict with choice {
+        say [format "size: Wp / Wn %.3f from %s, the worst finger pair" $ratio $ratio_corner]
+        set wp [expr {$fingers_p * $finger_um}]
+        set wn [expr {$fingers_n * $finger_um}]
+        dict set sizes sw_wp $wp
+        dict set sizes sw_ngp $fingers_p
+        dict set sizes sw_wn $wn
+        dict set sizes sw_ngn $fingers_n
+        say [format "size: sw_wp %s um in %d fingers, sw_wn %s um in %d fingers,\
+            lowest efficiency %.2f%% at %s against %.2f%%" \
+            $wp $fingers_p $wn $fingers_n $efficiency $corner $target]
+    }
+
+    # Predict the chosen switches at every corner
+    set rows {}
+    foreach corner $corners {
+        set figures [dict get $fingers $corner]
+        set predicted [predict_switches $figures [dict get $choice fingers_p] \
+            [dict get $choice fingers_n] $controller_mw]
+        lappend rows [dict merge $predicted [dict create corner $corner \
+            rp_finger [dict get $figures rp] rn_finger [dict get $figures rn] \
+            qp_finger [dict get $figures qp] qn_finger [dict get $figures qn]]]
+    }
+
+    # Write the switch file and table
+    set comment [format "Written by mistyrail size for sw_wp %s um in %d fingers\
+        and sw_wn %s um in %d fingers" \
+        $wp [dict get $choice fingers_p] $wn [dict get $choice fingers_n]]
+    write_file $scratch switches.csv [switch_csv $rows $comment]
+    set table [switch_table $rows $choice $minimum $margin $target $controller_mw]
+    write_file $scratch switches.txt $table
+    puts -nonewline $table
+    flush stdout
+
+    # Taper both drivers
+    set sizes [dict merge $sizes [driver_sizes $wp $wn]]
+    say [format "size: PMOS driver tapers by %.3f a stage to %s um, NMOS driver by %.3f to %s um" \
+        [driver_fanout $wp] $wp [driver_fanout $wn] $wn]
+    return $sizes
+}
+
+# Format the switch prediction as a table
+proc mistyrail::switch_table {rows choice minimum margin target controller_mw} {
+    variable output_v
+    variable load_ma
+    set text [format "\nSwitches at %s V and %s mA, %d PMOS and %d NMOS fingers\n" \
+        $output_v $load_ma [dict get $choice fingers_p] [dict get $choice fingers_n]]
+    append text [format "%-9s %10s %10s %10s %10s %9s %9s %9s %9s %11s\n" corner \
+        "rp finger" "rn finger" "qp finger" "qn finger" Rp Rn Qp Qn efficiency]
+    append text [format "%-9s %10s %10s %10s %10s %9s %9s %9s %9s %11s\n" "" \
+        ohm ohm fC fC ohm ohm pC pC %]
+    foreach row $rows {
+        dict with row {
+            append text [format "%-9s %10.2f %10.2f %10.2f %10.2f %9.4f %9.4f %9.4f %9.4f %11.2f\n" \
+                $corner $rp_finger $rn_finger [expr {$qp_finger * 1000.0}] \
+                [expr {$qn_finger * 1000.0}] $rp $rn $qp $qn $efficiency]
+        }
+    }
+
+    # Break down the losses of the lowest corner
+    set corner [dict get $choice corner]
+    foreach row $rows {
+        if {[dict get $row corner] eq $corner} {
+            set losses [dict with row {switch_losses $rp $rn $qp $qn $controller_mw}]
+        }
+    }
+    append text [format "Target %.2f%%, the %s%% row minimum and %s points of margin.\n" \
+        $target $minimum $margin]
+    append text [format "Losses at %s are %.3f mW conduction, %.3f mW gate, %.3f mW body diode\
+        and %.3f mW controller against %.3f mW out.\n" $corner \
+        [dict get $losses conduction] [dict get $losses gate] [dict get $losses diode] \
+        [dict get $losses controller] [output_power]]
+    return $text
+}
+
+# Simulate one finger of each switch at every corner
+#
+# Returns, for each corner, rp and rn in ohm and qp and qn in pC.
+proc mistyrail::simulate_fingers {length folder limits corners} {
+    variable root
+    variable options
+    variable finger_spec
+    load_bench
+    set spiceinit [check_simulator [file join $root bench switch_finger.sp] ""]
+
+    # Run one point for each corner
+    set points {}
+    foreach corner $corners {
+        lassign [corner_settings $limits $corner] section temp
+        lappend points [dict create name $corner label "$section, $temp C" \
+            corner $corner section $section temp $temp length $length]
+    }
+    lassign [bench::run_points $finger_spec [file join $folder runs] $points \
+        $options(jobs) $spiceinit] results wall
+    say [format "size: %d finger runs took %.1f s of wall time" [llength $points] $wall]
+
+    set fingers [dict create]
+    foreach corner $corners {
+        dict set fingers $corner [dict filter [dict get $results $corner] key rp rn qp qn]
+    }
+    return $fingers
+}
+
+# Write the finger deck of one point
+proc mistyrail::finger_deck {point} {
+    variable root
+    variable finger_um
+    variable finger_vds
+    variable finger_ramp_ns
+    variable finger_step_ns
+    variable drive_v
+    variable output_v
+    lassign $finger_ramp_ns start end stop
+    set template [file join $root bench switch_finger.sp]
+    return [bench::expand switch_finger [bench::read_text switch_finger $template] [dict create \
+        section [dict get $point section] \
+        temp [dict get $point temp] \
+        length [dict get $point length] \
+        width $finger_um \
+        vds $finger_vds \
+        drain_p [expr {$drive_v - $finger_vds}] \
+        drive $drive_v \
+        output $output_v \
+        start $start \
+        end $end \
+        stop $stop \
+        step $finger_step_ns]]
+}
+
+# Turn a finger run's measurements into ohm and pC
+proc mistyrail::finger_accept {point values} {
+    set result [dict merge $point [dict create \
+        rp [dict get $values rp_finger] \
+        rn [dict get $values rn_finger] \
+        qp [expr {[dict get $values qp_finger] * 1e12}] \
+        qn [expr {[dict get $values qn_finger] * 1e12}]]]
+    dict with result {
+        set summary [format "rp %.2f ohm, rn %.2f ohm, qp %.2f fC, qn %.2f fC" \
+            $rp $rn [expr {$qp * 1000.0}] [expr {$qn * 1000.0}]]
+    }
+    return [list $result $summary]
 }
 
 # Measure how the delay goes with length

@@ -1,9 +1,11 @@
-# Delay-line model of the sizing tool
+# Models of the sizing tool
 #
 # The limits file, the sweep and fit files, the least-squares fit of
-# td = 2 n K V / (V - Vth)^2, the reach margins and the set point.
-# Nothing here runs a simulator, so the tests call it directly.
-# Delays are in ns, voltages in V, frequencies in MHz, K in ns V.
+# td = 2 n K V / (V - Vth)^2, the reach margins and the set point, and
+# the power switches' losses and driver taper. Nothing here runs a
+# simulator, so the tests call it directly. Delays are in ns, voltages
+# in V, frequencies in MHz, K in ns V. Resistances are in ohm, gate
+# charges in pC, powers in mW and widths in um.
 
 namespace eval mistyrail {
     # Count the stages from the line input to the decision tap
@@ -13,6 +15,42 @@ namespace eval mistyrail {
     variable sweep_header {corner length_um vsense_v rise_ns fall_ns}
     variable fit_header {corner edge length_um k_ns_v vth_v worst_residual_pct vmin_v vmax_v}
     variable overhead_header {corner vsense_v tap_ns flop_ns overhead_ns}
+
+    # Regulate 0.9 V from vg at 20 mA, the efficiency row's load
+    variable input_v 1.2
+    variable output_v 0.9
+    variable load_ma 20
+
+    # Drive the switch gates from vdrv
+    variable drive_v 1.2
+
+    # Count the inductor's series resistance
+    variable inductor_ohm 0.1
+
+    # Take the ramp at its highest, where the gate and diode losses peak
+    variable ramp_mhz 16
+
+    # Conduct through a body diode in both dead times of every period
+    variable dead_times 2
+    variable dead_time_ns 1.5
+    variable diode_v 0.7
+
+    # Split each switch into fingers of this width
+    variable finger_um 10
+
+    # Give up the width search at this many fingers of both switches
+    variable max_fingers 2000
+
+    # Start each driver chain from a 0.3 / 0.6 um inverter, four stages in all
+    variable driver_input_um 0.9
+    variable driver_stages 4
+
+    # Snap a driver finger to 10 nm
+    variable driver_grid_um 0.01
+
+    # Name the columns of the switch file
+    variable switch_header {corner rp_finger_ohm rn_finger_ohm qp_finger_fc qn_finger_fc
+        rp_ohm rn_ohm qp_pc qn_pc efficiency_pct}
 }
 
 # Return the delay from tap 20 to the flop's decision at a supply
@@ -123,6 +161,14 @@ proc mistyrail::spec_bound {limits row bound} {
         fail "limits file has no $bound for the row $row"
     }
     return [number "limits row $row" $bound [dict get $specs $row $bound]]
+}
+
+# Check the unit of a limits row
+proc mistyrail::spec_unit {limits row unit} {
+    set specs [dict get $limits specs]
+    if {![dict exists $specs $row unit] || [dict get $specs $row unit] ne $unit} {
+        fail "limits row $row must be in $unit"
+    }
 }
 
 # Check a corner name against the limits file
@@ -595,4 +641,261 @@ proc mistyrail::read_overhead {path limits} {
     }
     check_row_corners $limits "overhead file $path" [dict keys $overhead]
     return $overhead
+}
+
+# Check that figures are positive decimal numbers
+#
+# Takes name and value pairs. Refuses hexadecimal, Inf and padded text,
+# which Tcl would otherwise read as numbers.
+proc mistyrail::positive {where args} {
+    foreach {name value} $args {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+                || $value <= 0} {
+            fail "$where: $name must be a positive number, not $value"
+        }
+    }
+}
+
+# Return the high side's duty at the regulated output
+proc mistyrail::switch_duty {} {
+    variable input_v
+    variable output_v
+    return [expr {double($output_v) / $input_v}]
+}
+
+# Return the output power in mW
+proc mistyrail::output_power {} {
+    variable output_v
+    variable load_ma
+    return [expr {$output_v * $load_ma}]
+}
+
+# Return the conduction loss in mW of switches and inductor
+proc mistyrail::conduction_loss {rp rn} {
+    variable load_ma
+    variable inductor_ohm
+    positive "conduction loss" rp $rp rn $rn
+    set duty [switch_duty]
+    set current_a [expr {$load_ma / 1000.0}]
+    return [expr {$current_a ** 2 * ($duty * $rp + (1.0 - $duty) * $rn + $inductor_ohm) * 1000.0}]
+}
+
+# Return the gate loss in mW of switches of given gate charge in pC
+proc mistyrail::gate_loss {qp qn} {
+    variable drive_v
+    variable ramp_mhz
+    positive "gate loss" qp $qp qn $qn
+
+    # Scale pC V MHz, which is uW, to mW
+    return [expr {($qp + $qn) * $drive_v * $ramp_mhz / 1000.0}]
+}
+
+# Return the body-diode loss in mW of the dead times
+proc mistyrail::diode_loss {} {
+    variable dead_times
+    variable dead_time_ns
+    variable diode_v
+    variable load_ma
+    variable ramp_mhz
+
+    # Scale ns V mA MHz, which is uW, to mW
+    return [expr {$dead_times * $dead_time_ns * $diode_v * $load_ma * $ramp_mhz / 1000.0}]
+}
+
+# Return every loss in mW of switches at the efficiency row's load
+proc mistyrail::switch_losses {rp rn qp qn controller_mw} {
+    positive "switch losses" controller_mw $controller_mw
+    return [dict create \
+        conduction [conduction_loss $rp $rn] \
+        gate [gate_loss $qp $qn] \
+        diode [diode_loss] \
+        controller $controller_mw]
+}
+
+# Predict the efficiency in percent of switches of given figures
+proc mistyrail::switch_efficiency {rp rn qp qn controller_mw} {
+    set output [output_power]
+    set loss [tcl::mathop::+ {*}[dict values [switch_losses $rp $rn $qp $qn $controller_mw]]]
+    return [expr {100.0 * $output / ($output + $loss)}]
+}
+
+# Return the width ratio Wp / Wn that minimises the conduction loss
+proc mistyrail::width_ratio {rp rn} {
+    positive "width ratio" rp $rp rn $rn
+    set duty [switch_duty]
+    return [expr {sqrt($duty * $rp / ((1.0 - $duty) * $rn))}]
+}
+
+# Check the finger figures of every corner
+#
+# Takes, for each corner, a dict of rp and rn in ohm and qp and qn in
+# pC, for one finger.
+proc mistyrail::check_fingers {fingers} {
+    if {[catch {dict size $fingers} count] || $count == 0} {
+        fail "no finger figures to size the switches from"
+    }
+    dict for {corner figures} $fingers {
+        foreach name {rp rn qp qn} {
+            if {[catch {dict get $figures $name} value]} {
+                fail "finger figures of $corner have no $name"
+            }
+            positive "finger figures of $corner" $name $value
+        }
+    }
+}
+
+# Find the corner whose finger pair conducts worst
+#
+# Weighs each finger's resistance by the share of the period that it
+# conducts.
+proc mistyrail::worst_finger_corner {fingers} {
+    check_fingers $fingers
+    set duty [switch_duty]
+    set worst {}
+    dict for {corner figures} $fingers {
+        set figure [expr {$duty * [dict get $figures rp] + (1.0 - $duty) * [dict get $figures rn]}]
+        if {$worst eq "" || $figure > $largest} {
+            set worst $corner
+            set largest $figure
+        }
+    }
+    return $worst
+}
+
+# Predict switches of given finger counts at one corner
+#
+# Returns their resistances, gate charges and efficiency.
+proc mistyrail::predict_switches {figures fingers_p fingers_n controller_mw} {
+    # Divide as reals, since whole ohms over whole fingers would truncate
+    dict with figures {
+        set rp_switch [expr {double($rp) / $fingers_p}]
+        set rn_switch [expr {double($rn) / $fingers_n}]
+        set qp_switch [expr {double($qp) * $fingers_p}]
+        set qn_switch [expr {double($qn) * $fingers_n}]
+    }
+    return [dict create rp $rp_switch rn $rn_switch qp $qp_switch qn $qn_switch \
+        efficiency [switch_efficiency $rp_switch $rn_switch $qp_switch $qn_switch $controller_mw]]
+}
+
+# Pick the narrowest switches that reach an efficiency at every corner
+#
+# Splits the fingers in the width ratio of the worst corner and adds one
+# finger at a time to both switches together. Returns the finger counts,
+# the ratio and its corner, and the lowest efficiency and its corner.
+proc mistyrail::choose_switches {fingers target controller_mw} {
+    variable max_fingers
+    positive "switch choice" target $target controller_mw $controller_mw
+    set ratio_corner [worst_finger_corner $fingers]
+    set worst [dict get $fingers $ratio_corner]
+    set ratio [width_ratio [dict get $worst rp] [dict get $worst rn]]
+    set share [expr {$ratio / (1.0 + $ratio)}]
+
+    set best {}
+    for {set total 2} {$total <= $max_fingers} {incr total} {
+        set fingers_p [expr {min($total - 1, max(1, round($total * $share)))}]
+        set fingers_n [expr {$total - $fingers_p}]
+
+        # Find the lowest efficiency of these switches
+        set lowest {}
+        dict for {corner figures} $fingers {
+            set efficiency [dict get [predict_switches $figures $fingers_p $fingers_n \
+                $controller_mw] efficiency]
+            if {$lowest eq "" || $efficiency < $lowest} {
+                set lowest $efficiency
+                set lowest_corner $corner
+            }
+        }
+        set choice [dict create fingers_p $fingers_p fingers_n $fingers_n ratio $ratio \
+            ratio_corner $ratio_corner efficiency $lowest corner $lowest_corner]
+        if {$lowest >= $target} {
+            return $choice
+        }
+        if {$best eq "" || $lowest > [dict get $best efficiency]} {
+            set best $choice
+        }
+    }
+    dict with best {
+        fail [format "no switches of up to %d fingers reach %.2f%%, the best reach %.2f%%\
+            at %s with %d PMOS and %d NMOS fingers" $max_fingers $target $efficiency \
+            $corner $fingers_p $fingers_n]
+    }
+}
+
+# Return the fanout per stage of a driver chain
+proc mistyrail::driver_fanout {switch_um} {
+    variable driver_input_um
+    variable driver_stages
+    positive "driver taper" switch_um $switch_um
+    if {$switch_um <= $driver_input_um} {
+        fail "a switch of $switch_um um is no wider than the driver's $driver_input_um um input"
+    }
+    return [expr {(double($switch_um) / $driver_input_um) ** (1.0 / $driver_stages)}]
+}
+
+# Size the tapered driver chain of one switch
+#
+# Stage k has an input width, wn + wp, of 0.9 um times F^(k - 1), where
+# F^4 is the switch width over 0.9 um, so the last stage drives the
+# switch at the same fanout. wn is a third of the input and wp two
+# thirds. Returns each stage as a dict of wn, ngn, wp and ngp.
+proc mistyrail::driver_taper {switch_um} {
+    variable driver_input_um
+    variable driver_stages
+    set fanout [driver_fanout $switch_um]
+    set stages {}
+    for {set stage 1} {$stage <= $driver_stages} {incr stage} {
+        set input [expr {$driver_input_um * $fanout ** ($stage - 1)}]
+        lassign [driver_fingers [expr {$input / 3.0}]] wn ngn
+        lassign [driver_fingers [expr {2.0 * $input / 3.0}]] wp ngp
+        lappend stages [dict create wn $wn ngn $ngn wp $wp ngp $ngp]
+    }
+    return $stages
+}
+
+# Split a driver width into fingers snapped to the grid
+#
+# Returns the snapped width and the finger count.
+proc mistyrail::driver_fingers {width} {
+    variable finger_um
+    variable driver_grid_um
+
+    # Take the width as a real, so whole numbers do not divide as integers
+    set width [expr {double($width)}]
+
+    # Allow for rounding, so that exactly 10 um stays one finger
+    set count [expr {max(1, int(ceil($width / $finger_um - 1e-9)))}]
+    set finger [expr {round($width / $count / $driver_grid_um) * $driver_grid_um}]
+    return [list [format %.2f [expr {$finger * $count}]] $count]
+}
+
+# Name the sizes of both driver chains as the gate_driver template does
+proc mistyrail::driver_sizes {wp_um wn_um} {
+    set sizes [dict create]
+    foreach chain {p n} switch_um [list $wp_um $wn_um] {
+        set stage 0
+        foreach entry [driver_taper $switch_um] {
+            incr stage
+            dict for {name value} $entry {
+                dict set sizes drv_${chain}_$name$stage $value
+            }
+        }
+    }
+    return $sizes
+}
+
+# Format the switch rows as CSV
+#
+# Takes rows with the finger figures and the switches' prediction of
+# each corner, and a comment line.
+proc mistyrail::switch_csv {rows comment} {
+    variable switch_header
+    set text "# $comment\n[join $switch_header ,]\n"
+    foreach row $rows {
+        dict with row {
+            append text [format "%s,%.4f,%.4f,%.4f,%.4f,%.5f,%.5f,%.5f,%.5f,%.3f\n" $corner \
+                $rp_finger $rn_finger [expr {$qp_finger * 1000.0}] [expr {$qn_finger * 1000.0}] \
+                $rp $rn $qp $qn $efficiency]
+        }
+    }
+    return $text
 }
