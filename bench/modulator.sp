@@ -3,8 +3,8 @@
 * One modulator at vdd. The soft flop wakes in the state that the point
 * sets, and the first rising clk_ref edge, with taps 12 and 18 passed,
 * clears it. Every combination of the mode pins, steady and passed20
-* then runs for 80 ns, with charge, discharge and floor stepping
-* through their eight combinations, 10 ns each. A sample with tap 12
+* then runs for 40 ns, with charge, discharge and floor stepping
+* through their eight combinations, 5 ns each. A sample with tap 12
 * not reached sets the flop, the same table runs on the soft path, and
 * two more edges show the flop held until tap 18 is reached. hs is read
 * 2 ns before the end of each step. The runner bench/modulator.tcl fills

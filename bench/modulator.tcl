@@ -14,7 +14,7 @@ namespace eval modulator {
     variable cells {sample_dff window modulator}
     variable extracted ""
     variable supply 1.2
-    variable step_ns 10
+    variable step_ns 5
 
     # Read a level as 1 above 90% and as 0 below 10% of vdd
     variable high_fraction 0.9

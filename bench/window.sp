@@ -1,7 +1,7 @@
 * Window bench
 *
 * One window at vdd, with the four tap samples stepped through all
-* sixteen patterns, 20 ns each. steady is read 2 ns before the end of
+* sixteen patterns, 10 ns each. steady is read 2 ns before the end of
 * each step. The runner bench/window.tcl fills in every ${...} field.
 
 * Select models, corner and temperature
@@ -24,7 +24,7 @@ xload steady 0 0 0 steadyb vdd 0 window
 set num_threads=1
 
 * Simulate
-tran 0.02n 320n
+tran 0.05n 160n
 
 * Read steady at the end of each step
 ${measures}

@@ -14,7 +14,7 @@ namespace eval window {
     variable extracted window
 
     # Step through the sixteen patterns, 20 ns each
-    variable step_ns 20
+    variable step_ns 10
     variable patterns 16
     variable supply 1.2
 

@@ -145,19 +145,169 @@ Results
 -------
 
 These tables come from one run of each runner, ``tclsh
-bench/NAME.tcl --jobs 8``, on Wed Dec 23 2026, on the schematic
+bench/NAME.tcl``, on Wed Dec 23 2026, on the schematic
 netlists of the default sizing, with ngspice 45 and the kit's
 cornerMOSlv.lib. Each runner writes its table to build/bench/.
 
 Window
 ~~~~~~
 
-The deck steps the four samples through all sixteen patterns, 20 ns
+The deck steps the four samples through all sixteen patterns, 10 ns
 each, and reads steady 2 ns before each step ends. Every pattern reads
 as the three XORs and their OR give it, at every corner. The runner
 also checks the extracted window with ``--netlist extracted``.
 
-===.. list-table::
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong
+     - Lowest 1 (V)
+     - Highest 0 (V)
+   * - tt_cold
+     - 0
+     - 1.200
+     - 0.000
+   * - tt_hot
+     - 0
+     - 1.200
+     - 0.000
+   * - ss_cold
+     - 0
+     - 1.200
+     - 0.000
+   * - ss_hot
+     - 0
+     - 1.200
+     - 0.000
+   * - ff_cold
+     - 0
+     - 1.200
+     - 0.000
+   * - ff_hot
+     - 0
+     - 1.200
+     - 0.000
+
+Modulator
+~~~~~~~~~
+
+The soft flop wakes in the state that the point names. The first
+rising clk_ref edge, with taps 12 and 18 passed, clears it. Each of the
+sixteen states of pt_enable, adaptive, steady and passed20 then runs
+while charge, discharge and floor step through their eight
+combinations, 5 ns each. A sample with tap 12 not reached sets the
+flop, the same table runs on the soft path, and two more edges show the
+flop held while tap 12 is passed but tap 18 is not, and cleared once
+tap 18 is passed. Each of the 259 readings of hs matches the table at
+every corner, from both power-up states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Woke
+     - Steps
+     - Wrong
+     - Lowest 1 (V)
+     - Highest 0 (V)
+   * - tt_cold
+     - low
+     - 259
+     - 0
+     - 1.197
+     - 0.001
+   * - tt_cold
+     - high
+     - 259
+     - 0
+     - 1.192
+     - 0.001
+   * - tt_hot
+     - low
+     - 259
+     - 0
+     - 1.189
+     - 0.010
+   * - tt_hot
+     - high
+     - 259
+     - 0
+     - 1.189
+     - 0.010
+   * - ss_cold
+     - low
+     - 259
+     - 0
+     - 1.190
+     - 0.016
+   * - ss_cold
+     - high
+     - 259
+     - 0
+     - 1.187
+     - 0.016
+   * - ss_hot
+     - low
+     - 259
+     - 0
+     - 1.182
+     - 0.017
+   * - ss_hot
+     - high
+     - 259
+     - 0
+     - 1.186
+     - 0.017
+   * - ff_cold
+     - low
+     - 259
+     - 0
+     - 1.186
+     - 0.009
+   * - ff_cold
+     - high
+     - 259
+     - 0
+     - 1.186
+     - 0.009
+   * - ff_hot
+     - low
+     - 259
+     - 0
+     - 1.197
+     - 0.007
+   * - ff_hot
+     - high
+     - 259
+     - 0
+     - 1.197
+     - 0.007
+
+Ramp comparators and path skew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck runs the comparators into the modulator in the always-on mode,
+then the dead time, the drivers and the switches, with 20 mA drawn from
+lx. The ramp runs at 16 MHz, four times the 4 MHz clock, from 0 V to
+1.2 V / 1.1 with a 1 ns reset. passed20 is low for 150 ns and high
+after. A duty is the time from the comparator output's rise to its fall
+over the 62.5 ns period. A skew is the delay from the ramp's upward
+crossing of the comparator's level to pg rising, less the delay from its
+reset crossing to pg falling, so a positive skew lengthens the PMOS
+pulse. The runner fails on a skew of 1.5 ns or more, a duty more than
+0.05 from its target, a discharge duty at or above the balance duty
+Vout/Vg, a charge duty at or below it, or a floor duty outside 0.10 to
+0.25.
+
+The targets are 1.1 Vout/Vg for charge and 0.9 Vout/Vg for discharge.
+Comparator current is the mean current of the block's vdd, three
+comparators, the bias and the vdd divider. vsense current is the mean
+current from vsense over 112.5 ns, the divider's current and the
+comparator inputs' displacement current, so it can read slightly
+negative.
+
+.. list-table::
    :header-rows: 1
 
    * - Corner
