@@ -1,17 +1,8 @@
 #!/usr/bin/env tclsh
 # Power switch bench runner
 #
-# Usage: tclsh bench/power_switch.tcl [--jobs N]
-#
-#   --jobs N     run up to N ngspice processes at once (default 4)
-#
-# The runner expands bench/power_switch.sp around the schematic netlist
-# of power_switch at the six corners, runs each corner in its own folder
-# under build/bench/power_switch/, and prints the on-resistance of both
-# switches at 20 mA beside the prediction that `mistyrail size` wrote to
-# build/size/switches.csv. A switch more than 10% off its prediction, a
-# missing or garbled prediction file, or any failed run stops the
-# runner with a message and a non-zero exit.
+# Runs bench/power_switch.sp at the six corners and checks both
+# on-resistances against the prediction of `mistyrail size`.
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]

@@ -615,7 +615,10 @@ These figures come from ``signoff run signoff/controller.toml -v`` with
 signoff 1.6c, started on Wed Dec 23 00:46:07 UTC 2026 right after
 ``make JOBS=8 all`` had sized, drawn and extracted every cell. That run
 built the cells from the sized file, where dl_l is 3.01 um and
-cg_l_delay is 1.5 um. Area counts the n-well's 0.24 um overhang on each
+cg_l_delay is 1.5 um. The rows of window, modulator and dead_time come
+from a later run of the same command, started on Wed Dec 23 06:10:04 UTC
+2026 right after ``make JOBS=8 all``, which gave the six earlier cells
+the same figures. Area counts the n-well's 0.24 um overhang on each
 side. Wiring capacitance is Magic's extracted capacitance, without wire
 resistance.
 
@@ -657,6 +660,21 @@ resistance.
      - 266 devices and 9 ports match
      - 2608.5 um2
      - 275.2 fF
+   * - window
+     - no violation
+     - 40 devices and 7 ports match
+     - 77.646 um2
+     - 23.61 fF
+   * - modulator
+     - no violation
+     - 92 devices and 13 ports match
+     - 224.12 um2
+     - 74.02 fF
+   * - dead_time
+     - no violation
+     - 22 devices and 7 ports match
+     - 54.115 um2
+     - 15.72 fF
 
 The delay of dl_stage over the corners is in the stage delay report, and
 the flop's sampling and clock-to-output delay in the sample flop report.
