@@ -21,11 +21,7 @@
 
 lassign [draw::device_sizes dead_time lg_l lg_wn lg_wp] length nwidth pwidth
 lassign [draw::device_sizes dead_time dt_l_sense lg_wn lg_wp2] sense_length - nor_pwidth
-foreach {name value} [list lg_l $length dt_l_sense $sense_length] {
-    if {$value < 0.13} {
-        error "dead_time needs $name of at least 0.13 um"
-    }
-}
+draw::check_lengths dead_time [list lg_l $length dt_l_sense $sense_length]
 
 load $cell_name
 
@@ -45,46 +41,45 @@ set track_half 0.13
 set pad_half 0.15
 set metal1_space 0.18
 
-# Describe the five diffusion chains from left to right
+# Return the columns of an inverter from its output node inwards
 #
 # A node names its NMOS net and its PMOS net, where vss and vdd tie to
-# the rails and - leaves the node without a contact. A rail node may
-# name a third net, an input that rises over it to the port edge. A
-# gate names its net, length, NMOS width and PMOS width. Each NOR keeps
-# the schematic's order of its series PMOS from vdd.
+# the rails and - leaves the node without a contact. A gate names its
+# net, length, NMOS width and PMOS width.
+proc dead_time_inverter {out in length} {
+    global nwidth pwidth
+    return [list \
+        [list node $out $out] \
+        [list gate $in $length $nwidth $pwidth]]
+}
+
+# Return the columns of a NOR from its outer node inwards
+#
+# Keep the schematic's order of the series PMOS from vdd, so the gate
+# near the inner rail node is the one at vdd.
+proc dead_time_nor {out near far} {
+    global length nwidth nor_pwidth
+    return [list \
+        [list node vss $out] \
+        [list gate $far $length $nwidth $nor_pwidth] \
+        [list node $out -] \
+        [list gate $near $length $nwidth $nor_pwidth]]
+}
+
+# Describe the five diffusion chains from left to right
+#
+# Each chain joins two halves at a rail node. A rail node may name a
+# third net, an input that rises over it to the port edge.
 set chains [list \
-    [list \
-        {node ng1 ng1} \
-        [list gate ng $length $nwidth $pwidth] \
-        {node vss vdd ng} \
-        [list gate ng1 $length $nwidth $pwidth] \
-        {node ng2 ng2}] \
-    [list \
-        {node ng3 ng3} \
-        [list gate ng2 $sense_length $nwidth $pwidth] \
-        {node vss vdd} \
-        [list gate ng3 $sense_length $nwidth $pwidth] \
-        {node ngd ngd}] \
-    [list \
-        {node vss p_on} \
-        [list gate ngd $length $nwidth $nor_pwidth] \
-        {node p_on -} \
-        [list gate hsb $length $nwidth $nor_pwidth] \
-        {node vss vdd} \
-        [list gate p_on $length $nwidth $pwidth] \
-        {node p_off p_off}] \
-    [list \
-        {node hsb hsb} \
-        [list gate hs $length $nwidth $pwidth] \
-        {node vss vdd hs} \
-        [list gate hs $length $nwidth $nor_pwidth] \
-        {node n_on -} \
-        [list gate pgb $length $nwidth $nor_pwidth] \
-        {node vss n_on}] \
-    [list \
-        {node pgb pgb} \
-        [list gate pg $length $nwidth $pwidth] \
-        {node vss vdd pg}]]
+    [draw::join_chain [dead_time_inverter ng1 ng $length] {node vss vdd ng} \
+        [dead_time_inverter ng2 ng1 $length]] \
+    [draw::join_chain [dead_time_inverter ng3 ng2 $sense_length] {node vss vdd} \
+        [dead_time_inverter ngd ng3 $sense_length]] \
+    [draw::join_chain [dead_time_nor p_on hsb ngd] {node vss vdd} \
+        [dead_time_inverter p_off p_on $length]] \
+    [draw::join_chain [dead_time_inverter hsb hs $length] {node vss vdd hs} \
+        [dead_time_nor n_on hs pgb]] \
+    [draw::join_chain [dead_time_inverter pgb pg $length] {node vss vdd pg} {}]]
 
 # Name the outputs, whose straps rise to the port edge
 set outputs {p_off n_on}
@@ -96,68 +91,8 @@ set track_of [dict create \
     ng 0 ng2 0 ngd 0 hsb 0 n_on 0 pg 0 \
     ng1 1 ng3 1 p_on 1 hs 1 pgb 1]
 
-# Find the height of each node's diffusion in both rows
-#
-# A node is as wide as the widest gate next to it.
-set regions {}
-foreach chain $chains {
-    set count [llength $chain]
-    for {set index 0} {$index < $count} {incr index 2} {
-        set nregion 0
-        set pregion 0
-        foreach side {-1 1} {
-            set gate [lindex $chain [expr {$index + $side}]]
-            if {[lindex $gate 0] eq "gate"} {
-                set nregion [expr {max($nregion, [lindex $gate 3])}]
-                set pregion [expr {max($pregion, [lindex $gate 4])}]
-            }
-        }
-        lappend regions [list $nregion $pregion]
-    }
-}
-
-# Return the contact-to-gate distance on one side of a gate
-#
-# Keep a wider diffusion 0.07 um from a narrower gate (Gat.d), which puts
-# the contact 0.22 um from that gate.
-proc dt_gap {region gate} {
-    lassign $region nregion pregion
-    lassign $gate - - - gate_nwidth gate_pwidth
-    if {$gate_nwidth < $nregion - 1e-6 || $gate_pwidth < $pregion - 1e-6} {
-        return 0.22
-    }
-    return 0.19
-}
-
 # Set the horizontal plan
-set x $edge_to_contact
-set nodes {}
-set gates {}
-set devices {}
-set node_index 0
-foreach chain $chains {
-    set previous {}
-    foreach column $chain {
-        if {[lindex $column 0] eq "node"} {
-            set region [lindex $regions $node_index]
-            if {[llength $previous] > 0} {
-                lassign $previous left gate
-                set x [expr {$left + [lindex $gate 2] + [dt_gap $region $gate]}]
-                lappend devices [list $previous_x $x [lindex $gate 3] [lindex $gate 4]]
-            }
-            lappend nodes [list $x [lindex $column 1] [lindex $column 2] [lindex $column 3] {*}$region]
-            set previous_x $x
-            set previous_region $region
-            incr node_index
-        } else {
-            set left [expr {$x + [dt_gap $previous_region $column]}]
-            lappend gates [list $left {*}[lrange $column 1 end]]
-            set previous [list $left $column]
-        }
-    }
-    set x [expr {$x + $chain_gap}]
-}
-set width [expr {$x - $chain_gap + $edge_to_contact}]
+lassign [draw::chain_plan $chains $edge_to_contact $chain_gap] nodes gates devices width
 
 # Stack the tracks over the NMOS row and check the PMOS row clears them
 #
@@ -180,75 +115,22 @@ set well_bottom [draw::snap [expr {($ntop + $pbottom) / 2.0}]]
 # Draw the rails with their taps
 draw::rails $width $height $rail $well_bottom
 
-# Paint the diffusion, each device the width of its gate
-foreach device $devices {
-    lassign $device left right device_nwidth device_pwidth
-    draw::rect ndiff [expr {$left - 0.15}] $nbottom [expr {$right + 0.15}] [expr {$nbottom + $device_nwidth}]
-    draw::rect pdiff [expr {$left - 0.15}] [expr {$ptop - $device_pwidth}] [expr {$right + 0.15}] $ptop
-}
+# Paint the diffusion
+draw::chain_diffusion $devices $nbottom $ptop
 
 # Paint the gates and their poly contacts
-set contacts [dict create]
+set track_y [dict map {net index} $track_of {lindex $tracks $index}]
 set gate_bottom [expr {$nbottom - $gate_extension}]
 set gate_top [expr {$ptop + $gate_extension}]
-foreach gate $gates {
-    lassign $gate left net gate_length
-    set right [expr {$left + $gate_length}]
-    set middle [draw::snap [expr {$left + $gate_length / 2.0}]]
-    set y [lindex $tracks [dict get $track_of $net]]
-    draw::rect poly $left $gate_bottom $right $gate_top
-    draw::poly_contact $middle $y
-    dict lappend contacts $net $middle
-}
+set contacts [draw::track_gates $gates $gate_bottom $gate_top $track_y]
 
-# Contact the nodes and strap them
-#
-# Put the NMOS via on the bottom contact and the PMOS via on the top
-# one, away from the tracks. Grow each stacked pad of a single contact
-# 0.05 um away from the tracks, because a bare 0.3 um pad sits exactly
-# on the 0.09 um2 metal1 minimum area.
+# Contact the nodes and strap them to each other and to their track
 set port_top [expr {$height - $rail}]
+set boxes [dict create]
 foreach node $nodes {
-    lassign $node x nnet pnet input nregion pregion
-    set ny {}
-    set py {}
-    if {$nnet ne "-"} {
-        set ny [lindex [draw::contact_column ndc $x $nbottom [expr {$nbottom + $nregion}]] 0]
-    }
-    if {$pnet ne "-"} {
-        set py [lindex [draw::contact_column pdc $x [expr {$ptop - $pregion}] $ptop] end]
-    }
-
-    # Tie rail nodes
-    if {$nnet eq "vss"} {
-        draw::rect m1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $ny
-    } elseif {$nnet ne "-"} {
-        draw::via1 $x $ny
-        draw::rect m1 [expr {$x - $pad_half}] [expr {$ny - 0.20}] [expr {$x + $pad_half}] $ny
-    }
-    if {$pnet eq "vdd"} {
-        draw::rect m1 [expr {$x - 0.13}] $py [expr {$x + 0.13}] $height
-    } elseif {$pnet ne "-"} {
-        draw::via1 $x $py
-        draw::rect m1 [expr {$x - $pad_half}] $py [expr {$x + $pad_half}] [expr {$py + 0.20}]
-    }
-
-    # Strap signal nodes to each other and to their track
-    set ends {}
-    if {$nnet ni {vss -}} {
-        lappend ends $ny
-    }
-    if {$pnet ni {vdd -}} {
-        lappend ends $py
-    }
-    foreach net [lsort -unique [list $nnet $pnet $input]] {
-        if {[dict exists $track_of $net]} {
-            set y [lindex $tracks [dict get $track_of $net]]
-            draw::via1 $x $y
-            dict lappend contacts $net $x
-            lappend ends $y
-        }
-    }
+    lassign $node x nnet pnet nregion pregion input
+    set ends [draw::node_contacts $node $nbottom $ptop $height]
+    lappend ends {*}[draw::track_vias $x [list $nnet $pnet $input] $track_y contacts]
 
     # Raise port straps to the vdd rail's lower edge
     set port {}
@@ -260,14 +142,9 @@ foreach node $nodes {
     if {$port ne ""} {
         lappend ends $port_top
     }
-    if {[llength $ends] > 1} {
-        set ends [lsort -real $ends]
-        set strap_bottom [expr {[lindex $ends 0] - $pad_half}]
-        set strap_top [expr {min([lindex $ends end] + $pad_half, $port_top)}]
-        draw::rect m2 [expr {$x - $pad_half}] $strap_bottom [expr {$x + $pad_half}] $strap_top
-        if {$port ne ""} {
-            set port_strap($port) [list [expr {$x - $pad_half}] $strap_bottom [expr {$x + $pad_half}] $strap_top]
-        }
+    set box [draw::strap $x $ends $port_top]
+    if {$port ne "" && $box ne ""} {
+        dict set boxes $port $box
     }
 }
 
@@ -292,19 +169,11 @@ foreach span $spans {
 # Run each track from its first contact to its last
 foreach span $spans {
     lassign $span track first last
-    set y [lindex $tracks $track]
-    draw::rect m1 [expr {$first - $pad_half}] [expr {$y - $track_half}] \
-        [expr {$last + $pad_half}] [expr {$y + $track_half}]
+    draw::run m1 [list $first $last] [lindex $tracks $track] $pad_half $track_half
 }
 
 # Set the abutment box, the cell width and rail to rail
 draw::abutment 0 0 $width $height
 
 # Label the ports
-set index 1
-foreach port {hs pg ng p_off n_on} {
-    draw::port $port m2 {*}$port_strap($port) $index
-    incr index
-}
-draw::port vdd m1 0 [expr {$height - $rail}] $width $height $index
-draw::port vss m1 0 0 $width $rail [incr index]
+draw::row_ports {hs pg ng p_off n_on} $boxes $width $height $rail

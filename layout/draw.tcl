@@ -83,6 +83,17 @@ proc draw::device_sizes {cell length_name nwidth_name pwidth_name} {
     return $values
 }
 
+# Check gate lengths against the kit's 0.13 um minimum
+#
+# Takes pairs of a sizing variable's name and its value.
+proc draw::check_lengths {cell pairs} {
+    foreach {name value} $pairs {
+        if {$value < 0.13} {
+            error "$cell needs $name of at least 0.13 um"
+        }
+    }
+}
+
 # Check the sizes of a device narrower than its row
 #
 # Takes the names of the sizing variables for length and width, and the
@@ -201,4 +212,250 @@ proc draw::contact_column {type x y1 y2} {
     rect m1 [expr {$x - 0.13}] [expr {[lindex $centres 0] - 0.13}] \
         [expr {$x + 0.13}] [expr {[lindex $centres end] + 0.13}]
     return $centres
+}
+
+# Paint a via1 with its lower pad grown 0.05 um up or down
+#
+# Grow the pad away from the nearby tracks, because a bare 0.3 um pad
+# sits exactly on the 0.09 um2 metal1 minimum area.
+proc draw::grown_via1 {x y direction} {
+    via1 $x $y
+    if {$direction eq "down"} {
+        rect m1 [expr {$x - 0.15}] [expr {$y - 0.20}] [expr {$x + 0.15}] $y
+    } else {
+        rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.20}]
+    }
+}
+
+# Join two halves of a diffusion chain at their shared rail node
+#
+# Each half runs from its outer node inwards, so the right one is
+# reversed.
+proc draw::join_chain {left rail right} {
+    return [list {*}$left $rail {*}[lreverse $right]]
+}
+
+# Find the diffusion widths of each node of the chains
+#
+# A chain alternates nodes and gates, from a node. A gate names its net,
+# length, NMOS width and PMOS width. A node is as wide in each row as
+# the widest gate next to it.
+proc draw::node_regions {chains} {
+    set regions {}
+    foreach chain $chains {
+        set count [llength $chain]
+        for {set index 0} {$index < $count} {incr index 2} {
+            set nregion 0
+            set pregion 0
+            foreach side {-1 1} {
+                set gate [lindex $chain [expr {$index + $side}]]
+                if {[lindex $gate 0] eq "gate"} {
+                    set nregion [expr {max($nregion, [lindex $gate 3])}]
+                    set pregion [expr {max($pregion, [lindex $gate 4])}]
+                }
+            }
+            lappend regions [list $nregion $pregion]
+        }
+    }
+    return $regions
+}
+
+# Return the contact-to-gate distance between a node and a gate
+#
+# Keep a wider diffusion 0.07 um from a narrower gate (Gat.d), which puts
+# the contact 0.22 um from that gate. A cell's own rule, a command given
+# the node and the gate, may ask for more.
+proc draw::gate_gap {node region gate rule} {
+    lassign $region nregion pregion
+    lassign $gate - - - gate_nwidth gate_pwidth
+    set gap 0.19
+    if {$gate_nwidth < $nregion - 1e-6 || $gate_pwidth < $pregion - 1e-6} {
+        set gap 0.22
+    }
+    if {$rule ne ""} {
+        set gap [expr {max($gap, [{*}$rule $node $gate])}]
+    }
+    return $gap
+}
+
+# Set the horizontal plan of the diffusion chains
+#
+# Starts the first contact at edge from the cell's left side and leaves
+# chain_gap between the last contact of one chain and the first of the
+# next. Returns the nodes, the gates, the devices and the cell width. A
+# node lists its x, its NMOS net, its PMOS net, its two diffusion
+# widths, any field that follows its nets and the index of its chain. A
+# gate lists the x of its left edge and then its own fields, and a
+# device its two contact columns and its two widths.
+proc draw::chain_plan {chains edge chain_gap {rule {}}} {
+    set regions [node_regions $chains]
+    set x $edge
+    set nodes {}
+    set gates {}
+    set devices {}
+    set node_index 0
+    set chain_index 0
+    foreach chain $chains {
+        set previous {}
+        foreach column $chain {
+            if {[lindex $column 0] eq "node"} {
+                set region [lindex $regions $node_index]
+                if {[llength $previous] > 0} {
+                    lassign $previous left gate
+                    set x [expr {$left + [lindex $gate 2] + [gate_gap $column $region $gate $rule]}]
+                    lappend devices [list $previous_x $x [lindex $gate 3] [lindex $gate 4]]
+                }
+                lappend nodes [list $x [lindex $column 1] [lindex $column 2] {*}$region \
+                    [lindex $column 3] $chain_index]
+                set previous_x $x
+                set previous_node $column
+                set previous_region $region
+                incr node_index
+            } else {
+                set left [expr {$x + [gate_gap $previous_node $previous_region $column $rule]}]
+                lappend gates [list $left {*}[lrange $column 1 end]]
+                set previous [list $left $column]
+            }
+        }
+        set x [expr {$x + $chain_gap}]
+        incr chain_index
+    }
+    set width [expr {$x - $chain_gap + $edge}]
+    return [list $nodes $gates $devices $width]
+}
+
+# Paint the diffusion of the chains, each device the width of its gate
+proc draw::chain_diffusion {devices nbottom ptop} {
+    foreach device $devices {
+        lassign $device left right nwidth pwidth
+        rect ndiff [expr {$left - 0.15}] $nbottom [expr {$right + 0.15}] [expr {$nbottom + $nwidth}]
+        rect pdiff [expr {$left - 0.15}] [expr {$ptop - $pwidth}] [expr {$right + 0.15}] $ptop
+    }
+}
+
+# Paint the poly of a planned gate and return its middle
+proc draw::gate_poly {gate bottom top} {
+    lassign $gate left - length
+    set right [expr {$left + $length}]
+    set middle [snap [expr {$left + $length / 2.0}]]
+    rect poly $left $bottom $right $top
+    return $middle
+}
+
+# Paint the gates of the chains with their poly contacts on the tracks
+#
+# Takes a dictionary of the track height of each gate's net. Returns a
+# dictionary of the contact places of each net.
+proc draw::track_gates {gates bottom top track_y} {
+    set places [dict create]
+    foreach gate $gates {
+        set net [lindex $gate 1]
+        set middle [gate_poly $gate $bottom $top]
+        poly_contact $middle [dict get $track_y $net]
+        dict lappend places $net $middle
+    }
+    return $places
+}
+
+# Drop a node's strap onto the tracks of its nets
+#
+# Paints a via1 at x on the track of each net that has one, and adds x
+# to that net's places in the caller's dictionary. Returns the track
+# heights.
+proc draw::track_vias {x nets track_y places_name} {
+    upvar 1 $places_name places
+    set heights {}
+    foreach net [lsort -unique $nets] {
+        if {[dict exists $track_y $net]} {
+            set y [dict get $track_y $net]
+            via1 $x $y
+            dict lappend places $net $x
+            lappend heights $y
+        }
+    }
+    return $heights
+}
+
+# Contact one row of a node and tie it to its rail or raise a via1
+#
+# Takes the row, n or p, and the diffusion from y1 to y2. Ties vss to the
+# bottom rail and vdd to the top rail at height. Puts the via1 of an
+# NMOS node on its bottom contact and that of a PMOS node on its top
+# one, away from the tracks. Returns the height of the via1, or nothing
+# for a rail net or the net -, which has no contact.
+proc draw::node_contact {row x net y1 y2 height} {
+    if {$net eq "-"} {
+        return {}
+    }
+    if {$row eq "n"} {
+        set y [lindex [contact_column ndc $x $y1 $y2] 0]
+        if {$net eq "vss"} {
+            rect m1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $y
+            return {}
+        }
+        grown_via1 $x $y down
+    } else {
+        set y [lindex [contact_column pdc $x $y1 $y2] end]
+        if {$net eq "vdd"} {
+            rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $height
+            return {}
+        }
+        grown_via1 $x $y up
+    }
+    return $y
+}
+
+# Contact both rows of a planned node
+#
+# Takes a node from draw::chain_plan. Returns the heights of its signal
+# vias, the NMOS one first.
+proc draw::node_contacts {node nbottom ptop height} {
+    lassign $node x nnet pnet nregion pregion
+    set heights {}
+    foreach y [list \
+        [node_contact n $x $nnet $nbottom [expr {$nbottom + $nregion}] $height] \
+        [node_contact p $x $pnet [expr {$ptop - $pregion}] $ptop $height]] {
+        if {$y ne ""} {
+            lappend heights $y
+        }
+    }
+    return $heights
+}
+
+# Paint a metal2 strap through the via heights of a node
+#
+# Stops the strap at top, the lower edge of the vdd rail. Returns the
+# strap's box, or nothing when fewer than two heights need joining.
+proc draw::strap {x heights top} {
+    if {[llength $heights] < 2} {
+        return {}
+    }
+    set heights [lsort -real $heights]
+    set box [list [expr {$x - 0.15}] [expr {[lindex $heights 0] - 0.15}] \
+        [expr {$x + 0.15}] [expr {min([lindex $heights end] + 0.15, $top)}]]
+    rect m2 {*}$box
+    return $box
+}
+
+# Paint a horizontal run at y from its first place to its last
+#
+# Reaches past the end places by reach and half each side of y.
+proc draw::run {layer places y reach half} {
+    set places [lsort -real $places]
+    rect $layer [expr {[lindex $places 0] - $reach}] [expr {$y - $half}] \
+        [expr {[lindex $places end] + $reach}] [expr {$y + $half}]
+}
+
+# Label the metal2 ports of a row cell and then its rails
+#
+# Takes the port names in the schematic's order and a dictionary of
+# their boxes. Numbers the ports from 1, with vdd and vss last.
+proc draw::row_ports {names boxes width height rail} {
+    set index 1
+    foreach name $names {
+        port $name m2 {*}[dict get $boxes $name] $index
+        incr index
+    }
+    port vdd m1 0 [expr {$height - $rail}] $width $height $index
+    port vss m1 0 0 $width $rail [incr index]
 }

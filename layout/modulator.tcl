@@ -23,9 +23,7 @@
 
 lassign [draw::device_sizes modulator lg_l lg_wn lg_wp] length nwidth pwidth
 lassign [draw::device_sizes modulator lg_l lg_wn2 lg_wp] - stack_nwidth -
-if {$length < 0.13} {
-    error "modulator needs lg_l of at least 0.13 um"
-}
+draw::check_lengths modulator [list lg_l $length]
 
 # Describe the gates from left to right
 #
@@ -120,102 +118,48 @@ proc modulator_ceil {value} {
 #
 # A node names its NMOS net and its PMOS net, where vss and vdd tie to
 # the rails and - leaves the node without a contact. A gate names its
-# net, NMOS width and PMOS width. The rail node between the gates of a
-# pair is left out.
+# net, length, NMOS width and PMOS width. The rail node between the
+# gates of a pair is left out.
 proc modulator_half {gate} {
-    global nwidth pwidth stack_nwidth
+    global length nwidth pwidth stack_nwidth
     lassign $gate kind out first second
     if {$kind eq "inv"} {
         return [list \
             [list node $out $out] \
-            [list gate $first $nwidth $pwidth]]
+            [list gate $first $length $nwidth $pwidth]]
     }
     return [list \
         [list node $out vdd] \
-        [list gate $first $stack_nwidth $pwidth] \
+        [list gate $first $length $stack_nwidth $pwidth] \
         [list node - $out] \
-        [list gate $second $stack_nwidth $pwidth]]
+        [list gate $second $length $stack_nwidth $pwidth]]
 }
 
 # Build the diffusion chains, one for each pair
 set chains {}
 foreach {left_gate right_gate} $logic {
-    set chain [modulator_half $left_gate]
-    lappend chain {node vss vdd}
-    lappend chain {*}[lreverse [modulator_half $right_gate]]
-    lappend chains $chain
+    lappend chains [draw::join_chain [modulator_half $left_gate] {node vss vdd} \
+        [modulator_half $right_gate]]
 }
 
-# Find the height of each node's diffusion in both rows
+# Return the contact-to-gate gap that a signal node needs
 #
-# A node is as wide as the widest gate next to it.
-set regions {}
-foreach chain $chains {
-    set count [llength $chain]
-    for {set index 0} {$index < $count} {incr index 2} {
-        set nregion 0
-        set pregion 0
-        foreach side {-1 1} {
-            set gate [lindex $chain [expr {$index + $side}]]
-            if {[lindex $gate 0] eq "gate"} {
-                set nregion [expr {max($nregion, [lindex $gate 2])}]
-                set pregion [expr {max($pregion, [lindex $gate 3])}]
-            }
-        }
-        lappend regions [list $nregion $pregion]
-    }
-}
-
-# Return the contact-to-gate distance on one side of a gate
-#
-# Keep a wider diffusion 0.07 um from a narrower gate (Gat.d). Keep a
-# node with a signal contact one lane pitch from the gate's middle, so
-# that both own a metal2 lane.
-proc modulator_gap {node region gate} {
-    global length lane_pitch
-    lassign $region nregion pregion
-    lassign $gate - - gate_nwidth gate_pwidth
-    set gap 0.19
-    if {$gate_nwidth < $nregion - 1e-6 || $gate_pwidth < $pregion - 1e-6} {
-        set gap 0.22
-    }
+# Keep a node with a signal contact one lane pitch from the gate's
+# middle, so that both own a metal2 lane.
+proc modulator_gap {node gate} {
+    global lane_pitch
     lassign $node - nnet pnet
     if {$nnet ni {vss -} || $pnet ni {vdd -}} {
-        set gap [expr {max($gap, [modulator_ceil [expr {$lane_pitch - $length / 2.0}]])}]
+        return [modulator_ceil [expr {$lane_pitch - [lindex $gate 2] / 2.0}]]
     }
-    return $gap
+    return 0
 }
 
 # Set the horizontal plan
-set x $edge_to_contact
-set nodes {}
-set gates {}
-set devices {}
-set node_index 0
-foreach chain $chains {
-    set previous {}
-    foreach column $chain {
-        if {[lindex $column 0] eq "node"} {
-            set region [lindex $regions $node_index]
-            if {[llength $previous] > 0} {
-                lassign $previous left gate
-                set x [expr {$left + $length + [modulator_gap $column $region $gate]}]
-                lappend devices [list $previous_x $x [lindex $gate 2] [lindex $gate 3]]
-            }
-            lappend nodes [list $x {*}[lrange $column 1 2] {*}$region]
-            set previous_x $x
-            set previous_node $column
-            set previous_region $region
-            incr node_index
-        } else {
-            set left [expr {$x + [modulator_gap $previous_node $previous_region $column]}]
-            lappend gates [list $left [lindex $column 1]]
-            set previous [list $left $column]
-        }
-    }
-    set x [expr {$x + $lane_pitch}]
-}
-set logic_width [expr {$x - $lane_pitch + $edge_to_contact}]
+#
+# Leave one lane pitch between the chains.
+lassign [draw::chain_plan $chains $edge_to_contact $lane_pitch modulator_gap] \
+    nodes gates devices logic_width
 set flop_x $logic_width
 set width [expr {$logic_width + $flop_width}]
 
@@ -240,60 +184,29 @@ draw::rails $logic_width $height $rail $well_bottom
 draw::rect m1 0 0 $width $rail
 draw::rect m1 0 [expr {$height - $rail}] $width $height
 
-# Paint the diffusion, each device the width of its gate
-foreach device $devices {
-    lassign $device left right device_nwidth device_pwidth
-    draw::rect ndiff [expr {$left - 0.15}] $nbottom [expr {$right + 0.15}] [expr {$nbottom + $device_nwidth}]
-    draw::rect pdiff [expr {$left - 0.15}] [expr {$ptop - $device_pwidth}] [expr {$right + 0.15}] $ptop
-}
+# Paint the diffusion
+draw::chain_diffusion $devices $nbottom $ptop
 
 # Paint the gates and their poly contacts
 #
 # Each contact carries a via1, the foot of the gate's lane. A terminal
-# of a net is such a lane, with its x and the heights of its vias. Grow
-# each contact's metal1 pad 0.05 um upwards, because a bare 0.3 um pad
-# sits exactly on the 0.09 um2 metal1 minimum area.
+# of a net is such a lane, with its x and the heights of its vias.
 set terminals [dict create]
 set gate_bottom [expr {$nbottom - $gate_extension}]
 set gate_top [expr {$ptop + $gate_extension}]
 foreach gate $gates {
-    lassign $gate left net
-    set middle [draw::snap [expr {$left + $length / 2.0}]]
-    draw::rect poly $left $gate_bottom [expr {$left + $length}] $gate_top
+    set middle [draw::gate_poly $gate $gate_bottom $gate_top]
     draw::poly_contact $middle $gate_y
-    draw::via1 $middle $gate_y
-    draw::rect m1 [expr {$middle - $pad_half}] $gate_y [expr {$middle + $pad_half}] [expr {$gate_y + 0.20}]
-    dict lappend terminals $net [list $middle $gate_y]
+    draw::grown_via1 $middle $gate_y up
+    dict lappend terminals [lindex $gate 1] [list $middle $gate_y]
 }
 
 # Contact the nodes
 #
-# Tie rail nodes to their rails. Put a via1 on the bottom NMOS contact
-# and the top PMOS contact of a signal node, and grow each pad 0.05 um
-# away from the gate contacts.
+# Tie rail nodes to their rails, and put a via1 on each signal row.
 foreach node $nodes {
-    lassign $node x nnet pnet nregion pregion
-    set heights {}
-    if {$nnet ne "-"} {
-        set ny [lindex [draw::contact_column ndc $x $nbottom [expr {$nbottom + $nregion}]] 0]
-    }
-    if {$pnet ne "-"} {
-        set py [lindex [draw::contact_column pdc $x [expr {$ptop - $pregion}] $ptop] end]
-    }
-    if {$nnet eq "vss"} {
-        draw::rect m1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $ny
-    } elseif {$nnet ne "-"} {
-        draw::via1 $x $ny
-        draw::rect m1 [expr {$x - $pad_half}] [expr {$ny - 0.20}] [expr {$x + $pad_half}] $ny
-        lappend heights $ny
-    }
-    if {$pnet eq "vdd"} {
-        draw::rect m1 [expr {$x - 0.13}] $py [expr {$x + 0.13}] $height
-    } elseif {$pnet ne "-"} {
-        draw::via1 $x $py
-        draw::rect m1 [expr {$x - $pad_half}] $py [expr {$x + $pad_half}] [expr {$py + 0.20}]
-        lappend heights $py
-    }
+    lassign $node x nnet pnet
+    set heights [draw::node_contacts $node $nbottom $ptop $height]
 
     # Refuse two signal nets on one lane
     if {[llength $heights] == 0} {
@@ -425,20 +338,16 @@ dict for {net list} $terminals {
 # Run each track from its first lane to its last
 foreach span $spans {
     lassign $span net first last
-    set y [lindex $tracks [dict get $track_of $net]]
-    draw::rect m3 [expr {$first - $pad_half}] [expr {$y - $pad_half}] \
-        [expr {$last + $pad_half}] [expr {$y + $pad_half}]
+    draw::run m3 [list $first $last] [lindex $tracks [dict get $track_of $net]] $pad_half $pad_half
 }
 
 # Set the abutment box, the cell width and rail to rail
 draw::abutment 0 0 $width $height
 
 # Label the ports
-set index 1
+set boxes [dict create]
 foreach net $ports {
     set x [dict get $port_lane $net]
-    draw::port $net m2 [expr {$x - $pad_half}] [dict get $port_bottom $net] [expr {$x + $pad_half}] $port_top $index
-    incr index
+    dict set boxes $net [list [expr {$x - $pad_half}] [dict get $port_bottom $net] [expr {$x + $pad_half}] $port_top]
 }
-draw::port vdd m1 0 [expr {$height - $rail}] $width $height $index
-draw::port vss m1 0 0 $width $rail [incr index]
+draw::row_ports $ports $boxes $width $height $rail

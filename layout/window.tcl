@@ -38,9 +38,7 @@
 lassign [draw::device_sizes window lg_l lg_wn lg_wp] length nwidth pwidth
 lassign [draw::device_sizes window lg_l lg_wn2 lg_wp2] - xor_nwidth xor_pwidth
 lassign [draw::device_sizes window lg_l lg_wn lg_wp3] - - nor_pwidth
-if {$length < 0.13} {
-    error "window needs lg_l of at least 0.13 um"
-}
+draw::check_lengths window [list lg_l $length]
 
 load $cell_name
 
@@ -164,113 +162,48 @@ foreach net {x1 x2 x3} index {1 2 3} {
     dict set line_of $net [expr {$drop_y + $index * $line_pitch}]
 }
 
-# Find the height of each node's diffusion in both rows
-#
-# A node is as wide as the widest gate next to it.
-set regions {}
-foreach chain $chains {
-    set count [llength $chain]
-    for {set index 0} {$index < $count} {incr index 2} {
-        set nregion 0
-        set pregion 0
-        foreach side {-1 1} {
-            set gate [lindex $chain [expr {$index + $side}]]
-            if {[lindex $gate 0] eq "gate"} {
-                set nregion [expr {max($nregion, [lindex $gate 3])}]
-                set pregion [expr {max($pregion, [lindex $gate 4])}]
-            }
-        }
-        lappend regions [list $nregion $pregion]
-    }
-}
-
-# Return the contact-to-gate distance on one side of a gate
-#
-# Keep a wider diffusion 0.07 um from a narrower gate (Gat.d), which puts
-# the contact 0.22 um from that gate. A node may ask for more.
-proc window_gap {region gate options} {
-    lassign $region nregion pregion
-    lassign $gate - - - gate_nwidth gate_pwidth
-    set gap 0.19
-    if {$gate_nwidth < $nregion - 1e-6 || $gate_pwidth < $pregion - 1e-6} {
-        set gap 0.22
-    }
+# Return the contact-to-gate gap that a node asks for
+proc window_gap {node gate} {
+    set options [lindex $node 3]
     if {[dict exists $options gap]} {
-        set gap [expr {max($gap, [dict get $options gap])}]
+        return [dict get $options gap]
     }
-    return $gap
+    return 0
 }
 
 # Set the horizontal plan
+lassign [draw::chain_plan $chains $edge_to_contact $chain_gap window_gap] nodes gates devices width
+
+# Mark the chains that hold a u strap
 #
-# Each node also records whether its chain holds a u strap, which keeps
-# its other PMOS contacts above the strap.
-set x $edge_to_contact
-set nodes {}
-set gates {}
-set devices {}
-set node_index 0
-foreach chain $chains {
-    set strapped [expr {[lsearch -glob -index 2 $chain u*] >= 0}]
-    set previous {}
-    foreach column $chain {
-        if {[lindex $column 0] eq "node"} {
-            lassign $column - nnet pnet options
-            set region [lindex $regions $node_index]
-            if {[llength $previous] > 0} {
-                lassign $previous left gate
-                set x [expr {$left + [lindex $gate 2] + [window_gap $region $gate $options]}]
-                lappend devices [list $previous_x $x [lindex $gate 3] [lindex $gate 4]]
-            }
-            lappend nodes [list $x $nnet $pnet $options $strapped {*}$region]
-            set previous_x $x
-            set previous_region $region
-            set previous_options $options
-            incr node_index
-        } else {
-            set left [expr {$x + [window_gap $previous_region $column $previous_options]}]
-            lappend gates [list $left {*}[lrange $column 1 end]]
-            set previous [list $left $column]
-        }
-    }
-    set x [expr {$x + $chain_gap}]
-}
-set width [expr {$x - $chain_gap + $edge_to_contact}]
+# Keep the other PMOS contacts of such a chain above the strap.
+set strapped_chains [lmap chain $chains {expr {[lsearch -glob -index 2 $chain u*] >= 0}}]
 
 # Draw the rails with their taps
 draw::rails $width $height $rail $well_bottom
 
-# Paint the diffusion, each device the width of its gate
-foreach device $devices {
-    lassign $device left right device_nwidth device_pwidth
-    draw::rect ndiff [expr {$left - 0.15}] $nbottom [expr {$right + 0.15}] [expr {$nbottom + $device_nwidth}]
-    draw::rect pdiff [expr {$left - 0.15}] [expr {$ptop - $device_pwidth}] [expr {$right + 0.15}] $ptop
-}
+# Paint the diffusion
+draw::chain_diffusion $devices $nbottom $ptop
 
 # Paint the gates and their poly contacts
 #
 # A gate on a track takes its contact there. A gate of an XOR output
 # takes its contact over the any track and a via1, and a metal2 drop
-# rises from it to the output's metal3 line. Grow the drop's metal1 pad
-# 0.05 um up, because a bare 0.3 um pad sits exactly on the 0.09 um2
-# metal1 minimum area.
+# rises from it to the output's metal3 line.
 set places [dict create]
 set line_places [dict create]
 set gate_bottom [expr {$nbottom - $gate_extension}]
 set gate_top [expr {$ptop + $gate_extension}]
 foreach gate $gates {
-    lassign $gate left net gate_length
-    set right [expr {$left + $gate_length}]
-    set middle [draw::snap [expr {$left + $gate_length / 2.0}]]
-    draw::rect poly $left $gate_bottom $right $gate_top
+    set net [lindex $gate 1]
+    set middle [draw::gate_poly $gate $gate_bottom $gate_top]
     if {[dict exists $track_of $net]} {
         draw::poly_contact $middle [dict get $track_of $net]
         dict lappend places $net $middle
     } else {
         set y [dict get $line_of $net]
         draw::poly_contact $middle $drop_y
-        draw::via1 $middle $drop_y
-        draw::rect m1 [expr {$middle - $pad_half}] $drop_y [expr {$middle + $pad_half}] [expr {$drop_y + 0.20}]
+        draw::grown_via1 $middle $drop_y up
         draw::rect m2 [expr {$middle - $pad_half}] [expr {$drop_y - $pad_half}] \
             [expr {$middle + $pad_half}] [expr {$y + $pad_half}]
         draw::via2 $middle $y
@@ -280,62 +213,43 @@ foreach gate $gates {
 
 # Contact the nodes and strap them
 #
-# Put the NMOS via on the bottom contact and the PMOS via on the top
-# one, away from the tracks, and grow each stacked pad 0.05 um away from
-# the tracks. The NMOS drains of any rise on metal1 straight onto their
-# track, under the drops onto the NOR gates.
+# The NMOS drains of any rise on metal1 straight onto their track, under
+# the drops onto the NOR gates.
 set strap_places [dict create]
+set boxes [dict create]
 foreach node $nodes {
-    lassign $node x nnet pnet options strapped nregion pregion
-    set ny {}
-    set py {}
-    if {$nnet ne "-"} {
+    lassign $node x nnet pnet nregion pregion options chain
+    if {$nnet eq "any"} {
         set ny [lindex [draw::contact_column ndc $x $nbottom [expr {$nbottom + $nregion}]] 0]
+        draw::rect m1 [expr {$x - 0.13}] $ny [expr {$x + 0.13}] $any_track
+        dict lappend places any $x
+        set ny {}
+    } else {
+        set ny [draw::node_contact n $x $nnet $nbottom [expr {$nbottom + $nregion}] $height]
     }
     if {[string match u* $pnet]} {
         draw::contact pdc $x $strap_y
         dict lappend strap_places $pnet $x
-    } elseif {$pnet ne "-"} {
+        set py {}
+    } else {
         set pbottom_here [expr {$ptop - $pregion}]
-        if {$strapped} {
+        if {[lindex $strapped_chains $chain]} {
             set pbottom_here [expr {max($pbottom_here, $strap_clear)}]
         }
-        set py [lindex [draw::contact_column pdc $x $pbottom_here $ptop] end]
-    }
-
-    # Tie rail nodes
-    if {$nnet eq "vss"} {
-        draw::rect m1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $ny
-    } elseif {$nnet eq "any"} {
-        draw::rect m1 [expr {$x - 0.13}] $ny [expr {$x + 0.13}] $any_track
-        dict lappend places any $x
-    } elseif {$nnet ne "-"} {
-        draw::via1 $x $ny
-        draw::rect m1 [expr {$x - $pad_half}] [expr {$ny - 0.20}] [expr {$x + $pad_half}] $ny
-    }
-    if {$pnet eq "vdd"} {
-        draw::rect m1 [expr {$x - 0.13}] $py [expr {$x + 0.13}] $height
-    } elseif {$py ne ""} {
-        draw::via1 $x $py
-        draw::rect m1 [expr {$x - $pad_half}] $py [expr {$x + $pad_half}] [expr {$py + 0.20}]
+        set py [draw::node_contact p $x $pnet $pbottom_here $ptop $height]
     }
 
     # Strap signal nodes to each other, their track and their line
     set ends {}
-    if {$nnet ni {vss any -}} {
+    if {$ny ne ""} {
         lappend ends $ny
     }
-    if {$py ne "" && $pnet ne "vdd"} {
+    if {$py ne ""} {
         lappend ends $py
     }
     if {[llength $ends] > 0} {
+        lappend ends {*}[draw::track_vias $x [list $nnet $pnet] $track_of places]
         foreach net [lsort -unique [list $nnet $pnet]] {
-            if {[dict exists $track_of $net]} {
-                set y [dict get $track_of $net]
-                draw::via1 $x $y
-                dict lappend places $net $x
-                lappend ends $y
-            }
             if {[dict exists $line_of $net]} {
                 set y [dict get $line_of $net]
                 draw::via2 $x $y
@@ -347,58 +261,31 @@ foreach node $nodes {
 
     # Bring the ports up to the lower edge of the vdd rail
     if {[dict exists $options port]} {
-        set port [dict get $options port]
-        if {[dict exists $track_of $port]} {
-            set y [dict get $track_of $port]
-            draw::via1 $x $y
-            dict lappend places $port $x
-            lappend ends $y
-        }
-        lappend ends $port_top
+        lappend ends {*}[draw::track_vias $x [list [dict get $options port]] $track_of places] $port_top
     }
-    if {[llength $ends] > 1} {
-        set ends [lsort -real $ends]
-        set bottom [expr {[lindex $ends 0] - $pad_half}]
-        set top [expr {min([lindex $ends end] + $pad_half, $port_top)}]
-        draw::rect m2 [expr {$x - $pad_half}] $bottom [expr {$x + $pad_half}] $top
-        if {[dict exists $options port]} {
-            set port_box([dict get $options port]) \
-                [list [expr {$x - $pad_half}] $bottom [expr {$x + $pad_half}] $top]
-        }
+    set box [draw::strap $x $ends $port_top]
+    if {[dict exists $options port] && $box ne ""} {
+        dict set boxes [dict get $options port] $box
     }
 }
 
 # Run each track from its first contact to its last
 dict for {net list} $places {
-    set list [lsort -real $list]
-    set y [dict get $track_of $net]
-    draw::rect m1 [expr {[lindex $list 0] - $pad_half}] [expr {$y - $track_half}] \
-        [expr {[lindex $list end] + $pad_half}] [expr {$y + $track_half}]
+    draw::run m1 $list [dict get $track_of $net] $pad_half $track_half
 }
 
 # Join the u contacts of each XOR along the bottom of its PMOS diffusion
 dict for {net list} $strap_places {
-    set list [lsort -real $list]
-    draw::rect m1 [expr {[lindex $list 0] - 0.13}] [expr {$strap_y - 0.13}] \
-        [expr {[lindex $list end] + 0.13}] [expr {$strap_y + 0.13}]
+    draw::run m1 $list $strap_y 0.13 0.13
 }
 
 # Run each XOR output on metal3 from its drains to its NOR gate
 dict for {net list} $line_places {
-    set list [lsort -real $list]
-    set y [dict get $line_of $net]
-    draw::rect m3 [expr {[lindex $list 0] - $pad_half}] [expr {$y - $pad_half}] \
-        [expr {[lindex $list end] + $pad_half}] [expr {$y + $pad_half}]
+    draw::run m3 $list [dict get $line_of $net] $pad_half $pad_half
 }
 
 # Set the abutment box, the cell width and rail to rail
 draw::abutment 0 0 $width $height
 
 # Label the ports
-set index 1
-foreach port {passed18 passed19 passed20 passed21 steady} {
-    draw::port $port m2 {*}$port_box($port) $index
-    incr index
-}
-draw::port vdd m1 0 [expr {$height - $rail}] $width $height 6
-draw::port vss m1 0 0 $width $rail 7
+draw::row_ports {passed18 passed19 passed20 passed21 steady} $boxes $width $height $rail
