@@ -11,7 +11,7 @@ namespace eval dead_time {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable template [file join $root bench dead_time.sp]
     variable cells {dead_time gate_driver power_switch}
-    variable extracted ""
+    variable extracted {dead_time gate_driver}
 
     # Read four edges of each kind, after the first period
     variable edges {2 3 4 5}

@@ -549,8 +549,9 @@ proc bench::rst_row {row widths} {
 #   template      deck template, with ${models}, ${netlists} and the
 #                 fields of each point
 #   cells         cells whose schematic netlists the deck includes
-#   extracted     the laid-out cell whose extracted netlist replaces
-#                 them with --netlist extracted, or "" for none
+#   extracted     the laid-out cells whose extracted netlists replace
+#                 their schematics with --netlist extracted, or "" for
+#                 a bench that runs on the schematic only
 #   measurements  names that the deck prints between its markers
 #   positive      those that must be greater than zero
 #   points        flat list of suffix and fields, each point run at
@@ -567,23 +568,22 @@ proc bench::block_main {name arguments} {
         fail $name "--compare is not a choice of this bench"
     }
 
-    # Pick the netlists
+    # Pick the netlists, extracted where asked and drawn
+    set drawn [set ${runner}::extracted]
+    if {$kind eq "extracted" && $drawn eq ""} {
+        fail $name "this bench has no laid-out cell, so it runs on the schematic only"
+    }
     set includes {}
-    if {$kind eq "extracted"} {
-        set cell [set ${runner}::extracted]
-        if {$cell eq ""} {
-            fail $name "this bench has no laid-out cell, so it runs on the schematic only"
-        }
-        set netlist [file join $root build extracted $cell.spice]
-        set hint "signoff extract signoff/controller.toml $cell"
-        lappend includes ".include \"$netlist\""
-    } else {
-        set hint "tclsh tool/mistyrail.tcl netlist"
-        foreach cell [set ${runner}::cells] {
+    foreach cell [set ${runner}::cells] {
+        if {$kind eq "extracted" && $cell in $drawn} {
+            set netlist [file join $root build extracted $cell.spice]
+            set hint "signoff extract signoff/controller.toml $cell"
+        } else {
             set netlist [file join $root build netlist $cell.spice]
-            require_netlist $name $netlist $hint
-            lappend includes ".include \"$netlist\""
+            set hint "tclsh tool/mistyrail.tcl netlist"
         }
+        require_netlist $name $netlist $hint
+        lappend includes ".include \"$netlist\""
     }
     set template [set ${runner}::template]
     set outputs [setup $name ihp-sg13g2 $template $netlist $hint $build $options $arguments]

@@ -11,7 +11,7 @@ namespace eval ramp_compare {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable template [file join $root bench ramp_compare.sp]
     variable cells {sample_dff ramp_compare modulator dead_time gate_driver power_switch}
-    variable extracted ""
+    variable extracted {ramp_compare modulator dead_time gate_driver}
 
     # Set the converter's levels and the ramp period
     variable vg 1.2

@@ -54,7 +54,7 @@ Blocks
      - Two chains of four inverters, widening by a fixed factor from a
        0.9 um inverter to the switch's gate.
      - vdrv
-     - schematic only
+     - drawn
    * - power_switch
      - PMOS from vg to lx and NMOS from lx to pgnd, in fingers of 10 um.
      - vg, pgnd

@@ -4,12 +4,12 @@ Cells
 This guide describes the controller cells that are drawn so far. They
 are the delay stage dl_stage, the delay line delay_line, the sample flop
 sample_dff, the level shifter level_shift, the clear generator
-clear_gen and the sensor that joins them, and the window, the modulator
-and the dead time of the pulse-train path. All are drawn by Magic Tcl
+clear_gen and the sensor that joins them, the window, the modulator
+and the dead time of the pulse-train path, and the gate driver. All are drawn by Magic Tcl
 generators from the sizes in tool/sizing.tcl, and all pass DRC, LVS and
-extraction under ``signoff run signoff/controller.toml``. The ramp
-comparators, the gate driver, the power switch and the controller top
-are schematics only so far. The controller blocks report describes
+extraction under ``signoff run signoff/controller.toml``. So does the
+gate driver, which is not a row cell. The ramp comparators, the power
+switch and the controller top are schematics only so far. The controller blocks report describes
 their circuits and benches.
 
 level_shift, sample_dff, clear_gen, window, modulator and dead_time are
@@ -608,6 +608,27 @@ The ports hs, pg, ng, p_off and n_on are metal2 straps that end at the
 lower edge of the vdd rail. The generator stops with a message when two
 nets on one track come closer than the metal1 spacing.
 
+gate_driver
+-----------
+
+gate_driver is 22.44 um wide and 21.14 um tall between its rails, with
+vss along the bottom and vdrv along the top. The pg chain and the ng
+chain sit side by side, four stage blocks each. Each block holds its
+NMOS fingers below a 0.7 um gap and its PMOS fingers above it, with the
+finger count and width w/ng that the sizing gives. A poly bar in the gap
+joins the gates of a stage, with a poly contact on every finger and a
+metal1 track over it. A metal2 plate over each stage joins its drains
+through columns of via1 and reaches past the stage, where one via drops
+onto the next stage's track. The sources run on metal1 to the rails,
+which lie over tap strips.
+
+p_off and n_on are small metal2 pads in the gap of the first stages. pg
+and ng are metal3 plates stacked on the last stages' metal2 plates, 19.1
+and 17.0 um tall, so the gate current leaves sideways. The generator
+fails on a finger count that is not whole and on a finger off the 5 nm
+grid or under 0.3 um. The rails are 0.36 um metal1, too narrow for the
+drivers' peak current, so the assembly must strap them wider.
+
 Sign-off figures
 ----------------
 
@@ -618,7 +639,8 @@ built the cells from the sized file, where dl_l is 3.01 um and
 cg_l_delay is 1.5 um. The rows of window, modulator and dead_time come
 from a later run of the same command, started on Wed Dec 23 06:10:04 UTC
 2026 right after ``make JOBS=8 all``, which gave the six earlier cells
-the same figures. Area counts the n-well's 0.24 um overhang on each
+the same figures. The row of gate_driver comes from GATE_DRIVER_RUN.
+Area counts the n-well's 0.24 um overhang on each
 side. Wiring capacitance is Magic's extracted capacitance, without wire
 resistance.
 
@@ -675,6 +697,11 @@ resistance.
      - 22 devices and 7 ports match
      - 54.115 um2
      - 15.72 fF
+   * - gate_driver
+     - no violation
+     - 16 devices and 6 ports match
+     - 490.03 um2
+     - 79.28 fF
 
 The delay of dl_stage over the corners is in the stage delay report, and
 the flop's sampling and clock-to-output delay in the sample flop report.

@@ -15,7 +15,7 @@ namespace eval mistyrail {
     }
 
     # Name the cells that have no layout generator yet
-    variable schematic_only {ramp_compare gate_driver power_switch controller}
+    variable schematic_only {power_switch controller}
 
     # Name the subcells that a layout places
     variable subcells {

@@ -50,7 +50,7 @@ The reports are in doc/, together with the cells guide, the delay model report, 
 
 ## Cells
 
-These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl, where `mistyrail size` confirms the stage length and picks the switch and driver widths. The first nine are drawn and pass DRC, LVS and extraction. ramp_compare, gate_driver, power_switch and the controller top are schematics only, listed in signoff/controller.toml with no layout, and the closed-loop benches that will judge the top are not built yet.
+These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl, where `mistyrail size` confirms the stage length and picks the switch and driver widths. All but three are drawn and pass DRC, LVS and extraction. ramp_compare, power_switch and the controller top are schematics only, listed in signoff/controller.toml with no layout, and the closed-loop benches that will judge the top are not built yet.
 
 | cell | function | supply | devices |
 |---|---|---|---|
@@ -64,7 +64,7 @@ These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl, wh
 | modulator | high-side command for the three modes, with the soft path and its flop | vdd | W 0.3 / 0.6, L 0.13, one sample_dff |
 | dead_time | non-overlapping PMOS and NMOS commands from the switch gates | vdd | W 0.3 / 0.6, two sense inverters L 1.0 |
 | ramp_compare | charge, discharge and floor comparators against the ramp, their bias and dividers, schematic only | vdd, vsense | pairs L 0.13, tails L 2, dividers W 100 |
-| gate_driver | two tapered chains of four inverters to the switch gates, schematic only | vdrv | sized by `mistyrail size` |
+| gate_driver | two tapered chains of four inverters to the switch gates | vdrv | sized by `mistyrail size` |
 | power_switch | PMOS vg to lx and NMOS lx to pgnd, in 10 um fingers, schematic only | vg, pgnd | sized by `mistyrail size` |
 | controller | the top netlist of the controller with its pins, schematic only | all | |
 
