@@ -31,7 +31,9 @@ benches:
 	$(TCLSH) bench/window.tcl --jobs $(JOBS) --netlist extracted
 	$(TCLSH) bench/modulator.tcl --jobs $(JOBS)
 	$(TCLSH) bench/ramp_compare.tcl --jobs $(JOBS)
+	$(TCLSH) bench/ramp_compare.tcl --jobs $(JOBS) --netlist extracted
 	$(TCLSH) bench/dead_time.tcl --jobs $(JOBS)
+	$(TCLSH) bench/dead_time.tcl --jobs $(JOBS) --netlist extracted
 	$(TCLSH) bench/power_switch.tcl --jobs $(JOBS)
 
 # Run every test, the benches, then both sign-off runs, and fail if any failed

@@ -25,7 +25,10 @@ vvg vg 0 DC 1.2
 vvsense vsense 0 DC ${vsense}
 
 * Ramp, 16 MHz, reset in 1 ns
-vramp ramp 0 PULSE(0 ${ramp_top} 0 61.5n 1n 0 62.5n)
+*
+* Give the top a width of 1 ps, because with a width of zero ngspice
+* holds the top for the fall time and drops it at the period's end.
+vramp ramp 0 PULSE(0 ${ramp_top} 0 61.499n 1n 1p 62.5n)
 
 * Clock, 4 MHz, and the decision, charge then discharge
 vclk clk_ref 0 PULSE(0 1.2 0 0.2n 0.2n 124.8n 250n)

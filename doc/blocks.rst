@@ -13,7 +13,8 @@ controller top joins them with the sensor.
 Each block has a short bench at the six corners of the controller
 limits. The benches run on the schematic netlists that
 ``tclsh tool/mistyrail.tcl netlist`` writes from the default sizing, and
-each runner fails on a wrong or missing figure. No specification row is
+three of them also on the extracted cells, and each runner fails on a
+wrong or missing figure. No specification row is
 judged here. The closed-loop benches that judge the converter rows are
 not built yet.
 
@@ -39,7 +40,7 @@ Blocks
        of vsense and floor with 1/7 of vdd. Bias and dividers are MOS
        devices only.
      - vdd, vsense
-     - schematic only
+     - drawn
    * - modulator
      - The high-side command hs for the three modes, and the soft path
        with its flop.
@@ -136,18 +137,24 @@ estimated efficiency at 0.9 V and 20 mA reaches the efficiency row's
 conduction loss, the gate charge at a 16 MHz ramp, the body diode in two
 dead times per ramp period and the controller at its 60 uW limit. It
 leaves out switching overlap and ripple current, which the margin
-covers. The default sizing holds what size picked, 890 um of PMOS in 89
-fingers and 280 um of NMOS in 28 fingers, with a lowest estimated
-efficiency of 90.03% at ss_hot. Each driver chain widens by
-(W / 0.9 um)^(1/4) per stage, 5.6 for the PMOS and 4.2 for the NMOS.
+covers. The switches must also keep half of the pulse train's charge
+drive, 0.1 Vout at the rail's low end of 0.75 V, over their own and the
+inductor's drop at 20 mA at every corner (``sw_headroom_share``). On
+efficiency alone size picked 890 and 280 um, which left 12.6 mV of
+charge drive at ss_hot (review finding 23), and this rule binds
+first. The default sizing holds what size picked, 1480 um of PMOS in 148
+fingers and 470 um of NMOS in 47 fingers, with a lowest estimated
+efficiency of 92.10% at ss_hot. Each driver chain widens by
+(W / 0.9 um)^(1/4) per stage, 6.4 for the PMOS and 4.8 for the NMOS.
 
 Results
 -------
 
 These tables come from one run of each runner, ``tclsh
 bench/NAME.tcl``, on Wed Dec 23 2026, on the schematic
-netlists of the default sizing, with ngspice 45 and the kit's
-cornerMOSlv.lib. Each runner writes its table to build/bench/.
+netlists of the default sizing, and where the text says so with
+``--netlist extracted`` on the extracted cells, with ngspice 45 and the
+kit's cornerMOSlv.lib. Each runner writes its table to build/bench/.
 
 Window
 ~~~~~~
@@ -324,229 +331,402 @@ negative.
      - Discharge skew (ns)
    * - tt_cold
      - 0.75
-     - 0.693
+     - 0.705
      - 0.688
-     - 0.580
+     - 0.592
      - 0.563
-     - 0.186
-     - 0.8341
-     - 22.99
-     - -1.11
-     - -0.036
-     - -0.110
+     - 0.185
+     - 0.8335
+     - 23.03
+     - -9.32
+     - 0.074
+     - 0.039
    * - tt_cold
      - 0.90
-     - 0.828
+     - 0.841
      - 0.825
-     - 0.695
+     - 0.709
      - 0.675
      - 0.185
-     - 0.8298
-     - 24.06
-     - 6.65
-     - -0.078
-     - -0.081
+     - 0.8293
+     - 24.09
+     - -1.50
+     - -0.001
+     - 0.056
    * - tt_cold
      - 1.00
+     - 0.931
      - 0.917
-     - 0.917
-     - 0.771
+     - 0.785
      - 0.750
      - 0.185
-     - 0.8278
-     - 24.61
-     - 11.63
-     - -0.135
-     - -0.105
+     - 0.8273
+     - 24.62
+     - 4.13
+     - -0.110
+     - -0.067
    * - tt_hot
      - 0.75
-     - 0.706
+     - 0.718
      - 0.688
-     - 0.584
+     - 0.597
      - 0.563
-     - 0.150
+     - 0.153
      - 0.8177
      - 18.94
-     - 292.42
-     - 0.527
-     - 0.229
+     - 286.58
+     - 0.573
+     - 0.366
    * - tt_hot
      - 0.90
-     - 0.839
+     - 0.852
      - 0.825
-     - 0.696
+     - 0.709
      - 0.675
-     - 0.150
-     - 0.8176
+     - 0.153
+     - 0.8177
      - 19.49
-     - 417.93
-     - 0.335
-     - 0.175
+     - 412.86
+     - 0.344
+     - 0.274
    * - tt_hot
      - 1.00
-     - 0.928
+     - 0.945
      - 0.917
-     - 0.768
+     - 0.781
      - 0.750
-     - 0.151
+     - 0.154
      - 0.8176
-     - 19.77
-     - 521.93
-     - 0.254
-     - 0.074
+     - 19.74
+     - 517.07
+     - 0.387
+     - 0.166
    * - ss_cold
-     - 0.75
-     - 0.690
-     - 0.688
-     - 0.571
-     - 0.563
-     - 0.189
-     - 0.8306
-     - 19.46
-     - -1.12
-     - -0.309
-     - -0.586
-   * - ss_cold
-     - 0.90
-     - 0.826
-     - 0.825
-     - 0.687
-     - 0.675
-     - 0.189
-     - 0.8254
-     - 20.41
-     - 7.16
-     - -0.281
-     - -0.351
-   * - ss_cold
-     - 1.00
-     - 0.915
-     - 0.917
-     - 0.762
-     - 0.750
-     - 0.189
-     - 0.8229
-     - 20.90
-     - 12.22
-     - -0.347
-     - -0.381
-   * - ss_hot
      - 0.75
      - 0.703
      - 0.688
-     - 0.577
+     - 0.583
      - 0.563
-     - 0.154
-     - 0.8194
-     - 15.53
-     - 41.21
-     - 0.188
-     - -0.173
-   * - ss_hot
+     - 0.190
+     - 0.8301
+     - 19.49
+     - -8.20
+     - -0.211
+     - -0.394
+   * - ss_cold
      - 0.90
-     - 0.837
+     - 0.839
      - 0.825
-     - 0.692
+     - 0.701
      - 0.675
-     - 0.154
-     - 0.8179
-     - 16.06
-     - 65.01
-     - 0.071
-     - -0.142
-   * - ss_hot
-     - 1.00
-     - 0.927
-     - 0.917
-     - 0.766
-     - 0.750
-     - 0.156
-     - 0.8173
-     - 16.28
-     - 84.04
-     - 0.103
-     - -0.263
-   * - ff_cold
-     - 0.75
-     - 0.694
-     - 0.688
-     - 0.584
-     - 0.563
-     - 0.163
-     - 0.8341
-     - 27.23
-     - 0.53
-     - 0.168
-     - 0.090
-   * - ff_cold
-     - 0.90
-     - 0.829
-     - 0.825
-     - 0.699
-     - 0.675
-     - 0.162
-     - 0.8294
-     - 28.41
-     - 8.85
-     - 0.159
-     - 0.145
-   * - ff_cold
-     - 1.00
-     - 0.919
-     - 0.917
-     - 0.774
-     - 0.750
-     - 0.163
-     - 0.8270
-     - 29.04
-     - 14.95
-     - 0.132
-     - 0.108
-   * - ff_hot
-     - 0.75
-     - 0.706
-     - 0.688
-     - 0.584
-     - 0.563
-     - 0.172
-     - 0.8182
-     - 23.51
-     - 1451.96
-     - 0.620
-     - 0.421
-   * - ff_hot
-     - 0.90
-     - 0.840
-     - 0.825
-     - 0.692
-     - 0.675
-     - 0.172
-     - 0.8182
-     - 24.09
-     - 2033.44
-     - 0.578
-     - 0.374
-   * - ff_hot
+     - 0.189
+     - 0.8249
+     - 20.44
+     - 0.02
+     - -0.258
+     - -0.241
+   * - ss_cold
      - 1.00
      - 0.929
      - 0.917
-     - 0.765
+     - 0.776
      - 0.750
+     - 0.189
+     - 0.8224
+     - 20.91
+     - 5.15
+     - -0.385
+     - -0.340
+   * - ss_hot
+     - 0.75
+     - 0.716
+     - 0.688
+     - 0.590
+     - 0.563
+     - 0.155
+     - 0.8193
+     - 15.53
+     - 36.22
+     - 0.237
+     - -0.014
+   * - ss_hot
+     - 0.90
+     - 0.850
+     - 0.825
+     - 0.704
+     - 0.675
+     - 0.155
+     - 0.8178
+     - 16.05
+     - 61.01
+     - 0.053
+     - -0.096
+   * - ss_hot
+     - 1.00
+     - 0.946
+     - 0.917
+     - 0.781
+     - 0.750
+     - 0.156
+     - 0.8173
+     - 16.26
+     - 79.26
+     - 0.325
+     - -0.169
+   * - ff_cold
+     - 0.75
+     - 0.706
+     - 0.688
+     - 0.596
+     - 0.563
+     - 0.163
+     - 0.8336
+     - 27.27
+     - -8.48
+     - 0.260
+     - 0.308
+   * - ff_cold
+     - 0.90
+     - 0.843
+     - 0.825
+     - 0.712
+     - 0.675
+     - 0.162
+     - 0.8289
+     - 28.42
+     - 0.27
+     - 0.185
+     - 0.245
+   * - ff_cold
+     - 1.00
+     - 0.933
+     - 0.917
+     - 0.787
+     - 0.750
+     - 0.162
+     - 0.8265
+     - 29.04
+     - 6.92
+     - 0.087
+     - 0.130
+   * - ff_hot
+     - 0.75
+     - 0.719
+     - 0.688
+     - 0.596
+     - 0.563
      - 0.173
+     - 0.8182
+     - 23.51
+     - 1446.11
+     - 0.713
+     - 0.641
+   * - ff_hot
+     - 0.90
+     - 0.854
+     - 0.825
+     - 0.705
+     - 0.675
+     - 0.173
+     - 0.8182
+     - 24.09
+     - 2028.06
+     - 0.605
+     - 0.497
+   * - ff_hot
+     - 1.00
+     - 0.944
+     - 0.917
+     - 0.778
+     - 0.750
+     - 0.174
      - 0.8181
-     - 24.48
-     - 2515.38
-     - 0.479
-     - 0.299
+     - 24.47
+     - 2510.32
+     - 0.475
+     - 0.364
 
-Every skew lies between -0.59 and 0.62 ns, inside the 1.5 ns limit at
-every corner and level. Every discharge duty lies 0.02 to 0.03 above
-its target and still 0.05 or more below the balance duty, so the
-discharge pulse discharges. The tap ratio is 0.818 at the hot corners
+Every skew lies between -0.39 and 0.71 ns, inside the 1.5 ns limit at
+every corner and level. Every discharge duty lies 0.02 to 0.035 above
+its target and still 0.03 or more below the balance duty, so the
+discharge pulse discharges. The balance duty here is Vout/Vg, without
+the load's drop in the switches, which raises the real balance duty by
+I R / Vg, 0.02 to 0.03 at 20 mA. The tap ratio is 0.818 at the hot corners
 and up to 0.834 at the cold ones, where the divider's current is
 smallest. The floor duty is 0.15 to 0.19 at 16 MHz. It falls toward the
 divider's 0.157 at slower ramps, where the comparator's delay is a
 smaller part of the period.
+
+``tclsh bench/ramp_compare.tcl --netlist extracted`` runs the same deck
+on the extracted ramp_compare, modulator, dead_time and gate_driver,
+with the schematic switches. The targets are those of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vout (V)
+     - Charge duty
+     - Discharge duty
+     - Floor duty
+     - Current (uA)
+     - Charge skew (ns)
+     - Discharge skew (ns)
+   * - tt_cold
+     - 0.75
+     - 0.707
+     - 0.588
+     - 0.187
+     - 23.83
+     - 0.014
+     - -0.177
+   * - tt_cold
+     - 0.90
+     - 0.842
+     - 0.704
+     - 0.186
+     - 24.79
+     - -0.091
+     - -0.155
+   * - tt_cold
+     - 1.00
+     - 0.935
+     - 0.779
+     - 0.187
+     - 25.24
+     - -0.058
+     - -0.278
+   * - tt_hot
+     - 0.75
+     - 0.722
+     - 0.597
+     - 0.167
+     - 20.06
+     - 0.574
+     - 0.302
+   * - tt_hot
+     - 0.90
+     - 0.856
+     - 0.708
+     - 0.168
+     - 20.47
+     - 0.343
+     - 0.122
+   * - tt_hot
+     - 1.00
+     - 0.959
+     - 0.784
+     - 0.170
+     - 20.55
+     - -0.057
+     - 0.153
+   * - ss_cold
+     - 0.75
+     - 0.704
+     - 0.577
+     - 0.188
+     - 20.27
+     - -0.383
+     - -0.743
+   * - ss_cold
+     - 0.90
+     - 0.840
+     - 0.695
+     - 0.188
+     - 21.14
+     - -0.416
+     - -0.550
+   * - ss_cold
+     - 1.00
+     - 0.936
+     - 0.770
+     - 0.189
+     - 21.54
+     - -0.144
+     - -0.611
+   * - ss_hot
+     - 0.75
+     - 0.717
+     - 0.588
+     - 0.171
+     - 16.44
+     - 0.074
+     - -0.282
+   * - ss_hot
+     - 0.90
+     - 0.851
+     - 0.701
+     - 0.172
+     - 16.85
+     - -0.120
+     - -0.465
+   * - ss_hot
+     - 1.00
+     - 0.963
+     - 0.780
+     - 0.175
+     - 16.97
+     - -0.591
+     - -0.320
+   * - ff_cold
+     - 0.75
+     - 0.709
+     - 0.593
+     - 0.177
+     - 28.10
+     - 0.273
+     - 0.220
+   * - ff_cold
+     - 0.90
+     - 0.844
+     - 0.708
+     - 0.176
+     - 29.16
+     - 0.153
+     - 0.167
+   * - ff_cold
+     - 1.00
+     - 0.934
+     - 0.782
+     - 0.177
+     - 29.66
+     - 0.030
+     - -0.002
+   * - ff_hot
+     - 0.75
+     - 0.724
+     - 0.599
+     - 0.178
+     - 24.96
+     - 0.922
+     - 0.677
+   * - ff_hot
+     - 0.90
+     - 0.858
+     - 0.708
+     - 0.179
+     - 25.35
+     - 0.661
+     - 0.498
+   * - ff_hot
+     - 1.00
+     - 0.955
+     - 0.782
+     - 0.181
+     - 25.43
+     - 0.276
+     - 0.473
+
+Every skew lies between -0.74 and 0.92 ns after extraction. The charge
+comparator answers more slowly on the extracted cell, so at 1.0 V, where
+the PMOS is off for only 5.2 ns of the 62.5 ns period, the charge duty
+reaches 0.955 to 0.963 at the hot corners and the comparator's off
+pulse is about 2.5 ns wide. A few tenths of a nanosecond more delay would swallow
+it, and the bench would then fail on the wrong edge. An earlier drawing
+of ramp_compare, with the comparators' inner nodes on long metal3
+tracks and 9 to 13 fF of wiring each, did fail here, with skews of 1.8
+to 2.0 ns at tt_hot. The present one keeps each comparator's inner
+nodes local, at 1.7 to 6.3 fF.
 
 Dead time
 ~~~~~~~~~
@@ -569,41 +749,48 @@ on any dead time of zero or less.
      - Off to on, onset (ns)
      - On to off, onset (ns)
    * - tt_cold
-     - 0.335
-     - 1.119
-     - 0.273
-     - 1.080
+     - 0.354
+     - 1.136
+     - 0.295
+     - 1.090
    * - tt_hot
-     - 0.353
-     - 1.441
-     - 0.279
-     - 1.391
+     - 0.374
+     - 1.478
+     - 0.302
+     - 1.417
    * - ss_cold
-     - 0.404
-     - 1.274
-     - 0.331
-     - 1.224
+     - 0.437
+     - 1.292
+     - 0.369
+     - 1.240
    * - ss_hot
-     - 0.433
-     - 1.635
-     - 0.345
-     - 1.580
+     - 0.466
+     - 1.673
+     - 0.379
+     - 1.610
    * - ff_cold
-     - 0.270
-     - 0.980
-     - 0.220
-     - 0.943
+     - 0.284
+     - 1.003
+     - 0.237
+     - 0.958
    * - ff_hot
-     - 0.285
-     - 1.285
-     - 0.229
-     - 1.234
+     - 0.305
+     - 1.313
+     - 0.250
+     - 1.253
 
 The PMOS waits for the NMOS gate through the long sense inverters, so
-on to off is the longer dead time, 0.94 to 1.58 ns at the onsets. off
-to on is the NMOS driver's reaction to pg alone, 0.22 to 0.35 ns. Both
-are near the driver skew, as the architecture asks, and neither
-overlaps at any corner.
+on to off is the longer dead time, 0.96 to 1.61 ns at the onsets. off
+to on is the NMOS driver's reaction to pg alone, 0.24 to 0.38 ns. The
+architecture's block table asks for about 1 ns each way. The long edge
+is long on purpose, to cancel the comparators' slower answer to the
+slow ramp crossing, and the short one is as short as the driver allows.
+Neither overlaps at any corner.
+
+``tclsh bench/dead_time.tcl --netlist extracted`` runs the same deck on
+the extracted dead_time and gate_driver, with the schematic switches.
+Every dead time grows by 0.01 to 0.32 ns, the long one to 1.11 to
+1.93 ns at the onsets, and none overlaps.
 
 Power switches
 ~~~~~~~~~~~~~~
@@ -625,50 +812,54 @@ than 10%.
      - Predicted
      - Error (%)
    * - tt_cold
-     - 2.1632
-     - 2.1736
-     - -0.48
-     - 1.9768
-     - 1.9984
-     - -1.08
+     - 1.2851
+     - 1.3071
+     - -1.68
+     - 1.1596
+     - 1.1905
+     - -2.60
    * - tt_hot
-     - 2.5683
-     - 2.5659
-     - +0.09
-     - 2.7204
-     - 2.7100
-     - +0.39
+     - 1.5243
+     - 1.5430
+     - -1.21
+     - 1.5916
+     - 1.6144
+     - -1.41
    * - ss_cold
-     - 2.5205
-     - 2.5196
-     - +0.03
-     - 2.0580
-     - 2.0823
-     - -1.16
+     - 1.4918
+     - 1.5152
+     - -1.55
+     - 1.2014
+     - 1.2405
+     - -3.15
    * - ss_hot
-     - 3.0314
-     - 3.0076
-     - +0.79
-     - 2.8554
-     - 2.8331
-     - +0.78
+     - 1.7905
+     - 1.8086
+     - -1.00
+     - 1.6597
+     - 1.6878
+     - -1.67
    * - ff_cold
-     - 1.7356
-     - 1.7541
-     - -1.06
-     - 1.9600
-     - 1.9768
-     - -0.85
+     - 1.0339
+     - 1.0549
+     - -1.99
+     - 1.1540
+     - 1.1777
+     - -2.01
    * - ff_hot
-     - 2.0334
-     - 2.0450
-     - -0.57
-     - 2.7158
-     - 2.7068
-     - +0.33
+     - 1.2108
+     - 1.2297
+     - -1.54
+     - 1.5959
+     - 1.6126
+     - -1.03
 
-Every on-resistance lies within 1.2% of its prediction. The PMOS is
-1.74 to 3.03 ohm and the NMOS 1.96 to 2.86 ohm over the corners.
+Every on-resistance lies within 3.2% of its prediction. The PMOS is
+1.03 to 1.79 ohm and the NMOS 1.15 to 1.66 ohm over the corners. The
+prediction scales one simulated finger, and the bench simulates the
+whole instance of 148 or 47 fingers, so the check catches a wrong
+finger count, width or length in the netlist, but not the wiring
+resistance of a layout, which the switches do not have yet.
 
 Controller top
 --------------
@@ -727,9 +918,15 @@ Not covered yet
 
 - Mismatch is not run on the comparators. An input offset adds to the
   skew on the slow crossing, 0.57 ns for 10 mV at 16 MHz.
-- The comparators, drivers and switches are not laid out, so no skew or
-  dead time is measured after extraction.
-- The comparator current of 15.5 to 29 uA, 19 to 35 uW, is most of the
+- The switches are not laid out, so the extracted runs use their
+  schematic, with no wiring resistance in the power path.
+- At 1.0 V and 16 MHz the extracted charge comparator leaves an off
+  pulse of only about 2.5 ns at the hot corners, close to being
+  swallowed. A denser drawing, or more tail and load current, would give
+  margin.
+- The soft path stalls between about 0.2 and 0.45 V, and the soft flop
+  enters it half a period late (design review, findings 22 and 24).
+- The comparator current of 15.5 to 30 uA, 19 to 36 uW, is most of the
   controller's 60 uW budget. The vsense divider adds up to 2.5 uA at
   ff_hot. The regulate bench of the next step measures controller power.
 - The efficiency estimate of size is not yet compared with a closed-loop

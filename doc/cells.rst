@@ -5,10 +5,11 @@ This guide describes the controller cells that are drawn so far. They
 are the delay stage dl_stage, the delay line delay_line, the sample flop
 sample_dff, the level shifter level_shift, the clear generator
 clear_gen and the sensor that joins them, the window, the modulator
-and the dead time of the pulse-train path, and the gate driver. All are drawn by Magic Tcl
+and the dead time of the pulse-train path, the gate driver and the ramp
+comparators. All are drawn by Magic Tcl
 generators from the sizes in tool/sizing.tcl, and all pass DRC, LVS and
-extraction under ``signoff run signoff/controller.toml``. So does the
-gate driver, which is not a row cell. The ramp comparators, the power
+extraction under ``signoff run signoff/controller.toml``. So do the gate
+driver and the ramp comparators, which are not row cells. The power
 switch and the controller top are schematics only so far. The controller blocks report describes
 their circuits and benches.
 
@@ -611,7 +612,8 @@ nets on one track come closer than the metal1 spacing.
 gate_driver
 -----------
 
-gate_driver is 22.44 um wide and 21.14 um tall between its rails, with
+At the default sizing gate_driver is 26.52 um wide and 21.45 um tall
+between its rails, with
 vss along the bottom and vdrv along the top. The pg chain and the ng
 chain sit side by side, four stage blocks each. Each block holds its
 NMOS fingers below a 0.7 um gap and its PMOS fingers above it, with the
@@ -623,11 +625,40 @@ onto the next stage's track. The sources run on metal1 to the rails,
 which lie over tap strips.
 
 p_off and n_on are small metal2 pads in the gap of the first stages. pg
-and ng are metal3 plates stacked on the last stages' metal2 plates, 19.1
-and 17.0 um tall, so the gate current leaves sideways. The generator
+and ng are metal3 plates stacked on the last stages' metal2 plates, so
+the gate current leaves sideways. The generator
 fails on a finger count that is not whole and on a finger off the 5 nm
 grid or under 0.3 um. The rails are 0.36 um metal1, too narrow for the
 drivers' peak current, so the assembly must strap them wider.
+
+ramp_compare
+------------
+
+ramp_compare is 139.06 um wide and 24.4 um tall. The divider strings set
+its size. A band of eleven device groups, alternating PMOS and NMOS,
+runs along the bottom. Each comparator takes four neighbouring groups,
+the mirror's diode, then the tail, pair and load, then the mirror's
+second device, the common-source stage and the PMOS half of both
+inverters, then the NMOS half. The bias groups sit between the charge
+and discharge comparators. The charge and discharge comparators are the
+same drawing, and the floor comparator is that drawing with PMOS and
+NMOS swapped, so all three pairs stand alike between their tail and
+their load.
+
+Each comparator's inner nodes and output run on short metal1 tracks just
+above the devices they join, 0.66 um apart, so they carry 1.7 to 6.3 fF
+of wiring. Only ramp, vsense, tap9, level1, nbias, pbias, vdd and vss
+rise into a metal3 channel above the band. ramp runs on its lowest
+track with vss above it as a shield, and the divider taps on its
+highest. Each of the 18 divider stages, a PMOS and its capacitor, has
+an n-well of its own, tied to the stage's source and 1.8 um from the
+next. charge, discharge and floor are labelled on their metal1 tracks
+in the band, so the assembly reaches them from above on metal2, and the
+other four ports on their metal3 tracks.
+
+The pairs have no dummy gates and no common centroid, so a gradient
+across a pair is not cancelled. Substrate taps run only along the
+comparator band.
 
 Sign-off figures
 ----------------
@@ -639,7 +670,10 @@ built the cells from the sized file, where dl_l is 3.01 um and
 cg_l_delay is 1.5 um. The rows of window, modulator and dead_time come
 from a later run of the same command, started on Wed Dec 23 06:10:04 UTC
 2026 right after ``make JOBS=8 all``, which gave the six earlier cells
-the same figures. The row of gate_driver comes from GATE_DRIVER_RUN.
+the same figures. The rows of gate_driver and
+ramp_compare come from ``signoff run signoff/controller.toml --only
+drc,lvs,pex -v``, started on Wed Dec 23 07:20 UTC 2026 after the switch
+sizes changed, which gave the nine other cells the same figures.
 Area counts the n-well's 0.24 um overhang on each
 side. Wiring capacitance is Magic's extracted capacitance, without wire
 resistance.
@@ -700,8 +734,13 @@ resistance.
    * - gate_driver
      - no violation
      - 16 devices and 6 ports match
-     - 490.03 um2
-     - 79.28 fF
+     - 585.63 um2
+     - 106.29 fF
+   * - ramp_compare
+     - no violation
+     - 73 devices and 7 ports match
+     - 3393.1 um2
+     - 460.87 fF
 
 The delay of dl_stage over the corners is in the stage delay report, and
 the flop's sampling and clock-to-output delay in the sample flop report.

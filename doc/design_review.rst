@@ -8,8 +8,10 @@ architecture, section Order of work, that builds that test or run, says
 "Not built yet." until it is built, and names the rows of the pending
 list that keep it open. The line bench, the decision run and the
 tool's unit tests now cover findings 9 and 19 and parts of findings 4,
-7, 12 and 17. No other finding is covered yet by a test or run of this
-repository.
+7, 12 and 17. The block benches of the controller (Controller blocks)
+cover parts of findings 5, 10, 11, 13, 14 and 18 at block level. No
+other finding is covered yet by a test or run of this repository. A
+review of the controller blocks added findings 22 to 27, at the end.
 
 First review
 ------------
@@ -96,7 +98,7 @@ simple loop models, not simulations of the design.
        its own ground. A zero-current detector is left for a later
        release.
      - In part. The dead time bench (Controller blocks) shows both dead
-       times positive at the six corners, the longer one 0.9 to 1.6 ns,
+       times positive at the six corners, the longer one 1.0 to 1.7 ns,
        from the switch gates themselves. Step 4 runs the regulate bench
        at ff_cold and ss_hot, and step 6 reviews the layout. Listed under
        controller:spec:lx_high, controller:spec:lx_low and
@@ -174,7 +176,8 @@ simple loop models, not simulations of the design.
        with those figures and add an entry that checks switch conduction
        loss against the tool's prediction within 25%.
      - In part. `mistyrail size` picks the narrowest switches that its
-       loss estimate gives 90% at every corner, in 10 um fingers, and
+       loss estimate gives 90% at every corner and that keep the charge
+       headroom of finding 23, in 10 um fingers, and
        the power switch bench checks the predicted on-resistance against
        a kit simulation of the whole switch at every corner (Controller
        blocks). Step 4 runs the heavy bench at every corner, clean and
@@ -212,7 +215,9 @@ with nothing simulated.
        modulator bench checks hs on the soft path in all sixteen states
        of the mode pins, steady and passed20 at six corners. The ramp
        comparator bench measures the floor duty at 0.15 to 0.19 with the
-       ramp at 16 MHz (Controller blocks). Step 4 runs start-up from 0 V
+       ramp at 16 MHz (Controller blocks). Finding 22 shows that the
+       soft path still stalls between about 0.2 and 0.45 V at four
+       corners, which is not fixed yet. Step 4 runs start-up from 0 V
        in each of the three modes at tt_cold, ss_hot and ff_cold,
        outside CI. Listed under plan:soft_path and plan:startup.
    * - 12
@@ -250,7 +255,7 @@ with nothing simulated.
      - In part. The ramp comparator bench runs the ramp at 16 MHz
        through the comparators, modulator, dead time and drivers to pg at
        six corners and 0.75, 0.9 and 1.0 V, and fails on a skew of
-       1.5 ns or more. The skews lie between -0.6 and 0.6 ns (Controller
+       1.5 ns or more. The skews lie between -0.4 and 0.7 ns (Controller
        blocks). Step 4 builds the closed-loop benches. Listed under
        controller:spec:ripple.
    * - 14
@@ -439,3 +444,117 @@ estimates, not circuit simulation.
        tool's report and the modes bench at tt_hot. Listed under
        plan:modes_bench, plan:prediction, controller:spec:recovery_ratio
        and controller:spec:reference_recovery.
+
+Review of the controller blocks
+-------------------------------
+
+One reviewer with no part in the work read the block schematics, the
+switch sizing, the block benches and the block report after step 3 was
+built, and ran six small decks of its own on the built netlists: the
+path at low vsense, a start from 0.3 V with the inductor and capacitor
+at tt_cold, switches of 4 mm and 2 mm beside the sized ones, the ramp
+source, and the controller top open loop at ff_cold. It ran no
+closed-loop bench and no mismatch, and did not review the sensor or
+the layouts. Its figures below are from those decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 22
+     - The soft path runs max(charge, floor), but the NMOS-pair charge
+       comparator starts to work only at 0.3 to 0.45 V, above the
+       0.15 to 0.22 V that the floor pulse alone lifts the output to.
+       Between them the mean of lx lies below the output in every mode
+       and the line is dead, so the soft path never ends. From 0.30 V at
+       tt_cold with the inductor and capacitor the output fell to
+       0.267 V in 8 us with the charge output at 0. The gap is there at
+       tt_cold, ss_cold, ff_cold and ss_hot.
+     - high
+     - Not fixed yet. Give the soft path a charge comparator whose range
+       reaches the floor level, such as a PMOS-pair copy on vsense ORed
+       into the soft pulse and resting low when starved, and add ramp
+       comparator points from 0.15 to 0.85 V that ask max(charge, floor)
+       to lift lx above the output. Raising D_floor would need about
+       0.4 and undo the soft start.
+     - Not built yet. Step 4 runs start-up from 0 V in the three modes
+       at tt_cold, ss_hot and ff_cold. Listed under plan:soft_path and
+       plan:startup.
+   * - 23
+     - With switches of 890 and 280 um, picked on efficiency alone, the
+       pulse train's charge drive at ss_hot, 0.75 V and 20 mA is
+       12.6 mV over the switches' and inductor's drop, against 61 mV
+       with 4 mm and 2 mm. About 11 mV of comparator offset or 0.6 ohm
+       of wiring removes it, and then the always-on mode cannot carry
+       20 mA and the adaptive mode falls back to whole periods.
+     - medium
+     - ``mistyrail size`` now also keeps half of 0.1 Vout at 0.75 V over
+       the drop at 20 mA at every corner. It picks 1480 um and 470 um,
+       195 fingers against the 600 of finding 15, and leaves 37.7 mV at
+       ss_hot. This replaces the switch sizes of finding 10, which the
+       issue that built the switches asked to keep no wider than the
+       target needs.
+     - The unit tests of the headroom in tests/switch.test, and the
+       sizes in the block report (Controller blocks). The closed-loop
+       benches of step 4 measure the real drive.
+   * - 24
+     - The soft flop takes the rising clk_ref edge, half a period after
+       the samples change. When the edge first fails to reach tap 12,
+       the adaptive and bang-bang modes run whole-period charging for
+       T/2 before the soft path starts, about 128 mA from 0 V at 1 MHz,
+       and up to about 1.5 T if the flops wake in adverse states. The
+       modulator bench reads static states and would not see it.
+     - medium
+     - Not fixed yet. Enter the soft path at once, with soft OR NOT
+       passed12 in the hs selection, which is glitch-free because
+       passed12 is a flop output, and keep the flop for the hold until
+       tap 18.
+     - Not built yet. Step 4 runs start-up from 0 V with the flops woken
+       in their worst states. Listed under plan:soft_path and
+       plan:startup.
+   * - 25
+     - The tool's loss estimate at the heavy bench's own ramp gives
+       80.9% at ss_hot with a quarter-width PMOS, so spec:efficiency is
+       not a dependable catch for quarter_power_pmos. Tying the window
+       high makes the adaptive mode equal to the always-on one, a ratio
+       of exactly 1, which the paper's scheme held now does not beat.
+     - medium
+     - None in this step. Both faults are built with the closed loop
+       and the transient logic, and finding 10's second entry checks
+       switch conduction loss against the prediction within 25%.
+     - Not built yet. Steps 4 and 5. Listed under
+       plan:fault:quarter_power_pmos and plan:fault:xor_window_tied.
+   * - 26
+     - The ramp comparator bench's ramp held its top for 1 ns and reset
+       in about 10 ps at the period's end, because ngspice's PULSE with
+       a width of zero does so. Its balance-duty check uses Vout/Vg
+       without the load's drop, so it passes a path with no net drive.
+       The power switch bench compares an instance of many fingers with
+       one finger of the same model. The dead time bench judges overlap
+       from the gates with positive current only.
+     - low
+     - The ramp now has a 1 ps top and a 1 ns reset, which moved the
+       skews by up to 0.2 ns, all inside 1.5 ns. The block report names
+       what the other two benches cannot see. The closed-loop benches
+       measure the drive and the shoot-through.
+     - The ramp comparator bench (Controller blocks). The rest, step 4.
+   * - 27
+     - The dead times are 0.24 to 0.38 ns from PMOS off to NMOS on and
+       1.0 to 1.6 ns from NMOS off to PMOS on, where the architecture's
+       block table gives about 1 ns each way. The short one is measured
+       at the driver output, and the far fingers of a drawn gate bus lag
+       it.
+     - low
+     - None needed now. The long edge cancels the comparators' slower
+       answer to the slow crossing, and the short one is the NMOS
+       driver's own delay. Rerun the ramp comparator and dead time
+       benches whenever the drivers change, and measure the short edge
+       at the far end once the switches are drawn.
+     - The dead time bench on the schematic and on the extracted dead
+       time and driver (Controller blocks). Step 6 for the drawn
+       switches.

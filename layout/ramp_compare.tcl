@@ -3,27 +3,37 @@
 # The comparators and their bias stand in one band along the bottom, and
 # the two divider strings stand beside and above it.
 #
-# The band is one row of devices in five groups, NMOS, PMOS, NMOS, PMOS,
-# NMOS from the left. Each group has a tap strip along its bottom under a
+# The band is one row of devices in eleven groups that alternate PMOS
+# and NMOS from the left. Each comparator is a block of four neighbouring
+# groups: the mirror's diode, then the tail, pair and load, then the
+# mirror's output, the stage and one half of both inverters, then the
+# inverters' other halves. The bias stands between the charge and
+# discharge blocks. Each group has a tap strip along its bottom under a
 # metal1 bar, a p-tap strip at vss under the NMOS groups and an n-tap
-# strip at vdd inside each PMOS well. Every device stands in its own
-# diffusion with its source on the left, and each source, gate and drain
-# rises on its own metal2 strap into a channel of metal3 tracks over the
-# row, where each net runs on one track along its span. Sources at vss or vdd drop on metal1 onto
-# their group's bar instead, and one strap at the left of each group
-# lifts the bar to its rail track.
+# strip at vdd inside each PMOS well.
+# Every device stands in its own diffusion with its source on the left,
+# and each source, gate and drain rises on its own metal2 strap. Sources
+# at vss or vdd drop on metal1 onto their group's bar instead, and one
+# strap at the left of each group lifts the bar to its rail track.
+#
+# The inner nets of a comparator and its output run on metal1 tracks of
+# their own just over the devices that they join, so no inner net
+# leaves its block, and the outputs are labelled there. Only the inputs,
+# the bias and the supplies rise further, into a channel of metal3
+# tracks over the band, where each net runs on one track along its span.
 #
 # The straps stand 0.51 um apart, the metal2 pitch, so a short gate sits
 # 0.445 um from its contacts instead of the kit's 0.19 um.
 #
-# The input pairs sit in the middle of their groups with the same order
-# in each comparator, tail, pair, load, so each input device has a wide
-# long device on one side and its partner on the other. The charge and
-# discharge comparators are the same drawing.
+# The input pairs sit in the middle of their second groups with the same
+# order in each comparator, tail, pair, load, so each input device has a
+# wide long device on one side and its partner on the other. The charge
+# and discharge comparators are the same drawing, and the floor
+# comparator is that drawing with the kinds of its groups swapped.
 #
-# The ramp takes the lowest track and vss the one above it as a shield.
-# The divider taps vsense, tap9 and level1 take the highest track, on
-# the far side of the channel.
+# The ramp takes the lowest track of the channel and vss the one above
+# it as a shield. The divider taps vsense, tap9 and level1 take the
+# highest track, on the far side of the channel.
 #
 # Each divider stage is a well of its own at its source potential, with
 # its n-tap under a metal1 bar along the bottom, the diode's fingers over
@@ -181,9 +191,13 @@ proc compare_group {kind left devices} {
 # Describe one NMOS-input comparator
 #
 # Give each comparator the prefix of its devices, its first device's
-# number, the prefix of its nets, its reference and its output. Put the
-# pair between the tail and the load, which are alike, so that both
-# input devices see a long device and their partner.
+# number, the prefix of its nets, its reference and its output. Returns
+# its four groups: the mirror's diode, the tail with the pair and the
+# load, the mirror's output with the stage and the PMOS of both
+# inverters, and their NMOS. Put the pair between the tail and the load,
+# which are alike, so that both input devices see a long device and
+# their partner. Put each inner net's devices in neighbouring groups,
+# and let only the diode's net, whose node swings least, cross the tail.
 proc nmos_comparator {prefix first net reference output} {
     foreach name {
         cmp_l cmp_wn_input cmp_wp_mirror cmp_wp_stage cmp_l_tail cmp_wn_tail
@@ -191,53 +205,71 @@ proc nmos_comparator {prefix first net reference output} {
     } {
         upvar #0 $name $name
     }
-    set nmos [list \
+    set diode [list \
+        [list X${prefix}[expr {$first + 2}] ${net}a ${net}a vdd $cmp_wp_mirror $cmp_l]]
+    set pair [list \
         [list X${prefix}[expr {$first + 4}] ${net}tail nbias vss $cmp_wn_tail $cmp_l_tail] \
         [list X${prefix}[expr {$first + 0}] ${net}a ramp ${net}tail $cmp_wn_input $cmp_l] \
         [list X${prefix}[expr {$first + 1}] ${net}b $reference ${net}tail $cmp_wn_input $cmp_l] \
-        [list X${prefix}[expr {$first + 6}] ${net}c nbias vss $cmp_wn_load $cmp_l_tail] \
-        [list X${prefix}[expr {$first + 8}] ${net}d ${net}c vss $cmp_wn_sense $lg_l] \
-        [list X${prefix}[expr {$first + 10}] $output ${net}d vss $lg_wn $lg_l]]
-    set pmos [list \
-        [list X${prefix}[expr {$first + 2}] ${net}a ${net}a vdd $cmp_wp_mirror $cmp_l] \
+        [list X${prefix}[expr {$first + 6}] ${net}c nbias vss $cmp_wn_load $cmp_l_tail]]
+    set stage [list \
         [list X${prefix}[expr {$first + 3}] ${net}b ${net}a vdd $cmp_wp_mirror $cmp_l] \
         [list X${prefix}[expr {$first + 5}] ${net}c ${net}b vdd $cmp_wp_stage $cmp_l] \
         [list X${prefix}[expr {$first + 7}] ${net}d ${net}c vdd $cmp_wp_sense $lg_l] \
         [list X${prefix}[expr {$first + 9}] $output ${net}d vdd $lg_wp $lg_l]]
-    return [list $nmos $pmos]
+    set inverters [list \
+        [list X${prefix}[expr {$first + 8}] ${net}d ${net}c vss $cmp_wn_sense $lg_l] \
+        [list X${prefix}[expr {$first + 10}] $output ${net}d vss $lg_wn $lg_l]]
+    return [list $diode $pair $stage $inverters]
 }
 
-lassign [nmos_comparator MA 1 c vsense charge] charge_nmos charge_pmos
-lassign [nmos_comparator MB 5 d tap9 discharge] discharge_nmos discharge_pmos
+lassign [nmos_comparator MA 1 c vsense charge] \
+    charge_diode charge_pair charge_stage charge_inverters
+lassign [nmos_comparator MB 5 d tap9 discharge] \
+    discharge_diode discharge_pair discharge_stage discharge_inverters
 
 # Describe the bias and the floor comparator
+#
+# Draw the floor comparator as the others with the kinds swapped.
 set bias_nmos [list \
     [list XMB2 nbias nbias vss $cmp_wn_tail $cmp_l_tail] \
     [list XMB3 pbias nbias vss $cmp_wn_tail $cmp_l_tail]]
 set bias_pmos [list \
     [list XMB1 nbias vss vdd $cmp_wp_bias $cmp_l_bias] \
     [list XMB4 pbias pbias vdd $cmp_wp_tail $cmp_l_tail]]
-set floor_pmos [list \
+set floor_diode [list \
+    [list XMF10 fa fa vss $cmp_wn_mirror $cmp_l]]
+set floor_pair [list \
     [list XMF12 ftail pbias vdd $cmp_wp_tail $cmp_l_tail] \
     [list XMF8 fa ramp ftail $cmp_wp_input $cmp_l] \
     [list XMF9 fb level1 ftail $cmp_wp_input $cmp_l] \
-    [list XMF14 fc pbias vdd $cmp_wp_load $cmp_l_tail] \
-    [list XMF15 fd fc vdd $lg_wp $lg_l] \
-    [list XMF17 floor fd vdd $lg_wp $lg_l]]
-set floor_nmos [list \
-    [list XMF10 fa fa vss $cmp_wn_mirror $cmp_l] \
+    [list XMF14 fc pbias vdd $cmp_wp_load $cmp_l_tail]]
+set floor_stage [list \
     [list XMF11 fb fa vss $cmp_wn_mirror $cmp_l] \
     [list XMF13 fc fb vss $cmp_wn_stage $cmp_l] \
     [list XMF16 fd fc vss $lg_wn $lg_l] \
     [list XMF18 floor fd vss $lg_wn $lg_l]]
+set floor_inverters [list \
+    [list XMF15 fd fc vdd $lg_wp $lg_l] \
+    [list XMF17 floor fd vdd $lg_wp $lg_l]]
 
-# Draw the five groups of the band
+# Draw the groups of the band
+#
+# Share a group between the bias and a comparator's neighbouring group
+# of the same kind, and the floor comparator's diode with the discharge
+# comparator's inverters.
 set groups [list \
-    n $charge_nmos \
-    p [concat $charge_pmos $bias_pmos] \
-    n [concat $bias_nmos $discharge_nmos] \
-    p [concat $discharge_pmos $floor_pmos] \
-    n $floor_nmos]
+    p $charge_diode \
+    n $charge_pair \
+    p $charge_stage \
+    n [concat $charge_inverters $bias_nmos] \
+    p [concat $bias_pmos $discharge_diode] \
+    n $discharge_pair \
+    p $discharge_stage \
+    n [concat $discharge_inverters $floor_diode] \
+    p $floor_pair \
+    n $floor_stage \
+    p $floor_inverters]
 set straps {}
 set x 0
 foreach {kind devices} $groups {
@@ -390,18 +422,20 @@ for {set index 1} {$index <= 7} {incr index} {
 
 # Draw the vdd string right of the band
 #
-# Take vss from the band's last bar along a link left of level1's well,
-# and raise level1 from its link and vdd from the left end of its well.
+# Raise vss from a link left of level1's well, level1 from its link and
+# vdd from the left end of its well. The band ends in a PMOS group, so
+# its last bar is vdd and stays apart from the link.
 set floor_fingers [expr {round($cmp_ng_floor)}]
 set floor_left [expr {$band_right + $well_space}]
 set floor_links [divider_row $floor_left 0 $floor_stages $floor_finger $floor_fingers]
 set floor_pitch [expr {[divider_width $floor_fingers] + $well_space}]
 set floor_bar_y [expr {0.91 + $floor_finger + 0.32}]
 set vss_link [expr {$floor_left - $well_space / 2.0}]
-draw::rect m1 [expr {$band_right - 0.24}] $bar_bottom [expr {$vss_link + 0.15}] $bar_top
 draw::rect m1 [expr {$vss_link - 0.15}] $bar_bottom [expr {$vss_link + 0.15}] [expr {$floor_bar_y + 0.13}]
 draw::rect m1 $vss_link [expr {$floor_bar_y - 0.13}] \
     [expr {[dict get [divider_columns $floor_left $floor_fingers] bar_left] + 0.13}] [expr {$floor_bar_y + 0.13}]
+draw::via1 $vss_link $bar_mid
+lappend straps [list vss $vss_link $bar_mid]
 set level_x [dict get $floor_links level1]
 draw::via1 $level_x $bar_mid
 lappend straps [list level1 $level_x $bar_mid]
@@ -409,15 +443,6 @@ set vdd_x [expr {$floor_left + ([llength $floor_stages] - 1) * $floor_pitch + 0.
 draw::via1 $vdd_x $bar_mid
 lappend straps [list vdd $vdd_x $bar_mid]
 set floor_well_top [expr {0.91 + $floor_finger + 0.31}]
-
-# Plan the channel over the band
-#
-# Start it one strap pitch over the highest via1 of the band.
-set highest 0
-foreach strap $straps {
-    set highest [expr {max($highest, [lindex $strap 2])}]
-}
-set channel_bottom [draw::snap [expr {$highest + $strap_pitch}]]
 
 # Collect the span of each net
 set spans [dict create]
@@ -430,6 +455,68 @@ foreach strap $straps {
         dict set spans $net [list $x $x]
     }
 }
+
+# Name the inner nets and outputs of the comparators
+set local_nets {
+    ca cb cc cd ctail charge
+    da db dc dd dtail discharge
+    fa fb fc fd ftail floor
+}
+set local_pitch 0.66
+
+# Plan the local tracks of each comparator
+#
+# Lay each net's track 0.55 um over the highest via1 along its span and
+# one strap pitch past its ends, which keeps the track 0.2 um from the
+# grown pads below it (M1.b), so a net among small devices stays low.
+# Place the shortest nets first, and lift a track by the local pitch
+# over any placed track that it would meet. Keep the pitch wider than
+# metal1's, because neighbouring inner nets swing in opposite directions
+# and their coupling counts twice.
+set local_y [dict create]
+set local_top 0
+set order [lsort -real -index 1 [lmap net $local_nets {
+    lassign [dict get $spans $net] low high
+    list $net [expr {$high - $low}]
+}]]
+foreach item $order {
+    set net [lindex $item 0]
+    lassign [dict get $spans $net] low high
+    set below 0
+    foreach strap $straps {
+        lassign $strap - x y
+        if {$x > $low - $strap_pitch - 1e-6 && $x < $high + $strap_pitch + 1e-6} {
+            set below [expr {max($below, $y)}]
+        }
+    }
+    set y [draw::snap [expr {$below + 0.55}]]
+
+    # Lift the track until it clears every placed track along its span
+    set moved 1
+    while {$moved} {
+        set moved 0
+        dict for {other other_y} $local_y {
+            lassign [dict get $spans $other] other_low other_high
+            if {$other_low < $high + $strap_pitch - 1e-6 && $low < $other_high + $strap_pitch - 1e-6
+                    && abs($y - $other_y) < $local_pitch - 1e-6} {
+                set y [draw::snap [expr {$other_y + $local_pitch}]]
+                set moved 1
+            }
+        }
+    }
+    dict set local_y $net $y
+    set local_top [expr {max($local_top, $y)}]
+}
+
+# Plan the channel over the band
+#
+# Start it one strap pitch over the highest via1 of the band and one
+# local pitch over the highest local track.
+set highest 0
+foreach strap $straps {
+    set highest [expr {max($highest, [lindex $strap 2])}]
+}
+set channel_bottom [draw::snap [expr {max($highest + $strap_pitch, $local_top + $local_pitch)}]]
 
 # Plan the drops from the vsense string
 #
@@ -452,9 +539,9 @@ dict for {net x} $sense_drops {
 # Assign the tracks
 #
 # Give ramp the lowest track and vss the next as its shield, then vdd
-# and the two bias lines. Fill the tracks over them from the left, each
-# net on the first track that is free along its span, so both NMOS
-# comparators take the same tracks. Keep the divider taps on the highest.
+# and the two bias lines. Fill the tracks over them from the left with
+# any other net that is not local, each on the first track that is free
+# along its span. Keep the divider taps on the highest.
 set fixed {ramp vss vdd nbias pbias}
 set taps {vsense tap9 level1}
 set track_of [dict create]
@@ -464,7 +551,7 @@ foreach net $fixed {
     lappend track_ends [lindex [dict get $spans $net] 1]
 }
 set others [lsort -real -index 1 [lmap {net span} $spans {
-    expr {$net in [concat $fixed $taps] ? [continue] : [list $net [lindex $span 0]]}
+    expr {$net in [concat $fixed $taps] || [dict exists $local_y $net] ? [continue] : [list $net [lindex $span 0]]}
 }]]
 proc place_net {net first} {
     upvar #0 spans spans track_of track_of track_ends track_ends
@@ -514,11 +601,20 @@ dict for {net x} $sense_drops {
     lappend straps [list $net $x $drop_y]
 }
 
+# Return the height of a net's track, local or in the channel
+proc net_y {net} {
+    upvar #0 local_y local_y track_of track_of
+    if {[dict exists $local_y $net]} {
+        return [dict get $local_y $net]
+    }
+    return [track_y [dict get $track_of $net]]
+}
+
 # Check that no two straps of different nets meet
 set segments {}
 foreach strap $straps {
     lassign $strap net x y
-    set track [track_y [dict get $track_of $net]]
+    set track [net_y $net]
     lappend segments [list $net $x [expr {min($y, $track)}] [expr {max($y, $track)}]]
 }
 foreach first $segments {
@@ -532,23 +628,30 @@ foreach first $segments {
     }
 }
 
-# Draw the straps and tracks
+# Draw the straps, local ones onto metal1 and the others onto metal3
 foreach segment $segments {
     lassign $segment net x low high
     draw::rect m2 [expr {$x - $pad_half}] [expr {$low - $pad_half}] [expr {$x + $pad_half}] [expr {$high + $pad_half}]
-    draw::via2 $x [track_y [dict get $track_of $net]]
+    if {[dict exists $local_y $net]} {
+        draw::via1 $x [net_y $net]
+    } else {
+        draw::via2 $x [net_y $net]
+    }
 }
+
+# Draw the tracks
 set track_box [dict create]
 dict for {net span} $spans {
     lassign $span low high
-    set y [track_y [dict get $track_of $net]]
+    set y [net_y $net]
     set box [list [expr {$low - $pad_half}] [expr {$y - $pad_half}] [expr {$high + $pad_half}] [expr {$y + $pad_half}]]
-    draw::rect m3 {*}$box
-    dict set track_box $net $box
+    set layer [expr {[dict exists $local_y $net] ? "m1" : "m3"}]
+    draw::rect $layer {*}$box
+    dict set track_box $net [list $layer {*}$box]
 }
 
 # Label the ports on their tracks
 set index 0
 foreach name {ramp vsense charge discharge floor vdd vss} {
-    draw::port $name m3 {*}[dict get $track_box $name] [incr index]
+    draw::port $name {*}[dict get $track_box $name] [incr index]
 }

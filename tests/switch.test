@@ -109,6 +109,50 @@ test choose-target-just-missed {an efficiency just below the target takes the ne
         [expr {[dict get $wider efficiency] >= $target}]
 } -result {97 1}
 
+# Charge headroom
+
+test headroom-hand {the charge headroom matches a hand calculation} -body {
+    # 10 fingers of 200 ohm and 5 of 60 ohm are 20 and 12 ohm. At 0.75 V
+    # the duty is 0.625, so the path is 0.625 x 20 + 0.375 x 12 + 0.1 =
+    # 17.1 ohm, 342 mV at 20 mA, and 75 - 342 = -267 mV are left.
+    format %.3f [mistyrail::charge_headroom {rp 200 rn 60} 10 5 0.75 20]
+} -result -267.000
+
+test choose-headroom-binds {a headroom that efficiency alone misses widens the switches} -body {
+    global corner_a corner_b
+    set fingers [dict create a $corner_a b $corner_b]
+    set plain [mistyrail::choose_switches $fingers 90 0.06]
+    set held [mistyrail::choose_switches $fingers 90 0.06 {share 0.5 vout 0.75}]
+    list [expr {[dict get $held fingers_p] + [dict get $held fingers_n]
+            > [dict get $plain fingers_p] + [dict get $plain fingers_n]}] \
+        [expr {[dict get $held headroom_mv] >= 37.5}] [dict get $held headroom_corner]
+} -result {1 1 b}
+
+test choose-headroom-either-order {the least headroom is found in both orders} -body {
+    global corner_a corner_b
+    set one [mistyrail::choose_switches [dict create a $corner_a b $corner_b] 90 0.06 {share 0.5 vout 0.75}]
+    set two [mistyrail::choose_switches [dict create b $corner_b a $corner_a] 90 0.06 {share 0.5 vout 0.75}]
+    list [expr {$one eq [dict replace $two]}] [dict get $one headroom_corner]
+} -result {1 b}
+
+test choose-headroom-just-met {a headroom just at the need is enough, and one finger fewer misses it} -body {
+    global corner_a corner_b
+    set fingers [dict create a $corner_a b $corner_b]
+    set held [mistyrail::choose_switches $fingers 90 0.06 {share 0.5 vout 0.75}]
+    set share [expr {[dict get $held headroom_mv] / 75.0}]
+    set again [mistyrail::choose_switches $fingers 90 0.06 [list share $share vout 0.75]]
+    set past [mistyrail::choose_switches $fingers 90 0.06 [list share [expr {$share + 1e-9}] vout 0.75]]
+    list [expr {[dict get $again fingers_p] + [dict get $again fingers_n]
+            == [dict get $held fingers_p] + [dict get $held fingers_n]}] \
+        [expr {[dict get $past fingers_p] + [dict get $past fingers_n]
+            > [dict get $held fingers_p] + [dict get $held fingers_n]}]
+} -result {1 1}
+
+test choose-headroom-garbled {a garbled headroom share fails} -body {
+    global corner_a corner_b
+    mistyrail::choose_switches [dict create a $corner_a b $corner_b] 90 0.06 {share 0.5x vout 0.75}
+} -returnCodes error -match glob -result "*share must be a positive number, not 0.5x*"
+
 test choose-narrower-misses {one finger fewer misses the target at the lowest corner} -body {
     global corner_a corner_b
     # 96 fingers split 2.387 to 1 give 68 PMOS and 28 NMOS, 95 give 67 and 28
@@ -119,7 +163,7 @@ test choose-narrower-misses {one finger fewer misses the target at the lowest co
 test choose-unreachable {a target that no width reaches fails with the best reached} -body {
     global corner_a corner_b
     mistyrail::choose_switches [dict create a $corner_a b $corner_b] 99 0.06
-} -returnCodes error -match glob -result "mistyrail: no switches of up to 2000 fingers reach 99.00%, the best reach *% at b with * PMOS and * NMOS fingers"
+} -returnCodes error -match glob -result "mistyrail: no switches of up to 2000 fingers reach 99.00% and the charge headroom, the best reach *% at b with * PMOS and * NMOS fingers"
 
 test choose-missing-figure {a corner without its gate charge fails} -body {
     global corner_a

@@ -522,8 +522,10 @@ proc mistyrail::size_switches {sizes limits scratch} {
         [llength $corners] corners"
     set fingers [simulate_fingers $length [file join $scratch fingers] $limits $corners]
 
-    # Pick the switches
-    set choice [choose_switches $fingers $target $controller_mw]
+    # Pick the switches, with the charge headroom at the rail's low end
+    variable options
+    set headroom [dict create share [size_of $sizes sw_headroom_share] vout $options(vmin)]
+    set choice [choose_switches $fingers $target $controller_mw $headroom]
     dict with choice {
         say [format "size: Wp / Wn %.3f from %s, the worst finger pair" $ratio $ratio_corner]
         set wp [expr {$fingers_p * $finger_um}]
@@ -535,6 +537,8 @@ proc mistyrail::size_switches {sizes limits scratch} {
         say [format "size: sw_wp %s um in %d fingers, sw_wn %s um in %d fingers,\
             lowest efficiency %.2f%% at %s against %.2f%%" \
             $wp $fingers_p $wn $fingers_n $efficiency $corner $target]
+        say [format "size: least charge headroom %.1f mV at %s and %.2f V, against %.1f mV" \
+            $headroom_mv $headroom_corner $options(vmin) $headroom_needed_mv]
     }
 
     # Predict the chosen switches at every corner

@@ -777,14 +777,40 @@ proc mistyrail::predict_switches {figures fingers_p fingers_n controller_mw} {
         efficiency [switch_efficiency $rp_switch $rn_switch $qp_switch $qn_switch $controller_mw]]
 }
 
+# Return the pulse train's charge drive left over the switches' drop, in mV
+#
+# In quasi-steady mode the charge duty is 1.1 Vout / Vg, so the mean of
+# lx lies 0.1 Vout above the output before the load current's drop in
+# the switches and the inductor. Takes one finger's resistances and the
+# finger counts, and the output and load of the rail's low end.
+proc mistyrail::charge_headroom {figures fingers_p fingers_n vout load_ma} {
+    variable input_v
+    variable inductor_ohm
+    positive "charge headroom" vout $vout load_ma $load_ma
+    set duty [expr {double($vout) / $input_v}]
+    set rp [expr {[dict get $figures rp] / double($fingers_p)}]
+    set rn [expr {[dict get $figures rn] / double($fingers_n)}]
+    set drop [expr {$load_ma * ($duty * $rp + (1.0 - $duty) * $rn + $inductor_ohm)}]
+    return [expr {100.0 * $vout - $drop}]
+}
+
 # Pick the narrowest switches that reach an efficiency at every corner
 #
 # Splits the fingers in the width ratio of the worst corner and adds one
-# finger at a time to both switches together. Returns the finger counts,
-# the ratio and its corner, and the lowest efficiency and its corner.
-proc mistyrail::choose_switches {fingers target controller_mw} {
+# finger at a time to both switches together. With headroom, a dict of
+# share and vout, the charge headroom must also keep that share of
+# 0.1 vout at every corner. Returns the finger counts, the ratio and its
+# corner, the lowest efficiency and its corner, and with headroom the
+# least headroom, its corner and the headroom needed, in mV.
+proc mistyrail::choose_switches {fingers target controller_mw {headroom {}}} {
     variable max_fingers
+    variable load_ma
     positive "switch choice" target $target controller_mw $controller_mw
+    if {$headroom ne ""} {
+        dict with headroom {
+            positive "switch choice" share $share vout $vout
+        }
+    }
     set ratio_corner [worst_finger_corner $fingers]
     set worst [dict get $fingers $ratio_corner]
     set ratio [width_ratio [dict get $worst rp] [dict get $worst rn]]
@@ -807,7 +833,26 @@ proc mistyrail::choose_switches {fingers target controller_mw} {
         }
         set choice [dict create fingers_p $fingers_p fingers_n $fingers_n ratio $ratio \
             ratio_corner $ratio_corner efficiency $lowest corner $lowest_corner]
-        if {$lowest >= $target} {
+
+        # Find the least charge headroom, where asked
+        set enough 1
+        if {$headroom ne ""} {
+            set least {}
+            dict for {corner figures} $fingers {
+                set left [charge_headroom $figures $fingers_p $fingers_n \
+                    [dict get $headroom vout] $load_ma]
+                if {$least eq "" || $left < $least} {
+                    set least $left
+                    set least_corner $corner
+                }
+            }
+            set needed [expr {[dict get $headroom share] * 100.0 * [dict get $headroom vout]}]
+            dict set choice headroom_mv $least
+            dict set choice headroom_corner $least_corner
+            dict set choice headroom_needed_mv $needed
+            set enough [expr {$least >= $needed}]
+        }
+        if {$lowest >= $target && $enough} {
             return $choice
         }
         if {$best eq "" || $lowest > [dict get $best efficiency]} {
@@ -815,9 +860,9 @@ proc mistyrail::choose_switches {fingers target controller_mw} {
         }
     }
     dict with best {
-        fail [format "no switches of up to %d fingers reach %.2f%%, the best reach %.2f%%\
-            at %s with %d PMOS and %d NMOS fingers" $max_fingers $target $efficiency \
-            $corner $fingers_p $fingers_n]
+        fail [format "no switches of up to %d fingers reach %.2f%% and the charge headroom,\
+            the best reach %.2f%% at %s with %d PMOS and %d NMOS fingers" $max_fingers $target \
+            $efficiency $corner $fingers_p $fingers_n]
     }
 }
 

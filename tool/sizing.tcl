@@ -82,47 +82,51 @@ set cmp_l_cap 4
 
 # Power switches, fingers of 10 um at minimum length, as mistyrail size picks them
 set sw_l 0.13
-set sw_wp 890
-set sw_ngp 89
-set sw_wn 280
-set sw_ngn 28
+set sw_wp 1480
+set sw_ngp 148
+set sw_wn 470
+set sw_ngn 47
 
 # Ask the switch estimate for this many points of efficiency above the
 # limit, to cover the switching and ripple losses that it leaves out
 set sw_efficiency_margin 10
 
-# PMOS gate driver, four stages 5.6 apart, as mistyrail size tapers it
+# Keep half the pulse train's charge drive, 0.1 Vout at the rail's low
+# end, over the switches' and the inductor's drop at 20 mA
+set sw_headroom_share 0.5
+
+# PMOS gate driver, four stages 6.4 apart, as mistyrail size tapers it
 set drv_p_wn1 0.30
 set drv_p_wp1 0.60
 set drv_p_ngn1 1
 set drv_p_ngp1 1
-set drv_p_wn2 1.68
-set drv_p_wp2 3.36
+set drv_p_wn2 1.91
+set drv_p_wp2 3.82
 set drv_p_ngn2 1
 set drv_p_ngp2 1
-set drv_p_wn3 9.43
-set drv_p_wp3 18.86
-set drv_p_ngn3 1
-set drv_p_ngp3 2
-set drv_p_wn4 52.92
-set drv_p_wp4 105.82
-set drv_p_ngn4 6
-set drv_p_ngp4 11
+set drv_p_wn3 12.16
+set drv_p_wp3 24.33
+set drv_p_ngn3 2
+set drv_p_ngp3 3
+set drv_p_wn4 77.44
+set drv_p_wp4 154.88
+set drv_p_ngn4 8
+set drv_p_ngp4 16
 
-# NMOS gate driver, four stages 4.2 apart, as mistyrail size tapers it
+# NMOS gate driver, four stages 4.8 apart, as mistyrail size tapers it
 set drv_n_wn1 0.30
 set drv_n_wp1 0.60
 set drv_n_ngn1 1
 set drv_n_ngp1 1
-set drv_n_wn2 1.26
-set drv_n_wp2 2.52
+set drv_n_wn2 1.43
+set drv_n_wp2 2.87
 set drv_n_ngn2 1
 set drv_n_ngp2 1
-set drv_n_wn3 5.29
-set drv_n_wp3 10.58
+set drv_n_wn3 6.86
+set drv_n_wp3 13.72
 set drv_n_ngn3 1
 set drv_n_ngp3 2
-set drv_n_wn4 22.23
-set drv_n_wp4 44.45
-set drv_n_ngn4 3
-set drv_n_ngp4 5
+set drv_n_wn4 32.76
+set drv_n_wp4 65.52
+set drv_n_ngn4 4
+set drv_n_ngp4 7

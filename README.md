@@ -39,8 +39,8 @@ Each bench is an ngspice deck in bench/ with a tclsh runner that gives every run
 | `tclsh bench/sample_dff.tcl [--compare] [--netlist extracted]` | sampling on the falling edge and clock-to-q delay of sample_dff, six corners at 1.2 V, and a second measurement of clock to q from the waveform | Sample flop bench |
 | `tclsh bench/window.tcl [--netlist extracted]` | steady for all sixteen patterns of the samples of taps 18 to 21, six corners | Controller blocks |
 | `tclsh bench/modulator.tcl` | hs against the truth table of the three modes and the soft path, 259 steps from either power-up state of the soft flop, six corners | Controller blocks |
-| `tclsh bench/ramp_compare.tcl` | charge, discharge and floor duties against their targets, comparator current and the path skew from ramp crossing to pg through modulator, dead time and drivers, at 0.75, 0.9 and 1.0 V with the ramp at 16 MHz, six corners | Controller blocks |
-| `tclsh bench/dead_time.tcl` | both dead times at the switch gates, at their 50% points and where each switch starts to conduct, at 16 MHz, six corners, failing on any overlap | Controller blocks |
+| `tclsh bench/ramp_compare.tcl [--netlist extracted]` | charge, discharge and floor duties against their targets, comparator current and the path skew from ramp crossing to pg through modulator, dead time and drivers, at 0.75, 0.9 and 1.0 V with the ramp at 16 MHz, six corners | Controller blocks |
+| `tclsh bench/dead_time.tcl [--netlist extracted]` | both dead times at the switch gates, at their 50% points and where each switch starts to conduct, at 16 MHz, six corners, failing on any overlap | Controller blocks |
 | `tclsh bench/power_switch.tcl` | on-resistance of both switches of power_switch at 20 mA, six corners, against the prediction in build/size/switches.csv within 10% | Controller blocks |
 | line, in `signoff run signoff/controller.toml` | reference frequencies for 0.75 and 1.0 V and the set point at the predicted 0.9 V frequency, on the extracted sensor, six corners and 40 mismatch samples at each tt corner | Line bench |
 | `tclsh bench/decision.tcl --netlist extracted` | the sensor's decision open loop as vsense steps at 2 MHz, a dead line with its shifters preset high, and the hold margin of the clear, outside CI | Line bench |
@@ -50,7 +50,7 @@ The reports are in doc/, together with the cells guide, the delay model report, 
 
 ## Cells
 
-These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl, where `mistyrail size` confirms the stage length and picks the switch and driver widths. All but three are drawn and pass DRC, LVS and extraction. ramp_compare, power_switch and the controller top are schematics only, listed in signoff/controller.toml with no layout, and the closed-loop benches that will judge the top are not built yet.
+These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl, where `mistyrail size` confirms the stage length and picks the switch and driver widths. All but two are drawn and pass DRC, LVS and extraction. power_switch and the controller top are schematics only, listed in signoff/controller.toml with no layout, and the closed-loop benches that will judge the top are not built yet.
 
 | cell | function | supply | devices |
 |---|---|---|---|
@@ -63,7 +63,7 @@ These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl, wh
 | window | three XORs of adjacent samples of taps 18 to 21 and their OR, steady | vdd | W 0.3 / 0.6, series W 0.6 / 1.2, L 0.13 |
 | modulator | high-side command for the three modes, with the soft path and its flop | vdd | W 0.3 / 0.6, L 0.13, one sample_dff |
 | dead_time | non-overlapping PMOS and NMOS commands from the switch gates | vdd | W 0.3 / 0.6, two sense inverters L 1.0 |
-| ramp_compare | charge, discharge and floor comparators against the ramp, their bias and dividers, schematic only | vdd, vsense | pairs L 0.13, tails L 2, dividers W 100 |
+| ramp_compare | charge, discharge and floor comparators against the ramp, their bias and dividers | vdd, vsense | pairs L 0.13, tails L 2, dividers W 100 |
 | gate_driver | two tapered chains of four inverters to the switch gates | vdrv | sized by `mistyrail size` |
 | power_switch | PMOS vg to lx and NMOS lx to pgnd, in 10 um fingers, schematic only | vg, pgnd | sized by `mistyrail size` |
 | controller | the top netlist of the controller with its pins, schematic only | all | |
@@ -125,7 +125,7 @@ The tool first sizes the delay line and writes the netlists and layouts, then ex
 
 The corners and the reach limits (1 and 4 MHz) come from the limits file. The decision delay is 20 stages of the rising edge plus the level shift, measured on the sensor with the line bench's deck, and an estimate of 0.2 ns for the flop's set-up time. predict never reads the model outside its fitted range or above vg. When a corner has no set point there, it prints the corner as saturated or collapsed and exits non-zero. The delay model report in doc/ gives the figures of the default rail.
 
-size then simulates one 10 um finger of each power switch at every corner, for its on-resistance at full gate drive and its gate charge with the drain at 0.9 V. It estimates the efficiency at 0.9 V and 20 mA from the conduction, gate, body-diode and controller losses, with the ramp at 16 MHz and the controller at its 60 uW limit. It splits the fingers between the switches in the ratio that minimises the conduction loss at the worst corner, and takes the narrowest switches that reach the efficiency row's minimum plus the margin `sw_efficiency_margin` of the sizing file at every corner. Each gate driver chain then widens by the same factor in each of its four stages, from a 0.9 um inverter to its switch. The power switch bench checks the predicted on-resistances.
+size then simulates one 10 um finger of each power switch at every corner, for its on-resistance at full gate drive and its gate charge with the drain at 0.9 V. It estimates the efficiency at 0.9 V and 20 mA from the conduction, gate, body-diode and controller losses, with the ramp at 16 MHz and the controller at its 60 uW limit. It splits the fingers between the switches in the ratio that minimises the conduction loss at the worst corner, and takes the narrowest switches that reach the efficiency row's minimum plus the margin `sw_efficiency_margin` of the sizing file at every corner, and that keep the share `sw_headroom_share` of the pulse train's charge drive, 0.1 Vout at `--vmin`, over the switches' and inductor's drop at 20 mA. Each gate driver chain then widens by the same factor in each of its four stages, from a 0.9 um inverter to its switch. The power switch bench checks the predicted on-resistances.
 
 The tool prints its progress per step and per cell. It stops with a message and a non-zero exit on a missing template or generator, an unknown cell or corner, a garbled sizing, sweep, fit or limits file, a kit that is not on the machine, a missing Magic or any Magic error, including a Magic DRC error, a failed simulation, a length at which a reach limit fails, and an efficiency target that no switch width reaches. It writes into a scratch folder and moves the results into place only after the whole step has succeeded, so a failed run leaves the earlier results as they were.
 
