@@ -16,10 +16,6 @@ namespace eval modulator {
     variable supply 1.2
     variable step_ns 5
 
-    # Read a level as 1 above 90% and as 0 below 10% of vdd
-    variable high_fraction 0.9
-    variable low_fraction 0.1
-
     # Name the inputs in the order of a step's state
     variable inputs {clk_ref passed12 passed18 passed20 steady pt_enable adaptive charge discharge floor}
 
@@ -150,23 +146,6 @@ proc modulator::deck_fields {steps woke} {
         soft_level [expr {$woke * $supply}] soft_complement [expr {(1 - $woke) * $supply}]]
 }
 
-# Decode a level as a bit, or fail when it is undecided
-proc modulator::decode {level supply} {
-    variable high_fraction
-    variable low_fraction
-    if {![bench::is_number $level]} {
-        bench::fail modulator "level $level is not a number"
-    }
-    if {$level > $high_fraction * $supply} {
-        return 1
-    }
-    if {$level < $low_fraction * $supply} {
-        return 0
-    }
-    bench::fail modulator [format "level %.4f V lies between %.0f%% and %.0f%% of %.2f V, undecided" \
-        $level [expr {$low_fraction * 100}] [expr {$high_fraction * 100}] $supply]
-}
-
 # Check hs at every read step
 proc modulator::judge {point values} {
     variable supply
@@ -181,7 +160,7 @@ proc modulator::judge {point values} {
             continue
         }
         set level [dict get $values hs_$read]
-        set bit [decode $level $supply]
+        set bit [bench::decode_level modulator $level $supply]
         set want [expected {*}[lmap name {soft pt_enable adaptive steady passed20 charge discharge floor} {
             dict get $step $name
         }]]

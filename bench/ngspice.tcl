@@ -246,6 +246,22 @@ proc bench::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
+# Decode a logic level as a bit, or fail when it is undecided
+#
+# A level above 90% of the supply reads 1 and one below 10% reads 0.
+proc bench::decode_level {name level supply} {
+    if {![is_number $level]} {
+        fail $name "level $level is not a number"
+    }
+    if {$level > 0.9 * $supply} {
+        return 1
+    }
+    if {$level < 0.1 * $supply} {
+        return 0
+    }
+    fail $name [format "level %.4f V lies between 10%% and 90%% of %.2f V, undecided" $level $supply]
+}
+
 # Parse one ngspice log into its measurements, in SI units
 #
 # Every problem found is listed in one message: ngspice error lines,

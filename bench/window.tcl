@@ -18,10 +18,6 @@ namespace eval window {
     variable patterns 16
     variable supply 1.2
 
-    # Read a level as 1 above 90% and as 0 below 10% of vdd
-    variable high_fraction 0.9
-    variable low_fraction 0.1
-
     variable measurements {}
     for {set index 0} {$index < $patterns} {incr index} {
         lappend measurements steady_$index
@@ -40,23 +36,6 @@ proc window::expected {pattern} {
     set bits [lmap shift {0 1 2 3} {expr {($pattern >> $shift) & 1}}]
     lassign $bits p18 p19 p20 p21
     return [expr {($p18 ^ $p19) | ($p19 ^ $p20) | ($p20 ^ $p21)}]
-}
-
-# Decode a level as a bit, or fail when it is undecided
-proc window::decode {level supply} {
-    variable high_fraction
-    variable low_fraction
-    if {![bench::is_number $level]} {
-        bench::fail window "level $level is not a number"
-    }
-    if {$level > $high_fraction * $supply} {
-        return 1
-    }
-    if {$level < $low_fraction * $supply} {
-        return 0
-    }
-    bench::fail window [format "level %.4f V lies between %.0f%% and %.0f%% of %.2f V, undecided" \
-        $level [expr {$low_fraction * 100}] [expr {$high_fraction * 100}] $supply]
 }
 
 # Write the sources and measurements of the deck
@@ -95,7 +74,7 @@ proc window::judge {point values} {
     set highest_low 0.0
     for {set index 0} {$index < $patterns} {incr index} {
         set level [dict get $values steady_$index]
-        set bit [decode $level $supply]
+        set bit [bench::decode_level window $level $supply]
         if {$bit != [expected $index]} {
             lappend wrong "pattern $index reads $bit"
         }

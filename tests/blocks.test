@@ -26,15 +26,23 @@ test window-pattern-out-of-range {a pattern past 15 fails} -body {
 } -returnCodes error -match glob -result "*pattern must be 0 to 15, not 16*"
 
 test window-decode-undecided {a level just inside the undecided band fails} -body {
-    window::decode 1.079 1.2
+    bench::decode_level window 1.079 1.2
 } -returnCodes error -match glob -result "*undecided*"
 
 test window-decode-just-high {a level just above 90% of vdd reads 1} -body {
-    window::decode 1.081 1.2
+    bench::decode_level window 1.081 1.2
 } -result 1
 
+test window-decode-just-low {a level just below 10% of vdd reads 0} -body {
+    bench::decode_level window 0.119 1.2
+} -result 0
+
+test window-decode-just-above-low {a level just above 10% of vdd is undecided} -body {
+    bench::decode_level window 0.121 1.2
+} -returnCodes error -match glob -result "*undecided*"
+
 test window-decode-garbled {a level that is not a number fails} -body {
-    window::decode 1.2x 1.2
+    bench::decode_level window 1.2x 1.2
 } -returnCodes error -match glob -result "*not a number*"
 
 test window-judge-wrong-pattern {a wrong steady fails and names the pattern} -body {
