@@ -547,8 +547,8 @@ negative.
      - 0.364
 
 Every skew lies between -0.39 and 0.71 ns, inside the 1.5 ns limit at
-every corner and level. Every discharge duty lies 0.02 to 0.035 above
-its target and still 0.03 or more below the balance duty, so the
+every corner and level. Every discharge duty lies 0.020 to 0.037 above
+its target and still 0.028 or more below the balance duty, so the
 discharge pulse discharges. The balance duty here is Vout/Vg, without
 the load's drop in the switches, which raises the real balance duty by
 I R / Vg, 0.02 to 0.03 at 20 mA. The tap ratio is 0.818 at the hot corners
