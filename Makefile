@@ -2,13 +2,14 @@
 #
 # make        size the line, build every netlist and layout, extract
 #             them, and fit and predict on the extracted netlists
-# make test   run the unit tests, the benches and both sign-off runs
+# make test   run the unit tests, the schematic benches and both
+#             sign-off runs, as CI does
 
 TCLSH ?= tclsh
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all extract bench benches test unit signoff clean
+.PHONY: all extract bench benches benches-extracted closed-loop test unit signoff clean
 
 # Size, build netlists and layouts, extract, then fit and predict
 all:
@@ -19,22 +20,29 @@ extract: all
 
 # Run the cell benches on the schematic and the extracted netlists
 bench: extract
-	$(MAKE) --no-print-directory benches
+	$(MAKE) --no-print-directory benches benches-extracted
 
-# Run the benches on what is built already
+# Run the schematic benches on what is built already, as CI does
 benches:
 	$(TCLSH) bench/stage_delay.tcl --jobs $(JOBS)
-	$(TCLSH) bench/stage_delay.tcl --jobs $(JOBS) --compare --netlist extracted
 	$(TCLSH) bench/sample_dff.tcl --jobs $(JOBS) --compare
-	$(TCLSH) bench/sample_dff.tcl --jobs $(JOBS) --compare --netlist extracted
 	$(TCLSH) bench/window.tcl --jobs $(JOBS)
-	$(TCLSH) bench/window.tcl --jobs $(JOBS) --netlist extracted
 	$(TCLSH) bench/modulator.tcl --jobs $(JOBS)
 	$(TCLSH) bench/ramp_compare.tcl --jobs $(JOBS)
-	$(TCLSH) bench/ramp_compare.tcl --jobs $(JOBS) --netlist extracted
 	$(TCLSH) bench/dead_time.tcl --jobs $(JOBS)
-	$(TCLSH) bench/dead_time.tcl --jobs $(JOBS) --netlist extracted
 	$(TCLSH) bench/power_switch.tcl --jobs $(JOBS)
+
+# Run the benches on the extracted cells, outside CI for its time
+benches-extracted:
+	$(TCLSH) bench/stage_delay.tcl --jobs $(JOBS) --compare --netlist extracted
+	$(TCLSH) bench/sample_dff.tcl --jobs $(JOBS) --compare --netlist extracted
+	$(TCLSH) bench/window.tcl --jobs $(JOBS) --netlist extracted
+	$(TCLSH) bench/ramp_compare.tcl --jobs $(JOBS) --netlist extracted
+	$(TCLSH) bench/dead_time.tcl --jobs $(JOBS) --netlist extracted
+
+# Run the closed-loop benches through signoff, outside CI for their time
+closed-loop: extract
+	signoff run signoff/closed_loop.toml --only spec
 
 # Run every test, the benches, then both sign-off runs, and fail if any failed
 test: extract

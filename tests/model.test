@@ -323,7 +323,7 @@ test predict-regulated {1.5 MHz sets a point at every corner and writes the tabl
     set lines [split [string trim [read $channel]] \n]
     close $channel
     list $status [lindex $lines 0] [llength $lines]
-} -result {0 corner,f_075_mhz,f_090_mhz,f_100_mhz,state,setpoint_v 7}
+} -result {0 corner,f_075_mhz,f_090_mhz,f_100_mhz,vout_075_v,vout_090_v,vout_100_v,state,setpoint_v 7}
 
 test predict-unknown-corner {a corner that is not in the limits file fails} -body {
     run_tool predict --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --corner warm_typical \

@@ -740,7 +740,8 @@ proc mistyrail::predict {} {
     set frequency $options(frequency)
 
     # Compute every corner
-    set header [list corner {*}[lmap rail $rails {format "f_%03.0f_mhz" [expr {$rail * 100}]}]]
+    set header [list corner {*}[lmap rail $rails {format "f_%03.0f_mhz" [expr {$rail * 100}]}] \
+        {*}[lmap rail $rails {format "vout_%03.0f_v" [expr {$rail * 100}]}]]
     if {$frequency ne ""} {
         lappend header state setpoint_v
     }
@@ -758,15 +759,27 @@ proc mistyrail::predict {} {
         set vg [dict get $limits corners $corner vdd]
         lassign [dict get $model $corner range] vmin vmax
         set row [list $corner]
+        set outputs {}
         append text [format %-9s $corner]
         foreach rail $rails {
             if {$rail < $vmin || $rail > $vmax || $rail > $vg} {
                 fail "$rail V lies outside the fitted range $vmin to $vmax V of $corner"
             }
-            set mhz [reference_mhz [decision_delay $model $overhead $corner $rail]]
-            lappend row [format %.4f $mhz]
+            set mhz [format %.4f [reference_mhz [decision_delay $model $overhead $corner $rail]]]
+            lappend row $mhz
             append text [format "%10.4f MHz" $mhz]
+
+            # Predict the mean output at the printed frequency
+            #
+            # The pulse-trained limit cycle chatters evenly about the
+            # set point, so the mean output is the set point itself.
+            lassign [setpoint $model $overhead $corner $mhz $vg] state supply
+            if {$state ne "regulated"} {
+                fail "$corner is $state at its own $rail V frequency $mhz MHz"
+            }
+            lappend outputs [format %.4f $supply]
         }
+        lappend row {*}$outputs
         if {$frequency ne ""} {
             lassign [setpoint $model $overhead $corner $frequency $vg] state supply
             lappend row $state [format %.4f $supply]

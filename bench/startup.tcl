@@ -1,0 +1,143 @@
+#!/usr/bin/env tclsh
+# Start-up runs from 0 V
+#
+# Runs the converter deck of bench/converter.tcl on the schematic from
+# 0 V, with no .ic and the inductor at 0 A, in one of the three modes,
+# at one corner. These runs take hours of core time each, so they run
+# outside CI and their table goes into doc/closed_loop.rst.
+#
+#   tclsh bench/startup.tcl --corner tt_cold --mode adaptive --stop 40
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] converter.tcl]
+
+namespace eval startup {
+    variable root $converter::root
+
+    # Give the mode pins, pt_enable and adaptive, of each mode
+    variable modes {
+        bang     {0 0}
+        always   {1 0}
+        adaptive {1 1}
+    }
+}
+
+# Report an error and stop
+proc startup::fail {message} {
+    bench::fail startup $message
+}
+
+# Parse the command line
+proc startup::options {arguments} {
+    variable modes
+    set usage "usage: tclsh bench/startup.tcl --corner CORNER --mode bang|always|adaptive --stop US \[--folder DIR\]"
+    set options [dict create corner "" mode "" stop "" folder ""]
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word value]
+        switch -- $word {
+            --corner - --mode - --stop - --folder {
+                dict set options [string range $word 2 end] $value
+            }
+            default {
+                fail "unknown argument $word\n$usage"
+            }
+        }
+    }
+    if {![dict exists $bench::corners [dict get $options corner]]} {
+        fail "--corner takes one of [join [dict keys $bench::corners] {, }]\n$usage"
+    }
+    if {![dict exists $modes [dict get $options mode]]} {
+        fail "--mode takes bang, always or adaptive\n$usage"
+    }
+    set stop [dict get $options stop]
+    if {![bench::is_number $stop] || $stop <= 0} {
+        fail "--stop needs a positive number of us, not '$stop'\n$usage"
+    }
+    return $options
+}
+
+# Compute the start-up figures
+#
+# Settling is the time after which the output stays inside the 2% band
+# about the predicted output. Returns an empty settling time when the
+# output is outside the band at the end.
+proc startup::figures {waves target band} {
+    set times [dict get $waves time]
+    set out [dict get $waves v(out)]
+    set limit [expr {$target * $band}]
+    set settled ""
+    foreach time $times value $out {
+        if {abs($value - $target) > $limit} {
+            set settled ""
+        } elseif {$settled eq ""} {
+            set settled $time
+        }
+    }
+    set end [lindex $times end]
+    set tail [converter::slice $waves [expr {$end - 2e-6}] $end]
+    set current [dict get $waves i(l1)]
+    return [dict create \
+        settle_us [expr {$settled eq "" ? "" : $settled * 1e6}] \
+        peak_ma [expr {[tcl::mathfunc::max {*}$current] * 1000.0}] \
+        least_ma [expr {[tcl::mathfunc::min {*}$current] * 1000.0}] \
+        lx_max_v [tcl::mathfunc::max {*}[dict get $waves v(lx)]] \
+        lx_min_v [tcl::mathfunc::min {*}[dict get $waves v(lx)]] \
+        final_v [expr {[converter::integral [dict get $tail time] [dict get $tail v(out)]] / 2e-6}]]
+}
+
+# Run one start-up
+proc startup::main {arguments} {
+    variable root
+    variable modes
+    set options [options $arguments]
+    set corner [dict get $options corner]
+    set mode [dict get $options mode]
+    set folder [dict get $options folder]
+    if {$folder eq ""} {
+        set folder [file join $root build startup ${mode}_$corner]
+    }
+    file delete -force $folder
+    file mkdir $folder
+
+    # Write the corner's models and the schematic netlists
+    lassign [dict get $bench::corners $corner] section temp
+    set netlists [lsort [glob -nocomplain -directory [file join $root build netlist] *.spice]]
+    if {[llength $netlists] == 0} {
+        fail "no schematic netlist in build/netlist, run `tclsh tool/mistyrail.tcl netlist`"
+    }
+    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    file copy -force $spiceinit [file join $folder .spiceinit]
+    set ::env(PDK) ihp-sg13g2
+    set prediction [converter::prediction [file join $root build predict predict.csv] $corner]
+
+    # Run from 0 V
+    lassign [dict get $modes $mode] pt_enable adaptive
+    set run [dict create name startup rail 0.9 load 10 settle 0 \
+        window [dict get $options stop] start_scale 0 from_zero 1 \
+        pt_enable $pt_enable adaptive $adaptive]
+    set waves_file [file join $folder startup.txt]
+    lassign [converter::deck ".lib cornerMOSlv.lib $section\n.temp $temp" \
+        [join [lmap path $netlists {format ".include \"%s\"" $path}] \n] \
+        $run $prediction 1.2 $converter::step_ns $waves_file] text period edges stop
+    bench::say startup "$mode at $corner, [dict get $prediction f_090_mhz] MHz, [expr {$stop / 1000.0}] us, in $folder"
+    lassign [converter::simulate $folder startup $text $converter::step_ns] seconds retries
+    set waves [converter::read_waves $waves_file {v(out) v(esr) i(l1) v(lx) v(xdut.passed20)
+        i(vvg) i(vvdd) i(vvdrv) i(vsense_meter) i(vload_meter)}]
+    set figures [startup::figures $waves [dict get $prediction vout_090_v] $converter::band]
+
+    # Print one row
+    set settle [dict get $figures settle_us]
+    puts [format "%-8s %-8s %10s %9.1f %9.1f %8.3f %8.3f %8.4f %7.1f %2d" $mode $corner \
+        [expr {$settle eq "" ? "none" : [format %.2f $settle]}] \
+        [dict get $figures peak_ma] [dict get $figures least_ma] \
+        [dict get $figures lx_max_v] [dict get $figures lx_min_v] \
+        [dict get $figures final_v] [expr {$seconds / ($stop / 1000.0)}] $retries]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {startup::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+    exit 0
+}

@@ -27,7 +27,17 @@ and you run the unit tests and both sign-off runs with
 
     make test
 
-`make` writes build/sizing.tcl, build/netlist/ (SPICE), build/layout/ (Magic .mag and GDS), build/extracted/, build/fit/ and build/predict/. `make test` runs the tcltest files in tests/, runs the cell benches on the schematic and the extracted netlists, and ends with the verdict of each sign-off run. The line bench of the controller runs inside its sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test` and prints signoff/pending.
+`make` writes build/sizing.tcl, build/netlist/ (SPICE), build/layout/ (Magic .mag and GDS), build/extracted/, build/fit/ and build/predict/. `make test` runs the tcltest files in tests/, runs the cell benches on the schematic, and ends with the verdict of each sign-off run. The line bench of the controller runs inside its sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test` and prints signoff/pending.
+
+Two sets of runs stay outside CI for their time. You run the cell benches on the extracted netlists with
+
+    make benches-extracted
+
+and the sign-off run with the closed-loop benches of the converter with
+
+    make closed-loop
+
+which runs `signoff run signoff/closed_loop.toml --only spec`. That configuration is controller.toml with the regulate, step, heavy and reach benches added. Those benches cost hours of core time at the six corners (Closed-loop benches in doc/), more than a 2-core CI run can hold, so their rows stay on the pending list.
 
 ## Benches
 
@@ -42,6 +52,8 @@ Each bench is an ngspice deck in bench/ with a tclsh runner that gives every run
 | `tclsh bench/ramp_compare.tcl [--netlist extracted]` | charge, discharge and floor duties against their targets, comparator current and the path skew from ramp crossing to pg through modulator, dead time and drivers, at 0.75, 0.9 and 1.0 V with the ramp at 16 MHz, six corners | Controller blocks |
 | `tclsh bench/dead_time.tcl [--netlist extracted]` | both dead times at the switch gates, at their 50% points and where each switch starts to conduct, at 16 MHz, six corners, failing on any overlap | Controller blocks |
 | `tclsh bench/power_switch.tcl` | on-resistance of both switches of power_switch at 20 mA, six corners, against the prediction in build/size/switches.csv within 10% | Controller blocks |
+| regulate, step, heavy and reach, in `signoff run signoff/closed_loop.toml` | the closed loop on the controller's schematic with the inductor, capacitor and load of the brief, at the predicted clocks, six corners, outside CI | Closed-loop benches |
+| `tclsh bench/startup.tcl --corner C --mode M --stop US` | start-up from 0 V in one of the three modes, outside CI | Closed-loop benches |
 | line, in `signoff run signoff/controller.toml` | reference frequencies for 0.75 and 1.0 V and the set point at the predicted 0.9 V frequency, on the extracted sensor, six corners and 40 mismatch samples at each tt corner | Line bench |
 | `tclsh bench/decision.tcl --netlist extracted` | the sensor's decision open loop as vsense steps at 2 MHz, a dead line with its shifters preset high, and the hold margin of the clear, outside CI | Line bench |
 | `tclsh bench/line_search.tcl RUN_FOLDER` | a search on the supply that checks the line bench's set point for one run, outside CI | Line bench |
@@ -50,7 +62,7 @@ The reports are in doc/, together with the cells guide, the delay model report, 
 
 ## Cells
 
-These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl, where `mistyrail size` confirms the stage length and picks the switch and driver widths. All but two are drawn and pass DRC, LVS and extraction. power_switch and the controller top are schematics only, listed in signoff/controller.toml with no layout, and the closed-loop benches that will judge the top are not built yet.
+These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl, where `mistyrail size` confirms the stage length and picks the switch and driver widths. All but two are drawn and pass DRC, LVS and extraction. power_switch and the controller top are schematics only, listed in signoff/controller.toml with no layout, and the closed-loop benches judge the top's schematic outside CI.
 
 | cell | function | supply | devices |
 |---|---|---|---|
@@ -105,7 +117,7 @@ The tool first sizes the delay line and writes the netlists and layouts, then ex
 | layout | runs the Magic generators, subcells first | build/layout/ |
 | extract | runs `signoff extract` on the drawn cells | build/extracted/ |
 | fit | sweeps one stage from 0.45 to 1.2 V at every corner, fits K and Vth of td = 2nKV/(V - Vth)^2 to each edge, and measures the level shift and set-up on the sensor | build/fit/ (sweep.csv, fit.csv, fit.txt, overhead.csv) |
-| predict | reference frequencies for 0.75, 0.9 and 1.0 V at every corner, and the set point at a given frequency | build/predict/predict.csv |
+| predict | reference frequencies for 0.75, 0.9 and 1.0 V at every corner, the mean output that each printed frequency gives, and the set point at a given frequency | build/predict/predict.csv |
 | all | size, then netlist, layout and extract with the sized file, then fit and predict on the extracted netlists | all of the above |
 
 | option | meaning | default |
