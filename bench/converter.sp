@@ -56,8 +56,8 @@ ${initial}
 * Tighten reltol to 1e-4 and loosen abstol to 100 pA. At the defaults
 * ngspice stopped on a too-small time step about once in 7 us of
 * simulated time, at a switching edge, whatever the step cap, solver or
-* retry. With these two, 24 us at the six corners ran through, at about
-* 2.5 times the cost (doc/closed_loop.rst, Simulator stops).
+* retry. With these two the stops are rarer but remain, at about 2.5
+* times the cost (doc/closed_loop.rst, Simulator stops).
 .option method=${method} reltol=1e-4 abstol=1e-10
 
 .control

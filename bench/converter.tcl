@@ -31,14 +31,14 @@ namespace eval converter {
     # load in mA, settle the simulated time before the first window may
     # start, and window the simulated time of each window, in us. A
     # window of one load holds whole limit cycles. The step bench has a
-    # span at 2 mA before the step up, whose mean is the band's centre,
+    # span at 2 mA before the step up, whose mean is the band's center,
     # one at 20 mA after it and one at 2 mA after the step down.
     variable benches {
         regulate {{name regulate rail 0.9 load 10 settle 3 window 12}}
-        heavy    {{name heavy rail 0.9 load 20 settle 3 window 12}}
-        step     {{name step rail 0.9 load {2 20 2} settle 3 window {4 7 7}}}
-        reach    {{name reach_075 rail 0.75 load 10 settle 3 window 12}
-                  {name reach_100 rail 1.0 load 10 settle 3 window 12}}
+        heavy    {{name heavy rail 0.9 load 20 settle 3 window 10}}
+        step     {{name step rail 0.9 load {2 20 2} settle 3 window {3 5 5}}}
+        reach    {{name reach_075 rail 0.75 load 10 settle 2 window 8}
+                  {name reach_100 rail 1.0 load 10 settle 2 window 8}}
     }
 
     # Hold the 2% band of the recovery figures
@@ -395,16 +395,28 @@ proc converter::recovery {times values step center band} {
     return [expr {($after - $step) * 1e6}]
 }
 
+# List the deck changes of the retries
+#
+# Each change starts from the cap that the one before it left.
+proc converter::retry_changes {step} {
+    variable retry_scales
+    set changes {}
+    set cap $step
+    foreach scale $retry_scales {
+        set next [format %g [expr {$step * $scale}]]
+        lappend changes [list "tran ${cap}n " "tran ${next}n "]
+        set cap $next
+    }
+    return $changes
+}
+
 # Run ngspice on a deck in the run folder
 #
 # Returns the wall time in s and the number of retries. Fails when
 # ngspice exits non-zero, stops on an error, or never reaches the end
 # of its control block.
 proc converter::simulate {folder name text {step 5}} {
-    variable retry_scales
-    set retries [lmap scale $retry_scales {
-        list "tran ${step}n " "tran [format %g [expr {$step * $scale}]]n "
-    }]
+    set retries [retry_changes $step]
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set seconds 0.0
@@ -436,6 +448,15 @@ proc converter::simulate {folder name text {step 5}} {
     return [list $seconds $attempt]
 }
 
+# Give the end of each window in ns
+#
+# Ends the last window at the last time point, which the deck's stop,
+# rounded to 0.1 ns, may leave before the runner's stop.
+proc converter::window_ends {edges stop times} {
+    set last [expr {[lindex $times end] * 1e9}]
+    return [list {*}[lrange $edges 1 end] [expr {min($stop, $last)}]]
+}
+
 # Run one run of a bench and compute its figures
 #
 # The first window is measured over whole limit cycles from the end of
@@ -454,12 +475,13 @@ proc converter::run {folder run prediction models netlists vg step method} {
     set waves [read_waves $waves_file {v(out) v(esr) i(l1) v(lx) v(xdut.passed20)
         i(vvg) i(vvdd) i(vvdrv) i(vsense_meter) i(vload_meter)}]
     set decisions [decisions $waves $period $vg]
-    set ends [list {*}[lrange $edges 1 end] $stop]
+
+    set ends [window_ends $edges $stop [dict get $waves time]]
 
     # Measure the first window over whole limit cycles
     #
     # Before a load step, take the mean over the span instead, because
-    # a span of 4 us rarely holds a whole limit cycle.
+    # a span of 3 us rarely holds a whole limit cycle.
     set from [expr {[dict get $run settle] * 1e-6}]
     set to [expr {[lindex $ends 0] * 1e-9}]
     if {[llength $edges] > 1} {

@@ -16,7 +16,8 @@ limits. The benches run on the schematic netlists that
 three of them also on the extracted cells, and each runner fails on a
 wrong or missing figure. No specification row is
 judged here. The closed-loop benches that judge the converter rows are
-not built yet.
+in the Closed-loop benches report. The extracted runs are outside CI
+since that report's change, and ``make benches-extracted`` runs them.
 
 Blocks
 ------

@@ -9,9 +9,12 @@ architecture, section Order of work, that builds that test or run, says
 list that keep it open. The line bench, the decision run and the
 tool's unit tests now cover findings 9 and 19 and parts of findings 4,
 7, 12 and 17. The block benches of the controller (Controller blocks)
-cover parts of findings 5, 10, 11, 13, 14 and 18 at block level. No
+cover parts of findings 5, 10, 11, 13, 14 and 18 at block level. The
+closed-loop benches, run outside CI on the schematic (Closed-loop
+benches), cover parts of findings 1, 2, 3, 5, 8, 13, 15, 16 and 17. No
 other finding is covered yet by a test or run of this repository. A
-review of the controller blocks added findings 22 to 27, at the end.
+review of the controller blocks added findings 22 to 27, and the
+closed-loop runs findings 28 to 32, at the end.
 
 First review
 ------------
@@ -38,10 +41,11 @@ simple loop models, not simulations of the design.
      - high
      - Pulse-train the discharge too in quasi-steady mode, at a PMOS duty
        of about 0.9 Vout/Vg from a second comparator on 9/11 of vsense.
-     - Not built yet. Step 4 builds the regulate bench at ss_hot and
-       tt_hot on the schematic, and step 5 a unit test of the tool's
-       ripple for a 640 ns full-period discharge against 12.3 mV plus
-       11 mV. Listed under controller:spec:ripple and plan:prediction.
+     - In part. The regulate bench on the schematic gave 3.4 to 4.6 mV
+       of ripple at five corners, and the ripple at ss_hot agrees with a
+       hand figure from the current swing (Closed-loop benches). It runs
+       outside CI. Step 5 adds the unit test of the tool's ripple.
+       Listed under controller:spec:ripple and plan:prediction.
    * - 2
      - A 2 to 20 mA load step stays inside the window, so the tied-window
        fault changes nothing, recovery is zero in both modes, the ratio
@@ -52,8 +56,9 @@ simple loop models, not simulations of the design.
        failed measure. Compare the modes on a reference step from the
        0.8 V to the 0.9 V frequency, and judge xor_window_tied with the
        project's check that adaptive recovery is shorter than always-on.
-     - Not built yet. Step 4 builds the step bench at tt_hot, run clean
-       and with the tied-window patch, and step 5 builds the modes bench
+     - In part. The step bench prints zero when the output stays in the
+       band, and its runs on the schematic did so (Closed-loop benches),
+       outside CI. The tied-window run is not made. Step 5 builds the modes bench
        and the xor_window_tied fault. Listed under
        controller:spec:recovery_rise, controller:spec:recovery_fall,
        plan:modes_bench and controller:faults:xor_window_tied.
@@ -65,8 +70,9 @@ simple loop models, not simulations of the design.
      - Compute efficiency from the energy balance less the change of
        energy stored in L and C, over whole limit cycles that start after
        the first discharge decision.
-     - Not built yet. Step 4 runs the heavy bench at ss_hot with two
-       window placements, which must agree within one point. Listed under
+     - In part. The heavy bench computes efficiency that way over whole
+       limit cycles (Closed-loop benches), outside CI. The second window
+       placement at ss_hot was not run. Listed under
        controller:spec:efficiency.
    * - 4
      - A signed output error is negative at every corner and fails a lone
@@ -99,8 +105,10 @@ simple loop models, not simulations of the design.
        release.
      - In part. The dead time bench (Controller blocks) shows both dead
        times positive at the six corners, the longer one 1.0 to 1.7 ns,
-       from the switch gates themselves. Step 4 runs the regulate bench
-       at ff_cold and ss_hot, and step 6 reviews the layout. Listed under
+       from the switch gates themselves. The regulate bench on the
+       schematic measured lx from -0.74 to 1.64 V, so both stretch rows
+       fail at every finished corner (Closed-loop benches). Step 6
+       reviews the layout. Listed under
        controller:spec:lx_high, controller:spec:lx_low and
        plan:controller_layout.
    * - 6
@@ -137,8 +145,8 @@ simple loop models, not simulations of the design.
        model report). The line bench gives the reach rows as the
        frequencies for 0.75 and 1.0 V at every corner and over the
        mismatch samples, and they pass (Line bench). The closed-loop
-       reach bench at ff_cold and ss_hot is not built yet. Step 4 builds
-       it. Listed under controller:spec:band_low and
+       reach bench is built but did not run in the session's time
+       (Closed-loop benches). Listed under controller:spec:band_low and
        controller:spec:band_high.
    * - 8
      - A transistor-level closed loop of the whole controller costs about
@@ -151,9 +159,11 @@ simple loop models, not simulations of the design.
        in place of the transistor-level loop was not taken, because the
        specification is judged on the extracted netlist. The budget is now
        that of finding 15, about 100 core-minutes for both sign-off runs.
-     - Not built yet. Step 4 measures the cost per simulated microsecond
-       of each closed-loop bench and times the whole CI run on 2 cores.
-       Listed with the closed-loop rows, such as controller:spec:ripple.
+     - In part. Each closed-loop bench prints its core-seconds per
+       simulated microsecond, 100 to 275 on the schematic under load,
+       and the whole set at six corners costs about 11 core-hours, so it
+       runs outside CI (Closed-loop benches, finding 30). Listed with the
+       closed-loop rows, such as controller:spec:ripple.
    * - 9
      - A supply search for each mismatch sample costs about 105 s a run,
        about 2.5 core-hours for the mismatch rows.
@@ -180,8 +190,10 @@ simple loop models, not simulations of the design.
        headroom of finding 23, in 10 um fingers, and
        the power switch bench checks the predicted on-resistance against
        a kit simulation of the whole switch at every corner (Controller
-       blocks). Step 4 runs the heavy bench at every corner, clean and
-       faulted. Listed under controller:faults:quarter_power_pmos and
+       blocks). The patch tests/faults/quarter_power_pmos.patch is
+       built, but the clean and faulted heavy runs were not made at every
+       corner (Closed-loop benches), so no entry is added. Listed under
+       controller:faults:quarter_power_pmos and
        plan:fault:quarter_power_pmos.
 
 Second review
@@ -217,9 +229,10 @@ with nothing simulated.
        comparator bench measures the floor duty at 0.15 to 0.19 with the
        ramp at 16 MHz (Controller blocks). Finding 22 shows that the
        soft path still stalls between about 0.2 and 0.45 V at four
-       corners, which is not fixed yet. Step 4 runs start-up from 0 V
-       in each of the three modes at tt_cold, ss_hot and ff_cold,
-       outside CI. Listed under plan:soft_path and plan:startup.
+       corners, which is not fixed yet. bench/startup.tcl runs start-up
+       from 0 V in each mode outside CI, but no run was made, for its
+       cost of 3 to 4 core-hours a run (Closed-loop benches). Listed
+       under plan:soft_path and plan:startup.
    * - 12
      - Settled at 1 MHz at tt (t20 = 500 ns), the clock steps to 2.6 MHz
        to ask for 1.0 V, so T is 385 ns and 1.5 T is 577 ns. At the
@@ -256,7 +269,8 @@ with nothing simulated.
        through the comparators, modulator, dead time and drivers to pg at
        six corners and 0.75, 0.9 and 1.0 V, and fails on a skew of
        1.5 ns or more. The skews lie between -0.4 and 0.7 ns (Controller
-       blocks). Step 4 builds the closed-loop benches. Listed under
+       blocks). The closed-loop benches run the ramp at four times their
+       own clock (Closed-loop benches). Listed under
        controller:spec:ripple.
    * - 14
      - From 0 V in normal mode the window reports transient mode and the
@@ -274,8 +288,9 @@ with nothing simulated.
      - In part. The soft path is built and checked at block level as in
        finding 11 (Controller blocks). Step 4 runs start-up from 0 V as in
        finding 11, with peak inductor current and the lx extremes
-       printed, and step 5 runs the reference steps. Listed under
-       plan:soft_path, plan:startup and plan:clock_steps.
+       printed, in bench/startup.tcl, not run yet, and step 5 runs the
+       reference steps. Listed under plan:soft_path, plan:startup and
+       plan:clock_steps.
 
 Simulation cost probe
 ---------------------
@@ -305,9 +320,13 @@ against a 2-core machine.
        Switches are no wider than efficiency needs. Both sign-off runs
        get about 100 core-minutes, and the whole CI run is timed on 2
        cores before a closed-loop bench joins CI.
-     - Not built yet. Step 4 measures the cost per simulated microsecond
-       of each closed-loop bench and times the 2-core run. Listed with
-       the closed-loop rows, such as controller:spec:ripple.
+     - In part. The closed-loop decks cap the step at 5 ns. The 0.1 ns
+       check at tt_hot agreed on the mean output but not on ripple and
+       efficiency, and the benches cost 100 to 275 core-s per simulated
+       microsecond, far above the probe's 3.9, so they run outside CI
+       (Closed-loop benches, findings 30 and 31). The 2-core CI run
+       without them ended in 3058 s. Listed with the closed-loop rows,
+       such as controller:spec:ripple.
 
 Third review
 ------------
@@ -338,10 +357,11 @@ ran a small averaged loop model. Its figures are estimates.
        current, the output and the ESR node, and on-chip nodes start at
        0 V. Each bench prints the inductor current at the start of its
        window beside the prediction.
-     - Not built yet. Step 4 builds the closed-loop benches with that
-       printed current, and one window at tt_hot that starts at twice the
-       predicted inductor current and must give the same ripple within
-       1 mV. Listed under controller:spec:ripple and controller:spec:vout.
+     - In part. The closed-loop benches start with uic and print the
+       inductor current at the window's start beside the prediction
+       (Closed-loop benches). The run at twice the predicted current was
+       not made. Listed under controller:spec:ripple and
+       controller:spec:vout.
    * - 17
      - At 3.9 core-s per simulated microsecond the clean closed-loop set
        takes about 29 core-minutes and the three converter faults about
@@ -356,8 +376,10 @@ ran a small averaged loop model. Its figures are estimates.
        whole CI run is timed on 2 cores before a closed-loop bench joins
        CI.
      - In part. The line bench runs on the extracted sensor and prints
-       core_s_per_us (Line bench). The whole CI run on 2 cores is timed
-       in step 4, before a closed-loop bench joins CI.
+       core_s_per_us (Line bench). The whole CI run on 2 cores took
+       3058 s on commit d8d065f with the other six cores loaded, without
+       the closed-loop benches, which no 2-core run can hold yet
+       (Closed-loop benches).
    * - 18
      - Tap 12 is reached 190 to 320 mV below a 0.9 V target. If the soft
        path ends there, the adaptive mode charges on whole periods over
@@ -371,9 +393,9 @@ ran a small averaged loop model. Its figures are estimates.
      - In part. The soft flop is in the modulator, and the modulator
        bench checks its entry below tap 12, its hold until tap 18 and its
        exit, from either power-up state, at six corners (Controller
-       blocks). Step 4 runs start-up from 0 V in the three modes with the
-       peak inductor current printed. Listed under plan:soft_path and
-       plan:startup.
+       blocks). bench/startup.tcl runs start-up from 0 V with the peak
+       inductor current printed, but no run was made yet. Listed under
+       plan:soft_path and plan:startup.
    * - 19
      - At power-up vsense is 0 V. The clear holds each tap at 0 V and its
        complement is also near 0 V, so a cross-coupled level shifter keeps
@@ -482,9 +504,9 @@ the layouts. Its figures below are from those decks.
        comparator points from 0.15 to 0.85 V that ask max(charge, floor)
        to lift lx above the output. Raising D_floor would need about
        0.4 and undo the soft start.
-     - Not built yet. Step 4 runs start-up from 0 V in the three modes
-       at tt_cold, ss_hot and ff_cold. Listed under plan:soft_path and
-       plan:startup.
+     - Not built yet. bench/startup.tcl is built for the start-up runs
+       from 0 V, but none was made, for their cost. Listed under
+       plan:soft_path and plan:startup.
    * - 23
      - With switches of 890 and 280 um, picked on efficiency alone, the
        pulse train's charge drive at ss_hot, 0.75 V and 20 mA is
@@ -514,9 +536,8 @@ the layouts. Its figures below are from those decks.
        passed12 in the hs selection, which is glitch-free because
        passed12 is a flop output, and keep the flop for the hold until
        tap 18.
-     - Not built yet. Step 4 runs start-up from 0 V with the flops woken
-       in their worst states. Listed under plan:soft_path and
-       plan:startup.
+     - Not built yet. The start-up runs of bench/startup.tcl, not made
+       yet. Listed under plan:soft_path and plan:startup.
    * - 25
      - The tool's loss estimate at the heavy bench's own ramp gives
        80.9% at ss_hot with a quarter-width PMOS, so spec:efficiency is
@@ -542,7 +563,8 @@ the layouts. Its figures below are from those decks.
        skews by up to 0.2 ns, all inside 1.5 ns. The block report names
        what the other two benches cannot see. The closed-loop benches
        measure the drive and the shoot-through.
-     - The ramp comparator bench (Controller blocks). The rest, step 4.
+     - The ramp comparator bench (Controller blocks). The closed-loop
+       benches measure the drive (Closed-loop benches), outside CI.
    * - 27
      - The dead times are 0.24 to 0.38 ns from PMOS off to NMOS on and
        1.0 to 1.6 ns from NMOS off to PMOS on, where the architecture's
@@ -558,3 +580,76 @@ the layouts. Its figures below are from those decks.
      - The dead time bench on the schematic and on the extracted dead
        time and driver (Controller blocks). Step 6 for the drawn
        switches.
+
+Closed-loop benches on the schematic
+------------------------------------
+
+These cases came up while the closed-loop benches were built and run on
+the controller's schematic. They were found by the project's own runs,
+with no separate reviewer, because the benches change no part of the
+architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 28
+     - ngspice stops on a too-small time step about once in 7 us of the
+       closed loop at the default tolerances, at a switching edge, and
+       the stop repeats on a rerun of the same deck. A bench of 15 us
+       then fails at most corners.
+     - high
+     - Run Gear with reltol 1e-4 and abstol 1e-10, and retry a stop with
+       a shorter step cap. It still stopped 10 times in about 250 us of
+       simulated time, at ss_cold, tt_cold and ff_cold most. Not fixed.
+     - The trials in Closed-loop benches, Simulator stops. The retry
+       chain is tested by retries-chain in tests/converter.test.
+   * - 29
+     - The mean output of the schematic loop lies 24 to 29 mV below the
+       prediction at every finished corner, against the 30 mV limit,
+       because the tool predicts from the extracted sensor. The runs
+       also start 20 to 30 mV above the loop's own level, so the window
+       holds the end of that transient.
+     - high
+     - None on the schematic. The row is judged on the extracted top,
+       where the line carries the parasitics that the prediction has.
+       Longer settling would take the transient out of the window.
+     - The regulate bench (Closed-loop benches). Listed under
+       controller:spec:vout and plan:controller_layout.
+   * - 30
+     - The closed-loop benches cost 100 to 275 core-s per simulated
+       microsecond on the schematic, not the 3.9 of finding 15, because
+       the about 500 PSP devices of the controller are evaluated at every
+       step and the tighter reltol of finding 28 adds steps. One run of
+       all four benches at six corners costs about 11 core-hours.
+     - high
+     - Run them outside CI, from signoff/closed_loop.toml, and keep the
+       rows pending. A cheaper run needs fewer evaluations of the idle
+       controller, which no option tried here gave.
+     - The core_s_per_us figures in Closed-loop benches. Listed with the
+       closed-loop rows.
+   * - 31
+     - The 0.1 ns check at tt_hot agreed on the mean within 0.65 mV but
+       differed by 2.0 mV of ripple and 1.55 points of efficiency, over
+       a span that held no whole limit cycle and the end of the start
+       transient.
+     - medium
+     - Not fixed yet. Repeat the check over whole limit cycles after the
+       output has settled.
+     - Closed-loop benches, Checks of the benches' own figures.
+   * - 32
+     - The runner's first retry list mapped every retry from the 5 ns
+       cap, so the second retry did not apply to the deck that the first
+       had changed, and regulate at ss_cold failed on it. The step run
+       at ss_hot failed on a stop time that the deck had rounded below
+       the last time point.
+     - medium
+     - Each retry now starts from the cap that the one before it left,
+       and the last window ends at the last time point.
+     - retries-chain and window-ends-clamped in tests/converter.test.
+

@@ -97,6 +97,11 @@ test slice-ends {a window's ends are interpolated} -body {
     list [dict get $part time] [dict get $part v(out)]
 } -result {{0.5 1 1.5} {5.0 10 15.0}}
 
+test window-ends-clamped {the last window ends at the last time point when the stop lies past it} -body {
+    list [converter::window_ends {2002.0 5502.0} 15005.35 {0 15005.3e-9}] \
+        [converter::window_ends {2002.0 5502.0} 15005.35 {0 15006e-9}]
+} -result {{5502.0 15005.3} {5502.0 15005.35}}
+
 # Decisions and limit cycles
 
 test decisions-sampled {decisions are read a quarter period after each falling edge} -body {
@@ -167,6 +172,16 @@ test recovery-last-exit {the last exit decides, whichever side comes first} -bod
 test recovery-never {an output still outside at the end fails} -body {
     converter::recovery {0 1e-6 2e-6} {0.9 0.88 0.87} 0 0.9 0.02
 } -returnCodes error -match glob -result "*still outside the 2% band*"
+
+# Retries
+
+test retries-chain {each retry applies to the deck that the one before it left} -body {
+    set text "tran 5n 10000n uic"
+    foreach change [converter::retry_changes 5] {
+        set text [bench::retry_deck $text $change]
+    }
+    set text
+} -result {tran 3.5n 10000n uic}
 
 # Options
 
