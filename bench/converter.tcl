@@ -475,7 +475,6 @@ proc converter::run {folder run prediction models netlists vg step method} {
     set waves [read_waves $waves_file {v(out) v(esr) i(l1) v(lx) v(xdut.passed20)
         i(vvg) i(vvdd) i(vvdrv) i(vsense_meter) i(vload_meter)}]
     set decisions [decisions $waves $period $vg]
-
     set ends [window_ends $edges $stop [dict get $waves time]]
 
     # Measure the first window over whole limit cycles
@@ -501,8 +500,6 @@ proc converter::run {folder run prediction models netlists vg step method} {
 
     # Measure the recovery after each load step
     set center [dict get $window mean_v]
-    set times [dict get $waves time]
-    set out [dict get $waves v(out)]
     foreach edge [lrange $edges 1 end] end [lrange $ends 1 end] {
         set from [expr {$edge * 1e-9}]
         set to [expr {$end * 1e-9}]

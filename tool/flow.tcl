@@ -771,8 +771,8 @@ proc mistyrail::predict {} {
 
             # Predict the mean output at the printed frequency
             #
-            # The pulse-trained limit cycle chatters evenly about the
-            # set point, so the mean output is the set point itself.
+            # Take the set point as the mean. The limit-cycle offset of
+            # equations 2, 3 and 5 is not in it yet (plan:prediction).
             lassign [setpoint $model $overhead $corner $mhz $vg] state supply
             if {$state ne "regulated"} {
                 fail "$corner is $state at its own $rail V frequency $mhz MHz"
