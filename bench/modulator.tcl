@@ -27,14 +27,15 @@ namespace eval modulator {
 #
 # The paper's modes: plain bang-bang with pt_enable low, always-on pulse
 # train with adaptive low, the pulse train only inside the window with
-# both high. The soft path runs charge or floor in every mode.
-proc modulator::expected {soft pt_enable adaptive steady passed20 charge discharge floor} {
-    foreach name {soft pt_enable adaptive steady passed20 charge discharge floor} {
+# both high. The soft path runs charge or floor in every mode, from the
+# sample that misses tap 12 on, before the flop has taken it.
+proc modulator::expected {soft passed12 pt_enable adaptive steady passed20 charge discharge floor} {
+    foreach name {soft passed12 pt_enable adaptive steady passed20 charge discharge floor} {
         if {[set $name] ni {0 1}} {
             bench::fail modulator "$name must be 0 or 1, not [set $name]"
         }
     }
-    if {$soft} {
+    if {$soft || !$passed12} {
         return [expr {$charge | $floor}]
     }
     set decision [expr {!$passed20}]
@@ -69,6 +70,21 @@ proc modulator::plan {woke} {
     foreach passed12 {1 0} {
         if {!$passed12} {
             dict set state passed12 0
+
+            # Read the soft path before the flop takes the sample
+            #
+            # Bang-bang with either decision tells the soft path from
+            # the paper's modes at every pulse combination.
+            dict set state pt_enable 0
+            foreach passed20 {0 1} {
+                dict set state passed20 $passed20
+                for {set pulses 0} {$pulses < 8} {incr pulses} {
+                    foreach {name shift} {charge 0 discharge 1 floor 2} {
+                        dict set state $name [expr {($pulses >> $shift) & 1}]
+                    }
+                    lappend steps [dict merge $state [dict create soft $soft read 1]]
+                }
+            }
             set soft [clock_steps steps state $soft]
         }
         for {set mode 0} {$mode < 16} {incr mode} {
@@ -161,7 +177,7 @@ proc modulator::judge {point values} {
         }
         set level [dict get $values hs_$read]
         set bit [bench::decode_level modulator $level $supply]
-        set want [expected {*}[lmap name {soft pt_enable adaptive steady passed20 charge discharge floor} {
+        set want [expected {*}[lmap name {soft passed12 pt_enable adaptive steady passed20 charge discharge floor} {
             dict get $step $name
         }]]
         if {$bit != $want} {

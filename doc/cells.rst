@@ -583,8 +583,8 @@ the metal1 rails.
 modulator
 ---------
 
-modulator is one row cell, 43.38 um wide. Its 22 logic gates take the
-left 37.11 um in pairs, each pair one diffusion chain that shares its
+modulator is one row cell, 46.47 um wide. Its 24 logic gates take the
+left 40.20 um in pairs, each pair one diffusion chain that shares its
 middle rail node, and the soft flop, an instance of sample_dff, abuts
 on the right and shares the rails. Every gate and every contacted node
 has its own vertical metal2 lane at a pitch of 0.51 um. Nets with more
@@ -673,7 +673,10 @@ from a later run of the same command, started on Wed Dec 23 06:10:04 UTC
 the same figures. The rows of gate_driver and
 ramp_compare come from ``signoff run signoff/controller.toml --only
 drc,lvs,pex -v``, started on Wed Dec 23 07:20 UTC 2026 after the switch
-sizes changed, which gave the nine other cells the same figures.
+sizes changed, which gave the nine other cells the same figures. The
+modulator row comes from the same command, started at 18:02 UTC on the
+same day after the soft-path entry added a NAND2 and an inverter to the
+cell, which gave the ten other cells the same figures.
 Area counts the n-well's 0.24 um overhang on each
 side. Wiring capacitance is Magic's extracted capacitance, without wire
 resistance.
@@ -723,9 +726,9 @@ resistance.
      - 23.61 fF
    * - modulator
      - no violation
-     - 92 devices and 13 ports match
-     - 224.12 um2
-     - 74.02 fF
+     - 98 devices and 13 ports match
+     - 239.91 um2
+     - 83.45 fF
    * - dead_time
      - no violation
      - 22 devices and 7 ports match

@@ -2,7 +2,7 @@
 #
 # One row cell at the height of sample_dff, with the vss rail over a
 # p-tap strip along the bottom and the vdd rail over an n-tap strip
-# along the top. The eight inverters and fourteen NAND2 gates stand in
+# along the top. The nine inverters and fifteen NAND2 gates stand in
 # pairs, each pair one diffusion chain that shares its middle rail node,
 # and the soft flop, an instance of sample_dff, abuts the row on the
 # right. Each gate is one vertical poly across both rows.
@@ -46,8 +46,10 @@ set logic {
     {inv chargeb charge}
     {inv floorb floor}
     {nand soft_pulse chargeb floorb}
-    {nand h2 sb normal}
-    {nand h1 soft soft_pulse}
+    {nand soft_active sb passed12}
+    {inv soft_idle soft_active}
+    {nand h2 soft_idle normal}
+    {nand h1 soft_active soft_pulse}
     {nand hs h1 h2}
     {inv sb soft}
     {inv p18b passed18}

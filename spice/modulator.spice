@@ -16,6 +16,11 @@
 * It takes the rising clk_ref edge, half a period after the samples
 * settle, and needs no power-on reset, because either state it wakes in
 * is mended at the first edge that the rule decides.
+*
+* The soft path runs whenever soft_active = soft OR NOT passed12, so a
+* sample that misses tap 12 enters it at once, not half a period later
+* at the flop's edge (design review, row 24). passed12 is a flop output,
+* so the selection does not glitch.
 * Sizes are Tcl variables that `mistyrail netlist` fills in.
 
 .subckt modulator passed12 passed18 passed20 steady charge discharge floor pt_enable adaptive clk_ref hs vdd vss
@@ -106,16 +111,26 @@ XMP26 soft_pulse floorb vdd vdd sg13_lv_pmos w=${lg_wp}u l=${lg_l}u ng=1
 XMN25 soft_pulse chargeb soft_pulse_n vss sg13_lv_nmos w=${lg_wn2}u l=${lg_l}u ng=1
 XMN26 soft_pulse_n floorb vss vss sg13_lv_nmos w=${lg_wn2}u l=${lg_l}u ng=1
 
+* soft_active, soft path now or held
+XMP37 soft_active sb vdd vdd sg13_lv_pmos w=${lg_wp}u l=${lg_l}u ng=1
+XMP38 soft_active passed12 vdd vdd sg13_lv_pmos w=${lg_wp}u l=${lg_l}u ng=1
+XMN37 soft_active sb soft_active_n vss sg13_lv_nmos w=${lg_wn2}u l=${lg_l}u ng=1
+XMN38 soft_active_n passed12 vss vss sg13_lv_nmos w=${lg_wn2}u l=${lg_l}u ng=1
+
+* soft_active to soft_idle
+XMP39 soft_idle soft_active vdd vdd sg13_lv_pmos w=${lg_wp}u l=${lg_l}u ng=1
+XMN39 soft_idle soft_active vss vss sg13_lv_nmos w=${lg_wn}u l=${lg_l}u ng=1
+
 * h1, soft path
-XMP27 h1 soft vdd vdd sg13_lv_pmos w=${lg_wp}u l=${lg_l}u ng=1
+XMP27 h1 soft_active vdd vdd sg13_lv_pmos w=${lg_wp}u l=${lg_l}u ng=1
 XMP28 h1 soft_pulse vdd vdd sg13_lv_pmos w=${lg_wp}u l=${lg_l}u ng=1
-XMN27 h1 soft h1_n vss sg13_lv_nmos w=${lg_wn2}u l=${lg_l}u ng=1
+XMN27 h1 soft_active h1_n vss sg13_lv_nmos w=${lg_wn2}u l=${lg_l}u ng=1
 XMN28 h1_n soft_pulse vss vss sg13_lv_nmos w=${lg_wn2}u l=${lg_l}u ng=1
 
 * h2, paper's modes
-XMP29 h2 sb vdd vdd sg13_lv_pmos w=${lg_wp}u l=${lg_l}u ng=1
+XMP29 h2 soft_idle vdd vdd sg13_lv_pmos w=${lg_wp}u l=${lg_l}u ng=1
 XMP30 h2 normal vdd vdd sg13_lv_pmos w=${lg_wp}u l=${lg_l}u ng=1
-XMN29 h2 sb h2_n vss sg13_lv_nmos w=${lg_wn2}u l=${lg_l}u ng=1
+XMN29 h2 soft_idle h2_n vss sg13_lv_nmos w=${lg_wn2}u l=${lg_l}u ng=1
 XMN30 h2_n normal vss vss sg13_lv_nmos w=${lg_wn2}u l=${lg_l}u ng=1
 
 * hs, the high-side command
@@ -135,6 +150,7 @@ XMP35 soft_next passed12 vdd vdd sg13_lv_pmos w=${lg_wp}u l=${lg_l}u ng=1
 XMP36 soft_next k1 vdd vdd sg13_lv_pmos w=${lg_wp}u l=${lg_l}u ng=1
 XMN35 soft_next passed12 soft_next_n vss sg13_lv_nmos w=${lg_wn2}u l=${lg_l}u ng=1
 XMN36 soft_next_n k1 vss vss sg13_lv_nmos w=${lg_wn2}u l=${lg_l}u ng=1
+
 * soft flop, soft_next to soft at the rising clk_ref edge
 Xsoft soft_next clkb soft vdd vss sample_dff
 

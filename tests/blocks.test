@@ -58,21 +58,29 @@ test window-judge-wrong-pattern {a wrong steady fails and names the pattern} -bo
 
 test modulator-modes {each mode picks its command} -body {
     list \
-        [modulator::expected 0 0 0 0 0 0 0 0] \
-        [modulator::expected 0 0 1 1 1 1 1 1] \
-        [modulator::expected 0 1 0 0 0 1 0 0] \
-        [modulator::expected 0 1 0 0 1 1 0 0] \
-        [modulator::expected 0 1 0 0 1 0 1 0] \
-        [modulator::expected 0 1 1 0 0 0 0 0] \
-        [modulator::expected 0 1 1 1 0 0 0 0]
+        [modulator::expected 0 1 0 0 0 0 0 0 0] \
+        [modulator::expected 0 1 0 1 1 1 1 1 1] \
+        [modulator::expected 0 1 1 0 0 0 1 0 0] \
+        [modulator::expected 0 1 1 0 0 1 1 0 0] \
+        [modulator::expected 0 1 1 0 0 1 0 1 0] \
+        [modulator::expected 0 1 1 1 0 0 0 0 0] \
+        [modulator::expected 0 1 1 1 1 0 0 0 0]
 } -result {1 0 1 0 1 1 0}
 
 test modulator-soft-path {the soft path runs charge or floor in every mode} -body {
     list \
-        [modulator::expected 1 0 0 0 1 0 1 0] \
-        [modulator::expected 1 0 0 0 1 0 1 1] \
-        [modulator::expected 1 1 1 1 0 1 0 0] \
-        [modulator::expected 1 1 0 1 1 0 0 0]
+        [modulator::expected 1 1 0 0 0 1 0 1 0] \
+        [modulator::expected 1 1 0 0 0 1 0 1 1] \
+        [modulator::expected 1 1 1 1 1 0 1 0 0] \
+        [modulator::expected 1 1 1 0 1 1 0 0 0]
+} -result {0 1 1 0}
+
+test modulator-soft-entry {a sample that misses tap 12 runs the soft path before the flop is set} -body {
+    list \
+        [modulator::expected 0 0 0 0 0 0 0 0 0] \
+        [modulator::expected 0 0 0 0 0 1 0 0 1] \
+        [modulator::expected 0 0 1 1 1 1 1 0 0] \
+        [modulator::expected 0 0 1 0 1 0 0 1 0]
 } -result {0 1 1 0}
 
 test modulator-soft-flop {tap 12 not reached sets the flop, tap 18 reached clears it} -body {
@@ -83,10 +91,10 @@ test modulator-soft-flop {tap 12 not reached sets the flop, tap 18 reached clear
 } -result {1 1 1 0 0 0}
 
 test modulator-garbled-input {an input that is not 0 or 1 fails} -body {
-    modulator::expected 0 1 0 0 2 0 0 0
+    modulator::expected 0 1 1 0 0 2 0 0 0
 } -returnCodes error -match glob -result "*passed20 must be 0 or 1, not 2*"
 
-test modulator-plan-reads {each plan reads 259 steps and covers both soft states} -body {
+test modulator-plan-reads {each plan reads 275 steps and covers both soft states} -body {
     set counts {}
     foreach woke {0 1} {
         set steps [modulator::plan $woke]
@@ -94,7 +102,7 @@ test modulator-plan-reads {each plan reads 259 steps and covers both soft states
         lappend counts [llength $read] [lindex $read 0] [llength [lsearch -all $read 1]]
     }
     set counts
-} -result {259 0 129 259 1 130}
+} -result {275 0 129 275 1 130}
 
 # Build a set of ramp comparator measurements around a good run
 #
@@ -116,7 +124,7 @@ proc ramp_values {args} {
 # Check the ramp comparators' figures
 
 test ramp-figures-hand {duties, skews and currents of a hand-made run} -body {
-    set figures [ramp_compare::figures [ramp_values] 0.9]
+    set figures [ramp_compare::figures [ramp_values] 0.9 62.5]
     lmap name {charge_duty charge_target discharge_duty discharge_target floor_duty
             tap_ratio compare_current_ua vsense_current_na charge_skew_ns discharge_skew_ns} {
         format %.4f [dict get $figures $name]
@@ -124,51 +132,83 @@ test ramp-figures-hand {duties, skews and currents of a hand-made run} -body {
 } -result {0.8250 0.8250 0.6750 0.6750 0.1500 0.8182 20.0000 3.0000 0.2000 0.2000}
 
 test ramp-skew-sense {a late off edge raises the skew, a late on edge lowers it} -body {
-    set late_off [ramp_compare::figures [ramp_values charge_pg_rise 104e-9] 0.9]
-    set late_on [ramp_compare::figures [ramp_values charge_pg_fall 114e-9] 0.9]
+    set late_off [ramp_compare::figures [ramp_values charge_pg_rise 104e-9] 0.9 62.5]
+    set late_on [ramp_compare::figures [ramp_values charge_pg_fall 114e-9] 0.9 62.5]
     list [format %.2f [dict get $late_off charge_skew_ns]] [format %.2f [dict get $late_on charge_skew_ns]]
 } -result {1.00 -0.80}
 
 test ramp-skew-just-inside {a skew of 1.49 ns passes} -body {
     format %.3f [dict get [ramp_compare::check [ramp_compare::figures \
-        [ramp_values charge_pg_rise [expr {103e-9 + 1.49e-9}]] 0.9]] charge_skew_ns]
+        [ramp_values charge_pg_rise [expr {103e-9 + 1.49e-9}]] 0.9 62.5]] charge_skew_ns]
 } -result 1.490
 
 test ramp-skew-just-past {a skew of 1.51 ns fails} -body {
-    ramp_compare::check [ramp_compare::figures [ramp_values charge_pg_rise [expr {103e-9 + 1.51e-9}]] 0.9]
+    ramp_compare::check [ramp_compare::figures [ramp_values charge_pg_rise [expr {103e-9 + 1.51e-9}]] 0.9 62.5]
 } -returnCodes error -match glob -result "*charge skew 1.510 ns is not within 1.5 ns*"
 
 test ramp-negative-skew-just-past {a skew of -1.51 ns fails} -body {
-    ramp_compare::check [ramp_compare::figures [ramp_values discharge_pg_fall [expr {213e-9 + 1.71e-9}]] 0.9]
+    ramp_compare::check [ramp_compare::figures [ramp_values discharge_pg_fall [expr {213e-9 + 1.71e-9}]] 0.9 62.5]
 } -returnCodes error -match glob -result "*discharge skew -1.510 ns is not within 1.5 ns*"
 
 test ramp-duty-just-past {a charge duty 0.051 from its target fails} -body {
     ramp_compare::check [ramp_compare::figures \
-        [ramp_values charge_fall [expr {1.0e-9 + 0.876 * 62.5e-9}]] 0.9]
+        [ramp_values charge_fall [expr {1.0e-9 + 0.876 * 62.5e-9}]] 0.9 62.5]
 } -returnCodes error -match glob -result "*charge duty 0.8760 is 0.0510 from its target*"
 
 test ramp-duty-just-inside {a charge duty 0.049 from its target passes} -body {
     format %.3f [dict get [ramp_compare::check [ramp_compare::figures \
-        [ramp_values charge_fall [expr {1.0e-9 + 0.874 * 62.5e-9}]] 0.9]] charge_duty]
+        [ramp_values charge_fall [expr {1.0e-9 + 0.874 * 62.5e-9}]] 0.9 62.5]] charge_duty]
 } -result 0.874
 
 test ramp-discharge-above-balance {a discharge duty just above the balance duty fails} -body {
     ramp_compare::check [ramp_compare::figures \
-        [ramp_values discharge_fall [expr {1.0e-9 + 0.751 * 62.5e-9}]] 0.9]
+        [ramp_values discharge_fall [expr {1.0e-9 + 0.751 * 62.5e-9}]] 0.9 62.5]
 } -returnCodes error -match glob -result "*discharge duty 0.7510 is not below the balance duty 0.7500*"
 
 test ramp-floor-just-past {a floor duty of 0.26 fails} -body {
     ramp_compare::check [ramp_compare::figures \
-        [ramp_values floor_fall [expr {1.0e-9 + 0.26 * 62.5e-9}]] 0.9]
+        [ramp_values floor_fall [expr {1.0e-9 + 0.26 * 62.5e-9}]] 0.9 62.5]
 } -returnCodes error -match glob -result "*floor duty 0.2600 lies outside 0.10 to 0.25*"
 
 test ramp-missing {a missing measurement fails and names it} -body {
-    ramp_compare::figures [dict remove [ramp_values] tap9] 0.9
+    ramp_compare::figures [dict remove [ramp_values] tap9] 0.9 62.5
 } -returnCodes error -match glob -result "*measurement tap9 is missing or not a number*"
 
 test ramp-garbled {a garbled measurement fails} -body {
-    ramp_compare::figures [ramp_values tap9 0.7x] 0.9
+    ramp_compare::figures [ramp_values tap9 0.7x] 0.9 62.5
 } -returnCodes error -match glob -result "*measurement tap9 is missing or not a number*"
+
+test ramp-skew-listed {a listed point with a skew of 1.51 ns passes as a miss} -body {
+    dict get [ramp_compare::check [ramp_compare::figures \
+        [ramp_values charge_pg_rise [expr {103e-9 + 1.51e-9}]] 0.9 62.5] 1] skew_miss
+} -result 1
+
+test ramp-skew-listed-met {a listed point within the limit reads no miss} -body {
+    dict get [ramp_compare::check [ramp_compare::figures [ramp_values] 0.9 62.5] 1] skew_miss
+} -result 0
+
+test ramp-skew-listed-duty {a listed point still fails on its duty} -body {
+    ramp_compare::check [ramp_compare::figures \
+        [ramp_values charge_fall [expr {1.0e-9 + 0.876 * 62.5e-9}]] 0.9 62.5] 1
+} -returnCodes error -match glob -result "*charge duty 0.8760 is 0.0510 from its target*"
+
+test ramp-skew-list-names {every listed miss names a point of the bench} -body {
+    set names {}
+    foreach corner [dict keys $bench::corners] {
+        foreach suffix [dict keys $ramp_compare::points] {
+            lappend names ${corner}_$suffix
+        }
+    }
+    lmap name $ramp_compare::skew_misses {expr {$name in $names ? [continue] : $name}}
+} -result {}
+
+test ramp-points-clocks {each point runs the ramp at its clock, 1 and 4 MHz} -body {
+    lmap suffix {v075_1mhz v100_4mhz} {
+        set fields [dict get $ramp_compare::points $suffix]
+        list [dict get $fields vsense] [dict get $fields period] [dict get $fields ramp_rise] \
+            [dict get $fields switch] [dict get $fields stop]
+    }
+} -result {{0.75 1000.0000 998.9990 2400.0000 4800.0000} {1.00 250.0000 248.9990 600.0000 1200.0000}}
 
 # Build dead time measurements, every edge the same unless given
 proc dead_values {args} {
