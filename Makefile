@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all extract bench benches benches-extracted closed-loop test unit signoff clean
+.PHONY: all extract bench benches benches-extracted closed-loop reference test unit signoff clean
 
 # Size, build netlists and layouts, extract, then fit and predict
 all:
@@ -43,6 +43,42 @@ benches-extracted:
 # Run the closed-loop benches through signoff, outside CI for their time
 closed-loop: extract
 	signoff run signoff/closed_loop.toml --only spec
+
+# Name the long closed-loop reference runs, outside CI for their time
+#
+# A run is BENCH_CORNER_TAG. The tag main runs the deck's own settings,
+# and the others the tolerance study, the pulse-count trade, a start at
+# twice the load current and one unbroken run.
+REFERENCE_CORNERS = tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
+REFERENCE_RUNS = \
+	$(foreach corner,$(REFERENCE_CORNERS),regulate_$(corner)_main heavy_$(corner)_main \
+	  reach_$(corner)_main step_$(corner)_main) \
+	$(foreach corner,tt_hot ss_cold,regulate_$(corner)_cap01 regulate_$(corner)_reltol3cap1 \
+	  regulate_$(corner)_reltol3cap5) \
+	regulate_ss_hot_pulses2 regulate_ss_hot_pulses4 regulate_tt_hot_start2 regulate_tt_hot_whole
+REFERENCE_WINDOW_regulate = 40
+REFERENCE_WINDOW_heavy = 40
+REFERENCE_WINDOW_reach = 30
+REFERENCE_WINDOW_step = "20 20 20"
+REFERENCE_OPTIONS_main =
+REFERENCE_OPTIONS_cap01 = --step 0.1
+REFERENCE_OPTIONS_reltol3cap1 = --reltol 1e-3 --step 1
+REFERENCE_OPTIONS_reltol3cap5 = --reltol 1e-3 --step 5
+REFERENCE_OPTIONS_pulses2 = --pulses 2
+REFERENCE_OPTIONS_pulses4 = --pulses 4
+REFERENCE_OPTIONS_start2 = --start-scale 2
+REFERENCE_OPTIONS_whole = --segment 100
+
+# Run the reference runs on the schematic, make -j for several at once
+reference: $(foreach run,$(REFERENCE_RUNS),build/reference/$(run)/figures.txt)
+
+build/reference/%/figures.txt:
+	@mkdir -p $(@D)
+	$(TCLSH) bench/converter.tcl $(word 1,$(subst _, ,$*)) \
+	  --corner $(word 2,$(subst _, ,$*))_$(word 3,$(subst _, ,$*)) --folder $(@D) \
+	  --settle 0 --statistics --window $(REFERENCE_WINDOW_$(word 1,$(subst _, ,$*))) \
+	  $(REFERENCE_OPTIONS_$(word 4,$(subst _, ,$*))) > $@.part 2> $(@D)/progress.txt
+	mv $@.part $@
 
 # Run every test, the benches, then both sign-off runs, and fail if any failed
 test: extract

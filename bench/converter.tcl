@@ -16,11 +16,22 @@ namespace eval converter {
     # Cap the time step near 5 ns (design review, finding 15)
     variable step_ns 5
 
+    # Integrate at reltol 1e-4 unless a run asks for another
+    variable reltol 1e-4
+
     # Retry a too-small time step with a slightly shorter step cap
     #
     # A shorter cap moves the time points off the path on which ngspice
     # stopped, at a comparator's crossing or a ramp reset.
     variable retry_scales {0.9 0.8 0.7}
+
+    # Cut a run into segments of this many us of simulated time
+    #
+    # Each segment starts from the node voltages and the inductor
+    # current at the last time point of the one before it, so a stop
+    # repeats nothing. Give up after this many stops in one run.
+    variable segment_us 5
+    variable stop_limit 12
 
     # Give the clock's first falling edge, as the deck places it
     variable first_fall_ns 2.0
@@ -40,6 +51,20 @@ namespace eval converter {
         reach    {{name reach_075 rail 0.75 load 10 settle 2 window 8}
                   {name reach_100 rail 1.0 load 10 settle 2 window 8}}
     }
+
+    # Count a run settled once successive discharge onsets agree in mV
+    variable settled_mv 2.0
+
+    # Accept a window whose mean and ripple lie this near the whole run's
+    variable window_mean_mv 1.0
+    variable window_ripple_share 0.10
+
+    # Judge a tolerance over at least ten whole cycles
+    variable agree_cycles 10
+
+    # Name the waveforms that the deck writes
+    variable vectors {v(out) v(esr) i(l1) v(lx) v(xdut.passed20) v(xdut.pg)
+        i(vvg) i(vvdd) i(vvdrv) i(vsense_meter) i(vload_meter)}
 
     # Hold the 2% band of the recovery figures
     variable band 0.02
@@ -123,49 +148,384 @@ proc converter::timeline {run period} {
     return [list $edges $time]
 }
 
-# Write the load waveform as PWL pairs
+# Read the pulse count of the sizing file
 #
-# The load moves in 10 ns at each window edge after the first.
-proc converter::load_pwl {loads edges} {
-    set points [list 0 [format %gm [lindex $loads 0]]]
-    foreach load [lrange $loads 1 end] before [lrange $loads 0 end-1] edge [lrange $edges 1 end] {
-        lappend points [format %.3fn $edge] [format %gm $before] \
-            [format %.3fn [expr {$edge + 10.0}]] [format %gm $load]
+# Returns pulses_per_period, which must be 1, 2 or 4.
+proc converter::pulses {path} {
+    set text [bench::read_text converter $path]
+    if {![regexp -line {^\s*set\s+pulses_per_period\s+(\S+)\s*$} $text -> count]} {
+        fail "$path does not set pulses_per_period"
     }
-    return [join $points]
+    if {$count ni {1 2 4}} {
+        fail "$path sets pulses_per_period to $count, not 1, 2 or 4"
+    }
+    return $count
 }
 
-# Write the deck of a run
-proc converter::deck {models netlists run prediction vg step waves {method gear}} {
+# Give the corners of the clock in ns, from 0 past stop
+#
+# The clock starts high, falls at the first falling edge and every
+# period after it, in 0.2 ns each way, and rises half a period later.
+proc converter::clock_points {vg period stop} {
+    variable first_fall_ns
+    set points [list 0 $vg]
+    for {set fall $first_fall_ns} {$fall < $stop} {set fall [expr {$fall + $period}]} {
+        set rise [expr {$fall + $period / 2.0}]
+        lappend points $fall $vg [expr {$fall + 0.2}] 0 $rise 0 [expr {$rise + 0.2}] $vg
+    }
+    return $points
+}
+
+# Give the corners of the ramp in ns, from 0 past stop
+#
+# The ramp rises from 0 V at every falling clock edge, and at every
+# further share of the period for more than one pulse, to its top 1 ns
+# before the next start, and resets to 0 V in that 1 ns.
+proc converter::ramp_points {top period pulses stop} {
+    variable first_fall_ns
+    set length [expr {$period / $pulses}]
+    set points {0 0}
+    for {set start $first_fall_ns} {$start < $stop} {set start [expr {$start + $length}]} {
+        lappend points $start 0 [expr {$start + $length - 1.001}] $top \
+            [expr {$start + $length - 1.0}] $top
+    }
+    lappend points [expr {$start}] 0
+    return $points
+}
+
+# Give the corners of the load in ns and mA
+#
+# The load moves in 10 ns at each window edge after the first.
+proc converter::load_points {loads edges} {
+    set points [list 0 [lindex $loads 0]]
+    foreach load [lrange $loads 1 end] before [lrange $loads 0 end-1] edge [lrange $edges 1 end] {
+        lappend points $edge $before [expr {$edge + 10.0}] $load
+    }
+    return $points
+}
+
+# Interpolate corner points at a time, holding the last value
+proc converter::point_value {points time} {
+    set before_time ""
+    foreach {at value} $points {
+        if {$at >= $time} {
+            if {$before_time eq "" || $at == $before_time} {
+                return $value
+            }
+            return [expr {$before_value + ($value - $before_value)
+                * double($time - $before_time) / ($at - $before_time)}]
+        }
+        set before_time $at
+        set before_value $value
+    }
+    return $before_value
+}
+
+# Cut corner points to a segment, with its start as time zero
+#
+# Returns the PWL pairs from the segment's start to its end, times in
+# ns, each value multiplied by scale and written with its unit.
+proc converter::clip {points from to {unit ""}} {
+    set pairs [list 0 [point_value $points $from]]
+    foreach {at value} $points {
+        if {$at > $from + 1e-6 && $at < $to - 1e-6} {
+            lappend pairs [expr {$at - $from}] $value
+        }
+    }
+    lappend pairs [expr {$to - $from}] [point_value $points $to]
+    set words {}
+    foreach {at value} $pairs {
+        lappend words [format %.6fn $at] [format %.6g$unit $value]
+    }
+    return [join $words]
+}
+
+# Lay out the sources and the load of a run
+#
+# Returns the run's corner points of clock, ramp and load, the period,
+# the window edges and the stop, times in ns.
+proc converter::plan {run prediction vg pulses} {
+    lassign [rail_columns [dict get $run rail]] frequency_column
+    set period [expr {1000.0 / [dict get $prediction $frequency_column]}]
+    lassign [timeline $run $period] edges stop
+    set end [expr {$stop + $period}]
+    return [dict create period $period edges $edges stop $stop \
+        clock [clock_points $vg $period $end] \
+        ramp [ramp_points [expr {$vg / 1.1}] $period $pulses $end] \
+        load [load_points [dict get $run load] $edges]]
+}
+
+# Write the deck of one segment
+#
+# from and to bound the segment in ns of the run. state holds the node
+# voltages and the inductor current at from, or is empty for the run's
+# own start. printing holds the control lines that print the state.
+proc converter::deck {models netlists run prediction plan from to state printing settings} {
     variable template
     lassign [rail_columns [dict get $run rail]] frequency_column output_column
-    set mhz [dict get $prediction $frequency_column]
-    set period [expr {1000.0 / $mhz}]
-    lassign [timeline $run $period] edges stop
     set loads [dict get $run load]
     set scale [expr {[dict exists $run start_scale] ? [dict get $run start_scale] : 1.0}]
+    set vg [dict get $settings vg]
+
+    # Start from the prediction, from 0 V, or from the last segment
+    if {[dict size $state] > 0} {
+        set inductor [dict get $state inductor]
+        set initial [join [lmap {name value} [dict get $state nodes] {
+            format ".ic v(%s)=%.9g" $name $value
+        }] \n]
+    } elseif {[dict exists $run from_zero]} {
+        set inductor 0
+        set initial "* start every node from 0 V"
+    } else {
+        set inductor [expr {[lindex $loads 0] * $scale * 1e-3}]
+        set output [dict get $prediction $output_column]
+        set initial ".ic v(out)=$output v(esr)=$output"
+    }
     set values [dict create \
         models $models \
         netlists $netlists \
         vg $vg \
-        period [format %.4f $period] \
-        low [format %.4f [expr {$period / 2.0 - 0.2}]] \
-        ramp_top [format %.5f [expr {$vg / 1.1}]] \
-        ramp_period [format %.4f [expr {$period / 4.0}]] \
-        ramp_rise [format %.4f [expr {$period / 4.0 - 1.001}]] \
+        clock [clip [dict get $plan clock] $from $to] \
+        ramp [clip [dict get $plan ramp] $from $to] \
+        load [clip [dict get $plan load] $from $to m] \
         pt_enable [expr {[dict exists $run pt_enable] ? [dict get $run pt_enable] * $vg : $vg}] \
         adaptive [expr {[dict exists $run adaptive] ? [dict get $run adaptive] * $vg : $vg}] \
-        inductor_start [format %gm [expr {[lindex $loads 0] * $scale}]] \
-        initial [expr {[dict exists $run from_zero]
-            ? "* start every node from 0 V"
-            : ".ic v(out)=[dict get $prediction $output_column] v(esr)=[dict get $prediction $output_column]"}] \
-        load [load_pwl $loads $edges] \
-        step $step \
-        method $method \
-        stop [format %.1f $stop] \
-        waves $waves]
-    return [list [bench::expand converter [bench::read_text converter $template] $values] \
-        $period $edges $stop]
+        inductor_start [format %.9g $inductor] \
+        initial $initial \
+        method [dict get $settings method] \
+        reltol [dict get $settings reltol] \
+        step [dict get $settings step] \
+        span [format %.6f [expr {$to - $from}]] \
+        waves [dict get $settings waves] \
+        state $printing]
+    return [bench::expand converter [bench::read_text converter $template] $values]
+}
+
+# Write the control lines that print the last value of each node
+proc converter::state_printing {names} {
+    return [join [lmap name $names {format "print v(%s)\[last\]" $name}] \n]
+}
+
+# Read the node names that display lists
+#
+# Keeps the voltage vectors and leaves out the device-internal ones,
+# whose names hold a #.
+proc converter::node_names {text} {
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+)\s*:\s*voltage,} $line -> name] && ![string match *#* $name]} {
+            lappend names $name
+        }
+    }
+    if {"out" ni $names || "lx" ni $names} {
+        fail "the node listing holds no out or lx, so the deck did not list its nodes"
+    }
+    return $names
+}
+
+# Read the state that a segment printed
+#
+# Returns the last time in ns, the inductor current in A and the node
+# voltages by name. Fails on a missing block, a missing node or a
+# garbled value.
+proc converter::read_state {text names} {
+    if {![regexp {converter_state_begin\n(.*)converter_state_end} $text -> block]} {
+        fail "the segment printed no state"
+    }
+    set values [dict create]
+    foreach line [split $block \n] {
+        if {[regexp {^\s*(\S+)\[last\]\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![bench::is_number $value]} {
+                fail "the state of $name is not a number: $value"
+            }
+            dict set values $name $value
+        }
+    }
+    set nodes {}
+    foreach name [list time i(l1) {*}[lmap node $names {format v(%s) $node}]] {
+        if {![dict exists $values $name]} {
+            fail "the segment's state has no $name"
+        }
+    }
+    foreach name $names {
+        lappend nodes $name [dict get $values v($name)]
+    }
+    return [dict create time [expr {[dict get $values time] * 1e9}] \
+        inductor [dict get $values i(l1)] nodes $nodes]
+}
+
+# Run ngspice on one deck
+#
+# Returns the wall time in s and the log's text. Fails when ngspice
+# exits non-zero or never reaches the end of its control block.
+proc converter::ngspice {folder name text} {
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set errors [file join $folder $name.err.log]
+    bench::write_text $deck $text
+
+    # Run in the folder, where the kit's .spiceinit and the waveforms lie
+    #
+    # Keep stderr apart, because ngspice writes its closing error after
+    # a stop into the middle of the printed state.
+    set here [pwd]
+    cd $folder
+    set start [clock milliseconds]
+    set status [catch {exec ngspice -b $deck < /dev/null > $log 2> $errors} message]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    cd $here
+    set output [bench::read_text converter $log]\n[bench::read_text converter $errors]
+
+    # Accept the non-zero exit that follows a too-small time step
+    #
+    # ngspice still runs the control block to its end after the stop,
+    # and the runner goes on from the state that it printed.
+    if {$status && !([bench::too_small $output] && [string match *converter_state_end* $output])} {
+        fail "ngspice failed on $name, see $log: [string range $message 0 200]"
+    }
+    if {![string match *converter_done* $output]} {
+        fail "ngspice did not finish $name, see $log"
+    }
+    return [list $seconds $output]
+}
+
+# Simulate a run in segments
+#
+# Lists the nodes in a short first run, then simulates segment after
+# segment, each from the state that the one before it printed. A
+# too-small time step ends a segment early, and the next starts where
+# it stopped, with the step cap shortened by the retry scales in turn.
+# Returns the stitched waveforms, the core-seconds, the stop times in
+# ns and the number of segments.
+proc converter::simulate {folder name run prediction plan models netlists settings} {
+    variable segment_us
+    variable stop_limit
+    variable retry_scales
+    variable vectors
+    set stop [dict get $plan stop]
+    set segment [expr {[dict exists $settings segment] ? [dict get $settings segment] : $segment_us}]
+    set index [file join $folder ${name}_segments.txt]
+    if {[dict exists $settings reuse] && [dict get $settings reuse]} {
+        return [reuse $folder $index $stop]
+    }
+
+    # List the nodes in a run of 10 ps
+    set listing [dict merge $settings [dict create step 0.001 waves ${name}_nodes.txt]]
+    set text [deck $models $netlists $run $prediction $plan 0.0 0.01 {} display $listing]
+    lassign [ngspice $folder ${name}_nodes $text] seconds output
+    set names [node_names $output]
+    say "$name: [llength $names] nodes hand the state from segment to segment"
+    bench::write_text $index ""
+
+    # Simulate segment after segment
+    set state {}
+    set time 0.0
+    set stops {}
+    set count 0
+    set waves {}
+    set step [dict get $settings step]
+    while {$time < $stop - 1e-3} {
+        set end [expr {min($stop, (floor($time / ($segment * 1000.0) + 1e-9) + 1) * $segment * 1000.0)}]
+        if {$stop - $end < $segment * 250.0} {
+            set end $stop
+        }
+        incr count
+        set file ${name}_$count.txt
+        set values [dict merge $settings [dict create step $step waves $file]]
+        set text [deck $models $netlists $run $prediction $plan $time $end $state \
+            [state_printing $names] $values]
+        lassign [ngspice $folder ${name}_$count $text] spent output
+        set seconds [expr {$seconds + $spent}]
+        set state [read_state $output $names]
+        set reached [expr {$time + [dict get $state time]}]
+        set part [read_waves [file join $folder $file] $vectors]
+        set waves [stitch $waves $part [expr {$time * 1e-9}]]
+        set channel [open $index a]
+        puts $channel [format "%.6f %s %.3f %d" $time $file $spent [bench::too_small $output]]
+        close $channel
+
+        # Go on from a stop with a shorter step cap
+        if {[bench::too_small $output]} {
+            lappend stops $reached
+            if {[llength $stops] > $stop_limit} {
+                fail [format "%s stopped %d times, the last at %.3f us" $name [llength $stops] \
+                    [expr {$reached / 1000.0}]]
+            }
+            set scale [lindex $retry_scales [expr {([llength $stops] - 1) % [llength $retry_scales]}]]
+            set step [format %g [expr {[dict get $settings step] * $scale}]]
+            say [format "%s: too small a time step at %.4f us, going on with a %s ns cap" \
+                $name [expr {$reached / 1000.0}] $step]
+        } else {
+            if {$reached < $end - 1e-3} {
+                fail [format "%s segment %d ended at %.4f us, before its end at %.4f us" \
+                    $name $count [expr {$reached / 1000.0}] [expr {$end / 1000.0}]]
+            }
+            set step [dict get $settings step]
+        }
+        if {$reached <= $time + 1e-3} {
+            fail [format "%s made no progress at %.4f us" $name [expr {$time / 1000.0}]]
+        }
+        set time $reached
+    }
+    return [list $waves $seconds $stops $count]
+}
+
+# Read the segments of an earlier run again
+#
+# Takes the segment list that simulate wrote, one line of start in ns,
+# waveform file, core-seconds and stop flag for each segment. Fails
+# when the list is missing, garbled or ends before the run's stop.
+proc converter::reuse {folder index stop} {
+    variable vectors
+    set waves {}
+    set seconds 0.0
+    set stops {}
+    set count 0
+    set last 0.0
+    foreach line [split [string trim [bench::read_text converter $index]] \n] {
+        if {[llength $line] != 4 || ![bench::is_number [lindex $line 0]]
+                || ![bench::is_number [lindex $line 2]] || [lindex $line 3] ni {0 1}} {
+            fail "$index holds a garbled line: $line"
+        }
+        lassign $line start file spent stopped
+        set part [read_waves [file join $folder $file] $vectors]
+        set waves [stitch $waves $part [expr {$start * 1e-9}]]
+        set seconds [expr {$seconds + $spent}]
+        set last [expr {[lindex [dict get $waves time] end] * 1e9}]
+        if {$stopped} {
+            lappend stops $last
+        }
+        incr count
+    }
+    if {$count == 0 || $last < $stop - 1e-3} {
+        fail [format "%s ends at %.4f us, before the run's stop at %.4f us" $index \
+            [expr {$last / 1000.0}] [expr {$stop / 1000.0}]]
+    }
+    return [list $waves $seconds $stops $count]
+}
+
+# Append a segment's waveforms to the run's
+#
+# Shifts the segment's time by its start in s and keeps only the points
+# after the run's last one.
+proc converter::stitch {waves part start} {
+    set shifted [lmap time [dict get $part time] {expr {$time + $start}}]
+    if {[dict size $waves] == 0} {
+        dict set part time $shifted
+        return $part
+    }
+    set last [lindex [dict get $waves time] end]
+    set first 0
+    while {$first < [llength $shifted] && [lindex $shifted $first] <= $last} {
+        incr first
+    }
+    dict for {name values} $part {
+        if {$name eq "time"} {
+            set values $shifted
+        }
+        dict set waves $name [concat [dict get $waves $name] [lrange $values $first end]]
+    }
+    return $waves
 }
 
 # Read the waveforms that wrdata wrote
@@ -213,6 +573,11 @@ proc converter::read_waves {path names} {
 # Interpolate a column at a time
 proc converter::value_at {times values time} {
     set count [llength $times]
+
+    # Take an end within 1 fs as the end, which a change of unit rounds
+    if {abs($time - [lindex $times end]) < 1e-15} {
+        set time [lindex $times end]
+    }
     if {$time < [lindex $times 0] || $time > [lindex $times end]} {
         fail [format "time %.4g s lies outside the waveform" $time]
     }
@@ -309,14 +674,7 @@ proc converter::decisions {waves period supply} {
 # at or after start and at or before end, in s, and the number of whole
 # cycles between them. Fails with fewer than one whole cycle.
 proc converter::cycle_window {decisions start end} {
-    set starts {}
-    set before {}
-    foreach {edge decision} $decisions {
-        if {$before eq "0" && $decision == 1 && $edge >= $start && $edge <= $end} {
-            lappend starts $edge
-        }
-        set before $decision
-    }
+    set starts [onsets $decisions $start $end]
     if {[llength $starts] < 2} {
         fail [format "no whole limit cycle between %.3f and %.3f us, %d cycle starts" \
             [expr {$start * 1e6}] [expr {$end * 1e6}] [llength $starts]]
@@ -395,59 +753,6 @@ proc converter::recovery {times values step center band} {
     return [expr {($after - $step) * 1e6}]
 }
 
-# List the deck changes of the retries
-#
-# Each change starts from the cap that the one before it left.
-proc converter::retry_changes {step} {
-    variable retry_scales
-    set changes {}
-    set cap $step
-    foreach scale $retry_scales {
-        set next [format %g [expr {$step * $scale}]]
-        lappend changes [list "tran ${cap}n " "tran ${next}n "]
-        set cap $next
-    }
-    return $changes
-}
-
-# Run ngspice on a deck in the run folder
-#
-# Returns the wall time in s and the number of retries. Fails when
-# ngspice exits non-zero, stops on an error, or never reaches the end
-# of its control block.
-proc converter::simulate {folder name text {step 5}} {
-    set retries [retry_changes $step]
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set seconds 0.0
-    set attempt 0
-    while 1 {
-        bench::write_text $deck $text
-        set start [clock milliseconds]
-        set status [catch {exec ngspice -b $deck < /dev/null > $log 2>@1} message]
-        set seconds [expr {$seconds + ([clock milliseconds] - $start) / 1000.0}]
-        set output [bench::read_text converter $log]
-        if {![bench::too_small $output] || $attempt >= [llength $retries]} {
-            break
-        }
-        regexp {Timestep too small; time = (\S+)} $output -> failed_at
-        say "$name: too small a time step at $failed_at s, retry [expr {$attempt + 1}] with [lindex $retries $attempt 1]"
-        file rename -force $log [file join $folder $name.try$attempt.log]
-        set text [bench::retry_deck $text [lindex $retries $attempt]]
-        incr attempt
-    }
-    if {$status} {
-        fail "ngspice failed on $name, see $log: [string range $message 0 200]"
-    }
-    if {[regexp -line {^.*(Error|error:|aborted).*$} $output line]} {
-        fail "ngspice stopped on $name, see $log: $line"
-    }
-    if {![string match *converter_done* $output]} {
-        fail "ngspice did not finish $name, see $log"
-    }
-    return [list $seconds $attempt]
-}
-
 # Give the end of each window in ns
 #
 # Ends the last window at the last time point, which the deck's stop,
@@ -457,23 +762,243 @@ proc converter::window_ends {edges stop times} {
     return [list {*}[lrange $edges 1 end] [expr {min($stop, $last)}]]
 }
 
+# Find the discharge onsets in a span
+#
+# A discharge onset is a falling edge whose decision is discharge after
+# one that was charge. Returns their times in s.
+proc converter::onsets {decisions start end} {
+    set result {}
+    set before {}
+    foreach {edge decision} $decisions {
+        if {$before eq "0" && $decision == 1 && $edge >= $start && $edge <= $end} {
+            lappend result $edge
+        }
+        set before $decision
+    }
+    return $result
+}
+
+# Find where successive onsets first agree for good
+#
+# Returns the index of the first onset from which every pair of
+# successive capacitor voltages differs by at most the limit in mV, or
+# -1 when the last pair does not.
+proc converter::settled_index {voltages limit_mv} {
+    set index [expr {[llength $voltages] - 1}]
+    while {$index > 0} {
+        set step [expr {abs([lindex $voltages $index] - [lindex $voltages $index-1]) * 1000.0}]
+        if {$step > $limit_mv} {
+            break
+        }
+        incr index -1
+    }
+    if {$index == [llength $voltages] - 1} {
+        return -1
+    }
+    return $index
+}
+
+# Sum each cycle's integral, least and greatest output
+#
+# Takes the times and values of the output and the cycle bounds in s.
+# Returns one triple of integral in V s, least and greatest value for
+# each cycle.
+proc converter::cycle_sums {times values bounds} {
+    set sums {}
+    foreach from [lrange $bounds 0 end-1] to [lrange $bounds 1 end] {
+        set span [slice [dict create time $times v $values] $from $to]
+        set column [dict get $span v]
+        lappend sums [list [integral [dict get $span time] $column] \
+            [tcl::mathfunc::min {*}$column] [tcl::mathfunc::max {*}$column]]
+    }
+    return $sums
+}
+
+# Find the shortest window that stands for the whole
+#
+# Takes the cycle bounds and sums. Returns the least number of whole
+# cycles for which every run of that many successive cycles has a mean
+# within the mean limit and a ripple within the share of the whole's,
+# and the longest such run in s.
+proc converter::window_need {bounds sums mean_mv ripple_share} {
+    set count [llength $sums]
+    set whole [window_of $bounds $sums 0 $count]
+    lassign $whole whole_mean whole_ripple
+    for {set cycles 1} {$cycles <= $count} {incr cycles} {
+        set longest 0.0
+        set agree 1
+        for {set first 0} {$first + $cycles <= $count} {incr first} {
+            lassign [window_of $bounds $sums $first $cycles] mean ripple length
+            if {abs($mean - $whole_mean) * 1000.0 > $mean_mv
+                    || abs($ripple - $whole_ripple) > $ripple_share * $whole_ripple} {
+                set agree 0
+                break
+            }
+            set longest [expr {max($longest, $length)}]
+        }
+        if {$agree} {
+            return [list $cycles $longest]
+        }
+    }
+    error "the whole window disagrees with itself"
+}
+
+# Give the mean, ripple and length of a run of cycles
+proc converter::window_of {bounds sums first cycles} {
+    set integral 0.0
+    set least Inf
+    set greatest -Inf
+    foreach triple [lrange $sums $first [expr {$first + $cycles - 1}]] {
+        lassign $triple part low high
+        set integral [expr {$integral + $part}]
+        set least [expr {min($least, $low)}]
+        set greatest [expr {max($greatest, $high)}]
+    }
+    set length [expr {[lindex $bounds [expr {$first + $cycles}]] - [lindex $bounds $first]}]
+    return [list [expr {$integral / $length}] [expr {$greatest - $least}] $length]
+}
+
+# Find the PMOS turn-ons and the inductor current at each
+#
+# A turn-on is a fall of pg through half the drive supply. Returns the
+# currents in A.
+proc converter::turn_on_currents {waves supply} {
+    set times [dict get $waves time]
+    set gate [dict get $waves v(xdut.pg)]
+    set current [dict get $waves i(l1)]
+    set half [expr {$supply / 2.0}]
+    set result {}
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+        g0 [lrange $gate 0 end-1] g1 [lrange $gate 1 end] {
+        if {$g0 > $half && $g1 <= $half} {
+            set at [expr {$t0 + ($t1 - $t0) * ($g0 - $half) / ($g0 - $g1)}]
+            lappend result [value_at $times $current $at]
+        }
+    }
+    return $result
+}
+
+# Find the PMOS pulses and the inductor current's rise in each
+#
+# A pulse runs from a fall of pg through half the drive supply to its
+# next rise. Returns pairs of on-time in s and current rise in A.
+proc converter::pulse_swings {waves supply} {
+    set times [dict get $waves time]
+    set gate [dict get $waves v(xdut.pg)]
+    set current [dict get $waves i(l1)]
+    set half [expr {$supply / 2.0}]
+    set result {}
+    set on ""
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+        g0 [lrange $gate 0 end-1] g1 [lrange $gate 1 end] {
+        if {($g0 - $half) * ($g1 - $half) >= 0 || $g0 == $g1} {
+            continue
+        }
+        set at [expr {$t0 + ($t1 - $t0) * ($g0 - $half) / ($g0 - $g1)}]
+        if {$g1 < $half} {
+            set on $at
+        } elseif {$on ne ""} {
+            lappend result [expr {$at - $on}] \
+                [expr {[value_at $times $current $at] - [value_at $times $current $on]}]
+            set on ""
+        }
+    }
+    return $result
+}
+
+# Compute the cycle statistics of a span
+#
+# Finds the discharge onsets, the onset from which their capacitor
+# voltages agree within the settling limit, and measures over the whole
+# cycles from there to the last onset. Fails with fewer than one whole
+# cycle.
+proc converter::cycle_statistics {waves decisions start end supply} {
+    variable settled_mv
+    variable window_mean_mv
+    variable window_ripple_share
+    set times [dict get $waves time]
+    set starts [onsets $decisions $start $end]
+    if {[llength $starts] < 2} {
+        fail [format "no whole limit cycle between %.3f and %.3f us, %d onsets" \
+            [expr {$start * 1e6}] [expr {$end * 1e6}] [llength $starts]]
+    }
+    set voltages [lmap time $starts {value_at $times [dict get $waves v(esr)] $time}]
+    set settled [settled_index $voltages $settled_mv]
+    set first [expr {$settled < 0 ? 0 : $settled}]
+    set bounds [lrange $starts $first end]
+    if {[llength $bounds] < 2} {
+        set bounds [lrange $starts end-1 end]
+    }
+    set lengths [lmap from [lrange $bounds 0 end-1] to [lrange $bounds 1 end] {
+        expr {($to - $from) * 1e6}
+    }]
+    set span [slice $waves [lindex $bounds 0] [lindex $bounds end]]
+    set figures [window_figures $span $supply]
+    set sums [cycle_sums [dict get $span time] [dict get $span v(out)] $bounds]
+    lassign [window_need $bounds $sums $window_mean_mv $window_ripple_share] need_cycles need_length
+    set currents [turn_on_currents $span $supply]
+    set swings [pulse_swings $span $supply]
+    set on_times [lmap {time rise} $swings {set time}]
+    set rises [lmap {time rise} $swings {set rise}]
+    if {[llength $rises] == 0} {
+        lassign {0.0 0.0 0.0} on_mean rise_mean rise_greatest
+    } else {
+        set on_mean [expr {[tcl::mathop::+ {*}$on_times] / [llength $on_times]}]
+        set rise_mean [expr {[tcl::mathop::+ {*}$rises] / [llength $rises]}]
+        set rise_greatest [tcl::mathfunc::max {*}$rises]
+    }
+    set negative 0
+    foreach current $currents {
+        if {$current < 0} {
+            incr negative
+        }
+    }
+    set steps [lmap a [lrange $voltages 0 end-1] b [lrange $voltages 1 end] {expr {abs($b - $a) * 1000.0}}]
+    return [dict merge $figures [dict create \
+        onsets [llength $starts] \
+        settled [expr {$settled >= 0}] \
+        settled_us [expr {[lindex $bounds 0] * 1e6}] \
+        cycles [llength $lengths] \
+        cycle_least_us [tcl::mathfunc::min {*}$lengths] \
+        cycle_mean_us [expr {([lindex $bounds end] - [lindex $bounds 0]) * 1e6 / [llength $lengths]}] \
+        cycle_greatest_us [tcl::mathfunc::max {*}$lengths] \
+        onset_v [lmap voltage $voltages {format %.5f $voltage}] \
+        onset_step_last_mv [lindex $steps end] \
+        onset_spread_mv [expr {([tcl::mathfunc::max {*}[lrange $voltages $first end]]
+            - [tcl::mathfunc::min {*}[lrange $voltages $first end]]) * 1000.0}] \
+        peak_ma [expr {[tcl::mathfunc::max {*}[dict get $span i(l1)]] * 1000.0}] \
+        least_ma [expr {[tcl::mathfunc::min {*}[dict get $span i(l1)]] * 1000.0}] \
+        turn_ons [llength $currents] \
+        negative_share [expr {[llength $currents] ? double($negative) / [llength $currents] : 0.0}] \
+        need_cycles $need_cycles \
+        need_us [expr {$need_length * 1e6}] \
+        pulses [llength $rises] \
+        pulse_on_mean_ns [expr {$on_mean * 1e9}] \
+        pulse_rise_mean_ma [expr {$rise_mean * 1000.0}] \
+        pulse_rise_greatest_ma [expr {$rise_greatest * 1000.0}]]]
+}
+
 # Run one run of a bench and compute its figures
 #
 # The first window is measured over whole limit cycles from the end of
 # the settling time. Each later window starts with a load step, and
-# gives the recovery into the band about the first window's mean.
-proc converter::run {folder run prediction models netlists vg step method} {
+# gives the recovery into the band about the first window's mean. Every
+# span between load steps also gets its cycle statistics.
+proc converter::run {folder run prediction models netlists settings} {
     variable band
     set name [dict get $run name]
+    set vg [dict get $settings vg]
     lassign [rail_columns [dict get $run rail]] frequency_column output_column
-    set waves_file [file join $folder $name.txt]
-    lassign [deck $models $netlists $run $prediction $vg $step $waves_file $method] \
-        text period edges stop
-    say [format "%s: %.4f MHz, %.1f us, loads %s mA" $name \
-        [dict get $prediction $frequency_column] [expr {$stop / 1000.0}] [dict get $run load]]
-    lassign [simulate $folder $name $text $step] seconds retried
-    set waves [read_waves $waves_file {v(out) v(esr) i(l1) v(lx) v(xdut.passed20)
-        i(vvg) i(vvdd) i(vvdrv) i(vsense_meter) i(vload_meter)}]
+    set plan [plan $run $prediction $vg [dict get $settings pulses]]
+    set period [dict get $plan period]
+    set edges [dict get $plan edges]
+    set stop [dict get $plan stop]
+    say [format "%s: %.4f MHz, %d pulses a period, %.1f us, loads %s mA, cap %s ns, reltol %s" \
+        $name [dict get $prediction $frequency_column] [dict get $settings pulses] \
+        [expr {$stop / 1000.0}] [dict get $run load] [dict get $settings step] \
+        [dict get $settings reltol]]
+    lassign [simulate $folder $name $run $prediction $plan $models $netlists $settings] \
+        waves seconds stops segments
     set decisions [decisions $waves $period $vg]
     set ends [window_ends $edges $stop [dict get $waves time]]
 
@@ -481,7 +1006,10 @@ proc converter::run {folder run prediction models netlists vg step method} {
     #
     # Before a load step, take the mean over the span instead, because
     # a span of 3 us rarely holds a whole limit cycle.
-    set from [expr {[dict get $run settle] * 1e-6}]
+    #
+    # Start no earlier than the first time point, which wrdata writes
+    # 20 ps after a segment's start.
+    set from [expr {max([dict get $run settle] * 1e-6, [lindex [dict get $waves time] 0])}]
     set to [expr {[lindex $ends 0] * 1e-9}]
     if {[llength $edges] > 1} {
         lassign [list $from $to 0] first last cycles
@@ -491,12 +1019,14 @@ proc converter::run {folder run prediction models netlists vg step method} {
     set window [window_figures [slice $waves $first $last] $vg]
     dict set window cycles $cycles
     dict set window start_us [expr {$first * 1e6}]
-    set result [dict create name $name seconds $seconds retries $retried stop_us [expr {$stop / 1000.0}] \
+    set result [dict create name $name seconds $seconds stops $stops segments $segments \
+        stop_us [expr {$stop / 1000.0}] \
         predicted_v [dict get $prediction $output_column] \
         inductor_predicted_ma [lindex [dict get $run load] 0] \
-        window $window steps {}]
-    say [format "%s: %d cycles from %.3f us, mean %.5f V, ripple %.3f mV, %.1f s" $name \
-        $cycles [expr {$first * 1e6}] [dict get $window mean_v] [dict get $window ripple_mv] $seconds]
+        window $window steps {} spans {}]
+    say [format "%s: %d cycles from %.3f us, mean %.5f V, ripple %.3f mV, %.1f core-s, %d stops" \
+        $name $cycles [expr {$first * 1e6}] [dict get $window mean_v] [dict get $window ripple_mv] \
+        $seconds [llength $stops]]
 
     # Measure the recovery after each load step
     set center [dict get $window mean_v]
@@ -509,6 +1039,14 @@ proc converter::run {folder run prediction models netlists vg step method} {
             recovery_us [recovery [dict get $span time] $values $from $center $band] \
             low_mv [expr {([tcl::mathfunc::min {*}$values] - $center) * 1000.0}] \
             high_mv [expr {([tcl::mathfunc::max {*}$values] - $center) * 1000.0}]]
+    }
+
+    # Give each span between load steps its cycle statistics
+    if {[dict get $settings statistics]} {
+        foreach edge $edges end $ends {
+            dict lappend result spans [cycle_statistics $waves $decisions \
+                [expr {$edge * 1e-9}] [expr {$end * 1e-9}] $vg]
+        }
     }
     return $result
 }
@@ -578,17 +1116,104 @@ proc converter::report {bench results} {
         print ${name}_window_start_us %.3f [dict get $window start_us]
         print ${name}_window_us %.3f [dict get $window window_us]
         print ${name}_cycles %d [dict get $window cycles]
-        print ${name}_retries %d [dict get $result retries]
+        print ${name}_stops %d [llength [dict get $result stops]]
+        print ${name}_segments %d [dict get $result segments]
+        report_spans $name [dict get $result spans]
     }
     print core_s_per_us %.3f [expr {$core_seconds / $simulated}]
+}
+
+# Print the cycle statistics of each span
+proc converter::report_spans {name spans} {
+    set number 0
+    foreach span $spans {
+        incr number
+        set prefix [expr {[llength $spans] > 1 ? "${name}_span$number" : "${name}_span"}]
+        foreach {key format} {
+            settled %d settled_us %.3f cycles %d cycle_least_us %.3f cycle_mean_us %.3f
+            cycle_greatest_us %.3f onset_step_last_mv %.3f onset_spread_mv %.3f
+            mean_v %.5f ripple_mv %.3f peak_ma %.2f least_ma %.2f turn_ons %d
+            negative_share %.3f lx_max_v %.4f lx_min_v %.4f efficiency_pct %.3f
+            controller_power_uw %.3f need_cycles %d need_us %.3f window_us %.3f
+            pulses %d pulse_on_mean_ns %.2f pulse_rise_mean_ma %.3f pulse_rise_greatest_ma %.3f
+        } {
+            print ${prefix}_$key $format [dict get $span $key]
+        }
+        puts "# ${prefix} onset capacitor voltages: [dict get $span onset_v]"
+    }
+}
+
+# Read the figures that a run printed
+#
+# Returns the figures by name. Skips comment lines, and fails on a
+# missing file or any other line that is not NAME = NUMBER.
+proc converter::read_figures {path} {
+    set figures [dict create]
+    set number 0
+    foreach line [split [string trim [bench::read_text converter $path]] \n] {
+        incr number
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![bench::is_number $value]} {
+            fail "$path line $number is not NAME = NUMBER: $line"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Judge a setting against the reference setting of the same run
+#
+# Takes both runs' figures and the prefix of their span. Mean output and
+# ripple must agree within 1 mV, and peak current and the least, mean
+# and greatest cycle lengths within 5%, over at least ten cycles in
+# both. Returns the problems, empty when the setting is accepted.
+proc converter::agree {reference candidate prefix} {
+    variable agree_cycles
+    set problems {}
+    foreach figures [list $reference $candidate] {
+        if {![dict exists $figures ${prefix}_cycles]} {
+            fail "a run has no figure ${prefix}_cycles"
+        }
+        if {[dict get $figures ${prefix}_cycles] < $agree_cycles} {
+            lappend problems [format "%s cycles, fewer than %d" \
+                [dict get $figures ${prefix}_cycles] $agree_cycles]
+        }
+    }
+    foreach {key limit kind} {
+        mean_v 0.001 absolute ripple_mv 1.0 absolute peak_ma 0.05 share
+        cycle_least_us 0.05 share cycle_mean_us 0.05 share cycle_greatest_us 0.05 share
+    } {
+        set name ${prefix}_$key
+        foreach figures [list $reference $candidate] {
+            if {![dict exists $figures $name]} {
+                fail "a run has no figure $name"
+            }
+        }
+        set expected [dict get $reference $name]
+        set actual [dict get $candidate $name]
+        set difference [expr {abs($actual - $expected)}]
+        if {$kind eq "share"} {
+            set difference [expr {$difference / abs($expected)}]
+        }
+        if {$difference > $limit} {
+            lappend problems [format "%s %s against %s" $key $actual $expected]
+        }
+    }
+    return $problems
 }
 
 # Parse the runner's own options
 proc converter::options {arguments} {
     variable benches
     variable step_ns
+    variable reltol
+    variable segment_us
     set usage "usage: tclsh bench/converter.tcl regulate|step|heavy|reach \[--step NS\]\
-        \[--settle US\] \[--window US\] \[--start-scale X\] \[--method gear|trap\]"
+        \[--settle US\] \[--window US\] \[--start-scale X\] \[--method gear|trap\]\
+        \[--reltol X\] \[--segment US\] \[--pulses 1|2|4\] \[--statistics\] \[--reuse\]\
+        \[--corner NAME --folder DIR\]"
     if {[llength $arguments] == 0} {
         fail "no bench named\n$usage"
     }
@@ -596,15 +1221,30 @@ proc converter::options {arguments} {
     if {![dict exists $benches $bench]} {
         fail "unknown bench $bench\n$usage"
     }
-    set options [dict create bench $bench step $step_ns settle "" window "" start_scale 1.0 method gear]
+    set options [dict create bench $bench step $step_ns settle "" window "" start_scale 1.0 \
+        method gear reltol $reltol segment $segment_us pulses "" statistics 0 reuse 0 \
+        corner "" folder ""]
     while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments word value]
+        set arguments [lassign $arguments word]
+        if {$word in {--statistics --reuse}} {
+            dict set options [string range $word 2 end] 1
+            continue
+        }
+        set arguments [lassign $arguments value]
         switch -- $word {
-            --step - --settle - --window - --start-scale {
+            --step - --start-scale - --reltol - --segment {
                 if {![bench::is_number $value] || $value <= 0} {
                     fail "$word needs a positive number, not '$value'\n$usage"
                 }
                 dict set options [string map {- _} [string range $word 2 end]] $value
+            }
+            --settle - --window {
+                foreach part $value {
+                    if {![bench::is_number $part] || $part < 0} {
+                        fail "$word needs numbers of us, not '$value'\n$usage"
+                    }
+                }
+                dict set options [string range $word 2 end] $value
             }
             --method {
                 if {$value ni {gear trap}} {
@@ -612,12 +1252,51 @@ proc converter::options {arguments} {
                 }
                 dict set options method $value
             }
+            --pulses {
+                if {$value ni {1 2 4}} {
+                    fail "--pulses takes 1, 2 or 4, not '$value'\n$usage"
+                }
+                dict set options pulses $value
+            }
+            --corner {
+                if {![dict exists $bench::corners $value]} {
+                    fail "--corner takes one of [join [dict keys $bench::corners] {, }]\n$usage"
+                }
+                dict set options corner $value
+            }
+            --folder {
+                dict set options folder $value
+            }
             default {
                 fail "unknown argument $word\n$usage"
             }
         }
     }
+    if {([dict get $options corner] eq "") != ([dict get $options folder] eq "")} {
+        fail "--corner and --folder go together\n$usage"
+    }
     return $options
+}
+
+# Set up a run outside signoff
+#
+# Writes the corner's models and includes the schematic netlists of
+# build/netlist, as signoff would for the controller's schematic.
+proc converter::standalone {options} {
+    variable root
+    set folder [file normalize [dict get $options folder]]
+    file mkdir $folder
+    lassign [dict get $bench::corners [dict get $options corner]] section temp
+    set netlists [lsort [glob -nocomplain -directory [file join $root build netlist] *.spice]]
+    if {[llength $netlists] == 0} {
+        fail "no schematic netlist in build/netlist, run `tclsh tool/mistyrail.tcl netlist`"
+    }
+    set header [file join $folder header.spice]
+    set netlist [file join $folder netlist.spice]
+    bench::write_text $header ".lib cornerMOSlv.lib $section\n.temp $temp\n"
+    bench::write_text $netlist [join [lmap path $netlists {format ".include \"%s\"" $path}] \n]\n
+    array set ::env [list SIGNOFF_DIR $folder SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist \
+        SIGNOFF_CORNER [dict get $options corner] SIGNOFF_VDD 1.2]
 }
 
 # Run one sign-off corner of a bench
@@ -626,14 +1305,20 @@ proc converter::main {arguments} {
     variable kit
     variable benches
     set options [options $arguments]
+    if {[dict get $options corner] ne ""} {
+        standalone $options
+    }
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             fail "$name is not set, so signoff did not start this run"
         }
     }
     set folder $::env(SIGNOFF_DIR)
-    set vg $::env(SIGNOFF_VDD)
     set prediction [prediction [file join $root build predict predict.csv] $::env(SIGNOFF_CORNER)]
+    set pulses [dict get $options pulses]
+    if {$pulses eq ""} {
+        set pulses [pulses [file join $root build sizing.tcl]]
+    }
 
     # Copy the kit's .spiceinit beside the decks
     set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
@@ -646,6 +1331,10 @@ proc converter::main {arguments} {
 
     # Run each run of the bench
     set bench [dict get $options bench]
+    set settings [dict create vg $::env(SIGNOFF_VDD) step [dict get $options step] \
+        method [dict get $options method] reltol [dict get $options reltol] \
+        segment [dict get $options segment] pulses $pulses \
+        statistics [dict get $options statistics] reuse [dict get $options reuse]]
     set results {}
     foreach run [dict get $benches $bench] {
         foreach key {settle window} {
@@ -655,8 +1344,7 @@ proc converter::main {arguments} {
         }
         dict set run start_scale [dict get $options start_scale]
         lappend results [run $folder $run $prediction \
-            ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" \
-            $vg [dict get $options step] [dict get $options method]]
+            ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" $settings]
     }
     report $bench $results
 }

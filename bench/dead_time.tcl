@@ -25,7 +25,7 @@ namespace eval dead_time {
         off_to_on_ns %.3f on_to_off_ns %.3f
         off_to_on_onset_ns %.3f on_to_off_onset_ns %.3f
     }
-    variable points {{} {}}
+    variable points {}
 }
 
 # Write the measurements of the deck
@@ -90,8 +90,15 @@ proc dead_time::judge {point values} {
     return [shortest $values $edges]
 }
 
+# Run hs at the 1 and 4 MHz clocks, past the fifth period
 lassign [dead_time::deck_fields] dead_time::measurements fields
-set dead_time::points [list {} $fields]
+set dead_time::points {}
+foreach mhz {1 4} {
+    set period [expr {1000.0 / $mhz}]
+    lappend dead_time::points ${mhz}mhz [dict merge $fields [dict create \
+        period [format %.4f $period] high [format %.4f [expr {0.75 * $period - 0.2}]] \
+        stop [format %.4f [expr {10.0 + 5.1 * $period}]]]]
+}
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {bench::block_main dead_time $argv} message]} {

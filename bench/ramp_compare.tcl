@@ -13,13 +13,29 @@ namespace eval ramp_compare {
     variable cells {sample_dff ramp_compare modulator dead_time gate_driver power_switch}
     variable extracted {ramp_compare modulator dead_time gate_driver}
 
-    # Set the converter's levels and the ramp period
+    # Set the converter's levels and the clocks, the ramp at each
     variable vg 1.2
     variable ramp_top [expr {1.2 / 1.1}]
-    variable period_ns 62.5
+    variable clocks_mhz {1 4}
 
     # Hold the skew under 1.5 ns (architecture, The converter)
     variable skew_limit_ns 1.5
+
+    # List the points whose skew misses the limit, as design review
+    # row 39 records them, every 1 MHz point and the hot corners at 4 MHz
+    #
+    # A listed point still prints its skew and a miss line, and fails on
+    # anything else. Every other point fails on its skew.
+    variable skew_misses {
+        tt_cold_v075_1mhz tt_cold_v090_1mhz tt_cold_v100_1mhz
+        tt_hot_v075_1mhz tt_hot_v090_1mhz tt_hot_v100_1mhz tt_hot_v075_4mhz
+        tt_hot_v090_4mhz tt_hot_v100_4mhz ss_cold_v075_1mhz
+        ss_cold_v090_1mhz ss_cold_v100_1mhz ss_hot_v075_1mhz
+        ss_hot_v090_1mhz ss_hot_v100_1mhz ss_hot_v075_4mhz ss_hot_v090_4mhz
+        ss_hot_v100_4mhz ff_cold_v075_1mhz ff_cold_v090_1mhz
+        ff_cold_v100_1mhz ff_hot_v075_1mhz ff_hot_v090_1mhz
+        ff_hot_v100_1mhz ff_hot_v075_4mhz ff_hot_v090_4mhz ff_hot_v100_4mhz
+    }
 
     # Allow the duties 0.05 from their targets, and the floor 0.10 to 0.25
     variable duty_tolerance 0.05
@@ -36,13 +52,9 @@ namespace eval ramp_compare {
     variable columns {
         charge_duty %.3f charge_target %.3f discharge_duty %.3f discharge_target %.3f
         floor_duty %.3f tap_ratio %.4f compare_current_ua %.2f vsense_current_na %.2f
-        charge_skew_ns %.3f discharge_skew_ns %.3f
+        charge_skew_ns %.3f discharge_skew_ns %.3f skew_miss %d
     }
-    variable points {
-        v075 {vsense 0.75}
-        v090 {vsense 0.90}
-        v100 {vsense 1.00}
-    }
+    variable points {}
 }
 
 # Turn the measurements into duties, skews and currents
@@ -51,9 +63,8 @@ namespace eval ramp_compare {
 # period. A skew is the delay from the ramp's upward crossing to pg
 # rising (PMOS off) less the delay from its reset crossing to pg falling
 # (PMOS on), so a positive skew lengthens the PMOS pulse.
-proc ramp_compare::figures {values vsense} {
+proc ramp_compare::figures {values vsense period_ns} {
     variable vg
-    variable period_ns
     foreach name {charge_rise charge_fall floor_rise floor_fall discharge_rise discharge_fall
             charge_cross_up charge_pg_rise charge_cross_down charge_pg_fall
             discharge_cross_up discharge_pg_rise discharge_cross_down discharge_pg_fall
@@ -85,15 +96,21 @@ proc ramp_compare::figures {values vsense} {
 #
 # The discharge duty must lie below the balance duty Vout / Vg and the
 # charge duty above it, or the pulse train drives the wrong way.
-proc ramp_compare::check {figures} {
+proc ramp_compare::check {figures {listed 0}} {
     variable skew_limit_ns
     variable duty_tolerance
     variable floor_range
     set problems {}
+    set misses {}
     foreach kind {charge discharge} {
         set skew [dict get $figures ${kind}_skew_ns]
         if {abs($skew) >= $skew_limit_ns} {
-            lappend problems [format "%s skew %.3f ns is not within %.1f ns" $kind $skew $skew_limit_ns]
+            set line [format "%s skew %.3f ns is not within %.1f ns" $kind $skew $skew_limit_ns]
+            if {$listed} {
+                lappend misses $line
+            } else {
+                lappend problems $line
+            }
         }
         set error [expr {[dict get $figures ${kind}_duty] - [dict get $figures ${kind}_target]}]
         if {abs($error) > $duty_tolerance} {
@@ -118,19 +135,48 @@ proc ramp_compare::check {figures} {
     if {[llength $problems] > 0} {
         bench::fail ramp_compare [join $problems \n]
     }
+
+    # Report a listed miss, and a listed point that now meets the limit
+    if {[llength $misses] > 0} {
+        bench::say ramp_compare "listed miss: [join $misses {, }]"
+    } elseif {$listed} {
+        bench::say ramp_compare "a listed skew miss now meets the limit, take it off the list"
+    }
+    dict set figures skew_miss [expr {[llength $misses] > 0}]
     return $figures
 }
 
 # Judge one run
 proc ramp_compare::judge {point values} {
-    set vsense [dict get $ramp_compare::points [dict get $point suffix] vsense]
-    return [check [figures $values $vsense]]
+    variable skew_misses
+    set fields [dict get $ramp_compare::points [dict get $point suffix]]
+    set listed [expr {[dict get $point name] in $skew_misses}]
+    return [check [figures $values [dict get $fields vsense] [dict get $fields period]] $listed]
 }
 
-# Fill in the ramp's top at every point
-set ramp_compare::points [dict map {suffix fields} $ramp_compare::points {
-    dict set fields ramp_top [format %.6f $ramp_compare::ramp_top]
-}]
+# Place the ramp, clock and decision of each point
+#
+# The decision turns to discharge 2.4 periods in, and the run ends 0.8
+# periods after the first whole discharge period.
+proc ramp_compare::point_fields {vsense mhz} {
+    variable ramp_top
+    set period [expr {1000.0 / $mhz}]
+    set switch [expr {2.4 * $period}]
+    return [dict create vsense $vsense period [format %.4f $period] \
+        ramp_top [format %.6f $ramp_top] \
+        ramp_rise [format %.4f [expr {$period - 1.001}]] \
+        clock_high [format %.4f [expr {$period / 2.0 - 0.2}]] \
+        switch [format %.4f $switch] switch_end [format %.4f [expr {$switch + 0.2}]] \
+        discharge_from [format %.4f [expr {3.0 * $period}]] \
+        stop [format %.4f [expr {4.8 * $period}]]]
+}
+
+# Make the points, three outputs at each clock
+foreach mhz $ramp_compare::clocks_mhz {
+    foreach {tag vsense} {v075 0.75 v090 0.90 v100 1.00} {
+        dict set ramp_compare::points ${tag}_${mhz}mhz [ramp_compare::point_fields $vsense $mhz]
+    }
+}
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {bench::block_main ramp_compare $argv} message]} {

@@ -3,8 +3,9 @@
 #
 # Runs the converter deck of bench/converter.tcl on the schematic from
 # 0 V, with no .ic and the inductor at 0 A, in one of the three modes,
-# at one corner. These runs take hours of core time each, so they run
-# outside CI and their table goes into doc/closed_loop.rst.
+# at one corner, in segments as the closed-loop benches run. These runs
+# take hours of core time each, so they run outside CI and their table
+# goes into doc/closed_loop.rst.
 #
 #   tclsh bench/startup.tcl --corner tt_cold --mode adaptive --stop 40
 
@@ -110,19 +111,21 @@ proc startup::main {arguments} {
     set ::env(PDK) ihp-sg13g2
     set prediction [converter::prediction [file join $root build predict predict.csv] $corner]
 
-    # Run from 0 V
+    # Run from 0 V in segments
     lassign [dict get $modes $mode] pt_enable adaptive
     set run [dict create name startup rail 0.9 load 10 settle 0 \
         window [dict get $options stop] start_scale 0 from_zero 1 \
         pt_enable $pt_enable adaptive $adaptive]
-    set waves_file [file join $folder startup.txt]
-    lassign [converter::deck ".lib cornerMOSlv.lib $section\n.temp $temp" \
-        [join [lmap path $netlists {format ".include \"%s\"" $path}] \n] \
-        $run $prediction 1.2 $converter::step_ns $waves_file] text period edges stop
+    set pulses [converter::pulses [file join $root build sizing.tcl]]
+    set plan [converter::plan $run $prediction 1.2 $pulses]
+    set stop [dict get $plan stop]
+    set settings [dict create vg 1.2 step $converter::step_ns method gear \
+        reltol $converter::reltol pulses $pulses]
     bench::say startup "$mode at $corner, [dict get $prediction f_090_mhz] MHz, [expr {$stop / 1000.0}] us, in $folder"
-    lassign [converter::simulate $folder startup $text $converter::step_ns] seconds retries
-    set waves [converter::read_waves $waves_file {v(out) v(esr) i(l1) v(lx) v(xdut.passed20)
-        i(vvg) i(vvdd) i(vvdrv) i(vsense_meter) i(vload_meter)}]
+    lassign [converter::simulate $folder startup $run $prediction $plan \
+        ".lib cornerMOSlv.lib $section\n.temp $temp" \
+        [join [lmap path $netlists {format ".include \"%s\"" $path}] \n] $settings] \
+        waves seconds stops segments
     set figures [startup::figures $waves [dict get $prediction vout_090_v] $converter::band]
 
     # Print one row
@@ -131,7 +134,7 @@ proc startup::main {arguments} {
         [expr {$settle eq "" ? "none" : [format %.2f $settle]}] \
         [dict get $figures peak_ma] [dict get $figures least_ma] \
         [dict get $figures lx_max_v] [dict get $figures lx_min_v] \
-        [dict get $figures final_v] [expr {$seconds / ($stop / 1000.0)}] $retries]
+        [dict get $figures final_v] [expr {$seconds / ($stop / 1000.0)}] [llength $stops]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -260,18 +260,18 @@ with nothing simulated.
        20 MHz, and the always-on mode can no longer discharge. A bench
        with a slow ramp passes every row.
      - high
-     - The ramp runs at four times the reference frequency, 4 to 16 MHz,
-       so every reference period holds four pulses. The skew of the path
-       from ramp crossing to PMOS gate, rising against falling, is held
-       under 1.5 ns at every corner, and the closed-loop benches run the
-       ramp at four times their own clock.
-     - In part. The ramp comparator bench runs the ramp at 16 MHz
-       through the comparators, modulator, dead time and drivers to pg at
-       six corners and 0.75, 0.9 and 1.0 V, and fails on a skew of
-       1.5 ns or more. The skews lie between -0.4 and 0.7 ns (Controller
-       blocks). The closed-loop benches run the ramp at four times their
-       own clock (Closed-loop benches). Listed under
-       controller:spec:ripple.
+     - The ramp first ran at four times the clock. It now runs at the
+       clock and resets at every falling clock edge (architecture, The
+       converter), so the margin is 19 ns or more at 4 MHz. The skew of
+       the path from ramp crossing to PMOS gate, rising against
+       falling, is held under 1.5 ns at every corner.
+     - In part. The ramp comparator bench runs the ramp at the 1 and
+       4 MHz clocks through the comparators, modulator, dead time and
+       drivers to pg at six corners and 0.75, 0.9 and 1.0 V. Every
+       discharge duty lies below the balance duty, but the skew misses
+       1.5 ns at 27 of the 36 points (row 39, Controller blocks). The
+       closed-loop benches run the ramp at their own clock (Closed-loop
+       benches). Listed under controller:spec:ripple.
    * - 14
      - From 0 V in normal mode the window reports transient mode and the
        PMOS stays on period after period. With sqrt(L/C) of 0.69 ohm and
@@ -532,12 +532,17 @@ the layouts. Its figures below are from those decks.
        and up to about 1.5 T if the flops wake in adverse states. The
        modulator bench reads static states and would not see it.
      - medium
-     - Not fixed yet. Enter the soft path at once, with soft OR NOT
-       passed12 in the hs selection, which is glitch-free because
-       passed12 is a flop output, and keep the flop for the hold until
-       tap 18.
-     - Not built yet. The start-up runs of bench/startup.tcl, not made
-       yet. Listed under plan:soft_path and plan:startup.
+     - Fixed. The modulator runs the soft path while soft OR NOT
+       passed12 (a NAND2 and an inverter, soft_active and soft_idle),
+       which is glitch-free because passed12 is a flop output, and keeps
+       the flop for the hold until tap 18. The layout passes DRC, LVS
+       and extraction with 98 devices.
+     - The modulator bench's sixteen readings in the bang-bang mode
+       after a sample that misses tap 12 and before the flop's edge, at
+       six corners from both power-up states (Controller blocks), and
+       modulator-soft-entry in tests/blocks.test. Every closed-loop run
+       starts on that path (Closed-loop benches). Start-up from 0 V is
+       still not run, listed under plan:startup.
    * - 25
      - The tool's loss estimate at the heavy bench's own ramp gives
        80.9% at ss_hot with a quarter-width PMOS, so spec:efficiency is
@@ -649,7 +654,8 @@ architecture.
        at ss_hot failed on a stop time that the deck had rounded below
        the last time point.
      - medium
-     - Each retry now starts from the cap that the one before it left,
-       and the last window ends at the last time point.
-     - retries-chain and window-ends-clamped in tests/converter.test.
-
+     - Replaced. A stop now ends its segment at the last good time
+       point, and the next segment starts there with a shorter cap
+       (row 38). The last window ends at the last time point.
+     - window-ends-clamped, state-read and deck-from-state in
+       tests/converter.test.

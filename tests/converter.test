@@ -59,24 +59,142 @@ test timeline-mismatch {a window list that does not match the loads fails} -body
 } -returnCodes error -match glob -result "*needs one window for each load"
 
 test load-steps {the load steps in 10 ns at each later window edge} -body {
-    converter::load_pwl {2 20 2} {2002.0 5502.0 14002.0}
-} -result {0 2m 5502.000n 2m 5512.000n 20m 14002.000n 20m 14012.000n 2m}
+    converter::load_points {2 20 2} {2002.0 5502.0 14002.0}
+} -result {0 2 5502.0 2 5512.0 20 14002.0 20 14012.0 2}
 
-test deck-fields {the deck sets every field, with the ramp at four times the clock} -body {
+# Sources cut into segments
+
+test clock-corners {the clock starts high and falls at the first edge and each period after} -body {
+    lrange [converter::clock_points 1.2 500.0 600.0] 0 13
+} -result {0 1.2 2.0 1.2 2.2 0 252.0 0 252.2 1.2 502.0 1.2 502.2 0}
+
+test ramp-corners {the ramp rises from each falling edge to its top 1 ns before the next} -body {
+    lrange [converter::ramp_points 1.0 500.0 1 600.0] 0 9
+} -result {0 0 2.0 0 500.999 1.0 501.0 1.0 502.0 0}
+
+test ramp-corners-pulses {four pulses a period reset the ramp four times} -body {
+    set points [converter::ramp_points 1.0 500.0 4 600.0]
+    lmap {time value} $points {expr {$value == 0 && $time > 1 ? $time : [continue]}}
+} -result {2.0 127.0 252.0 377.0 502.0 627.0}
+
+test point-value-between {a value between corners is interpolated, past the end held} -body {
+    list [converter::point_value {0 0 10 1 20 1} 5] [converter::point_value {0 0 10 1} 30] \
+        [converter::point_value {0 0 10 1} 0]
+} -result {0.5 1 0}
+
+test clip-segment {a cut starts at zero with its ends interpolated} -body {
+    converter::clip {0 0 10 1 20 1 30 0} 5 25 m
+} -result {0.000000n 0.5m 5.000000n 1m 15.000000n 1m 20.000000n 0.5m}
+
+test clip-joins {two cuts meet at the same value, so segments join} -body {
+    set points [converter::clock_points 1.2 593.54 2000.0]
+    set first [converter::clip $points 0 1000.0]
+    set second [converter::clip $points 1000.0 2000.0]
+    list [lindex $first end] [lindex $second 1]
+} -result {1.2 1.2}
+
+test plan-edges {a plan places the windows on falling edges and runs past the stop} -body {
     set prediction [converter::prediction [file join $cases converter_predict.csv] tt_hot]
-    lassign [converter::deck {* models} {* cells} \
-        {name regulate rail 0.9 load 10 settle 2 window 8} $prediction 1.2 5 waves.txt] \
-        text period
-    list [format %.2f $period] [regexp {PULSE\(0 1.09091 2n 147.3846n 1n 1p 148.3856n\)} $text] \
-        [regexp {l1 lx inductor_dcr 4.7u ic=10m} $text] [regexp {tran 5n 10376.2n uic} $text]
-} -result {593.54 1 1 1}
+    set plan [converter::plan {name regulate rail 0.9 load 10 settle 2 window 8} $prediction 1.2 1]
+    list [format %.2f [dict get $plan period]] [format %.1f [dict get $plan stop]] \
+        [expr {[lindex [dict get $plan clock] end-1] > [dict get $plan stop]}]
+} -result {593.54 10376.2 1}
+
+test deck-fields {the deck sets every field from the prediction, the ramp at the clock} -body {
+    set prediction [converter::prediction [file join $cases converter_predict.csv] tt_hot]
+    set run {name regulate rail 0.9 load 10 settle 2 window 8}
+    set plan [converter::plan $run $prediction 1.2 1]
+    set settings {vg 1.2 method gear reltol 1e-4 step 5 waves waves.txt}
+    set text [converter::deck {* models} {* cells} $run $prediction $plan 0 5000.0 {} {} $settings]
+    list [regexp {vramp ramp 0 PWL\(0.000000n 0 2.000000n 0 594.54\d+n 1.09091 } $text] \
+        [regexp {l1 lx inductor_dcr 4.7u ic=0.01\n} $text] [regexp {tran 5n 5000.000000n uic} $text] \
+        [regexp {\.ic v\(out\)=0.9\d* v\(esr\)=0.9} $text] [regexp {reltol=1e-4} $text]
+} -result {1 1 1 1 1}
 
 test deck-start-scale {a start scale multiplies the inductor's starting current} -body {
     set prediction [converter::prediction [file join $cases converter_predict.csv] tt_hot]
-    set text [lindex [converter::deck {* models} {* cells} \
-        {name regulate rail 0.9 load 10 settle 2 window 8 start_scale 2} $prediction 1.2 5 waves.txt] 0]
-    regexp {ic=20m} $text
+    set run {name regulate rail 0.9 load 10 settle 2 window 8 start_scale 2}
+    set plan [converter::plan $run $prediction 1.2 1]
+    set text [converter::deck {* models} {* cells} $run $prediction $plan 0 5000.0 {} {} \
+        {vg 1.2 method gear reltol 1e-4 step 5 waves w.txt}]
+    regexp {ic=0.02\n} $text
 } -result 1
+
+test deck-from-state {a later segment starts from the state, every node and the inductor} -body {
+    set prediction [converter::prediction [file join $cases converter_predict.csv] tt_hot]
+    set run {name regulate rail 0.9 load 10 settle 2 window 8}
+    set plan [converter::plan $run $prediction 1.2 1]
+    set state {time 5000.0 inductor -0.0123 nodes {out 0.8912 xdut.xsensor.a 1.2}}
+    set text [converter::deck {* models} {* cells} $run $prediction $plan 5000.0 10376.2 $state \
+        [converter::state_printing {out xdut.xsensor.a}] {vg 1.2 method gear reltol 1e-4 step 5 waves w.txt}]
+    list [regexp {ic=-0.0123\n} $text] [regexp {\.ic v\(out\)=0.8912\n\.ic v\(xdut.xsensor.a\)=1.2\n} $text] \
+        [regexp {print v\(xdut.xsensor.a\)\[last\]} $text] [regexp {tran 5n 5376.200000n uic} $text]
+} -result {1 1 1 1}
+
+# Segment state
+
+test node-names {display's voltage vectors are kept, internal and branch ones left out} -body {
+    converter::node_names "    out : voltage, real, 3 long\n    lx : voltage, real, 3 long\n    l1#branch : current, real, 3 long\n    xdut.m1#dbody : voltage, real, 3 long\n    xdut.a : voltage, real, 3 long"
+} -result {out lx xdut.a}
+
+test node-names-empty {a listing without out fails} -body {
+    converter::node_names "no listing here"
+} -returnCodes error -match glob -result "*holds no out or lx*"
+
+test state-read {the state gives the time in ns, the current and each node} -body {
+    converter::read_state "x\nconverter_state_begin\ntime\[last\] = 5.0e-06\ni(l1)\[last\] = -1.5e-02\nv(out)\[last\] = 8.9e-01\nv(xdut.a)\[last\] = 1.2e+00\nconverter_state_end\n" {out xdut.a}
+} -result {time 5000.0 inductor -1.5e-02 nodes {out 8.9e-01 xdut.a 1.2e+00}}
+
+test state-missing-node {a node that the state lacks fails} -body {
+    converter::read_state "converter_state_begin\ntime\[last\] = 5.0e-06\ni(l1)\[last\] = 0.01\nv(out)\[last\] = 0.9\nconverter_state_end" {out lx}
+} -returnCodes error -match glob -result "*state has no v(lx)"
+
+test state-garbled {a garbled value fails} -body {
+    converter::read_state "converter_state_begin\ntime\[last\] = 5.0e-06\ni(l1)\[last\] = 0.0x1\nv(out)\[last\] = 0.9\nconverter_state_end" {out}
+} -returnCodes error -match glob -result "*state of i(l1) is not a number: 0.0x1"
+
+test state-none {a log without a state block fails} -body {
+    converter::read_state "tran simulation(s) aborted" {out}
+} -returnCodes error -match glob -result "*printed no state"
+
+test stitch-shift {a segment's time is shifted and its first point dropped} -body {
+    set waves [converter::stitch {} {time {0 1e-6} v(out) {0.9 0.91}} 0]
+    set waves [converter::stitch $waves {time {0 1e-6} v(out) {0.91 0.92}} 1e-6]
+    list [lmap time [dict get $waves time] {format %.1f [expr {$time * 1e6}]}] [dict get $waves v(out)]
+} -result {{0.0 1.0 2.0} {0.9 0.91 0.92}}
+
+test stitch-later-start {a segment whose first point lies after the boundary keeps it} -body {
+    set waves [converter::stitch {} {time {0 1e-6} v(out) {0.9 0.91}} 0]
+    set waves [converter::stitch $waves {time {2e-11 1e-6} v(out) {0.911 0.92}} 1e-6]
+    llength [dict get $waves time]
+} -result 4
+
+test reuse-garbled {a garbled segment list fails} -body {
+    set folder [file join [temporaryDirectory] reuse_garbled]
+    file mkdir $folder
+    set channel [open [file join $folder list.txt] w]
+    puts $channel "0.0 regulate_1.txt 5.2x 0"
+    close $channel
+    converter::reuse $folder [file join $folder list.txt] 1000.0
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result "*holds a garbled line*"
+
+test pulses-read {the sizing file's pulse count is read} -body {
+    converter::pulses [makeFile "set dl_l 3.01\nset pulses_per_period 2" pulses_sizing.tcl]
+} -cleanup {
+    removeFile pulses_sizing.tcl
+} -result 2
+
+test pulses-missing {a sizing file without a pulse count fails} -body {
+    converter::pulses [file join $cases sizing_without_ff.tcl]
+} -returnCodes error -match glob -result "*does not set pulses_per_period"
+
+test pulses-three {three pulses a period fail} -body {
+    converter::pulses [makeFile "set pulses_per_period 3" pulses_three.tcl]
+} -cleanup {
+    removeFile pulses_three.tcl
+} -returnCodes error -match glob -result "*not 1, 2 or 4"
 
 # Waveforms
 
@@ -96,6 +214,11 @@ test slice-ends {a window's ends are interpolated} -body {
     set part [converter::slice {time {0 1 2} v(out) {0 10 20}} 0.5 1.5]
     list [dict get $part time] [dict get $part v(out)]
 } -result {{0.5 1 1.5} {5.0 10 15.0}}
+
+test value-at-rounded-end {a time past the end by less than 1 fs reads the last value} -body {
+    list [converter::value_at {0 6.074007812e-05} {0.9 0.8} [expr {60740.07812 * 1e-9}]] \
+        [catch {converter::value_at {0 6.074007812e-05} {0.9 0.8} 6.0741e-05}]
+} -result {0.8 1}
 
 test window-ends-clamped {the last window ends at the last time point when the stop lies past it} -body {
     list [converter::window_ends {2002.0 5502.0} 15005.35 {0 15005.3e-9}] \
@@ -129,6 +252,133 @@ test cycles-two {two whole cycles are counted} -body {
 test cycles-none {a run with fewer than two cycle starts fails} -body {
     converter::cycle_window {0 0 1 0 2 0 3 1 4 1 5 1} 0 10
 } -returnCodes error -match glob -result "*no whole limit cycle between*1 cycle starts"
+
+# Cycle statistics
+
+test onsets-charge-to-discharge {an onset is a discharge decision after a charge one} -body {
+    converter::onsets {0 0 1 1 2 1 3 0 4 1 5 1} 0 10
+} -result {1 4}
+
+test settled-from {the run is settled from the first onset after which every step is within 2 mV} -body {
+    converter::settled_index {0.90 0.905 0.9001 0.9005 0.9003} 2.0
+} -result 2
+
+test settled-orders {a late large step unsettles, an early one does not} -body {
+    list [converter::settled_index {0.900 0.9021 0.9021 0.9021} 2.0] \
+        [converter::settled_index {0.9021 0.9021 0.9021 0.900} 2.0]
+} -result {1 -1}
+
+test settled-just-past {a last step of 2.01 mV is not settled, one of 1.99 mV is} -body {
+    list [converter::settled_index {0.9 0.9 0.90201} 2.0] [converter::settled_index {0.9 0.9 0.90199} 2.0]
+} -result {-1 0}
+
+test window-need-even {equal cycles need one cycle} -body {
+    set sums [lrepeat 4 {0.9e-6 0.899 0.901}]
+    lassign [converter::window_need {0 1e-6 2e-6 3e-6 4e-6} $sums 1.0 0.1] cycles length
+    list $cycles [format %.3f [expr {$length * 1e6}]]
+} -result {1 1.000}
+
+test window-need-uneven {a cycle whose mean lies 1.5 mV off needs longer windows} -body {
+    set sums [list {0.9e-6 0.899 0.901} {0.9015e-6 0.899 0.901} {0.9e-6 0.899 0.901} {0.9e-6 0.899 0.901}]
+    lindex [converter::window_need {0 1e-6 2e-6 3e-6 4e-6} $sums 1.0 0.1] 0
+} -result 2
+
+test turn-on-currents {a fall of pg through half the supply samples the inductor current} -body {
+    set waves [dict create time {0 1 2 3 4 5} v(xdut.pg) {1.2 0 1.2 1.2 0 0} i(l1) {0.01 -0.02 0 0.03 0.01 0}]
+    lmap current [converter::turn_on_currents $waves 1.2] {format %.3f $current}
+} -result {-0.005 0.020}
+
+test pulse-swings {a pulse runs from pg's fall to its rise, with the current's rise over it} -body {
+    set waves [dict create time {0 1 2 3 4 5} v(xdut.pg) {1.2 0 0 1.2 1.2 0} i(l1) {0.01 0.02 0.03 0.04 0.03 0.02}]
+    lmap value [converter::pulse_swings $waves 1.2] {format %.3f $value}
+} -result {2.000 0.020}
+
+# Build three limit cycles of 1 us with a 2 mV sawtooth on the output
+proc cycle_waves {} {
+    set times {}
+    foreach step [lsearch -all [lrepeat 41 x] x] {
+        lappend times [expr {$step * 0.1e-6}]
+    }
+    set out [lmap time $times {expr {0.9 + 0.002 * fmod($time * 1e6 + 1e-9, 1.0)}}]
+    set gate [lmap time $times {expr {fmod($time * 1e6 + 1e-9, 1.0) < 0.25 ? 0.0 : 1.2}}]
+    set current [lmap time $times {expr {$time > 1.85e-6 && $time < 2.05e-6 ? -0.01 : 0.02}}]
+    set waves [constant_waves [lrepeat 41 0.9]]
+    dict set waves time $times
+    dict set waves v(out) $out
+    dict set waves v(esr) $out
+    dict set waves v(xdut.pg) $gate
+    dict set waves i(l1) $current
+    set decisions {}
+    foreach edge {0.0 0.5e-6 1.0e-6 1.5e-6 2.0e-6 2.5e-6 3.0e-6 3.5e-6} decision {0 1 0 1 0 1 0 1} {
+        lappend decisions $edge $decision
+    }
+    return [list $waves $decisions]
+}
+
+# The mean of the sampled sawtooth by trapezoids is 0.9 V plus
+# (0.0002 x 36 + 2 x 0.0009) / 10 V, which is 0.9009 V
+test cycle-statistics-hand {three cycles give their lengths, mean, ripple and turn-ons as by hand} -body {
+    lassign [cycle_waves] waves decisions
+    set figures [converter::cycle_statistics $waves $decisions 0 4e-6 1.2]
+    list [dict get $figures cycles] [format %.3f [dict get $figures cycle_mean_us]] \
+        [format %.4f [dict get $figures mean_v]] [format %.2f [dict get $figures ripple_mv]] \
+        [dict get $figures turn_ons] [format %.3f [dict get $figures negative_share]] \
+        [dict get $figures settled] [format %.2f [dict get $figures peak_ma]]
+} -result {3 1.000 0.9009 1.80 3 0.333 1 20.00}
+
+test cycle-statistics-none {a span with one onset fails} -body {
+    lassign [cycle_waves] waves decisions
+    converter::cycle_statistics $waves $decisions 0 1e-6 1.2
+} -returnCodes error -match glob -result "*no whole limit cycle*1 onsets"
+
+# Tolerance agreement
+
+# Give the figures of a reference run, with changes
+proc reference_figures {args} {
+    return [dict merge [dict create regulate_mean_v 0.8700 regulate_ripple_mv 7.3 \
+        regulate_peak_ma 30.0 regulate_cycle_least_us 2.4 regulate_cycle_mean_us 3.0 \
+        regulate_cycle_greatest_us 3.6 regulate_cycles 12] $args]
+}
+
+test agree-same {a run agrees with itself} -body {
+    converter::agree [reference_figures] [reference_figures] regulate
+} -result {}
+
+test agree-mean-just-past {a mean 1.01 mV off fails, 0.99 mV passes} -body {
+    list [llength [converter::agree [reference_figures] [reference_figures regulate_mean_v 0.87101] regulate]] \
+        [llength [converter::agree [reference_figures] [reference_figures regulate_mean_v 0.86901] regulate]]
+} -result {1 0}
+
+test agree-ripple-orders {a ripple 1.1 mV off fails whichever run is higher} -body {
+    list [llength [converter::agree [reference_figures] [reference_figures regulate_ripple_mv 8.4] regulate]] \
+        [llength [converter::agree [reference_figures regulate_ripple_mv 8.4] [reference_figures] regulate]]
+} -result {1 1}
+
+test agree-cycle-just-past {a cycle length 5.1% off fails, 4.9% passes} -body {
+    list [converter::agree [reference_figures] [reference_figures regulate_cycle_greatest_us 3.7836] regulate] \
+        [converter::agree [reference_figures] [reference_figures regulate_cycle_greatest_us 3.7764] regulate]
+} -result {{{cycle_greatest_us 3.7836 against 3.6}} {}}
+
+test agree-few-cycles {nine cycles are too few to judge, ten are enough} -body {
+    list [converter::agree [reference_figures] [reference_figures regulate_cycles 9] regulate] \
+        [converter::agree [reference_figures regulate_cycles 10] [reference_figures] regulate]
+} -result {{{9 cycles, fewer than 10}} {}}
+
+test agree-missing {a run without a figure fails} -body {
+    converter::agree [reference_figures] [dict remove [reference_figures] regulate_peak_ma] regulate
+} -returnCodes error -match glob -result "*has no figure regulate_peak_ma"
+
+test figures-garbled {a garbled figure line fails with its number} -body {
+    converter::read_figures [makeFile "ripple_mv = 7.3\n# a comment\nmean = 0.8x" figures_garbled.txt]
+} -cleanup {
+    removeFile figures_garbled.txt
+} -returnCodes error -match glob -result "*line 3 is not NAME = NUMBER: mean = 0.8x"
+
+test figures-read {figures and comments are read} -body {
+    converter::read_figures [makeFile "ripple_mv = 7.3\n# onsets 0.9 0.9\ncycles = 4" figures_good.txt]
+} -cleanup {
+    removeFile figures_good.txt
+} -result {ripple_mv 7.3 cycles 4}
 
 # Window figures
 
@@ -172,16 +422,6 @@ test recovery-last-exit {the last exit decides, whichever side comes first} -bod
 test recovery-never {an output still outside at the end fails} -body {
     converter::recovery {0 1e-6 2e-6} {0.9 0.88 0.87} 0 0.9 0.02
 } -returnCodes error -match glob -result "*still outside the 2% band*"
-
-# Retries
-
-test retries-chain {each retry applies to the deck that the one before it left} -body {
-    set text "tran 5n 10000n uic"
-    foreach change [converter::retry_changes 5] {
-        set text [bench::retry_deck $text $change]
-    }
-    set text
-} -result {tran 3.5n 10000n uic}
 
 # Options
 

@@ -513,9 +513,19 @@ proc mistyrail::switch_target {sizes limits} {
 # switch and driver sizes set.
 proc mistyrail::size_switches {sizes limits scratch} {
     variable finger_um
+    variable ramp_mhz
+    variable options
     set corners [dict keys [dict get $limits corners]]
     set length [size_of $sizes sw_l]
     lassign [switch_target $sizes $limits] target minimum margin controller_mw
+
+    # Run the ramp at the highest clock, the sizing file's pulses a period
+    set pulses [size_of $sizes pulses_per_period]
+    if {$pulses ni {1 2 4}} {
+        fail "sizing file $options(sizing) sets pulses_per_period to $pulses, not 1, 2 or 4"
+    }
+    set ramp_mhz [expr {[spec_bound $limits reach_high max] * $pulses}]
+    say [format "size: switch losses with the ramp at %g MHz, %d pulses a period" $ramp_mhz $pulses]
 
     # Simulate one finger of each switch
     say "size: simulating one $finger_um um finger of each switch at L $length um,\

@@ -28,6 +28,10 @@ namespace eval mistyrail {
     variable inductor_ohm 0.1
 
     # Take the ramp at its highest, where the gate and diode losses peak
+    #
+    # size sets it to the highest clock times the sizing file's
+    # pulses_per_period. The default is the earlier plan's four pulses
+    # at 4 MHz, which the hand tests keep.
     variable ramp_mhz 16
 
     # Conduct through a body diode in both dead times of every period

@@ -95,6 +95,9 @@ set sw_efficiency_margin 10
 # end, over the switches' and the inductor's drop at 20 mA
 set sw_headroom_share 0.5
 
+# Run one pulse of the ramp per reference period, or 2 or 4
+set pulses_per_period 1
+
 # PMOS gate driver, four stages 6.4 apart, as mistyrail size tapers it
 set drv_p_wn1 0.30
 set drv_p_wp1 0.60

@@ -29,7 +29,7 @@ and you run the unit tests and both sign-off runs with
 
 `make` writes build/sizing.tcl, build/netlist/ (SPICE), build/layout/ (Magic .mag and GDS), build/extracted/, build/fit/ and build/predict/. `make test` runs the tcltest files in tests/, runs the cell benches on the schematic, and ends with the verdict of each sign-off run. The line bench of the controller runs inside its sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test` and prints signoff/pending.
 
-Two sets of runs stay outside CI for their time. You run the cell benches on the extracted netlists with
+Three sets of runs stay outside CI for their time. You run the cell benches on the extracted netlists with
 
     make benches-extracted
 
@@ -37,7 +37,11 @@ and the sign-off run with the closed-loop benches of the converter with
 
     make closed-loop
 
-which runs `signoff run signoff/closed_loop.toml --only spec`. That configuration is controller.toml with the regulate, step, heavy and reach benches added. Those benches cost hours of core time at the six corners (Closed-loop benches in doc/), more than a 2-core CI run can hold, so their rows stay on the pending list.
+which runs `signoff run signoff/closed_loop.toml --only spec`. That configuration is controller.toml with the regulate, step, heavy and reach benches added. Those benches cost hours of core time at the six corners (Closed-loop benches in doc/), more than a 2-core CI run can hold, so their rows stay on the pending list. You run the long reference runs of the same benches, 40 us of regulate and heavy, 30 us at each band end and 20 us on each load of the step at six corners, with
+
+    make -j6 reference
+
+which writes each run's figures and cycle statistics to build/reference/RUN/figures.txt.
 
 ## Benches
 
@@ -48,11 +52,12 @@ Each bench is an ngspice deck in bench/ with a tclsh runner that gives every run
 | `tclsh bench/stage_delay.tcl [--compare] [--netlist extracted]` | delay of one dl_stage in the line, six corners, 0.75, 0.9 and 1.0 V, and a 20-stage chain against 20 single stages | Stage delay bench |
 | `tclsh bench/sample_dff.tcl [--compare] [--netlist extracted]` | sampling on the falling edge and clock-to-q delay of sample_dff, six corners at 1.2 V, and a second measurement of clock to q from the waveform | Sample flop bench |
 | `tclsh bench/window.tcl [--netlist extracted]` | steady for all sixteen patterns of the samples of taps 18 to 21, six corners | Controller blocks |
-| `tclsh bench/modulator.tcl` | hs against the truth table of the three modes and the soft path, 259 steps from either power-up state of the soft flop, six corners | Controller blocks |
-| `tclsh bench/ramp_compare.tcl [--netlist extracted]` | charge, discharge and floor duties against their targets, comparator current and the path skew from ramp crossing to pg through modulator, dead time and drivers, at 0.75, 0.9 and 1.0 V with the ramp at 16 MHz, six corners | Controller blocks |
-| `tclsh bench/dead_time.tcl [--netlist extracted]` | both dead times at the switch gates, at their 50% points and where each switch starts to conduct, at 16 MHz, six corners, failing on any overlap | Controller blocks |
+| `tclsh bench/modulator.tcl` | hs against the truth table of the three modes and the soft path, with the soft path entered before the flop takes the sample, 275 steps from either power-up state of the soft flop, six corners | Controller blocks |
+| `tclsh bench/ramp_compare.tcl [--netlist extracted]` | charge, discharge and floor duties against their targets, comparator current and the path skew from ramp crossing to pg through modulator, dead time and drivers, at 0.75, 0.9 and 1.0 V with the ramp at the 1 and 4 MHz clocks, six corners | Controller blocks |
+| `tclsh bench/dead_time.tcl [--netlist extracted]` | both dead times at the switch gates, at their 50% points and where each switch starts to conduct, at the 1 and 4 MHz clocks, six corners, failing on any overlap | Controller blocks |
 | `tclsh bench/power_switch.tcl` | on-resistance of both switches of power_switch at 20 mA, six corners, against the prediction in build/size/switches.csv within 10% | Controller blocks |
-| regulate, step, heavy and reach, in `signoff run signoff/closed_loop.toml` | the closed loop on the controller's schematic with the inductor, capacitor and load of the brief, at the predicted clocks, six corners, outside CI | Closed-loop benches |
+| regulate, step, heavy and reach, in `signoff run signoff/closed_loop.toml` | the closed loop on the controller's schematic with the inductor, capacitor and load of the brief, at the predicted clocks, in segments of 5 us, six corners, outside CI | Closed-loop benches |
+| `make -j6 reference` | the long reference runs of the same benches at six corners, with the cycle statistics of each run, the tolerance study and the pulse-count trade, outside CI | Closed-loop benches |
 | `tclsh bench/startup.tcl --corner C --mode M --stop US` | start-up from 0 V in one of the three modes, outside CI | Closed-loop benches |
 | line, in `signoff run signoff/controller.toml` | reference frequencies for 0.75 and 1.0 V and the set point at the predicted 0.9 V frequency, on the extracted sensor, six corners and 40 mismatch samples at each tt corner | Line bench |
 | `tclsh bench/decision.tcl --netlist extracted` | the sensor's decision open loop as vsense steps at 2 MHz, a dead line with its shifters preset high, and the hold margin of the clear, outside CI | Line bench |
@@ -137,7 +142,7 @@ The tool first sizes the delay line and writes the netlists and layouts, then ex
 
 The corners and the reach limits (1 and 4 MHz) come from the limits file. The decision delay is 20 stages of the rising edge plus the level shift, measured on the sensor with the line bench's deck, and an estimate of 0.2 ns for the flop's set-up time. predict never reads the model outside its fitted range or above vg. When a corner has no set point there, it prints the corner as saturated or collapsed and exits non-zero. The delay model report in doc/ gives the figures of the default rail.
 
-size then simulates one 10 um finger of each power switch at every corner, for its on-resistance at full gate drive and its gate charge with the drain at 0.9 V. It estimates the efficiency at 0.9 V and 20 mA from the conduction, gate, body-diode and controller losses, with the ramp at 16 MHz and the controller at its 60 uW limit. It splits the fingers between the switches in the ratio that minimises the conduction loss at the worst corner, and takes the narrowest switches that reach the efficiency row's minimum plus the margin `sw_efficiency_margin` of the sizing file at every corner, and that keep the share `sw_headroom_share` of the pulse train's charge drive, 0.1 Vout at `--vmin`, over the switches' and inductor's drop at 20 mA. Each gate driver chain then widens by the same factor in each of its four stages, from a 0.9 um inverter to its switch. The power switch bench checks the predicted on-resistances.
+size then simulates one 10 um finger of each power switch at every corner, for its on-resistance at full gate drive and its gate charge with the drain at 0.9 V. It estimates the efficiency at 0.9 V and 20 mA from the conduction, gate, body-diode and controller losses, with the ramp at the highest clock, 4 MHz, times `pulses_per_period` of the sizing file, and the controller at its 60 uW limit. It splits the fingers between the switches in the ratio that minimises the conduction loss at the worst corner, and takes the narrowest switches that reach the efficiency row's minimum plus the margin `sw_efficiency_margin` of the sizing file at every corner, and that keep the share `sw_headroom_share` of the pulse train's charge drive, 0.1 Vout at `--vmin`, over the switches' and inductor's drop at 20 mA. Each gate driver chain then widens by the same factor in each of its four stages, from a 0.9 um inverter to its switch. The power switch bench checks the predicted on-resistances.
 
 The tool prints its progress per step and per cell. It stops with a message and a non-zero exit on a missing template or generator, an unknown cell or corner, a garbled sizing, sweep, fit or limits file, a kit that is not on the machine, a missing Magic or any Magic error, including a Magic DRC error, a failed simulation, a length at which a reach limit fails, and an efficiency target that no switch width reaches. It writes into a scratch folder and moves the results into place only after the whole step has succeeded, so a failed run leaves the earlier results as they were.
 
