@@ -182,6 +182,7 @@ proc pool_point {name delay args} {
     return [dict create name $name label "point $name" delay $delay {*}$args]
 }
 
+# Match the last done line by count alone, since under load b can end after c
 test pool-results {the pool runs every point in its folder and returns every result} -body {
     set folder [file join $scratch pool_good]
     set points [list [pool_point a 0.1] [pool_point b 0.2] [pool_point c 0.3]]
@@ -189,7 +190,7 @@ test pool-results {the pool runs every point in its folder and returns every res
     list [lsort -index 0 [lmap {name result} $results {list $name [dict get $result delay]}]] \
         [file exists [file join $folder b ngspice.log]] \
         [file exists [file join $folder c .spiceinit]]
-} -result {{{a 0.1} {b 0.2} {c 0.3}} 1 1} -match glob -output "*pool: done c (3/3)*"
+} -result {{{a 0.1} {b 0.2} {c 0.3}} 1 1} -match glob -output "*pool: done ? (3/3)*"
 
 test pool-exit-status {a run that exits non-zero fails the pool, and no new run starts} -body {
     set folder [file join $scratch pool_status]
