@@ -148,8 +148,11 @@ inductor's drop at 20 mA at every corner (``sw_headroom_share``). On
 efficiency alone size picked 890 and 280 um, which left 12.6 mV of
 charge drive at ss_hot (review finding 23), and this rule binds
 first. The default sizing holds what size picked, 1480 um of PMOS in 148
-fingers and 470 um of NMOS in 47 fingers, with a lowest estimated
-efficiency of 92.10% at ss_hot. Each driver chain widens by
+fingers and 470 um of NMOS in 47 fingers. With the ramp at 4 MHz the
+lowest estimated efficiency is 94.76% at ss_hot (92.10% with the
+earlier 16 MHz ramp), in the size step of a clean-clone CI run at
+19:56 UTC, which picked the same switches because the headroom rule
+binds. Each driver chain widens by
 (W / 0.9 um)^(1/4) per stage, 6.4 for the PMOS and 4.8 for the NMOS.
 
 Results

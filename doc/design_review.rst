@@ -13,8 +13,9 @@ cover parts of findings 5, 10, 11, 13, 14 and 18 at block level. The
 closed-loop benches, run outside CI on the schematic (Closed-loop
 benches), cover parts of findings 1, 2, 3, 5, 8, 13, 15, 16 and 17. No
 other finding is covered yet by a test or run of this repository. A
-review of the controller blocks added findings 22 to 27, and the
-closed-loop runs findings 28 to 32, at the end.
+review of the controller blocks added findings 22 to 27, the
+closed-loop runs findings 28 to 32, and the closed-loop cost review and
+the block runs at the clock findings 33 to 39, at the end.
 
 First review
 ------------
@@ -609,11 +610,14 @@ architecture.
        the stop repeats on a rerun of the same deck. A bench of 15 us
        then fails at most corners.
      - high
-     - Run Gear with reltol 1e-4 and abstol 1e-10, and retry a stop with
-       a shorter step cap. It still stopped 10 times in about 250 us of
-       simulated time, at ss_cold, tt_cold and ff_cold most. Not fixed.
-     - The trials in Closed-loop benches, Simulator stops. The retry
-       chain is tested by retries-chain in tests/converter.test.
+     - Worked round, not removed. The runs go in segments, and a stop
+       ends its segment at the last good time point, from which the next
+       segment goes on with a shorter cap (row 38). The reference runs
+       stopped about once in 10 to 20 us at reltol 1e-4 and the 5 ns
+       cap, and none at the 0.1 ns cap (Closed-loop benches).
+     - The reference runs (Closed-loop benches, Simulator stops) and
+       state-read, deck-from-state and stitch-later-start in
+       tests/converter.test.
    * - 29
      - The mean output of the schematic loop lies 24 to 29 mV below the
        prediction at every finished corner, against the 30 mV limit,
@@ -623,9 +627,13 @@ architecture.
      - high
      - None on the schematic. The row is judged on the extracted top,
        where the line carries the parasitics that the prediction has.
-       Longer settling would take the transient out of the window.
-     - The regulate bench (Closed-loop benches). Listed under
-       controller:spec:vout and plan:controller_layout.
+       The cycle statistics now start at the settled onset, so the start
+       transient is out of every reference figure.
+     - The reference runs over settled whole cycles (Closed-loop
+       benches) still give 25 to 31 mV below the rail at the 0.75 V
+       clock and 8 to 24 mV at 1.0 V. Listed under controller:spec:vout,
+       controller:spec:band_low, controller:spec:band_high and
+       plan:controller_layout.
    * - 30
      - The closed-loop benches cost 100 to 275 core-s per simulated
        microsecond on the schematic, not the 3.9 of finding 15, because
@@ -633,20 +641,22 @@ architecture.
        step and the tighter reltol of finding 28 adds steps. One run of
        all four benches at six corners costs about 11 core-hours.
      - high
-     - Run them outside CI, from signoff/closed_loop.toml, and keep the
-       rows pending. A cheaper run needs fewer evaluations of the idle
-       controller, which no option tried here gave.
-     - The core_s_per_us figures in Closed-loop benches. Listed with the
-       closed-loop rows.
+     - One pulse per period, the ramp at the clock, brings the reference
+       runs to about 36 to 66 core-s per us with eight to twelve runs
+       sharing eight cores. The benches stay outside CI, and the bill
+       (Closed-loop benches, Cost bill) shows that they do not fit a
+       60-minute CI on 2 cores.
+     - The core_s_per_us of every reference run and the cost bill
+       (Closed-loop benches). Listed with the closed-loop rows.
    * - 31
      - The 0.1 ns check at tt_hot agreed on the mean within 0.65 mV but
        differed by 2.0 mV of ripple and 1.55 points of efficiency, over
        a span that held no whole limit cycle and the end of the start
        transient.
      - medium
-     - Not fixed yet. Repeat the check over whole limit cycles after the
-       output has settled.
-     - Closed-loop benches, Checks of the benches' own figures.
+     - Replaced by the tolerance study of row 37 over whole settled
+       cycles of 40 us runs.
+     - Closed-loop benches, Tolerance study.
    * - 32
      - The runner's first retry list mapped every retry from the 5 ns
        cap, so the second retry did not apply to the deck that the first
@@ -659,3 +669,97 @@ architecture.
        (row 38). The last window ends at the last time point.
      - window-ends-clamped, state-read and deck-from-state in
        tests/converter.test.
+
+Closed-loop cost review
+-----------------------
+
+The shared design review's findings 33 to 38 came from one reviewer
+with no part in the change to one pulse per period. Row 39 came up in
+this project's block runs at the clock, with no separate reviewer,
+because it changes no part of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 33
+     - At ss_hot the limit cycle is irregular, 1.9 to 8.2 us between
+       discharge onsets in the reviewer's model, so a window of a few
+       microseconds rarely shows a settled cycle.
+     - high
+     - Every reference figure is a statistic over whole cycles from the
+       settled onset, where successive onset voltages agree within
+       2 mV, and each run prints the window need. Runs start from the
+       predicted output with the inductor at the load, until the tool
+       predicts the orbit.
+     - The reference runs at six corners and their window needs
+       (Closed-loop benches), cycle-statistics-hand, settled-from and
+       window-need-uneven in tests/converter.test. The loop model's
+       starting state is the next issue's. Listed under plan:prediction.
+   * - 34
+     - The closed-loop budget was undercounted and left out the faults,
+       the modes bench and retries.
+     - high
+     - The cost bill counts every bench, corner, fault and the modes
+       bench from measured costs and window needs. It does not fit a
+       60-minute CI on 2 cores, so the benches stay outside CI.
+     - Closed-loop benches, Cost bill. Listed with the closed-loop rows.
+   * - 35
+     - With the ramp at the clock the inductor current is negative at
+       half the PMOS turn-ons, so lx clamps above vg in the dead time.
+     - medium
+     - Not fixed yet. The zero-voltage PMOS turn-on is step 6 of the
+       architecture. The reference runs print the share of turn-ons at
+       negative current and lx at 2 mA.
+     - The reference runs: 13 to 91% of turn-ons at negative current
+       and lx up to 1.9 to 2.1 V (Closed-loop benches). Listed under
+       plan:stretch:lx_high and plan:stretch:lx_low.
+   * - 36
+     - The C-only fallback for the drawn top would leave the RC
+       re-simulation unmet while calling the top signed off.
+     - medium
+     - The top is to be extracted with RC, with strap segments where
+       the budget needs them. Nothing in this step changes it.
+     - Not built yet. Step 6. Listed under plan:controller_layout.
+   * - 37
+     - Loose tolerances simulate a different loop, so neither a
+       waveform comparison nor a cheap setting can be trusted.
+     - high
+     - A setting is accepted only when mean output and ripple agree
+       within 1 mV, and peak current and cycle lengths within 5%, with
+       a reference run at reltol 1e-4 and a 0.1 ns cap, over at least
+       ten cycles in both (converter::agree).
+     - Closed-loop benches, Tolerance study, and the agree-* tests in
+       tests/converter.test.
+   * - 38
+     - Every tolerance stops now and then, and ngspice cannot resume, so
+       long runs cannot finish.
+     - high
+     - Runs go in segments of 5 us that hand every node voltage and the
+       inductor current on, and a stop goes on from its last good time
+       point with a shorter cap. A 1.2 us run in four segments ended
+       within 1 uV of the output and 5 uA of the inductor current of an
+       unbroken one.
+     - The reference runs, none of which failed on a stop (Closed-loop
+       benches), and the segment tests in tests/converter.test.
+   * - 39
+     - With the ramp at the clock the comparators answer the slow ramp
+       crossing later, and the skew from ramp crossing to pg reaches 2.2
+       to 5.0 ns at 1 MHz and 1.52 to 1.98 ns at the hot corners at
+       4 MHz, against the 1.5 ns limit of the architecture.
+     - medium
+     - Not fixed yet. The fixed delay of the dead time cannot centre a
+       spread of 1.5 to 3.1 ns between the clocks at one corner, so the
+       comparators must answer a slow crossing faster, with more gain
+       in the first stage or a latch, within the 60 uW budget. The skew
+       is 0.5% of the period at 1 MHz and 0.8% at 4 MHz, against the
+       7.5% by which the discharge pulse lies below the balance duty.
+     - The ramp comparator bench lists the 27 points that miss, prints
+       their skew at every run and fails on a miss at any other point
+       (Controller blocks), and ramp-skew-listed and
+       ramp-skew-list-names in tests/blocks.test.
