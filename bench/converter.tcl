@@ -858,20 +858,36 @@ proc converter::window_of {bounds sums first cycles} {
     return [list [expr {$integral / $length}] [expr {$greatest - $least}] $length]
 }
 
+# Find where pg crosses half the drive supply
+#
+# Returns pairs of time in s and direction, 1 for a fall (PMOS on) and
+# 0 for a rise (PMOS off).
+proc converter::gate_crossings {waves supply} {
+    set times [dict get $waves time]
+    set gate [dict get $waves v(xdut.pg)]
+    set half [expr {$supply / 2.0}]
+    set result {}
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+        g0 [lrange $gate 0 end-1] g1 [lrange $gate 1 end] {
+        if {($g0 - $half) * ($g1 - $half) > 0 || $g0 == $g1 || $g1 == $half} {
+            continue
+        }
+        lappend result [expr {$t0 + ($t1 - $t0) * ($g0 - $half) / ($g0 - $g1)}] \
+            [expr {$g1 < $half}]
+    }
+    return $result
+}
+
 # Find the PMOS turn-ons and the inductor current at each
 #
 # A turn-on is a fall of pg through half the drive supply. Returns the
 # currents in A.
 proc converter::turn_on_currents {waves supply} {
     set times [dict get $waves time]
-    set gate [dict get $waves v(xdut.pg)]
     set current [dict get $waves i(l1)]
-    set half [expr {$supply / 2.0}]
     set result {}
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
-        g0 [lrange $gate 0 end-1] g1 [lrange $gate 1 end] {
-        if {$g0 > $half && $g1 <= $half} {
-            set at [expr {$t0 + ($t1 - $t0) * ($g0 - $half) / ($g0 - $g1)}]
+    foreach {at falling} [gate_crossings $waves $supply] {
+        if {$falling} {
             lappend result [value_at $times $current $at]
         }
     }
@@ -884,18 +900,11 @@ proc converter::turn_on_currents {waves supply} {
 # next rise. Returns pairs of on-time in s and current rise in A.
 proc converter::pulse_swings {waves supply} {
     set times [dict get $waves time]
-    set gate [dict get $waves v(xdut.pg)]
     set current [dict get $waves i(l1)]
-    set half [expr {$supply / 2.0}]
     set result {}
     set on ""
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
-        g0 [lrange $gate 0 end-1] g1 [lrange $gate 1 end] {
-        if {($g0 - $half) * ($g1 - $half) >= 0 || $g0 == $g1} {
-            continue
-        }
-        set at [expr {$t0 + ($t1 - $t0) * ($g0 - $half) / ($g0 - $g1)}]
-        if {$g1 < $half} {
+    foreach {at falling} [gate_crossings $waves $supply] {
+        if {$falling} {
             set on $at
         } elseif {$on ne ""} {
             lappend result [expr {$at - $on}] \
