@@ -42,10 +42,10 @@ simple loop models, not simulations of the design.
      - high
      - Pulse-train the discharge too in quasi-steady mode, at a PMOS duty
        of about 0.9 Vout/Vg from a second comparator on 9/11 of vsense.
-     - In part. The regulate bench on the schematic gave 3.4 to 4.6 mV
-       of ripple at five corners, and the ripple at ss_hot agrees with a
-       hand figure from the current swing (Closed-loop benches). It runs
-       outside CI. Step 5 adds the unit test of the tool's ripple.
+     - In part. The regulate reference runs on the schematic, one pulse
+       a period, gave 5.7 to 13.8 mV of ripple at six corners, and the
+       ripple at ss_hot agrees with a hand figure from the current swing
+       (Closed-loop benches). They run outside CI. Step 5 adds the unit test of the tool's ripple.
        Listed under controller:spec:ripple and plan:prediction.
    * - 2
      - A 2 to 20 mA load step stays inside the window, so the tied-window
@@ -72,8 +72,9 @@ simple loop models, not simulations of the design.
        energy stored in L and C, over whole limit cycles that start after
        the first discharge decision.
      - In part. The heavy bench computes efficiency that way over whole
-       limit cycles (Closed-loop benches), outside CI. The second window
-       placement at ss_hot was not run. Listed under
+       limit cycles (Closed-loop benches), outside CI. Two placements of
+       the window at ss_hot differ by 1.5 points, more than one, so the
+       check is not met. Listed under
        controller:spec:efficiency.
    * - 4
      - A signed output error is negative at every corner and fails a lone
@@ -106,9 +107,9 @@ simple loop models, not simulations of the design.
        release.
      - In part. The dead time bench (Controller blocks) shows both dead
        times positive at the six corners, the longer one 1.0 to 1.7 ns,
-       from the switch gates themselves. The regulate bench on the
-       schematic measured lx from -0.74 to 1.64 V, so both stretch rows
-       fail at every finished corner (Closed-loop benches). Step 6
+       from the switch gates themselves. The reference runs on the
+       schematic measured lx from -0.81 to 2.11 V, so both stretch rows
+       fail at every corner (Closed-loop benches, row 35). Step 6
        reviews the layout. Listed under
        controller:spec:lx_high, controller:spec:lx_low and
        plan:controller_layout.
@@ -146,8 +147,9 @@ simple loop models, not simulations of the design.
        model report). The line bench gives the reach rows as the
        frequencies for 0.75 and 1.0 V at every corner and over the
        mismatch samples, and they pass (Line bench). The closed-loop
-       reach bench is built but did not run in the session's time
-       (Closed-loop benches). Listed under controller:spec:band_low and
+       reach reference runs on the schematic settle 24.4 to 31.0 mV
+       below 0.75 V and 8.1 to 24.3 mV below 1.0 V, the first missing
+       30 mV at ss_cold (Closed-loop benches, row 29). Listed under controller:spec:band_low and
        controller:spec:band_high.
    * - 8
      - A transistor-level closed loop of the whole controller costs about
@@ -360,8 +362,9 @@ ran a small averaged loop model. Its figures are estimates.
        window beside the prediction.
      - In part. The closed-loop benches start with uic and print the
        inductor current at the window's start beside the prediction
-       (Closed-loop benches). The run at twice the predicted current was
-       not made. Listed under controller:spec:ripple and
+       (Closed-loop benches). A regulate run at tt_hot started at twice
+       the load current gave the ripple of a run started at the load
+       current within 0.04 mV (Closed-loop benches). Listed under controller:spec:ripple and
        controller:spec:vout.
    * - 17
      - At 3.9 core-s per simulated microsecond the clean closed-loop set
@@ -613,8 +616,8 @@ architecture.
      - Worked round, not removed. The runs go in segments, and a stop
        ends its segment at the last good time point, from which the next
        segment goes on with a shorter cap (row 38). The reference runs
-       stopped about once in 10 to 20 us at reltol 1e-4 and the 5 ns
-       cap, and none at the 0.1 ns cap (Closed-loop benches).
+       stopped 65 times in about 1200 us at reltol 1e-4 and the 5 ns
+       cap, and not in 80 us at the 0.1 ns cap (Closed-loop benches).
      - The reference runs (Closed-loop benches, Simulator stops) and
        state-read, deck-from-state and stitch-later-start in
        tests/converter.test.
@@ -630,8 +633,9 @@ architecture.
        The cycle statistics now start at the settled onset, so the start
        transient is out of every reference figure.
      - The reference runs over settled whole cycles (Closed-loop
-       benches) still give 25 to 31 mV below the rail at the 0.75 V
-       clock and 8 to 24 mV at 1.0 V. Listed under controller:spec:vout,
+       benches) still give 24.5 to 29.0 mV below the prediction at
+       0.9 V, 24.4 to 31.0 mV below the rail at the 0.75 V clock and 8.1
+       to 24.3 mV at 1.0 V. Listed under controller:spec:vout,
        controller:spec:band_low, controller:spec:band_high and
        plan:controller_layout.
    * - 30
@@ -642,7 +646,7 @@ architecture.
        all four benches at six corners costs about 11 core-hours.
      - high
      - One pulse per period, the ramp at the clock, brings the reference
-       runs to about 36 to 66 core-s per us with eight to twelve runs
+       runs to about 36 to 91 core-s per us with eight to sixteen runs
        sharing eight cores. The benches stay outside CI, and the bill
        (Closed-loop benches, Cost bill) shows that they do not fit a
        60-minute CI on 2 cores.
@@ -716,8 +720,8 @@ because it changes no part of the architecture.
      - Not fixed yet. The zero-voltage PMOS turn-on is step 6 of the
        architecture. The reference runs print the share of turn-ons at
        negative current and lx at 2 mA.
-     - The reference runs: 13 to 91% of turn-ons at negative current
-       and lx up to 1.9 to 2.1 V (Closed-loop benches). Listed under
+     - The reference runs: 7 to 92% of turn-ons at negative current
+       and lx up to 1.61 to 2.11 V (Closed-loop benches). Listed under
        plan:stretch:lx_high and plan:stretch:lx_low.
    * - 36
      - The C-only fallback for the drawn top would leave the RC

@@ -41,7 +41,18 @@ which runs `signoff run signoff/closed_loop.toml --only spec`. That configuratio
 
     make -j6 reference
 
-which writes each run's figures and cycle statistics to build/reference/RUN/figures.txt.
+which writes each run's figures and cycle statistics to build/reference/RUN/figures.txt. These options of `tclsh bench/converter.tcl BENCH` set up such a run by hand.
+
+| option | meaning | default |
+|---|---|---|
+| --corner NAME --folder DIR | run outside signoff on the schematic of build/netlist | under signoff |
+| --settle US, --window US | settling time, and one window for each load | the bench's own |
+| --segment US | simulated time of one segment, whose state the next takes over | 5 |
+| --step NS, --reltol X, --method gear\|trap | step cap, reltol and integration | 5, 1e-4, gear |
+| --pulses 1\|2\|4 | ramp pulses a period | the sizing file's |
+| --start-scale X | inductor's starting current as a multiple of the load | 1 |
+| --statistics | print the cycle statistics of every span | off |
+| --reuse | judge the segments of an earlier run in the folder again | off |
 
 ## Benches
 
