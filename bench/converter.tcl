@@ -440,12 +440,13 @@ proc converter::simulate {folder name run prediction plan models netlists settin
         set reached [expr {$time + [dict get $state time]}]
         set part [read_waves [file join $folder $file] $vectors]
         set waves [stitch $waves $part [expr {$time * 1e-9}]]
+        set stopped [bench::too_small $output]
         set channel [open $index a]
-        puts $channel [format "%.6f %s %.3f %d" $time $file $spent [bench::too_small $output]]
+        puts $channel [format "%.6f %s %.3f %d" $time $file $spent $stopped]
         close $channel
 
         # Go on from a stop with a shorter step cap
-        if {[bench::too_small $output]} {
+        if {$stopped} {
             lappend stops $reached
             if {[llength $stops] > $stop_limit} {
                 fail [format "%s stopped %d times, the last at %.3f us" $name [llength $stops] \
