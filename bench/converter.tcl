@@ -189,7 +189,7 @@ proc converter::ramp_points {top period pulses stop} {
         lappend points $start 0 [expr {$start + $length - 1.001}] $top \
             [expr {$start + $length - 1.0}] $top
     }
-    lappend points [expr {$start}] 0
+    lappend points $start 0
     return $points
 }
 
@@ -224,7 +224,7 @@ proc converter::point_value {points time} {
 # Cut corner points to a segment, with its start as time zero
 #
 # Returns the PWL pairs from the segment's start to its end, times in
-# ns, each value multiplied by scale and written with its unit.
+# ns, each value written with its unit.
 proc converter::clip {points from to {unit ""}} {
     set pairs [list 0 [point_value $points $from]]
     foreach {at value} $points {

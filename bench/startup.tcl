@@ -101,11 +101,7 @@ proc startup::main {arguments} {
     file mkdir $folder
 
     # Write the corner's models and the schematic netlists
-    lassign [dict get $bench::corners $corner] section temp
-    set netlists [lsort [glob -nocomplain -directory [file join $root build netlist] *.spice]]
-    if {[llength $netlists] == 0} {
-        fail "no schematic netlist in build/netlist, run `tclsh tool/mistyrail.tcl netlist`"
-    }
+    converter::standalone [dict create corner $corner folder $folder]
     set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     file copy -force $spiceinit [file join $folder .spiceinit]
     set ::env(PDK) ihp-sg13g2
@@ -123,8 +119,7 @@ proc startup::main {arguments} {
         reltol $converter::reltol pulses $pulses]
     bench::say startup "$mode at $corner, [dict get $prediction f_090_mhz] MHz, [expr {$stop / 1000.0}] us, in $folder"
     lassign [converter::simulate $folder startup $run $prediction $plan \
-        ".lib cornerMOSlv.lib $section\n.temp $temp" \
-        [join [lmap path $netlists {format ".include \"%s\"" $path}] \n] $settings] \
+        ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" $settings] \
         waves seconds stops segments
     set figures [startup::figures $waves [dict get $prediction vout_090_v] $converter::band]
 
