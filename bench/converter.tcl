@@ -7,6 +7,7 @@
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] power_switch.tcl]
 
 namespace eval converter {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -65,6 +66,14 @@ namespace eval converter {
     # Name the waveforms that the deck writes
     variable vectors {v(out) v(esr) i(l1) v(lx) v(xdut.passed20) v(xdut.pg)
         i(vvg) i(vvdd) i(vvdrv) i(vsense_meter) i(vload_meter)}
+
+    # Count a switch fully on while its gate lies within this share of
+    # the supply from its rail
+    variable gate_share 0.1
+
+    # Count the NMOS conducting through its channel, not its body diode,
+    # while lx lies within this many V of ground
+    variable channel_v 0.3
 
     # Hold the 2% band of the recovery figures
     variable band 0.02
@@ -395,6 +404,8 @@ proc converter::ngspice {folder name text} {
 # segment, each from the state that the one before it printed. A
 # too-small time step ends a segment early, and the next starts where
 # it stopped, with the step cap shortened by the retry scales in turn.
+# A command prefix under the settings key until, given the waveforms so
+# far, ends the run after a segment when it returns a non-empty word.
 # Returns the stitched waveforms, the core-seconds, the stop times in
 # ns and the number of segments.
 proc converter::simulate {folder name run prediction plan models netlists settings} {
@@ -467,8 +478,24 @@ proc converter::simulate {folder name run prediction plan models netlists settin
             fail [format "%s made no progress at %.4f us" $name [expr {$time / 1000.0}]]
         }
         set time $reached
+
+        # End early where the run's own rule says so
+        if {[ended $settings $waves]} {
+            break
+        }
     }
     return [list $waves $seconds $stops $count]
+}
+
+# Ask the run's own rule whether it ends here
+#
+# Calls the command prefix under the settings key until with the
+# waveforms so far. Returns 1 when it returns a non-empty word.
+proc converter::ended {settings waves} {
+    if {![dict exists $settings until]} {
+        return 0
+    }
+    return [expr {[{*}[dict get $settings until] $waves] ne ""}]
 }
 
 # Read the segments of an earlier run again
@@ -724,6 +751,51 @@ proc converter::window_figures {waves vg} {
         efficiency_pct [expr {100.0 * $output / ($input - $stored)}] \
         inductor_start_ma [expr {[lindex $current 0] * 1000.0}] \
         window_us [expr {$span * 1e6}]]
+}
+
+# Compare the switches' conduction loss with the tool's resistances
+#
+# Integrates each switch's loss while its gate is fully on, from the
+# voltage across it and the current through it, beside the loss that
+# the tool's on-resistance gives at the same current. The NMOS counts
+# only while lx lies near ground, since a negative lx of a diode drop is
+# its body diode. Takes the resistances in ohm and returns the four
+# losses in uW. Fails on a window in which either switch never conducts.
+proc converter::conduction {waves supply rp rn} {
+    variable gate_share
+    variable channel_v
+    set times [dict get $waves time]
+    set lx [dict get $waves v(lx)]
+    set gate [dict get $waves v(xdut.pg)]
+    set supplied [dict get $waves i(vvg)]
+    set inductor [dict get $waves i(l1)]
+    set low [expr {$gate_share * $supply}]
+    set high [expr {(1.0 - $gate_share) * $supply}]
+
+    # Sum each interval at its first point
+    lassign {0.0 0.0 0.0 0.0 0.0 0.0} p_loss p_model n_loss n_model p_time n_time
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+        node [lrange $lx 0 end-1] level [lrange $gate 0 end-1] \
+        into [lrange $supplied 0 end-1] current [lrange $inductor 0 end-1] {
+        set width [expr {$t1 - $t0}]
+        if {$level < $low} {
+            set p_current [expr {-$into}]
+            set p_loss [expr {$p_loss + ($supply - $node) * $p_current * $width}]
+            set p_model [expr {$p_model + $rp * $p_current ** 2 * $width}]
+            set p_time [expr {$p_time + $width}]
+        } elseif {$level > $high && abs($node) < $channel_v} {
+            set n_loss [expr {$n_loss - $node * $current * $width}]
+            set n_model [expr {$n_model + $rn * $current ** 2 * $width}]
+            set n_time [expr {$n_time + $width}]
+        }
+    }
+    if {$p_time == 0 || $n_time == 0} {
+        fail "a switch never conducts in the window, so its conduction loss is undecided"
+    }
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    return [dict create \
+        p_uw [expr {$p_loss / $span * 1e6}] p_model_uw [expr {$p_model / $span * 1e6}] \
+        n_uw [expr {$n_loss / $span * 1e6}] n_model_uw [expr {$n_model / $span * 1e6}]]
 }
 
 # Measure the time into the band after a step
@@ -1027,6 +1099,10 @@ proc converter::run {folder run prediction models netlists settings} {
         lassign [cycle_window $decisions $from $to] first last cycles
     }
     set window [window_figures [slice $waves $first $last] $vg]
+    if {[dict exists $settings switches]} {
+        dict set window conduction [conduction [slice $waves $first $last] $vg \
+            {*}[dict get $settings switches]]
+    }
     dict set window cycles $cycles
     dict set window start_us [expr {$first * 1e6}]
     set result [dict create name $name seconds $seconds stops $stops segments $segments \
@@ -1094,6 +1170,16 @@ proc converter::report {bench results} {
             print output_power_mw %.4f [dict get $window output_power_mw]
             print stored_uj %.5f [dict get $window stored_uj]
             print heavy_ripple_mv %.3f [dict get $window ripple_mv]
+            set conduction [dict get $window conduction]
+            foreach switch {p n} {
+                set loss [dict get $conduction ${switch}_uw]
+                set model [dict get $conduction ${switch}_model_uw]
+                set signed [expr {100.0 * ($loss / $model - 1.0)}]
+                print conduction_${switch}_uw %.2f $loss
+                print conduction_${switch}_model_uw %.2f $model
+                print conduction_${switch}_error_pct %.2f [expr {abs($signed)}]
+                print conduction_${switch}_signed_pct %.2f $signed
+            }
         }
         step {
             lassign [dict get $first steps] rise fall
@@ -1345,6 +1431,10 @@ proc converter::main {arguments} {
         method [dict get $options method] reltol [dict get $options reltol] \
         segment [dict get $options segment] pulses $pulses \
         statistics [dict get $options statistics] reuse [dict get $options reuse]]
+    if {$bench eq "heavy"} {
+        dict set settings switches [power_switch::predicted \
+            [file join $root build size switches.csv] $::env(SIGNOFF_CORNER)]
+    }
     set results {}
     foreach run [dict get $benches $bench] {
         foreach key {settle window} {

@@ -21,6 +21,16 @@ namespace eval startup {
         always   {1 0}
         adaptive {1 1}
     }
+
+    # Call the output steady once this many us of it hold the 2% band
+    # about their own mean, with the means of the two halves this many
+    # mV apart at most, and end the run there
+    variable hold_us 20
+    variable drift_mv 2.0
+
+    # Count a steady output as the set point within this many mV of the
+    # prediction, the limit of the vout row
+    variable setpoint_mv 30.0
 }
 
 # Report an error and stop
@@ -57,33 +67,79 @@ proc startup::options {arguments} {
     return $options
 }
 
+# Judge the output so far
+#
+# Returns an empty word while the run goes on, or the mean in V of the
+# last hold_us once the output is steady there.
+proc startup::steady {band waves} {
+    variable hold_us
+    variable drift_mv
+    set times [dict get $waves time]
+    set end [lindex $times end]
+    set start [expr {$end - $hold_us * 1e-6}]
+    if {$start < [lindex $times 0]} {
+        return ""
+    }
+
+    # Take the mean of each half and of the whole span
+    set middle [expr {($start + $end) / 2.0}]
+    set halves {}
+    foreach {from to} [list $start $middle $middle $end] {
+        set part [converter::slice $waves $from $to]
+        lappend halves [expr {[converter::integral [dict get $part time] [dict get $part v(out)]] / ($to - $from)}]
+    }
+    set mean [expr {([lindex $halves 0] + [lindex $halves 1]) / 2.0}]
+
+    # Hold the span inside the band and the halves together
+    set span [dict get [converter::slice $waves $start $end] v(out)]
+    set limit [expr {abs($mean) * $band}]
+    if {abs([lindex $halves 1] - [lindex $halves 0]) * 1000.0 > $drift_mv
+            || [tcl::mathfunc::max {*}$span] - $mean > $limit
+            || $mean - [tcl::mathfunc::min {*}$span] > $limit} {
+        return ""
+    }
+    return $mean
+}
+
 # Compute the start-up figures
 #
 # Settling is the time after which the output stays inside the 2% band
-# about the predicted output. Returns an empty settling time when the
-# output is outside the band at the end.
+# about its final mean, the mean of the steady span at the run's end.
+# A run that never became steady has no final mean and no settling
+# time. A steady output farther than setpoint_mv from the predicted
+# output is a false set point, or a stall below it.
 proc startup::figures {waves target band} {
+    variable setpoint_mv
     set times [dict get $waves time]
     set out [dict get $waves v(out)]
-    set limit [expr {$target * $band}]
+    set current [dict get $waves i(l1)]
+    set figures [dict create \
+        peak_ma [expr {[tcl::mathfunc::max {*}$current] * 1000.0}] \
+        least_ma [expr {[tcl::mathfunc::min {*}$current] * 1000.0}] \
+        lx_max_v [tcl::mathfunc::max {*}[dict get $waves v(lx)]] \
+        lx_min_v [tcl::mathfunc::min {*}[dict get $waves v(lx)]] \
+        end_us [expr {[lindex $times end] * 1e6}] \
+        final_v "" settle_us "" state running]
+
+    # Find the final mean, then the last time outside the band about it
+    set final [steady $band $waves]
+    if {$final eq ""} {
+        return $figures
+    }
+    set limit [expr {$final * $band}]
     set settled ""
     foreach time $times value $out {
-        if {abs($value - $target) > $limit} {
+        if {abs($value - $final) > $limit} {
             set settled ""
         } elseif {$settled eq ""} {
             set settled $time
         }
     }
-    set end [lindex $times end]
-    set tail [converter::slice $waves [expr {$end - 2e-6}] $end]
-    set current [dict get $waves i(l1)]
-    return [dict create \
-        settle_us [expr {$settled eq "" ? "" : $settled * 1e6}] \
-        peak_ma [expr {[tcl::mathfunc::max {*}$current] * 1000.0}] \
-        least_ma [expr {[tcl::mathfunc::min {*}$current] * 1000.0}] \
-        lx_max_v [tcl::mathfunc::max {*}[dict get $waves v(lx)]] \
-        lx_min_v [tcl::mathfunc::min {*}[dict get $waves v(lx)]] \
-        final_v [expr {[converter::integral [dict get $tail time] [dict get $tail v(out)]] / 2e-6}]]
+    set error_mv [expr {($final - $target) * 1000.0}]
+    dict set figures final_v $final
+    dict set figures settle_us [expr {$settled * 1e6}]
+    dict set figures state [expr {abs($error_mv) <= $setpoint_mv ? "settled" : "elsewhere"}]
+    return $figures
 }
 
 # Run one start-up
@@ -97,6 +153,7 @@ proc startup::main {arguments} {
     if {$folder eq ""} {
         set folder [file join $root build startup ${mode}_$corner]
     }
+    set folder [file normalize $folder]
     file delete -force $folder
     file mkdir $folder
 
@@ -116,7 +173,8 @@ proc startup::main {arguments} {
     set plan [converter::plan $run $prediction 1.2 $pulses]
     set stop [dict get $plan stop]
     set settings [dict create vg 1.2 step $converter::step_ns method gear \
-        reltol $converter::reltol pulses $pulses]
+        reltol $converter::reltol pulses $pulses \
+        until [list startup::steady $converter::band]]
     bench::say startup "$mode at $corner, [dict get $prediction f_090_mhz] MHz, [expr {$stop / 1000.0}] us, in $folder"
     lassign [converter::simulate $folder startup $run $prediction $plan \
         ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" $settings] \
@@ -125,11 +183,14 @@ proc startup::main {arguments} {
 
     # Print one row
     set settle [dict get $figures settle_us]
-    puts [format "%-8s %-8s %10s %9.1f %9.1f %8.3f %8.3f %8.4f %7.1f %2d" $mode $corner \
+    set final [dict get $figures final_v]
+    puts [format "%-8s %-8s %-9s %7.1f %9s %8s %7.1f %7.1f %6.3f %6.3f %6.1f %2d" $mode $corner \
+        [dict get $figures state] [dict get $figures end_us] \
         [expr {$settle eq "" ? "none" : [format %.2f $settle]}] \
+        [expr {$final eq "" ? "none" : [format %.4f $final]}] \
         [dict get $figures peak_ma] [dict get $figures least_ma] \
         [dict get $figures lx_max_v] [dict get $figures lx_min_v] \
-        [dict get $figures final_v] [expr {$seconds / ($stop / 1000.0)}] [llength $stops]]
+        [expr {$seconds / [dict get $figures end_us]}] [llength $stops]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

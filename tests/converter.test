@@ -400,6 +400,62 @@ test lx-extremes {the switch node's highest and lowest levels are kept} -body {
     list [dict get $figures lx_max_v] [dict get $figures lx_min_v]
 } -result {1.25 -0.05}
 
+# Conduction loss
+
+# Build four 1 us intervals: PMOS on, NMOS on, NMOS body diode, end
+proc switch_waves {args} {
+    set waves [dict create \
+        time {0 1e-6 2e-6 3e-6} \
+        v(lx) {1.1 -0.05 -0.7 -0.7} \
+        v(xdut.pg) {0.0 1.2 1.2 1.2} \
+        i(vvg) {-0.02 0.0 0.0 0.0} \
+        i(l1) {0.02 0.02 0.02 0.02}]
+    foreach {name index value} $args {
+        dict set waves $name [lreplace [dict get $waves $name] $index $index $value]
+    }
+    return $waves
+}
+
+# The PMOS drops 0.1 V at 20 mA for 1 us of 3 us, 666.67 uW, and 5 ohm
+# gives the same; the NMOS drops 50 mV at 20 mA, 333.33 uW, as 2.5 ohm
+test conduction-hand {each switch's loss and its model by hand, the body diode left out} -body {
+    set losses [converter::conduction [switch_waves] 1.2 5.0 2.5]
+    lmap name {p_uw p_model_uw n_uw n_model_uw} {format %.2f [dict get $losses $name]}
+} -result {666.67 666.67 333.33 333.33}
+
+test conduction-quarter {a PMOS of four times the tool's resistance shows four times its loss} -body {
+    set losses [converter::conduction [switch_waves v(lx) 0 0.8] 1.2 5.0 2.5]
+    format %.2f [expr {[dict get $losses p_uw] / [dict get $losses p_model_uw]}]
+} -result 4.00
+
+test conduction-gate-inside {a PMOS gate at 0.119 V counts as on} -body {
+    dict get [converter::conduction [switch_waves v(xdut.pg) 0 0.119] 1.2 5.0 2.5] p_uw
+} -match glob -result 666.6*
+
+test conduction-gate-outside {a PMOS gate at 0.121 V is not fully on, so no PMOS loss is found} -body {
+    converter::conduction [switch_waves v(xdut.pg) 0 0.121] 1.2 5.0 2.5
+} -returnCodes error -match glob -result "*never conducts*"
+
+test conduction-channel-outside {lx at -0.31 V is the NMOS body diode, so no NMOS loss is found} -body {
+    converter::conduction [switch_waves v(lx) 1 -0.31] 1.2 5.0 2.5
+} -returnCodes error -match glob -result "*never conducts*"
+
+test conduction-channel-inside {lx at -0.29 V is the NMOS channel} -body {
+    format %.2f [dict get [converter::conduction [switch_waves v(lx) 1 -0.29] 1.2 5.0 2.5] n_uw]
+} -result 1933.33
+
+test conduction-pmos-not-off {a PMOS gate at 1.07 V is not fully off, so no NMOS loss is found} -body {
+    converter::conduction [switch_waves v(xdut.pg) 1 1.07] 1.2 5.0 2.5
+} -returnCodes error -match glob -result "*never conducts*"
+
+test conduction-missing {waveforms without the PMOS gate fail} -body {
+    converter::conduction [dict remove [switch_waves] v(xdut.pg)] 1.2 5.0 2.5
+} -returnCodes error -match glob -result "*v(xdut.pg)*"
+
+test conduction-garbled {a garbled supply current fails} -body {
+    converter::conduction [switch_waves i(vvg) 0 -0.0x2] 1.2 5.0 2.5
+} -returnCodes error -match glob -result "*non-numeric*"
+
 # Recovery
 
 test recovery-inside {an output that stays inside the band recovers in zero time} -body {
