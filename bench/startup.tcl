@@ -25,6 +25,9 @@ namespace eval startup {
     # Call the output steady once this many us of it hold the 2% band
     # about their own mean, with the means of the two halves this many
     # mV apart at most, and end the run there
+    #
+    # The band is 2% of the predicted output, so that an output that
+    # stalls near 0 V becomes steady too.
     variable hold_us 20
     variable drift_mv 2.0
 
@@ -41,10 +44,15 @@ proc startup::fail {message} {
 # Parse the command line
 proc startup::options {arguments} {
     variable modes
-    set usage "usage: tclsh bench/startup.tcl --corner CORNER --mode bang|always|adaptive --stop US \[--folder DIR\]"
-    set options [dict create corner "" mode "" stop "" folder ""]
+    set usage "usage: tclsh bench/startup.tcl --corner CORNER --mode bang|always|adaptive --stop US \[--folder DIR\] \[--reuse\]"
+    set options [dict create corner "" mode "" stop "" folder "" reuse 0]
     while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments word value]
+        set arguments [lassign $arguments word]
+        if {$word eq "--reuse"} {
+            dict set options reuse 1
+            continue
+        }
+        set arguments [lassign $arguments value]
         switch -- $word {
             --corner - --mode - --stop - --folder {
                 dict set options [string range $word 2 end] $value
@@ -69,9 +77,10 @@ proc startup::options {arguments} {
 
 # Judge the output so far
 #
-# Returns an empty word while the run goes on, or the mean in V of the
-# last hold_us once the output is steady there.
-proc startup::steady {band waves} {
+# Takes the band's half width in V. Returns an empty word while the run
+# goes on, or the mean in V of the last hold_us once the output is
+# steady there.
+proc startup::steady {limit waves} {
     variable hold_us
     variable drift_mv
     set times [dict get $waves time]
@@ -92,7 +101,6 @@ proc startup::steady {band waves} {
 
     # Hold the span inside the band and the halves together
     set span [dict get [converter::slice $waves $start $end] v(out)]
-    set limit [expr {abs($mean) * $band}]
     if {abs([lindex $halves 1] - [lindex $halves 0]) * 1000.0 > $drift_mv
             || [tcl::mathfunc::max {*}$span] - $mean > $limit
             || $mean - [tcl::mathfunc::min {*}$span] > $limit} {
@@ -103,8 +111,9 @@ proc startup::steady {band waves} {
 
 # Compute the start-up figures
 #
-# Settling is the time after which the output stays inside the 2% band
-# about its final mean, the mean of the steady span at the run's end.
+# Settling is the time after which the output stays inside the band,
+# 2% of the predicted output, about its final mean, the mean of the
+# steady span at the run's end.
 # A run that never became steady has no final mean and no settling
 # time. A steady output farther than setpoint_mv from the predicted
 # output is a false set point, or a stall below it.
@@ -122,11 +131,11 @@ proc startup::figures {waves target band} {
         final_v "" settle_us "" state running]
 
     # Find the final mean, then the last time outside the band about it
-    set final [steady $band $waves]
+    set limit [expr {$target * $band}]
+    set final [steady $limit $waves]
     if {$final eq ""} {
         return $figures
     }
-    set limit [expr {$final * $band}]
     set settled ""
     foreach time $times value $out {
         if {abs($value - $final) > $limit} {
@@ -154,7 +163,9 @@ proc startup::main {arguments} {
         set folder [file join $root build startup ${mode}_$corner]
     }
     set folder [file normalize $folder]
-    file delete -force $folder
+    if {![dict get $options reuse]} {
+        file delete -force $folder
+    }
     file mkdir $folder
 
     # Write the corner's models and the schematic netlists
@@ -174,11 +185,18 @@ proc startup::main {arguments} {
     set stop [dict get $plan stop]
     set settings [dict create vg 1.2 step $converter::step_ns method gear \
         reltol $converter::reltol pulses $pulses \
-        until [list startup::steady $converter::band]]
+        until [list startup::steady [expr {[dict get $prediction vout_090_v] * $converter::band}]]]
     bench::say startup "$mode at $corner, [dict get $prediction f_090_mhz] MHz, [expr {$stop / 1000.0}] us, in $folder"
-    lassign [converter::simulate $folder startup $run $prediction $plan \
-        ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" $settings] \
-        waves seconds stops segments
+    if {[dict get $options reuse]} {
+
+        # Judge the kept segments, however far they reach
+        lassign [converter::reuse $folder [file join $folder startup_segments.txt] 0.0] \
+            waves seconds stops segments
+    } else {
+        lassign [converter::simulate $folder startup $run $prediction $plan \
+            ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" $settings] \
+            waves seconds stops segments
+    }
     set figures [startup::figures $waves [dict get $prediction vout_090_v] $converter::band]
 
     # Print one row

@@ -23,51 +23,51 @@ proc start_waves {body} {
 
 test steady-too-short {a run shorter than the hold span goes on} -body {
     set waves [start_waves {expr {0.87}}]
-    startup::steady 0.02 [converter::slice $waves 0.0 15e-6]
+    startup::steady 0.018 [converter::slice $waves 0.0 15e-6]
 } -result {}
 
 test steady-flat {a flat output is steady at its mean} -body {
-    format %.4f [startup::steady 0.02 [start_waves {expr {0.87}}]]
+    format %.4f [startup::steady 0.018 [start_waves {expr {0.87}}]]
 } -result 0.8700
 
 test steady-drift-inside {halves 1.9 mV apart are steady} -body {
     set waves [start_waves {expr {$time < 20e-6 ? 0.87 : 0.8719}}]
-    expr {[startup::steady 0.02 $waves] ne ""}
+    expr {[startup::steady 0.018 $waves] ne ""}
 } -result 1
 
 test steady-drift-outside {halves 2.1 mV apart go on} -body {
-    startup::steady 0.02 [start_waves {expr {$time < 20e-6 ? 0.87 : 0.8721}}]
+    startup::steady 0.018 [start_waves {expr {$time < 20e-6 ? 0.87 : 0.8721}}]
 } -result {}
 
 test steady-falling-drift {a fall of 2.1 mV between the halves goes on as a rise does} -body {
-    startup::steady 0.02 [start_waves {expr {$time < 20e-6 ? 0.8721 : 0.87}}]
+    startup::steady 0.018 [start_waves {expr {$time < 20e-6 ? 0.8721 : 0.87}}]
 } -result {}
 
-test steady-peak-inside {a peak 17 mV above a 0.87 V mean stays in the 2% band} -body {
-    set waves [start_waves {expr {abs($time - 25e-6) < 1e-9 ? 0.887 : 0.87}}]
-    expr {[startup::steady 0.02 $waves] ne ""}
+test steady-peak-inside {a peak 17.9 mV above the mean stays in a band of 18 mV} -body {
+    set waves [start_waves {expr {abs($time - 25e-6) < 1e-9 ? 0.8879 : 0.87}}]
+    expr {[startup::steady 0.018 $waves] ne ""}
 } -result 1
 
-test steady-peak-outside {a peak 18 mV above a 0.87 V mean leaves the 2% band} -body {
-    startup::steady 0.02 [start_waves {expr {abs($time - 25e-6) < 1e-9 ? 0.888 : 0.87}}]
+test steady-peak-outside {a peak 18.1 mV above the mean leaves a band of 18 mV} -body {
+    startup::steady 0.018 [start_waves {expr {abs($time - 25e-6) < 1e-9 ? 0.8881 : 0.87}}]
 } -result {}
 
-test steady-dip-outside {a dip 18 mV below a 0.87 V mean leaves the 2% band} -body {
-    startup::steady 0.02 [start_waves {expr {abs($time - 25e-6) < 1e-9 ? 0.852 : 0.87}}]
+test steady-dip-outside {a dip 18.1 mV below the mean leaves a band of 18 mV} -body {
+    startup::steady 0.018 [start_waves {expr {abs($time - 25e-6) < 1e-9 ? 0.8519 : 0.87}}]
 } -result {}
 
 test steady-no-output {waveforms without the output fail} -body {
-    startup::steady 0.02 [dict remove [start_waves {expr {0.87}}] v(out)]
+    startup::steady 0.018 [dict remove [start_waves {expr {0.87}}] v(out)]
 } -returnCodes error -match glob -result {*v(out)*}
 
 test steady-garbled {a garbled output value fails} -body {
     set waves [start_waves {expr {0.87}}]
     dict set waves v(out) [lreplace [dict get $waves v(out)] 250 250 0.8x7]
-    startup::steady 0.02 $waves
+    startup::steady 0.018 $waves
 } -returnCodes error -match glob -result {*non-numeric*}
 
 test steady-as-rule {the runner's end rule calls the steady test with the waveforms} -body {
-    set settings [dict create until [list startup::steady 0.02]]
+    set settings [dict create until [list startup::steady 0.018]]
     list [converter::ended $settings [start_waves {expr {0.87}}]] \
         [converter::ended $settings [start_waves {expr {0.03 * $time / 1e-6}}]] \
         [converter::ended {} [start_waves {expr {0.87}}]]
@@ -95,6 +95,13 @@ test figures-setpoint-above {a steady output 30.1 mV above the prediction is els
     dict get [startup::figures [start_waves {expr {0.9301}}] 0.9 0.02] state
 } -result elsewhere
 
+test figures-near-zero {an output that falls back to 5 mV is steady there, and elsewhere} -body {
+    set waves [start_waves {expr {$time < 4.95e-6 ? 0.04 : 0.005}}]
+    set figures [startup::figures $waves 0.9 0.02]
+    list [dict get $figures state] [format %.4f [dict get $figures final_v]] \
+        [format %.1f [dict get $figures settle_us]]
+} -result {elsewhere 0.0050 5.0}
+
 test figures-stall {a steady output at 0.3 V is elsewhere with its settling time} -body {
     set waves [start_waves {expr {$time < 2e-6 ? 0.3 * $time / 2e-6 : 0.3}}]
     set figures [startup::figures $waves 0.9 0.02]
@@ -121,7 +128,8 @@ test options-stop {a stop of zero fails} -body {
 } -returnCodes error -match glob -result {*--stop needs a positive number*}
 
 test options-read {a whole command line is read} -body {
-    dict get [startup::options {--corner ss_hot --mode always --stop 120}] stop
-} -result 120
+    set options [startup::options {--corner ss_hot --mode always --stop 120 --reuse}]
+    list [dict get $options stop] [dict get $options reuse]
+} -result {120 1}
 
 cleanupTests
