@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all extract bench benches benches-extracted closed-loop reference test unit signoff clean
+.PHONY: all extract bench benches benches-extracted closed-loop reference startup test unit signoff clean
 
 # Size, build netlists and layouts, extract, then fit and predict
 all:
@@ -56,10 +56,10 @@ REFERENCE_RUNS = \
 	$(foreach corner,tt_hot ss_cold,regulate_$(corner)_cap01 regulate_$(corner)_reltol3cap1 \
 	  regulate_$(corner)_reltol3cap5) \
 	regulate_ss_hot_pulses2 regulate_ss_hot_pulses4 regulate_tt_hot_start2 regulate_tt_hot_whole
-REFERENCE_WINDOW_regulate = 40
-REFERENCE_WINDOW_heavy = 40
-REFERENCE_WINDOW_reach = 30
-REFERENCE_WINDOW_step = "20 20 20"
+REFERENCE_WINDOW_regulate = 30
+REFERENCE_WINDOW_heavy = 30
+REFERENCE_WINDOW_reach = 20
+REFERENCE_WINDOW_step = "15 15 15"
 REFERENCE_OPTIONS_main =
 REFERENCE_OPTIONS_cap01 = --step 0.1
 REFERENCE_OPTIONS_reltol3cap1 = --reltol 1e-3 --step 1
@@ -79,6 +79,24 @@ build/reference/%/figures.txt:
 	  --settle 0 --statistics --window $(REFERENCE_WINDOW_$(word 1,$(subst _, ,$*))) \
 	  $(REFERENCE_OPTIONS_$(word 4,$(subst _, ,$*))) > $@.part 2> $(@D)/progress.txt
 	mv $@.part $@
+
+# Name the start-up runs from 0 V, outside CI for their time
+#
+# A run is MODE_CORNER and ends once the output is steady, or at
+# STARTUP_STOP us. The runner empties the run's folder first, so its
+# progress goes beside the folder.
+STARTUP_RUNS = $(foreach corner,tt_cold ss_hot ff_cold,$(foreach mode,bang always adaptive,$(mode)_$(corner)))
+STARTUP_STOP = 60
+
+# Run the start-up runs on the schematic, make -j for several at once
+startup: $(foreach run,$(STARTUP_RUNS),build/startup/$(run)/row.txt)
+
+build/startup/%/row.txt:
+	@mkdir -p build/startup
+	$(TCLSH) bench/startup.tcl --mode $(word 1,$(subst _, ,$*)) \
+	  --corner $(word 2,$(subst _, ,$*))_$(word 3,$(subst _, ,$*)) --stop $(STARTUP_STOP) \
+	  --folder $(@D) > build/startup/$*.part 2> build/startup/$*.progress.txt
+	mv build/startup/$*.part $@
 
 # Run every test, the benches, then both sign-off runs, and fail if any failed
 test: extract

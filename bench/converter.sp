@@ -2,13 +2,14 @@
 *
 * The controller with the brief's off-chip parts: 4.7 uH with 0.1 ohm
 * DCR, 10 uF with 100 mOhm ESR, a current load and the reference clock
-* with its ramp. The run starts with uic, the inductor's IC for its
-* current and .ic for the nodes, and every other node from 0 V.
+* with its ramp. The run starts with uic, .ic for the output and the
+* inductor current, and every other node from 0 V.
 *
 * A long run goes in segments. Each segment's deck carries its share of
 * the clock, ramp and load as PWL corners with its start as time zero,
-* and starts from the node voltages and inductor current that the
-* segment before it printed at its last time point.
+* and starts from an operating point held at the node voltages and
+* inductor current that the segment before it printed at its last time
+* point.
 *
 * clk_ref starts high and falls 2 ns into the run, so the first sample
 * reads the empty line and no flop's wake-up state decides a whole
@@ -45,7 +46,15 @@ vsense_meter out vsense DC 0
 xdut vg vdd vdrv 0 0 lx vsense clk_ref ramp pt_enable adaptive controller
 
 * Add the off-chip inductor, output capacitor and load
-l1 lx inductor_dcr 4.7u ic=${inductor_start}
+*
+* Model the inductor as a gyrator whose node il holds the current in A
+* as a voltage, so that .ic can hold it in an operating point. A later
+* segment starts from such a point, because under uic the kit's devices
+* start their internal nodes at 0 V and pull high-impedance nodes, such
+* as the divider taps, hundreds of mV off (design review, row 40).
+gl1 lx inductor_dcr il 0 1
+gil 0 il lx inductor_dcr 1
+cil il 0 4.7u
 rdcr inductor_dcr out 0.1
 resr out esr 0.1
 cout esr 0 10u
@@ -71,20 +80,20 @@ set num_threads=1
 *
 * ngspice's own control shortens the step at every switching edge. A
 * too-small time step ends the analysis and the block goes on, so the
-* runner starts the next segment from the last time point.
-tran ${step}n ${span}n uic
+* runner starts the next segment from the last time point. The run's
+* first segment starts with uic, and every later one without.
+tran ${step}n ${span}n ${start}
 
 * Write the waveforms for the runner
 set wr_singlescale
 set wr_vecnames
-wrdata ${waves} v(out) v(esr) i(l1) v(lx) v(xdut.passed20) v(xdut.pg) i(vvg) i(vvdd) i(vvdrv) i(vsense_meter) i(vload_meter)
+wrdata ${waves} v(out) v(esr) v(il) v(lx) v(xdut.passed20) v(xdut.pg) i(vvg) i(vvdd) i(vvdrv) i(vsense_meter) i(vload_meter)
 
 * Print the state at the last time point
 set numdgt=12
 let last = length(time) - 1
 echo converter_state_begin
 print time[last]
-print i(l1)[last]
 ${state}
 echo converter_state_end
 echo converter_done

@@ -64,7 +64,7 @@ namespace eval converter {
     variable agree_cycles 10
 
     # Name the waveforms that the deck writes
-    variable vectors {v(out) v(esr) i(l1) v(lx) v(xdut.passed20) v(xdut.pg)
+    variable vectors {v(out) v(esr) v(il) v(lx) v(xdut.passed20) v(xdut.pg)
         i(vvg) i(vvdd) i(vvdrv) i(vsense_meter) i(vload_meter)}
 
     # Count a switch fully on while its gate lies within this share of
@@ -278,17 +278,18 @@ proc converter::deck {models netlists run prediction plan from to state printing
 
     # Start from the prediction, from 0 V, or from the last segment
     if {[dict size $state] > 0} {
-        set inductor [dict get $state inductor]
+        set start ""
         set initial [join [lmap {name value} [dict get $state nodes] {
             format ".ic v(%s)=%.9g" $name $value
         }] \n]
     } elseif {[dict exists $run from_zero]} {
-        set inductor 0
+        set start uic
         set initial "* start every node from 0 V"
     } else {
+        set start uic
         set inductor [expr {[lindex $loads 0] * $scale * 1e-3}]
         set output [dict get $prediction $output_column]
-        set initial ".ic v(out)=$output v(esr)=$output"
+        set initial [format ".ic v(out)=%s v(esr)=%s v(il)=%.9g" $output $output $inductor]
     }
     set values [dict create \
         models $models \
@@ -299,7 +300,7 @@ proc converter::deck {models netlists run prediction plan from to state printing
         load [clip [dict get $plan load] $from $to m] \
         pt_enable [expr {[dict exists $run pt_enable] ? [dict get $run pt_enable] * $vg : $vg}] \
         adaptive [expr {[dict exists $run adaptive] ? [dict get $run adaptive] * $vg : $vg}] \
-        inductor_start [format %.9g $inductor] \
+        start $start \
         initial $initial \
         method [dict get $settings method] \
         reltol [dict get $settings reltol] \
@@ -326,8 +327,10 @@ proc converter::node_names {text} {
             lappend names $name
         }
     }
-    if {"out" ni $names || "lx" ni $names} {
-        fail "the node listing holds no out or lx, so the deck did not list its nodes"
+    foreach name {out lx il} {
+        if {$name ni $names} {
+            fail "the node listing holds no $name, so the deck did not list its nodes"
+        }
     }
     return $names
 }
@@ -351,7 +354,7 @@ proc converter::read_state {text names} {
         }
     }
     set nodes {}
-    foreach name [list time i(l1) {*}[lmap node $names {format v(%s) $node}]] {
+    foreach name [list time v(il) {*}[lmap node $names {format v(%s) $node}]] {
         if {![dict exists $values $name]} {
             fail "the segment's state has no $name"
         }
@@ -360,7 +363,7 @@ proc converter::read_state {text names} {
         lappend nodes $name [dict get $values v($name)]
     }
     return [dict create time [expr {[dict get $values time] * 1e9}] \
-        inductor [dict get $values i(l1)] nodes $nodes]
+        inductor [dict get $values v(il)] nodes $nodes]
 }
 
 # Run ngspice on one deck
@@ -732,7 +735,7 @@ proc converter::window_figures {waves vg} {
     set output [energy $times $out [dict get $waves i(vload_meter)]]
 
     # Balance the stored energy
-    set current [dict get $waves i(l1)]
+    set current [dict get $waves v(il)]
     set capacitor [dict get $waves v(esr)]
     set stored [expr {0.5 * $inductance * ([lindex $current end] ** 2 - [lindex $current 0] ** 2)
         + 0.5 * $capacitance * ([lindex $capacitor end] ** 2 - [lindex $capacitor 0] ** 2)}]
@@ -768,7 +771,7 @@ proc converter::conduction {waves supply rp rn} {
     set lx [dict get $waves v(lx)]
     set gate [dict get $waves v(xdut.pg)]
     set supplied [dict get $waves i(vvg)]
-    set inductor [dict get $waves i(l1)]
+    set inductor [dict get $waves v(il)]
     set low [expr {$gate_share * $supply}]
     set high [expr {(1.0 - $gate_share) * $supply}]
 
@@ -957,7 +960,7 @@ proc converter::gate_crossings {waves supply} {
 # currents in A.
 proc converter::turn_on_currents {waves supply} {
     set times [dict get $waves time]
-    set current [dict get $waves i(l1)]
+    set current [dict get $waves v(il)]
     set result {}
     foreach {at falling} [gate_crossings $waves $supply] {
         if {$falling} {
@@ -973,7 +976,7 @@ proc converter::turn_on_currents {waves supply} {
 # next rise. Returns pairs of on-time in s and current rise in A.
 proc converter::pulse_swings {waves supply} {
     set times [dict get $waves time]
-    set current [dict get $waves i(l1)]
+    set current [dict get $waves v(il)]
     set result {}
     set on ""
     foreach {at falling} [gate_crossings $waves $supply] {
@@ -1048,8 +1051,8 @@ proc converter::cycle_statistics {waves decisions start end supply} {
         onset_step_last_mv [lindex $steps end] \
         onset_spread_mv [expr {([tcl::mathfunc::max {*}[lrange $voltages $first end]]
             - [tcl::mathfunc::min {*}[lrange $voltages $first end]]) * 1000.0}] \
-        peak_ma [expr {[tcl::mathfunc::max {*}[dict get $span i(l1)]] * 1000.0}] \
-        least_ma [expr {[tcl::mathfunc::min {*}[dict get $span i(l1)]] * 1000.0}] \
+        peak_ma [expr {[tcl::mathfunc::max {*}[dict get $span v(il)]] * 1000.0}] \
+        least_ma [expr {[tcl::mathfunc::min {*}[dict get $span v(il)]] * 1000.0}] \
         turn_ons [llength $currents] \
         negative_share [expr {[llength $currents] ? double($negative) / [llength $currents] : 0.0}] \
         need_cycles $need_cycles \

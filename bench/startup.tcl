@@ -121,7 +121,7 @@ proc startup::figures {waves target band} {
     variable setpoint_mv
     set times [dict get $waves time]
     set out [dict get $waves v(out)]
-    set current [dict get $waves i(l1)]
+    set current [dict get $waves v(il)]
     set figures [dict create \
         peak_ma [expr {[tcl::mathfunc::max {*}$current] * 1000.0}] \
         least_ma [expr {[tcl::mathfunc::min {*}$current] * 1000.0}] \

@@ -16,7 +16,7 @@ proc constant_waves {out_levels} {
         time $times \
         v(out) $out_levels \
         v(esr) [{*}$repeat $count 0.9] \
-        i(l1) [lmap index [lsearch -all $out_levels *] {expr {0.01 + 0.01 * $index / ($count - 1)}}] \
+        v(il) [lmap index [lsearch -all $out_levels *] {expr {0.01 + 0.01 * $index / ($count - 1)}}] \
         v(lx) [lmap index [lsearch -all $out_levels *] {expr {$index % 2 ? 1.25 : -0.05}}] \
         i(vvg) [{*}$repeat $count -0.01] \
         i(vvdd) [{*}$repeat $count -50e-6] \
@@ -107,8 +107,8 @@ test deck-fields {the deck sets every field from the prediction, the ramp at the
     set settings {vg 1.2 method gear reltol 1e-4 step 5 waves waves.txt}
     set text [converter::deck {* models} {* cells} $run $prediction $plan 0 5000.0 {} {} $settings]
     list [regexp {vramp ramp 0 PWL\(0.000000n 0 2.000000n 0 594.54\d+n 1.09091 } $text] \
-        [regexp {l1 lx inductor_dcr 4.7u ic=0.01\n} $text] [regexp {tran 5n 5000.000000n uic} $text] \
-        [regexp {\.ic v\(out\)=0.9\d* v\(esr\)=0.9} $text] [regexp {reltol=1e-4} $text]
+        [regexp {gl1 lx inductor_dcr il 0 1\n} $text] [regexp {tran 5n 5000.000000n uic\n} $text] \
+        [regexp {\.ic v\(out\)=0.9\d* v\(esr\)=0.9\d* v\(il\)=0.01\n} $text] [regexp {reltol=1e-4} $text]
 } -result {1 1 1 1 1}
 
 test deck-start-scale {a start scale multiplies the inductor's starting current} -body {
@@ -117,41 +117,46 @@ test deck-start-scale {a start scale multiplies the inductor's starting current}
     set plan [converter::plan $run $prediction 1.2 1]
     set text [converter::deck {* models} {* cells} $run $prediction $plan 0 5000.0 {} {} \
         {vg 1.2 method gear reltol 1e-4 step 5 waves w.txt}]
-    regexp {ic=0.02\n} $text
+    regexp {v\(il\)=0.02\n} $text
 } -result 1
 
-test deck-from-state {a later segment starts from the state, every node and the inductor} -body {
+test deck-from-state {a later segment starts from an operating point held at every node and the inductor current} -body {
     set prediction [converter::prediction [file join $cases converter_predict.csv] tt_hot]
     set run {name regulate rail 0.9 load 10 settle 2 window 8}
     set plan [converter::plan $run $prediction 1.2 1]
-    set state {time 5000.0 inductor -0.0123 nodes {out 0.8912 xdut.xsensor.a 1.2}}
+    set state {time 5000.0 inductor -0.0123 nodes {il -0.0123 out 0.8912 xdut.xsensor.a 1.2}}
     set text [converter::deck {* models} {* cells} $run $prediction $plan 5000.0 10376.2 $state \
-        [converter::state_printing {out xdut.xsensor.a}] {vg 1.2 method gear reltol 1e-4 step 5 waves w.txt}]
-    list [regexp {ic=-0.0123\n} $text] [regexp {\.ic v\(out\)=0.8912\n\.ic v\(xdut.xsensor.a\)=1.2\n} $text] \
-        [regexp {print v\(xdut.xsensor.a\)\[last\]} $text] [regexp {tran 5n 5376.200000n uic} $text]
-} -result {1 1 1 1}
+        [converter::state_printing {il out xdut.xsensor.a}] {vg 1.2 method gear reltol 1e-4 step 5 waves w.txt}]
+    list [regexp {\.ic v\(il\)=-0.0123\n\.ic v\(out\)=0.8912\n\.ic v\(xdut.xsensor.a\)=1.2\n} $text] \
+        [regexp {print v\(xdut.xsensor.a\)\[last\]} $text] [regexp {tran 5n 5376.200000n *\n} $text] \
+        [regexp {uic} [lsearch -inline -all -regexp [split $text \n] {^tran }]]
+} -result {1 1 1 0}
 
 # Segment state
 
 test node-names {display's voltage vectors are kept, internal and branch ones left out} -body {
-    converter::node_names "    out : voltage, real, 3 long\n    lx : voltage, real, 3 long\n    l1#branch : current, real, 3 long\n    xdut.m1#dbody : voltage, real, 3 long\n    xdut.a : voltage, real, 3 long"
-} -result {out lx xdut.a}
+    converter::node_names "    out : voltage, real, 3 long\n    lx : voltage, real, 3 long\n    il : voltage, real, 3 long\n    vvg#branch : current, real, 3 long\n    xdut.m1#dbody : voltage, real, 3 long\n    xdut.a : voltage, real, 3 long"
+} -result {out lx il xdut.a}
 
 test node-names-empty {a listing without out fails} -body {
     converter::node_names "no listing here"
-} -returnCodes error -match glob -result "*holds no out or lx*"
+} -returnCodes error -match glob -result "*holds no out,*"
+
+test node-names-no-inductor {a listing without the inductor's node il fails} -body {
+    converter::node_names "    out : voltage, real, 3 long\n    lx : voltage, real, 3 long\n    xdut.a : voltage, real, 3 long"
+} -returnCodes error -match glob -result "*holds no il,*"
 
 test state-read {the state gives the time in ns, the current and each node} -body {
-    converter::read_state "x\nconverter_state_begin\ntime\[last\] = 5.0e-06\ni(l1)\[last\] = -1.5e-02\nv(out)\[last\] = 8.9e-01\nv(xdut.a)\[last\] = 1.2e+00\nconverter_state_end\n" {out xdut.a}
+    converter::read_state "x\nconverter_state_begin\ntime\[last\] = 5.0e-06\nv(il)\[last\] = -1.5e-02\nv(out)\[last\] = 8.9e-01\nv(xdut.a)\[last\] = 1.2e+00\nconverter_state_end\n" {out xdut.a}
 } -result {time 5000.0 inductor -1.5e-02 nodes {out 8.9e-01 xdut.a 1.2e+00}}
 
 test state-missing-node {a node that the state lacks fails} -body {
-    converter::read_state "converter_state_begin\ntime\[last\] = 5.0e-06\ni(l1)\[last\] = 0.01\nv(out)\[last\] = 0.9\nconverter_state_end" {out lx}
+    converter::read_state "converter_state_begin\ntime\[last\] = 5.0e-06\nv(il)\[last\] = 0.01\nv(out)\[last\] = 0.9\nconverter_state_end" {out lx}
 } -returnCodes error -match glob -result "*state has no v(lx)"
 
 test state-garbled {a garbled value fails} -body {
-    converter::read_state "converter_state_begin\ntime\[last\] = 5.0e-06\ni(l1)\[last\] = 0.0x1\nv(out)\[last\] = 0.9\nconverter_state_end" {out}
-} -returnCodes error -match glob -result "*state of i(l1) is not a number: 0.0x1"
+    converter::read_state "converter_state_begin\ntime\[last\] = 5.0e-06\nv(il)\[last\] = 0.0x1\nv(out)\[last\] = 0.9\nconverter_state_end" {out}
+} -returnCodes error -match glob -result "*state of v(il) is not a number: 0.0x1"
 
 test state-none {a log without a state block fails} -body {
     converter::read_state "tran simulation(s) aborted" {out}
@@ -199,11 +204,11 @@ test pulses-three {three pulses a period fail} -body {
 # Waveforms
 
 test waves-garbled {a garbled number in the waveforms fails with its line} -body {
-    converter::read_waves [file join $cases converter_waves_garbled.txt] {v(out) i(l1)}
+    converter::read_waves [file join $cases converter_waves_garbled.txt] {v(out) v(il)}
 } -returnCodes error -match glob -result "*line 3: v(out) is not a number: 9.0x0000e-01"
 
 test waves-short {a line with a missing field fails} -body {
-    converter::read_waves [file join $cases converter_waves_short.txt] {v(out) i(l1)}
+    converter::read_waves [file join $cases converter_waves_short.txt] {v(out) v(il)}
 } -returnCodes error -match glob -result "*line 3 has 2 fields, not 3"
 
 test waves-missing-column {a vector that wrdata did not write fails} -body {
@@ -284,12 +289,12 @@ test window-need-uneven {a cycle whose mean lies 1.5 mV off needs longer windows
 } -result 2
 
 test turn-on-currents {a fall of pg through half the supply samples the inductor current} -body {
-    set waves [dict create time {0 1 2 3 4 5} v(xdut.pg) {1.2 0 1.2 1.2 0 0} i(l1) {0.01 -0.02 0 0.03 0.01 0}]
+    set waves [dict create time {0 1 2 3 4 5} v(xdut.pg) {1.2 0 1.2 1.2 0 0} v(il) {0.01 -0.02 0 0.03 0.01 0}]
     lmap current [converter::turn_on_currents $waves 1.2] {format %.3f $current}
 } -result {-0.005 0.020}
 
 test pulse-swings {a pulse runs from pg's fall to its rise, with the current's rise over it} -body {
-    set waves [dict create time {0 1 2 3 4 5} v(xdut.pg) {1.2 0 0 1.2 1.2 0} i(l1) {0.01 0.02 0.03 0.04 0.03 0.02}]
+    set waves [dict create time {0 1 2 3 4 5} v(xdut.pg) {1.2 0 0 1.2 1.2 0} v(il) {0.01 0.02 0.03 0.04 0.03 0.02}]
     lmap value [converter::pulse_swings $waves 1.2] {format %.3f $value}
 } -result {2.000 0.020}
 
@@ -307,7 +312,7 @@ proc cycle_waves {} {
     dict set waves v(out) $out
     dict set waves v(esr) $out
     dict set waves v(xdut.pg) $gate
-    dict set waves i(l1) $current
+    dict set waves v(il) $current
     set decisions {}
     foreach edge {0.0 0.5e-6 1.0e-6 1.5e-6 2.0e-6 2.5e-6 3.0e-6 3.5e-6} decision {0 1 0 1 0 1 0 1} {
         lappend decisions $edge $decision
@@ -409,7 +414,7 @@ proc switch_waves {args} {
         v(lx) {1.1 -0.05 -0.7 -0.7} \
         v(xdut.pg) {0.0 1.2 1.2 1.2} \
         i(vvg) {-0.02 0.0 0.0 0.0} \
-        i(l1) {0.02 0.02 0.02 0.02}]
+        v(il) {0.02 0.02 0.02 0.02}]
     foreach {name index value} $args {
         dict set waves $name [lreplace [dict get $waves $name] $index $index $value]
     }

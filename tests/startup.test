@@ -15,7 +15,7 @@ proc start_waves {body} {
         lappend out [apply [list time $body] $time]
     }
     return [dict create time $times v(out) $out \
-        i(l1) [lmap value $out {expr {$value * 0.1}}] \
+        v(il) [lmap value $out {expr {$value * 0.1}}] \
         v(lx) [lmap value $out {expr {$value * 2.0 - 0.5}}]]
 }
 

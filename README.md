@@ -69,7 +69,8 @@ Each bench is an ngspice deck in bench/ with a tclsh runner that gives every run
 | `tclsh bench/power_switch.tcl` | on-resistance of both switches of power_switch at 20 mA, six corners, against the prediction in build/size/switches.csv within 10% | Controller blocks |
 | regulate, step, heavy and reach, in `signoff run signoff/closed_loop.toml` | the closed loop on the controller's schematic with the inductor, capacitor and load of the brief, at the predicted clocks, in segments of 5 us, six corners, outside CI | Closed-loop benches |
 | `make -j6 reference` | the long reference runs of the same benches at six corners, with the cycle statistics of each run, the tolerance study and the pulse-count trade, outside CI | Closed-loop benches |
-| `tclsh bench/startup.tcl --corner C --mode M --stop US` | start-up from 0 V in one of the three modes, outside CI | Closed-loop benches |
+| `tclsh bench/startup.tcl --corner C --mode M --stop US [--folder DIR] [--reuse]` | start-up from 0 V in one of the three modes, ending once the output is steady or at the stop, outside CI | Start-up runs |
+| `make -j9 startup` | the nine start-up runs, three modes at tt_cold, ss_hot and ff_cold, 60 us at most, outside CI | Start-up runs |
 | line, in `signoff run signoff/controller.toml` | reference frequencies for 0.75 and 1.0 V and the set point at the predicted 0.9 V frequency, on the extracted sensor, six corners and 40 mismatch samples at each tt corner | Line bench |
 | `tclsh bench/decision.tcl --netlist extracted` | the sensor's decision open loop as vsense steps at 2 MHz, a dead line with its shifters preset high, and the hold margin of the clear, outside CI | Line bench |
 | `tclsh bench/line_search.tcl RUN_FOLDER` | a search on the supply that checks the line bench's set point for one run, outside CI | Line bench |
