@@ -538,7 +538,10 @@ proc converter::reuse {folder index stop} {
 # Append a segment's waveforms to the run's
 #
 # Shifts the segment's time by its start in s and keeps only the points
-# after the run's last one.
+# after the run's last one. Drops a later segment's first point always,
+# because that is its operating point, where ngspice prints no current
+# in the supplies, and wrdata's rounding can place it just after the
+# run's last point.
 proc converter::stitch {waves part start} {
     set shifted [lmap time [dict get $part time] {expr {$time + $start}}]
     if {[dict size $waves] == 0} {
@@ -546,7 +549,7 @@ proc converter::stitch {waves part start} {
         return $part
     }
     set last [lindex [dict get $waves time] end]
-    set first 0
+    set first 1
     while {$first < [llength $shifted] && [lindex $shifted $first] <= $last} {
         incr first
     }

@@ -23,17 +23,22 @@ at every falling clock edge. The sizing file's ``pulses_per_period``
 
 A run goes in segments of 5 us. Each segment's deck carries its share
 of the clock, ramp and load as PWL corners with its own start as time
-zero, and ends by printing every node voltage (245 nodes) and the
-inductor current at its last time point. The next segment starts from
-them with uic, .ic on every node and the inductor's IC. When ngspice
+zero, and ends by printing every node voltage at its last time point,
+246 nodes with the inductor's. The deck models the inductor as a
+gyrator, whose node il holds the current in A as a voltage, so that the
+current is one of those nodes. The next segment starts without uic, so
+ngspice solves an operating point with .ic holding every node, and the
+kit's devices find their internal nodes there. Under uic those internal
+nodes started at 0 V and pulled the comparators' divider taps hundreds
+of mV off at every boundary (design review, row 40). When ngspice
 stops on a too-small time step it still runs the rest of its control
 block, so the runner goes on from the last good time point with the
 step cap at 0.9, 0.8 and 0.7 of its value in turn, back to the full cap
 at the next boundary. A stop repeats nothing, and a run fails after 12
 stops or a segment that makes no progress.
 
-Each run starts with uic from the predicted output, the inductor at the
-load current and every on-chip node at 0 V. The first sample reads the
+Each run's first segment starts with uic from the predicted output, the
+inductor at the load current and every on-chip node at 0 V. The first sample reads the
 empty line, and the modulator enters the soft path at once, so no run
 starts with whole-period charging. The runner reads passed20 a quarter
 period after every falling clock edge. A discharge onset is a discharge

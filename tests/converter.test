@@ -124,13 +124,22 @@ test deck-from-state {a later segment starts from an operating point held at eve
     set prediction [converter::prediction [file join $cases converter_predict.csv] tt_hot]
     set run {name regulate rail 0.9 load 10 settle 2 window 8}
     set plan [converter::plan $run $prediction 1.2 1]
-    set state {time 5000.0 inductor -0.0123 nodes {il -0.0123 out 0.8912 xdut.xsensor.a 1.2}}
+    set state {time 5000.0 nodes {il -0.0123 out 0.8912 xdut.xsensor.a 1.2}}
     set text [converter::deck {* models} {* cells} $run $prediction $plan 5000.0 10376.2 $state \
         [converter::state_printing {il out xdut.xsensor.a}] {vg 1.2 method gear reltol 1e-4 step 5 waves w.txt}]
     list [regexp {\.ic v\(il\)=-0.0123\n\.ic v\(out\)=0.8912\n\.ic v\(xdut.xsensor.a\)=1.2\n} $text] \
         [regexp {print v\(xdut.xsensor.a\)\[last\]} $text] [regexp {tran 5n 5376.200000n *\n} $text] \
         [regexp {uic} [lsearch -inline -all -regexp [split $text \n] {^tran }]]
 } -result {1 1 1 0}
+
+test deck-from-zero {a start-up deck starts with uic and holds no node} -body {
+    set prediction [converter::prediction [file join $cases converter_predict.csv] tt_hot]
+    set run {name startup rail 0.9 load 10 settle 0 window 20 start_scale 0 from_zero 1}
+    set plan [converter::plan $run $prediction 1.2 1]
+    set text [converter::deck {* models} {* cells} $run $prediction $plan 0 5000.0 {} {} \
+        {vg 1.2 method gear reltol 1e-4 step 5 waves w.txt}]
+    list [regexp {tran 5n 5000.000000n uic\n} $text] [regexp -line {^\.ic } $text]
+} -result {1 0}
 
 # Segment state
 
@@ -168,11 +177,11 @@ test stitch-shift {a segment's time is shifted and its first point dropped} -bod
     list [lmap time [dict get $waves time] {format %.1f [expr {$time * 1e6}]}] [dict get $waves v(out)]
 } -result {{0.0 1.0 2.0} {0.9 0.91 0.92}}
 
-test stitch-later-start {a segment whose first point lies after the boundary keeps it} -body {
-    set waves [converter::stitch {} {time {0 1e-6} v(out) {0.9 0.91}} 0]
-    set waves [converter::stitch $waves {time {2e-11 1e-6} v(out) {0.911 0.92}} 1e-6]
-    llength [dict get $waves time]
-} -result 4
+test stitch-operating-point {a later segment's operating point is dropped even 1 fs after the boundary} -body {
+    set waves [converter::stitch {} {time {0 1e-6} v(out) {0.9 0.91} i(vvg) {-0.02 -0.02}} 0]
+    set waves [converter::stitch $waves {time {1e-15 1e-6} v(out) {0.91 0.92} i(vvg) {0 -0.021}} 1e-6]
+    list [llength [dict get $waves time]] [dict get $waves i(vvg)]
+} -result {3 {-0.02 -0.02 -0.021}}
 
 test reuse-garbled {a garbled segment list fails} -body {
     set folder [file join [temporaryDirectory] reuse_garbled]
