@@ -14,8 +14,9 @@ closed-loop benches, run outside CI on the schematic (Closed-loop
 benches), cover parts of findings 1, 2, 3, 5, 8, 13, 15, 16 and 17. No
 other finding is covered yet by a test or run of this repository. A
 review of the controller blocks added findings 22 to 27, the
-closed-loop runs findings 28 to 32, and the closed-loop cost review and
-the block runs at the clock findings 33 to 39, at the end.
+closed-loop runs findings 28 to 32, the closed-loop cost review and
+the block runs at the clock findings 33 to 39, and the start-up and
+quarter_power_pmos runs findings 40 to 42, at the end.
 
 First review
 ------------
@@ -42,10 +43,12 @@ simple loop models, not simulations of the design.
      - high
      - Pulse-train the discharge too in quasi-steady mode, at a PMOS duty
        of about 0.9 Vout/Vg from a second comparator on 9/11 of vsense.
-     - In part. The regulate reference runs on the schematic, one pulse
-       a period, gave 5.7 to 13.8 mV of ripple at six corners, and the
-       ripple at ss_hot agrees with a hand figure from the current swing
-       (Closed-loop benches). They run outside CI. Step 5 adds the unit test of the tool's ripple.
+     - In part. The regulate reference runs of commit 7fd5021 on the
+       schematic, one pulse a period, gave 3.98 to 7.68 mV of ripple
+       over settled spans at six corners, and the heavy ripple at ss_hot
+       lies inside a hand figure from the current swing, the ESR and the
+       capacitor (Closed-loop benches). They run outside CI. Step 5 adds
+       the unit test of the tool's ripple.
        Listed under controller:spec:ripple and plan:prediction.
    * - 2
      - A 2 to 20 mA load step stays inside the window, so the tied-window
@@ -73,8 +76,9 @@ simple loop models, not simulations of the design.
        the first discharge decision.
      - In part. The heavy bench computes efficiency that way over whole
        limit cycles (Closed-loop benches), outside CI. Two placements of
-       the window at ss_hot differ by 1.5 points, more than one, so the
-       check is not met. Listed under
+       the window at ss_hot, over three and two settled cycles, give
+       93.90 and 93.65%, within one point. The benches' own window still
+       starts 3 us into the start transient. Listed under
        controller:spec:efficiency.
    * - 4
      - A signed output error is negative at every corner and fails a lone
@@ -147,9 +151,10 @@ simple loop models, not simulations of the design.
        model report). The line bench gives the reach rows as the
        frequencies for 0.75 and 1.0 V at every corner and over the
        mismatch samples, and they pass (Line bench). The closed-loop
-       reach reference runs on the schematic settle 24.4 to 31.0 mV
-       below 0.75 V and 8.1 to 24.3 mV below 1.0 V, the first missing
-       30 mV at ss_cold (Closed-loop benches, row 29). Listed under controller:spec:band_low and
+       reach reference runs on the schematic settle 24.2 to 26.9 mV
+       below 0.75 V at three corners, hold no settled cycle in 20 us at
+       the other three, and settle 7.1 to 24.2 mV below 1.0 V
+       (Closed-loop benches, row 29). Listed under controller:spec:band_low and
        controller:spec:band_high.
    * - 8
      - A transistor-level closed loop of the whole controller costs about
@@ -193,11 +198,17 @@ simple loop models, not simulations of the design.
        headroom of finding 23, in 10 um fingers, and
        the power switch bench checks the predicted on-resistance against
        a kit simulation of the whole switch at every corner (Controller
-       blocks). The patch tests/faults/quarter_power_pmos.patch is
-       built, but the clean and faulted heavy runs were not made at every
-       corner (Closed-loop benches), so no entry is added. Listed under
-       controller:faults:quarter_power_pmos and
-       plan:fault:quarter_power_pmos.
+       blocks). heavy ran clean and with quarter_power_pmos at six
+       corners (Closed-loop benches, Fault quarter_power_pmos). The
+       faulted runs make no limit cycle at five corners, so the bench
+       fails there, and give 84.6% at ff_cold, and 88.9 to 91.3% over
+       the same spans at every corner, so the 80% bar alone misses the
+       fault. The [[fault]] entry names spec:efficiency, and the goals
+       on heavy.conduction_p_error_pct and heavy.conduction_n_error_pct
+       hold the loss within 25%. The clean runs give 0.6 to 4.7% and 0.2
+       to 7.2%, the faulted ff_cold run 275%. The unit tests are the
+       conduction-* tests in tests/converter.test. signoff's fault run is
+       outside CI and was not made.
 
 Second review
 -------------
@@ -232,10 +243,11 @@ with nothing simulated.
        comparator bench measures the floor duty at 0.15 to 0.19 with the
        ramp at 16 MHz (Controller blocks). Finding 22 shows that the
        soft path still stalls between about 0.2 and 0.45 V at four
-       corners, which is not fixed yet. bench/startup.tcl runs start-up
-       from 0 V in each mode outside CI, but no run was made, for its
-       cost of 3 to 4 core-hours a run (Closed-loop benches). Listed
-       under plan:soft_path and plan:startup.
+       corners, which is not fixed yet. The start-up runs from 0 V in
+       each mode at tt_cold, ss_hot and ff_cold, outside CI, show the
+       PMOS starting on the soft path in every mode, and the output
+       stalling at 0.124 to 0.158 V (Start-up runs). Listed under
+       plan:soft_path and plan:startup.
    * - 12
      - Settled at 1 MHz at tt (t20 = 500 ns), the clock steps to 2.6 MHz
        to ask for 1.0 V, so T is 385 ns and 1.5 T is 577 ns. At the
@@ -289,10 +301,10 @@ with nothing simulated.
        on whole periods, so its negative current and lx are printed in
        the reference-step runs.
      - In part. The soft path is built and checked at block level as in
-       finding 11 (Controller blocks). Step 4 runs start-up from 0 V as in
-       finding 11, with peak inductor current and the lx extremes
-       printed, in bench/startup.tcl, not run yet, and step 5 runs the
-       reference steps. Listed under plan:soft_path, plan:startup and
+       finding 11 (Controller blocks). The start-up runs from 0 V peak at
+       83.8 to 93.0 mA with lx within 1.36 V and -0.81 V, but stall
+       below 0.16 V (Start-up runs), and step 5 runs the reference
+       steps. Listed under plan:soft_path, plan:startup and
        plan:clock_steps.
 
 Simulation cost probe
@@ -324,11 +336,12 @@ against a 2-core machine.
        get about 100 core-minutes, and the whole CI run is timed on 2
        cores before a closed-loop bench joins CI.
      - In part. The closed-loop decks cap the step at 5 ns. The 0.1 ns
-       check at tt_hot agreed on the mean output but not on ripple and
-       efficiency, and the benches cost 100 to 275 core-s per simulated
-       microsecond, far above the probe's 3.9, so they run outside CI
-       (Closed-loop benches, findings 30 and 31). The 2-core CI run
-       without them ended in 3058 s. Listed with the closed-loop rows,
+       check at tt_hot over settled cycles agreed within 0.93 mV on the
+       mean and 0.47 points on efficiency, but the ripple differed by
+       1.55 mV against 1 mV, and the benches cost 28 to 61 core-s per
+       simulated microsecond, far above the probe's 3.9, so they run
+       outside CI (Closed-loop benches, findings 30 and 31). The 2-core
+       CI run of commit 3b5c07d without them ended in 3294 s. Listed with the closed-loop rows,
        such as controller:spec:ripple.
 
 Third review
@@ -364,7 +377,7 @@ ran a small averaged loop model. Its figures are estimates.
        inductor current at the window's start beside the prediction
        (Closed-loop benches). A regulate run at tt_hot started at twice
        the load current gave the ripple of a run started at the load
-       current within 0.04 mV (Closed-loop benches). Listed under controller:spec:ripple and
+       current within 0.16 mV (Closed-loop benches). Listed under controller:spec:ripple and
        controller:spec:vout.
    * - 17
      - At 3.9 core-s per simulated microsecond the clean closed-loop set
@@ -381,7 +394,7 @@ ran a small averaged loop model. Its figures are estimates.
        CI.
      - In part. The line bench runs on the extracted sensor and prints
        core_s_per_us (Line bench). The whole CI run on 2 cores took
-       3058 s on commit d8d065f with the other six cores loaded, without
+       3294 s on commit 3b5c07d with the other six cores loaded, without
        the closed-loop benches, which no 2-core run can hold yet
        (Closed-loop benches).
    * - 18
@@ -397,9 +410,9 @@ ran a small averaged loop model. Its figures are estimates.
      - In part. The soft flop is in the modulator, and the modulator
        bench checks its entry below tap 12, its hold until tap 18 and its
        exit, from either power-up state, at six corners (Controller
-       blocks). bench/startup.tcl runs start-up from 0 V with the peak
-       inductor current printed, but no run was made yet. Listed under
-       plan:soft_path and plan:startup.
+       blocks). The start-up runs from 0 V never reach tap 12, so the
+       hold is not yet shown in the closed loop (Start-up runs). Listed
+       under plan:soft_path and plan:startup.
    * - 19
      - At power-up vsense is 0 V. The clear holds each tap at 0 V and its
        complement is also near 0 V, so a cross-coupled level shifter keeps
@@ -508,9 +521,11 @@ the layouts. Its figures below are from those decks.
        comparator points from 0.15 to 0.85 V that ask max(charge, floor)
        to lift lx above the output. Raising D_floor would need about
        0.4 and undo the soft start.
-     - Not built yet. bench/startup.tcl is built for the start-up runs
-       from 0 V, but none was made, for their cost. Listed under
-       plan:soft_path and plan:startup.
+     - The start-up runs from 0 V bear it out. In all three modes the
+       output stalls at 0.1296 V at tt_cold and 0.124 V at ff_cold, and
+       reaches 0.158 V at ss_hot after 60 us, with the mean of lx equal
+       to the output (Start-up runs). Listed under plan:soft_path and
+       plan:startup.
    * - 23
      - With switches of 890 and 280 um, picked on efficiency alone, the
        pulse train's charge drive at ss_hot, 0.75 V and 20 mA is
@@ -545,8 +560,9 @@ the layouts. Its figures below are from those decks.
        after a sample that misses tap 12 and before the flop's edge, at
        six corners from both power-up states (Controller blocks), and
        modulator-soft-entry in tests/blocks.test. Every closed-loop run
-       starts on that path (Closed-loop benches). Start-up from 0 V is
-       still not run, listed under plan:startup.
+       starts on that path (Closed-loop benches). The start-up runs from
+       0 V start on it too and peak at 93.0 mA at most (Start-up runs).
+       Start-up is not shown, listed under plan:startup.
    * - 25
      - The tool's loss estimate at the heavy bench's own ramp gives
        80.9% at ss_hot with a quarter-width PMOS, so spec:efficiency is
@@ -557,8 +573,9 @@ the layouts. Its figures below are from those decks.
      - None in this step. Both faults are built with the closed loop
        and the transient logic, and finding 10's second entry checks
        switch conduction loss against the prediction within 25%.
-     - Not built yet. Steps 4 and 5. Listed under
-       plan:fault:quarter_power_pmos and plan:fault:xor_window_tied.
+     - In part. The heavy runs with quarter_power_pmos at six corners
+       bear the first case out (row 10). Step 5 builds xor_window_tied.
+       Listed under plan:fault:xor_window_tied.
    * - 26
      - The ramp comparator bench's ramp held its top for 1 ns and reset
        in about 10 ps at the period's end, because ngspice's PULSE with
@@ -616,10 +633,11 @@ architecture.
      - Worked round, not removed. The runs go in segments, and a stop
        ends its segment at the last good time point, from which the next
        segment goes on with a shorter cap (row 38). The reference runs
-       stopped 65 times in about 1200 us at reltol 1e-4 and the 5 ns
-       cap, and not in 80 us at the 0.1 ns cap (Closed-loop benches).
+       of commit 7fd5021 stopped 54 times in 870 us at reltol 1e-4 and
+       the 5 ns cap, and not in 30 us at the 0.1 ns cap (Closed-loop
+       benches).
      - The reference runs (Closed-loop benches, Simulator stops) and
-       state-read, deck-from-state and stitch-later-start in
+       state-read, deck-from-state and stitch-operating-point in
        tests/converter.test.
    * - 29
      - The mean output of the schematic loop lies 24 to 29 mV below the
@@ -633,9 +651,11 @@ architecture.
        The cycle statistics now start at the settled onset, so the start
        transient is out of every reference figure.
      - The reference runs over settled whole cycles (Closed-loop
-       benches) still give 24.5 to 29.0 mV below the prediction at
-       0.9 V, 24.4 to 31.0 mV below the rail at the 0.75 V clock and 8.1
-       to 24.3 mV at 1.0 V. Listed under controller:spec:vout,
+       benches) still give 19.7 to 29.2 mV below the prediction at
+       0.9 V, 24.2 to 26.9 mV below the rail at the 0.75 V clock where
+       they settled, and 7.1 to 24.2 mV at 1.0 V. The benches' own
+       window still holds the start transient, up to 42.9 mV of ripple
+       in regulate. Listed under controller:spec:vout,
        controller:spec:band_low, controller:spec:band_high and
        plan:controller_layout.
    * - 30
@@ -646,8 +666,8 @@ architecture.
        all four benches at six corners costs about 11 core-hours.
      - high
      - One pulse per period, the ramp at the clock, brings the reference
-       runs to about 36 to 91 core-s per us with eight to sixteen runs
-       sharing eight cores. The benches stay outside CI, and the bill
+       runs to about 28 to 61 core-s per us with six to nine runs
+       sharing six to eight cores. The benches stay outside CI, and the bill
        (Closed-loop benches, Cost bill) shows that they do not fit a
        60-minute CI on 2 cores.
      - The core_s_per_us of every reference run and the cost bill
@@ -658,9 +678,11 @@ architecture.
        a span that held no whole limit cycle and the end of the start
        transient.
      - medium
-     - Replaced by the tolerance study of row 37 over whole settled
-       cycles of 40 us runs.
-     - Closed-loop benches, Tolerance study.
+     - Replaced by the check over whole settled cycles. Run again on
+       the hand-over of row 40, it agrees on mean and efficiency but
+       misses on ripple by 0.55 mV.
+     - Closed-loop benches, Tolerance study. Listed under
+       controller:spec:ripple.
    * - 32
      - The runner's first retry list mapped every retry from the 5 ns
        cap, so the second retry did not apply to the deck that the first
@@ -720,8 +742,9 @@ because it changes no part of the architecture.
      - Not fixed yet. The zero-voltage PMOS turn-on is step 6 of the
        architecture. The reference runs print the share of turn-ons at
        negative current and lx at 2 mA.
-     - The reference runs: 7 to 92% of turn-ons at negative current
-       and lx up to 1.61 to 2.11 V (Closed-loop benches). Listed under
+     - The reference runs of commit 7fd5021: up to every turn-on at
+       negative current at 2 mA, and a greatest lx of 1.70 to 2.16 V at
+       each corner (Closed-loop benches). Listed under
        plan:stretch:lx_high and plan:stretch:lx_low.
    * - 36
      - The C-only fallback for the drawn top would leave the RC
@@ -738,8 +761,10 @@ because it changes no part of the architecture.
        within 1 mV, and peak current and cycle lengths within 5%, with
        a reference run at reltol 1e-4 and a 0.1 ns cap, over at least
        ten cycles in both (converter::agree).
-     - Closed-loop benches, Tolerance study, and the agree-* tests in
-       tests/converter.test.
+     - The agree-* tests in tests/converter.test. The study's runs used
+       the old hand-over of row 40 and are withdrawn, and only the
+       0.1 ns check was run again (Closed-loop benches, Tolerance
+       study).
    * - 38
      - Every tolerance stops now and then, and ngspice cannot resume, so
        long runs cannot finish.
@@ -750,7 +775,10 @@ because it changes no part of the architecture.
        within 1 uV of the output and 5 uA of the inductor current of an
        unbroken one.
      - The reference runs, none of which failed on a stop (Closed-loop
-       benches), and the segment tests in tests/converter.test.
+       benches), and the segment tests in tests/converter.test. The
+       1.2 us probe started from 0 V, where the dividers had not yet
+       charged, so it could not show that uic reset them at every
+       boundary (row 40).
    * - 39
      - With the ramp at the clock the comparators answer the slow ramp
        crossing later, and the skew from ramp crossing to pg reaches 2.2
@@ -767,3 +795,81 @@ because it changes no part of the architecture.
        their skew at every run and fails on a miss at any other point
        (Controller blocks), and ramp-skew-listed and
        ramp-skew-list-names in tests/blocks.test.
+
+Start-up runs and the segment hand-over
+---------------------------------------
+
+These cases came up in the start-up runs and the quarter_power_pmos
+runs, with no separate reviewer for rows 41 and 42. The hand-over fix
+of row 40 was read by one reviewer with no part in it, who ran three
+short decks cut in the middle of a PMOS turn-off and found no failing
+case in the simulation, and whose other findings are in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 40
+     - Every segment after the first started with uic, so the kit's
+       devices started their internal nodes (GP, SI and NOI of each of
+       517 devices) at 0 V while .ic held the external ones, and the
+       gate charge pulled high-impedance nodes off at the first time
+       point. In a heavy segment at tt_cold the discharge reference tap9
+       started at -0.19 V against its 0.687 V, and was 0.48 V after
+       1 us, and the floor reference level1 started at -0.64 V against
+       0.178 V. Every closed-loop run therefore reset both dividers every
+       5 us, and the reference runs, the tolerance study and the
+       pulse-count trade of commit 718ea79 measured that loop. In the
+       start-up runs of commit a4b9116 at tt_cold the floor pulse
+       stopped at the first boundary, and the output fell back from
+       36 mV to -10.7 mV in all three modes.
+     - high
+     - Fixed. The deck models the inductor as a gyrator whose node il
+       holds the current, and every later segment starts without uic
+       from an operating point with .ic on all 246 nodes, so ngspice
+       solves the internal nodes. ngspice cannot take .ic on them
+       directly, because it lowercases their names and then finds no
+       node. A later segment's first point, the operating point, is
+       dropped when stitching. Not done: a retry with uic when that
+       operating point fails to converge, which no run has shown, and
+       node il converges to vntol, 1 uA, where an inductor's current
+       converged to abstol.
+     - A start-up run at tt_cold in four segments of 2.5 us against one
+       of 10 us agreed within 2 uV on the output and 0.6 uA on the final
+       inductor current, and heavy at tt_cold within 1.1 uV and 2.4 uA.
+       The reviewer's cut in the middle of a turn-off continued within
+       0.8 uV and 5.1 uA of the unbroken segment, against 3.2 uV and
+       23 uA under uic (Closed-loop benches). deck-from-state,
+       deck-from-zero, node-names-no-inductor and stitch-operating-point
+       in tests/converter.test.
+   * - 41
+     - The tool's loss estimate in ``mistyrail size`` takes the load's DC
+       current through each switch, but the inductor's ripple current
+       raises the RMS value. Over 10 to 30 us of the clean heavy runs
+       the estimate gives 0.52 to 0.69 of the simulated PMOS loss, and
+       the switches are sized on it.
+     - medium
+     - Not fixed yet. The tool's loop model of step 5 gives the current
+       orbit, from which the sizing can take the RMS current. The
+       settled heavy spans still give 93.8 to 96.7%, against the 80% of
+       the row.
+     - The fault runs' span figures (Closed-loop benches, Fault
+       quarter_power_pmos). Listed under plan:prediction.
+   * - 42
+     - The reach runs at the 0.75 V clock start from 0.75 V, about
+       25 mV above the loop's own level, and at tt_hot, ss_cold and
+       ff_cold the start drove the inductor current to -171 to -184 mA,
+       after which 20 us held only one or two cycles of up to 15 us and
+       no settled span. band_low is then not measured at those corners,
+       and the means over those cycles lie 30.8 to 41.5 mV below 0.75 V.
+     - medium
+     - None in this step. The runs were cut from 30 to 20 us to fit the
+       session. Start the runs on the loop's own orbit from the tool's
+       loop model (step 5), or run them for 30 us or more again.
+     - The reach reference runs of commit 7fd5021 (Closed-loop
+       benches). Listed under controller:spec:band_low.
