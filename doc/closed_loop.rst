@@ -186,8 +186,20 @@ zero. At the 1.0 V clock the settled mean lies 7.1 to 24.2 mV below
 1.0 V. At the 0.75 V clock the runs at tt_cold, ss_hot and ff_hot
 settled 24.2 to 26.9 mV below 0.75 V. At tt_hot, ss_cold and ff_cold
 the 20 us held only one or two cycles of up to 15 us after a start that
-drove the current to -171 to -184 mA, so band_low is not measured there,
-and the means over those cycles lie 30.8 to 41.5 mV below. heavy gives
+drove the current to -171 to -184 mA, and no settled span. The reach
+runner, restricted to its 0.75 V run, then ran 35 us at those corners
+from 02:43 on the same commit, and settled 17.7 to 19.9 us in.
+
+=============  ===============  ===========  =========  ======  =========  =============  ====  ==========  ======  =======  ========  ========  =====
+Run            From us, cycles  Cycle us     Spread mV  Mean V  Ripple mV  Peak/least mA  Neg.  lx V        Eff. %  Ctrl uW  Need, us  Error mV  stops
+=============  ===============  ===========  =========  ======  =========  =============  ====  ==========  ======  =======  ========  ========  =====
+tt_hot 0.75    17.7, 7          1.5/2.3/3.1  0.7        0.7235  7.52       41/-27         1.00  1.76/-0.66  92.5    22.3     5, 11.6   -26.5     3
+ss_cold 0.75   18.5, 7          1.4/2.2/3.6  0.8        0.7263  6.98       40/-27         0.95  1.91/-0.76  93.4    24.6     5, 12.1   -23.7     0
+ff_cold 0.75   19.9, 8          1.5/1.8/1.9  0.3        0.7209  4.59       30/-12         0.79  1.67/-0.62  96.2    33.5     2, 3.9    -29.1     2
+=============  ===============  ===========  =========  ======  =========  =============  ====  ==========  ======  =======  ========  ========  =====
+
+With them the settled mean lies 23.7 to 29.1 mV below 0.75 V at every
+corner, inside the 30 mV of band_low. heavy gives
 93.8 to 96.7% over the settled spans (limit 80%). lx reaches 1.20 to
 2.16 V and -0.55 to -0.81 V, and up to every PMOS turn-on finds the
 current negative at 2 mA, so the stretch rows lx_high and lx_low fail

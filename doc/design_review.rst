@@ -151,10 +151,9 @@ simple loop models, not simulations of the design.
        model report). The line bench gives the reach rows as the
        frequencies for 0.75 and 1.0 V at every corner and over the
        mismatch samples, and they pass (Line bench). The closed-loop
-       reach reference runs on the schematic settle 24.2 to 26.9 mV
-       below 0.75 V at three corners, hold no settled cycle in 20 us at
-       the other three, and settle 7.1 to 24.2 mV below 1.0 V
-       (Closed-loop benches, row 29). Listed under controller:spec:band_low and
+       reach reference runs on the schematic settle 23.7 to 29.1 mV
+       below 0.75 V, three of them only in runs of 35 us (row 42), and
+       7.1 to 24.2 mV below 1.0 V (Closed-loop benches, row 29). Listed under controller:spec:band_low and
        controller:spec:band_high.
    * - 8
      - A transistor-level closed loop of the whole controller costs about
@@ -652,8 +651,8 @@ architecture.
        transient is out of every reference figure.
      - The reference runs over settled whole cycles (Closed-loop
        benches) still give 19.7 to 29.2 mV below the prediction at
-       0.9 V, 24.2 to 26.9 mV below the rail at the 0.75 V clock where
-       they settled, and 7.1 to 24.2 mV at 1.0 V. The benches' own
+       0.9 V, 23.7 to 29.1 mV below the rail at the 0.75 V clock and
+       7.1 to 24.2 mV at 1.0 V. The benches' own
        window still holds the start transient, up to 42.9 mV of ripple
        in regulate. Listed under controller:spec:vout,
        controller:spec:band_low, controller:spec:band_high and
@@ -868,8 +867,11 @@ case in the simulation, and whose other findings are in the row.
        no settled span. band_low is then not measured at those corners,
        and the means over those cycles lie 30.8 to 41.5 mV below 0.75 V.
      - medium
-     - None in this step. The runs were cut from 30 to 20 us to fit the
-       session. Start the runs on the loop's own orbit from the tool's
-       loop model (step 5), or run them for 30 us or more again.
-     - The reach reference runs of commit 7fd5021 (Closed-loop
-       benches). Listed under controller:spec:band_low.
+     - The 0.75 V run at those corners ran again for 35 us and settled
+       17.7 to 19.9 us in, 23.7 to 29.1 mV below 0.75 V. The bench's own
+       window of 8 us after 2 us would hold the start transient, so the
+       start on the loop's own orbit from the tool's loop model (step 5)
+       is still needed.
+     - The reach reference runs and the three 35 us runs of commit
+       7fd5021 (Closed-loop benches). Listed under
+       controller:spec:band_low.
