@@ -1,7 +1,8 @@
 # misty-rail build and test
 #
 # make        size the line, build every netlist and layout, extract
-#             them, and fit and predict on the extracted netlists
+#             them, fit on the extracted netlists, run the comparator
+#             and dead time benches, and predict with the loop model
 # make test   run the unit tests, the schematic benches and both
 #             sign-off runs, as CI does
 
@@ -9,7 +10,7 @@ TCLSH ?= tclsh
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all extract bench benches benches-extracted closed-loop reference startup test unit signoff clean
+.PHONY: all extract bench benches benches-extracted closed-loop schematic-predict reference startup test unit signoff clean
 
 # Size, build netlists and layouts, extract, then fit and predict
 all:
@@ -23,13 +24,14 @@ bench: extract
 	$(MAKE) --no-print-directory benches benches-extracted
 
 # Run the schematic benches on what is built already, as CI does
+#
+# The ramp comparator and dead time benches run in the tool's all step,
+# since the loop model reads their tables.
 benches:
 	$(TCLSH) bench/stage_delay.tcl --jobs $(JOBS)
 	$(TCLSH) bench/sample_dff.tcl --jobs $(JOBS) --compare
 	$(TCLSH) bench/window.tcl --jobs $(JOBS)
 	$(TCLSH) bench/modulator.tcl --jobs $(JOBS)
-	$(TCLSH) bench/ramp_compare.tcl --jobs $(JOBS)
-	$(TCLSH) bench/dead_time.tcl --jobs $(JOBS)
 	$(TCLSH) bench/power_switch.tcl --jobs $(JOBS)
 
 # Run the benches on the extracted cells, outside CI for its time
@@ -43,6 +45,19 @@ benches-extracted:
 # Run the closed-loop benches through signoff, outside CI for their time
 closed-loop: extract
 	signoff run signoff/closed_loop.toml --only spec
+
+# Predict the schematic's orbits at the product's clocks
+#
+# The reference runs simulate the controller's schematic, whose line is
+# 3 to 5% faster than the extracted one, so they start from the loop
+# model's orbit of the schematic fit at the clocks of build/predict.
+schematic-predict: build/schematic/predict/orbit.csv
+
+build/schematic/predict/orbit.csv: build/predict/predict.csv
+	$(TCLSH) tool/mistyrail.tcl fit --netlist schematic --sizing build/sizing.tcl \
+	  --build $(CURDIR)/build/schematic --jobs $(JOBS)
+	$(TCLSH) tool/mistyrail.tcl predict --sizing build/sizing.tcl --build $(CURDIR)/build/schematic \
+	  --clocks build/predict/predict.csv
 
 # Name the long closed-loop reference runs, outside CI for their time
 #
@@ -72,10 +87,11 @@ REFERENCE_OPTIONS_whole = --segment 100
 # Run the reference runs on the schematic, make -j for several at once
 reference: $(foreach run,$(REFERENCE_RUNS),build/reference/$(run)/figures.txt)
 
-build/reference/%/figures.txt:
+build/reference/%/figures.txt: | build/schematic/predict/orbit.csv
 	@mkdir -p $(@D)
 	$(TCLSH) bench/converter.tcl $(word 1,$(subst _, ,$*)) \
 	  --corner $(word 2,$(subst _, ,$*))_$(word 3,$(subst _, ,$*)) --folder $(@D) \
+	  --prediction build/schematic/predict \
 	  --settle 0 --statistics --window $(REFERENCE_WINDOW_$(word 1,$(subst _, ,$*))) \
 	  $(REFERENCE_OPTIONS_$(word 4,$(subst _, ,$*))) > $@.part 2> $(@D)/progress.txt
 	mv $@.part $@

@@ -2,8 +2,10 @@
 *
 * The controller with the brief's off-chip parts: 4.7 uH with 0.1 ohm
 * DCR, 10 uF with 100 mOhm ESR, a current load and the reference clock
-* with its ramp. The run starts with uic, .ic for the output and the
-* inductor current, and every other node from 0 V.
+* with its ramp. The run starts from an operating point that .ic holds
+* at the loop model's state one period before a discharge onset, the
+* output, the capacitor and the inductor current. A start-up run starts
+* every node from 0 V with uic instead.
 *
 * A long run goes in segments. Each segment's deck carries its share of
 * the clock, ramp and load as PWL corners with its start as time zero,
@@ -11,10 +13,13 @@
 * inductor current that the segment before it printed at its last time
 * point.
 *
-* clk_ref starts high and falls 2 ns into the run, so the first sample
-* reads the empty line and no flop's wake-up state decides a whole
-* period. The ramp resets at every falling clock edge, and at every
-* further share of the period when the tool runs more than one pulse.
+* clk_ref falls 2 ns into the run, so the first sample reads the empty
+* line, the soft path gives the charge pulse that the model's state
+* leads into, and no flop's wake-up state decides a whole period. It
+* starts low, so that the operating point holds the line clear, and
+* rises 0.5 ns in. A start-up run's clock starts high. The ramp resets
+* at every falling clock edge, and at every further share of the period
+* when the tool runs more than one pulse.
 *
 * The runner bench/converter.tcl fills in every ${...} field below and
 * reads the waveforms that wrdata writes and the state that print

@@ -78,8 +78,9 @@ namespace eval converter {
     # Hold the 2% band of the recovery figures
     variable band 0.02
 
-    # Give the output capacitor and the inductor, as the deck has them
+    # Give the output capacitor, its ESR and the inductor, as the deck has them
     variable capacitance 10e-6
+    variable esr_ohm 0.1
     variable inductance 4.7e-6
 }
 
@@ -128,6 +129,48 @@ proc converter::prediction {path corner} {
     fail "$path has no prediction for the corner $corner"
 }
 
+# Read the loop model's start of a run
+#
+# Takes the orbit file that predict writes and returns the capacitor
+# voltage and inductor current one period before a discharge onset, in
+# V and A, for a corner, rail and load.
+proc converter::orbit_start {path corner rail load} {
+    set text [bench::read_text converter $path]
+    set lines [lmap line [split [string trim $text] \n] {
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        set line
+    }]
+    set header [split [lindex $lines 0] ,]
+    set columns {corner rail_v load_ma lead_vc_v lead_il_ma}
+    foreach column $columns {
+        if {$column ni $header} {
+            fail "$path has no $column column, run `tclsh tool/mistyrail.tcl predict`"
+        }
+    }
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            fail "$path has a garbled line: $line"
+        }
+        lassign [lmap column $columns {lindex $fields [lsearch -exact $header $column]}] \
+            name at current_load capacitor current
+        foreach value [list $at $current_load $capacitor $current] {
+            if {![bench::is_number $value]} {
+                fail "$path gives a garbled start for $name: $line"
+            }
+        }
+        if {$name eq $corner && abs($at - $rail) < 1e-6 && abs($current_load - $load) < 1e-6} {
+            if {$capacitor <= 0} {
+                fail "$path gives a capacitor voltage of $capacitor V for $corner"
+            }
+            return [list $capacitor [expr {$current * 1e-3}]]
+        }
+    }
+    fail "$path has no orbit for $corner at $rail V and $load mA"
+}
+
 # Name a rail's prediction columns
 proc converter::rail_columns {rail} {
     set tag [format %03.0f [expr {$rail * 100}]]
@@ -173,11 +216,16 @@ proc converter::pulses {path} {
 
 # Give the corners of the clock in ns, from 0 past stop
 #
-# The clock starts high, falls at the first falling edge and every
-# period after it, in 0.2 ns each way, and rises half a period later.
-proc converter::clock_points {vg period stop} {
+# The clock falls at the first falling edge and every period after it,
+# in 0.2 ns each way, and rises half a period later. It starts high, or
+# low with a rise 0.5 ns in when low is set, so that an operating point
+# at time zero holds the line clear and the first edge still samples it.
+proc converter::clock_points {vg period stop {low 0}} {
     variable first_fall_ns
     set points [list 0 $vg]
+    if {$low} {
+        set points [list 0 0 0.5 0 0.7 $vg]
+    }
     for {set fall $first_fall_ns} {$fall < $stop} {set fall [expr {$fall + $period}]} {
         set rise [expr {$fall + $period / 2.0}]
         lappend points $fall $vg [expr {$fall + 0.2}] 0 $rise 0 [expr {$rise + 0.2}] $vg
@@ -259,7 +307,7 @@ proc converter::plan {run prediction vg pulses} {
     lassign [timeline $run $period] edges stop
     set end [expr {$stop + $period}]
     return [dict create period $period edges $edges stop $stop \
-        clock [clock_points $vg $period $end] \
+        clock [clock_points $vg $period $end [expr {![dict exists $run from_zero]}]] \
         ramp [ramp_points [expr {$vg / 1.1}] $period $pulses $end] \
         load [load_points [dict get $run load] $edges]]
 }
@@ -271,6 +319,7 @@ proc converter::plan {run prediction vg pulses} {
 # own start. printing holds the control lines that print the state.
 proc converter::deck {models netlists run prediction plan from to state printing settings} {
     variable template
+    variable esr_ohm
     lassign [rail_columns [dict get $run rail]] frequency_column output_column
     set loads [dict get $run load]
     set scale [expr {[dict exists $run start_scale] ? [dict get $run start_scale] : 1.0}]
@@ -286,10 +335,14 @@ proc converter::deck {models netlists run prediction plan from to state printing
         set start uic
         set initial "* start every node from 0 V"
     } else {
-        set start uic
-        set inductor [expr {[lindex $loads 0] * $scale * 1e-3}]
-        set output [dict get $prediction $output_column]
-        set initial [format ".ic v(out)=%s v(esr)=%s v(il)=%.9g" $output $output $inductor]
+        set start ""
+        if {![dict exists $run start]} {
+            fail "run [dict get $run name] has no start from the loop model"
+        }
+        lassign [dict get $run start] capacitor current
+        set inductor [expr {$current * $scale}]
+        set output [expr {$capacitor + $esr_ohm * ($inductor - [lindex $loads 0] * 1e-3)}]
+        set initial [format ".ic v(out)=%.9g v(esr)=%.9g v(il)=%.9g" $output $capacitor $inductor]
     }
     set values [dict create \
         models $models \
@@ -1111,10 +1164,19 @@ proc converter::run {folder run prediction models netlists settings} {
     }
     dict set window cycles $cycles
     dict set window start_us [expr {$first * 1e6}]
+
+    # Report settling as the capacitor voltage at successive onsets
+    variable settled_mv
+    set voltages [lmap time [onsets $decisions $from $to] {
+        value_at [dict get $waves time] [dict get $waves v(esr)] $time
+    }]
+    dict set window onset_v [lmap voltage $voltages {format %.5f $voltage}]
+    dict set window settled [expr {[llength $voltages] >= 2 && [settled_index $voltages $settled_mv] == 0}]
     set result [dict create name $name seconds $seconds stops $stops segments $segments \
         stop_us [expr {$stop / 1000.0}] \
         predicted_v [dict get $prediction $output_column] \
-        inductor_predicted_ma [lindex [dict get $run load] 0] \
+        inductor_predicted_ma [expr {[dict exists $run start] ? [lindex [dict get $run start] 1] * 1e3
+            : 0.0}] \
         window $window steps {} spans {}]
     say [format "%s: %d cycles from %.3f us, mean %.5f V, ripple %.3f mV, %.1f core-s, %d stops" \
         $name $cycles [expr {$first * 1e6}] [dict get $window mean_v] [dict get $window ripple_mv] \
@@ -1218,6 +1280,8 @@ proc converter::report {bench results} {
         print ${name}_window_start_us %.3f [dict get $window start_us]
         print ${name}_window_us %.3f [dict get $window window_us]
         print ${name}_cycles %d [dict get $window cycles]
+        print ${name}_settled %d [dict get $window settled]
+        puts "# ${name} onset capacitor voltages: [dict get $window onset_v]"
         print ${name}_stops %d [llength [dict get $result stops]]
         print ${name}_segments %d [dict get $result segments]
         report_spans $name [dict get $result spans]
@@ -1315,7 +1379,7 @@ proc converter::options {arguments} {
     set usage "usage: tclsh bench/converter.tcl regulate|step|heavy|reach \[--step NS\]\
         \[--settle US\] \[--window US\] \[--start-scale X\] \[--method gear|trap\]\
         \[--reltol X\] \[--segment US\] \[--pulses 1|2|4\] \[--statistics\] \[--reuse\]\
-        \[--corner NAME --folder DIR\]"
+        \[--prediction DIR\] \[--corner NAME --folder DIR\]"
     if {[llength $arguments] == 0} {
         fail "no bench named\n$usage"
     }
@@ -1325,7 +1389,7 @@ proc converter::options {arguments} {
     }
     set options [dict create bench $bench step $step_ns settle "" window "" start_scale 1.0 \
         method gear reltol $reltol segment $segment_us pulses "" statistics 0 reuse 0 \
-        corner "" folder ""]
+        corner "" folder "" prediction ""]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         if {$word in {--statistics --reuse}} {
@@ -1366,8 +1430,8 @@ proc converter::options {arguments} {
                 }
                 dict set options corner $value
             }
-            --folder {
-                dict set options folder $value
+            --folder - --prediction {
+                dict set options [string range $word 2 end] $value
             }
             default {
                 fail "unknown argument $word\n$usage"
@@ -1416,7 +1480,11 @@ proc converter::main {arguments} {
         }
     }
     set folder $::env(SIGNOFF_DIR)
-    set prediction [prediction [file join $root build predict predict.csv] $::env(SIGNOFF_CORNER)]
+    set predicted [file join $root build predict]
+    if {[dict get $options prediction] ne ""} {
+        set predicted [file normalize [dict get $options prediction]]
+    }
+    set prediction [prediction [file join $predicted predict.csv] $::env(SIGNOFF_CORNER)]
     set pulses [dict get $options pulses]
     if {$pulses eq ""} {
         set pulses [pulses [file join $root build sizing.tcl]]
@@ -1449,6 +1517,8 @@ proc converter::main {arguments} {
             }
         }
         dict set run start_scale [dict get $options start_scale]
+        dict set run start [orbit_start [file join $predicted orbit.csv] $::env(SIGNOFF_CORNER) \
+            [dict get $run rail] [lindex [dict get $run load] 0]]
         lappend results [run $folder $run $prediction \
             ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" $settings]
     }

@@ -68,6 +68,10 @@ test clock-corners {the clock starts high and falls at the first edge and each p
     lrange [converter::clock_points 1.2 500.0 600.0] 0 13
 } -result {0 1.2 2.0 1.2 2.2 0 252.0 0 252.2 1.2 502.0 1.2 502.2 0}
 
+test clock-corners-low {a clock that starts low rises 0.5 ns in and still falls at the first edge} -body {
+    lrange [converter::clock_points 1.2 500.0 600.0 1] 0 13
+} -result {0 0 0.5 0 0.7 1.2 2.0 1.2 2.2 0 252.0 0 252.2 1.2}
+
 test ramp-corners {the ramp rises from each falling edge to its top 1 ns before the next} -body {
     lrange [converter::ramp_points 1.0 500.0 1 600.0] 0 9
 } -result {0 0 2.0 0 500.999 1.0 501.0 1.0 502.0 0}
@@ -102,18 +106,58 @@ test plan-edges {a plan places the windows on falling edges and runs past the st
 
 test deck-fields {the deck sets every field from the prediction, the ramp at the clock} -body {
     set prediction [converter::prediction [file join $cases converter_predict.csv] tt_hot]
-    set run {name regulate rail 0.9 load 10 settle 2 window 8}
+    set run {name regulate rail 0.9 load 10 settle 2 window 8 start {0.8975 0.0123}}
     set plan [converter::plan $run $prediction 1.2 1]
     set settings {vg 1.2 method gear reltol 1e-4 step 5 waves waves.txt}
     set text [converter::deck {* models} {* cells} $run $prediction $plan 0 5000.0 {} {} $settings]
     list [regexp {vramp ramp 0 PWL\(0.000000n 0 2.000000n 0 594.54\d+n 1.09091 } $text] \
-        [regexp {gl1 lx inductor_dcr il 0 1\n} $text] [regexp {tran 5n 5000.000000n uic\n} $text] \
-        [regexp {\.ic v\(out\)=0.9\d* v\(esr\)=0.9\d* v\(il\)=0.01\n} $text] [regexp {reltol=1e-4} $text]
+        [regexp {gl1 lx inductor_dcr il 0 1\n} $text] [regexp {tran 5n 5000.000000n *\n} $text] \
+        [regexp {vclk clk_ref 0 PWL\(0.000000n 0 0.500000n 0 0.700000n 1.2 2.000000n 1.2 } $text] \
+        [regexp {reltol=1e-4} $text]
 } -result {1 1 1 1 1}
+
+test deck-orbit-start {the first segment holds the model's state in an operating point, the output with its ESR drop} -body {
+    # 0.8975 V + 0.1 ohm x (12.3 - 10) mA = 0.89773 V
+    set prediction [converter::prediction [file join $cases converter_predict.csv] tt_hot]
+    set run {name regulate rail 0.9 load 10 settle 2 window 8 start {0.8975 0.0123}}
+    set plan [converter::plan $run $prediction 1.2 1]
+    set text [converter::deck {* models} {* cells} $run $prediction $plan 0 5000.0 {} {} \
+        {vg 1.2 method gear reltol 1e-4 step 5 waves w.txt}]
+    list [regexp {\.ic v\(out\)=0.89773 v\(esr\)=0.8975 v\(il\)=0.0123\n} $text] \
+        [regexp {uic} [lsearch -inline -all -regexp [split $text \n] {^tran }]]
+} -result {1 0}
+
+test deck-no-start {a run without the model's start fails} -body {
+    set prediction [converter::prediction [file join $cases converter_predict.csv] tt_hot]
+    set run {name regulate rail 0.9 load 10 settle 2 window 8}
+    set plan [converter::plan $run $prediction 1.2 1]
+    converter::deck {* models} {* cells} $run $prediction $plan 0 5000.0 {} {} \
+        {vg 1.2 method gear reltol 1e-4 step 5 waves w.txt}
+} -returnCodes error -match glob -result "*run regulate has no start from the loop model"
+
+test orbit-start-read {the start one period before an onset is read for a corner, rail and load} -body {
+    converter::orbit_start [file join $cases orbit_design.csv] ss_hot 0.9 10
+} -result {0.877463 0.0026473}
+
+test orbit-start-missing {a missing orbit file fails} -body {
+    converter::orbit_start [file join $cases no_such_orbit.csv] ss_hot 0.9 10
+} -returnCodes error -match glob -result "*no_such_orbit.csv is missing or unreadable"
+
+test orbit-start-garbled {a garbled start fails} -body {
+    converter::orbit_start [file join $cases orbit_garbled.csv] ss_hot 0.9 10
+} -returnCodes error -match glob -result "*gives a garbled start for ss_hot*"
+
+test orbit-start-no-row {a load that the orbit file lacks fails} -body {
+    converter::orbit_start [file join $cases orbit_design.csv] ss_hot 0.9 20
+} -returnCodes error -match glob -result "*has no orbit for ss_hot at 0.9 V and 20 mA"
+
+test orbit-start-no-column {a file without the lead columns fails} -body {
+    converter::orbit_start [file join $cases converter_predict.csv] ss_hot 0.9 10
+} -returnCodes error -match glob -result "*has no rail_v column*"
 
 test deck-start-scale {a start scale multiplies the inductor's starting current} -body {
     set prediction [converter::prediction [file join $cases converter_predict.csv] tt_hot]
-    set run {name regulate rail 0.9 load 10 settle 2 window 8 start_scale 2}
+    set run {name regulate rail 0.9 load 10 settle 2 window 8 start_scale 2 start {0.9 0.01}}
     set plan [converter::plan $run $prediction 1.2 1]
     set text [converter::deck {* models} {* cells} $run $prediction $plan 0 5000.0 {} {} \
         {vg 1.2 method gear reltol 1e-4 step 5 waves w.txt}]

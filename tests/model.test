@@ -11,6 +11,11 @@ set tclsh [info nameofexecutable]
 set limits_file [file join $root signoff controller.limits.toml]
 set limits [mistyrail::read_limits $limits_file]
 
+# Give predict the loop model's bench tables and a sizing file
+set loop_files [list --duties [file join $cases loop_duties.csv] \
+    --dead-times [file join $cases loop_dead_times.csv] \
+    --switches [file join $cases loop_switches.csv] --sizing [file join $root tool sizing.tcl]]
+
 # Run the tool, returning exit status and output
 proc run_tool {args} {
     global tclsh root
@@ -306,36 +311,36 @@ test setpoint-just-past-ends {frequencies just past either end of the range are 
 } -result {saturated regulated regulated collapsed}
 
 test predict-ss-hot-saturated {4 MHz at ss_hot is saturated, and predict exits non-zero} -body {
-    run_tool predict --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --frequency 4 --corner ss_hot \
+    run_tool predict {*}$loop_files --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --frequency 4 --corner ss_hot \
         --build [makeDirectory saturated]
 } -match glob -result {1 *ss_hot is saturated at 4 MHz, its set point lies above 1.2 V*}
 
 test predict-collapsed {0.3 MHz at ff_cold is collapsed} -body {
-    run_tool predict --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --frequency 0.3 --corner ff_cold \
+    run_tool predict {*}$loop_files --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --frequency 0.3 --corner ff_cold \
         --build [makeDirectory collapsed]
 } -match glob -result {1 *ff_cold is collapsed at 0.3 MHz, its set point lies below 0.45 V*}
 
 test predict-regulated {1.5 MHz sets a point at every corner and writes the table} -body {
     set build [makeDirectory regulated]
-    lassign [run_tool predict --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --frequency 1.5 \
+    lassign [run_tool predict {*}$loop_files --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --frequency 1.5 \
         --build $build] status output
     set channel [open [file join $build predict predict.csv] r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
     list $status [lindex $lines 0] [llength $lines]
-} -result {0 corner,f_075_mhz,f_090_mhz,f_100_mhz,vout_075_v,vout_090_v,vout_100_v,state,setpoint_v 7}
+} -result {0 corner,f_075_mhz,f_090_mhz,f_100_mhz,vout_075_v,vout_090_v,vout_100_v,setpoint_075_v,setpoint_090_v,setpoint_100_v,state,setpoint_v 7}
 
 test predict-unknown-corner {a corner that is not in the limits file fails} -body {
-    run_tool predict --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --corner warm_typical \
+    run_tool predict {*}$loop_files --fit [file join $cases fit_design.csv] --overhead [file join $cases overhead_design.csv] --corner warm_typical \
         --build [makeDirectory unknown]
 } -match glob -result {1 *corner warm_typical is not in the limits file*}
 
 test predict-garbled-fit {a garbled fit file fails with its line} -body {
-    run_tool predict --fit [file join $cases fit_garbled.csv] --overhead [file join $cases overhead_design.csv] --build [makeDirectory garbledfit]
+    run_tool predict {*}$loop_files --fit [file join $cases fit_garbled.csv] --overhead [file join $cases overhead_design.csv] --build [makeDirectory garbledfit]
 } -match glob -result {1 *fit_garbled.csv line 14: vth_v is not a number: 0.07x1*}
 
 test predict-missing-fit {a missing fit file fails} -body {
-    run_tool predict --fit [file join $cases no_such_fit.csv] --overhead [file join $cases overhead_design.csv] --build [makeDirectory missingfit]
+    run_tool predict {*}$loop_files --fit [file join $cases no_such_fit.csv] --overhead [file join $cases overhead_design.csv] --build [makeDirectory missingfit]
 } -match glob -result {1 *fit file * is missing or unreadable*}
 
 test predict-nokit {predict fails on a kit that is not on the machine} -body {

@@ -735,6 +735,8 @@ proc mistyrail::sizing_text {sizes source} {
 proc mistyrail::predict {} {
     variable options
     variable rails
+    variable loop_loads
+    variable predict_load
     lassign [start_step predict] limits scratch
     set fit_file [expr {$options(fit) ne "" ? $options(fit)
         : [file join $options(build) fit fit.csv]}]
@@ -749,13 +751,20 @@ proc mistyrail::predict {} {
     }
     set frequency $options(frequency)
 
-    # Compute every corner
-    set header [list corner {*}[lmap rail $rails {format "f_%03.0f_mhz" [expr {$rail * 100}]}] \
-        {*}[lmap rail $rails {format "vout_%03.0f_v" [expr {$rail * 100}]}]]
+    # Read the loop model's inputs before any work
+    set inputs [loop_inputs $limits $model $overhead $overhead_file]
+    set clocks ""
+    if {$options(clocks) ne ""} {
+        set clocks [read_clocks $options(clocks) $limits $rails]
+    }
+
+    # Compute every corner's frequencies and set points
+    set tags [lmap rail $rails {format %03.0f [expr {$rail * 100}]}]
+    set header [list corner {*}[lmap tag $tags {format f_%s_mhz $tag}] \
+        {*}[lmap tag $tags {format vout_%s_v $tag}] {*}[lmap tag $tags {format setpoint_%s_v $tag}]]
     if {$frequency ne ""} {
         lappend header state setpoint_v
     }
-    set csv "[join $header ,]\n"
     set text [format "\n%-9s" corner]
     foreach rail $rails {
         append text [format "%14s" "f($rail V)"]
@@ -765,34 +774,31 @@ proc mistyrail::predict {} {
     }
     append text \n
     set failures {}
+    set plan [dict create]
     foreach corner $corners {
         set vg [dict get $limits corners $corner vdd]
         lassign [dict get $model $corner range] vmin vmax
-        set row [list $corner]
-        set outputs {}
         append text [format %-9s $corner]
         foreach rail $rails {
             if {$rail < $vmin || $rail > $vmax || $rail > $vg} {
                 fail "$rail V lies outside the fitted range $vmin to $vmax V of $corner"
             }
             set mhz [format %.4f [reference_mhz [decision_delay $model $overhead $corner $rail]]]
-            lappend row $mhz
+            if {$clocks ne ""} {
+                set mhz [dict get $clocks $corner $rail]
+            }
             append text [format "%10.4f MHz" $mhz]
 
-            # Predict the mean output at the printed frequency
-            #
-            # Take the set point as the mean. The limit-cycle offset of
-            # equations 2, 3 and 5 is not in it yet (plan:prediction).
+            # Check the set point at the printed frequency
             lassign [setpoint $model $overhead $corner $mhz $vg] state supply
             if {$state ne "regulated"} {
                 fail "$corner is $state at its own $rail V frequency $mhz MHz"
             }
-            lappend outputs [format %.4f $supply]
+            dict set plan $corner $rail [list $mhz $supply]
         }
-        lappend row {*}$outputs
         if {$frequency ne ""} {
             lassign [setpoint $model $overhead $corner $frequency $vg] state supply
-            lappend row $state [format %.4f $supply]
+            dict set plan $corner frequency [list $state $supply]
             if {$state eq "regulated"} {
                 append text [format "%22.4f V" $supply]
             } else {
@@ -802,7 +808,6 @@ proc mistyrail::predict {} {
             }
         }
         append text \n
-        append csv [join $row ,] \n
     }
     puts -nonewline $text
     flush stdout
@@ -810,8 +815,52 @@ proc mistyrail::predict {} {
         fail "predict: no set point: [join $failures {; }]"
     }
 
-    # Write the table
+    # Run the loop model's orbit at every rail and load
+    say "predict: running the loop model at [llength $corners] corners, [llength $rails] rails\
+        and [llength $loop_loads] loads"
+    set orbits {}
+    foreach corner $corners {
+        foreach rail $rails {
+            lassign [dict get $plan $corner $rail] mhz supply
+            foreach load $loop_loads {
+                set parameters [loop_parameters $inputs $corner $mhz $load]
+                lappend orbits [list $corner $rail $load $mhz $supply [orbit $parameters]]
+            }
+        }
+    }
+
+    # Write the prediction, the mean output at the regulate load
+    set csv "[join $header ,]\n"
+    foreach corner $corners {
+        set row [list $corner]
+        set means {}
+        set points {}
+        foreach rail $rails {
+            lassign [dict get $plan $corner $rail] mhz supply
+            lappend row $mhz
+            lappend points [format %.4f $supply]
+            foreach entry $orbits {
+                lassign $entry name at load
+                if {$name eq $corner && $at == $rail && $load == $predict_load} {
+                    lappend means [format %.5f [dict get [lindex $entry 5] mean]]
+                }
+            }
+        }
+        lappend row {*}$means {*}$points
+        if {$frequency ne ""} {
+            lassign [dict get $plan $corner frequency] state supply
+            lappend row $state [format %.4f $supply]
+        }
+        append csv [join $row ,] \n
+    }
     write_file $scratch predict.csv $csv
+    write_file $scratch orbit.csv [orbit_csv $orbits]
+    set table [orbit_table $orbits]
+    write_file $scratch orbit.txt $table
+    puts -nonewline $table
+    flush stdout
+
+    # Publish both tables
     publish $scratch [file join $options(build) predict]
-    say "predict: wrote [file join $options(build) predict predict.csv]"
+    say "predict: wrote [file join $options(build) predict predict.csv] and orbit.csv"
 }

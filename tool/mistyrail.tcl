@@ -33,6 +33,10 @@ namespace eval mistyrail {
         from {} \
         fit {} \
         overhead {} \
+        duties {} \
+        dead-times {} \
+        switches {} \
+        clocks {} \
         netlist schematic \
         compare 0 \
         frequency {} \
@@ -43,6 +47,7 @@ namespace eval mistyrail {
 
 source [file join $mistyrail::root tool model.tcl]
 source [file join $mistyrail::root tool flow.tcl]
+source [file join $mistyrail::root tool loop.tcl]
 
 # Report an error and stop
 proc mistyrail::fail {message} {
@@ -323,10 +328,26 @@ quit -noprompt
     file delete $driver
 }
 
+# Run the block benches whose tables the loop model reads
+#
+# The ramp comparator and dead time benches run on the schematic, as CI
+# has always run them, and write their tables under build/bench.
+proc mistyrail::characterise {} {
+    variable options
+    variable root
+    foreach bench {ramp_compare dead_time} {
+        say "characterise: running bench/$bench.tcl for the loop model"
+        if {[catch {exec [info nameofexecutable] [file join $root bench $bench.tcl] \
+                --jobs $options(jobs) >@ stdout 2>@ stderr} message]} {
+            fail "characterise: bench/$bench.tcl failed: $message"
+        }
+    }
+}
+
 # Parse the command line
 proc mistyrail::main {arguments} {
     variable options
-    set usage "usage: mistyrail size|netlist|layout|extract|fit|predict|all \[options\] \[CELL ...\]"
+    set usage "usage: mistyrail size|netlist|layout|extract|fit|characterise|predict|all \[options\] \[CELL ...\]"
     if {[llength $arguments] == 0} {
         fail $usage
     }
@@ -336,7 +357,8 @@ proc mistyrail::main {arguments} {
     while {[llength $rest] > 0} {
         set rest [lassign $rest word]
         switch -- $word {
-            --sizing - --build - --limits - --from - --fit - --overhead {
+            --sizing - --build - --limits - --from - --fit - --overhead - --duties -
+            --dead-times - --switches - --clocks {
                 set rest [option_value $word $rest value]
                 set options([string range $word 2 end]) [file normalize $value]
             }
@@ -376,12 +398,13 @@ proc mistyrail::main {arguments} {
             }
         }
     }
-    if {$command in {fit size predict} && [llength $names] > 0} {
+    if {$command in {fit size characterise predict} && [llength $names] > 0} {
         fail "$command takes no cell names"
     }
 
     switch -- $command {
         fit { fit }
+        characterise { characterise }
         size { size }
         predict { predict }
         netlist { netlist $names }
@@ -395,6 +418,7 @@ proc mistyrail::main {arguments} {
             extract $names
             set options(netlist) extracted
             fit
+            characterise
             predict
         }
         default { fail "unknown command $command\n$usage" }

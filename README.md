@@ -19,7 +19,7 @@ The tool is written in Tcl and runs under tclsh. It uses only the kit's low-volt
 
 ## Building and testing
 
-You size the delay line and the power switches, build every netlist and layout, extract them, and fit and predict the line on the extracted netlists for the default rail with
+You size the delay line and the power switches, build every netlist and layout, extract them, fit the line on the extracted netlists, run the ramp comparator and dead time benches, and predict the set points and the loop's orbits for the default rail with
 
     make
 
@@ -27,7 +27,7 @@ and you run the unit tests and both sign-off runs with
 
     make test
 
-`make` writes build/sizing.tcl, build/netlist/ (SPICE), build/layout/ (Magic .mag and GDS), build/extracted/, build/fit/ and build/predict/. `make test` runs the tcltest files in tests/, runs the cell benches on the schematic, and ends with the verdict of each sign-off run. The line bench of the controller runs inside its sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test` and prints signoff/pending.
+`make` writes build/sizing.tcl, build/netlist/ (SPICE), build/layout/ (Magic .mag and GDS), build/extracted/, build/fit/, build/bench/ and build/predict/. `make test` runs the tcltest files in tests/, runs the cell benches on the schematic, and ends with the verdict of each sign-off run. The line bench of the controller runs inside its sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test` and prints signoff/pending.
 
 Three sets of runs stay outside CI for their time. You run the cell benches on the extracted netlists with
 
@@ -41,7 +41,11 @@ which runs `signoff run signoff/closed_loop.toml --only spec`. That configuratio
 
     make -j6 reference
 
-which writes each run's figures and cycle statistics to build/reference/RUN/figures.txt. These options of `tclsh bench/converter.tcl BENCH` set up such a run by hand.
+which writes each run's figures and cycle statistics to build/reference/RUN/figures.txt. The reference runs simulate the controller's schematic, so they start from the orbits that `make schematic-predict` writes to build/schematic/predict/, the loop model on a fit of the schematic sensor at the clocks of build/predict/. You compare the loop model with them with
+
+    tclsh bench/loop_compare.tcl build/schematic/predict/orbit.csv build/reference
+
+which prints one line for each run and corner and lists every miss of the model's targets. These options of `tclsh bench/converter.tcl BENCH` set up a run by hand.
 
 | option | meaning | default |
 |---|---|---|
@@ -50,7 +54,8 @@ which writes each run's figures and cycle statistics to build/reference/RUN/figu
 | --segment US | simulated time of one segment, whose state the next takes over | 5 |
 | --step NS, --reltol X, --method gear\|trap | step cap, reltol and integration | 5, 1e-4, gear |
 | --pulses 1\|2\|4 | ramp pulses a period | the sizing file's |
-| --start-scale X | inductor's starting current as a multiple of the load | 1 |
+| --start-scale X | inductor's starting current as a multiple of the loop model's | 1 |
+| --prediction DIR | folder of predict.csv and orbit.csv, the clocks, the predicted mean and the start | build/predict |
 | --statistics | print the cycle statistics of every span | off |
 | --reuse | judge the segments of an earlier run in the folder again | off |
 
@@ -64,11 +69,12 @@ Each bench is an ngspice deck in bench/ with a tclsh runner that gives every run
 | `tclsh bench/sample_dff.tcl [--compare] [--netlist extracted]` | sampling on the falling edge and clock-to-q delay of sample_dff, six corners at 1.2 V, and a second measurement of clock to q from the waveform | Sample flop bench |
 | `tclsh bench/window.tcl [--netlist extracted]` | steady for all sixteen patterns of the samples of taps 18 to 21, six corners | Controller blocks |
 | `tclsh bench/modulator.tcl` | hs against the truth table of the three modes and the soft path, with the soft path entered before the flop takes the sample, 275 steps from either power-up state of the soft flop, six corners | Controller blocks |
-| `tclsh bench/ramp_compare.tcl [--netlist extracted]` | charge, discharge and floor duties against their targets, comparator current and the path skew from ramp crossing to pg through modulator, dead time and drivers, at 0.75, 0.9 and 1.0 V with the ramp at the 1 and 4 MHz clocks, six corners | Controller blocks |
-| `tclsh bench/dead_time.tcl [--netlist extracted]` | both dead times at the switch gates, at their 50% points and where each switch starts to conduct, at the 1 and 4 MHz clocks, six corners, failing on any overlap | Controller blocks |
+| `tclsh bench/ramp_compare.tcl [--netlist extracted]` | run by `make` for the loop model, charge, discharge and floor duties against their targets, comparator current and the path skew from ramp crossing to pg through modulator, dead time and drivers, at 0.75, 0.9 and 1.0 V with the ramp at the 1 and 4 MHz clocks, six corners | Controller blocks |
+| `tclsh bench/dead_time.tcl [--netlist extracted]` | run by `make` for the loop model, both dead times at the switch gates, at their 50% points and where each switch starts to conduct, at the 1 and 4 MHz clocks, six corners, failing on any overlap | Controller blocks |
 | `tclsh bench/power_switch.tcl` | on-resistance of both switches of power_switch at 20 mA, six corners, against the prediction in build/size/switches.csv within 10% | Controller blocks |
 | regulate, step, heavy and reach, in `signoff run signoff/closed_loop.toml` | the closed loop on the controller's schematic with the inductor, capacitor and load of the brief, at the predicted clocks, in segments of 5 us, six corners, outside CI | Closed-loop benches |
 | `make -j6 reference` | the long reference runs of the same benches at six corners, with the cycle statistics of each run, the tolerance study and the pulse-count trade, outside CI | Closed-loop benches |
+| `tclsh bench/loop_compare.tcl ORBITS REFERENCE` | the loop model's mean, ripple, peak current and cycle lengths against the settled spans of the reference runs, with every miss of 10 mV or 20% listed | Loop model |
 | `tclsh bench/startup.tcl --corner C --mode M --stop US [--folder DIR] [--reuse]` | start-up from 0 V in one of the three modes, ending once the output is steady or at the stop, outside CI | Start-up runs |
 | `make -j9 startup` | the nine start-up runs, three modes at tt_cold, ss_hot and ff_cold, 60 us at most, outside CI | Start-up runs |
 | line, in `signoff run signoff/controller.toml` | reference frequencies for 0.75 and 1.0 V and the set point at the predicted 0.9 V frequency, on the extracted sensor, six corners and 40 mismatch samples at each tt corner | Line bench |
@@ -117,14 +123,15 @@ dl_stage is drawn so that stages abut in a row and share their rails, taps, well
 
 ## The tool
 
-The tool first sizes the delay line and writes the netlists and layouts, then extracts them and fits and predicts the line on the extracted netlists.
+The tool first sizes the delay line and writes the netlists and layouts, then extracts them, fits the line on the extracted netlists, measures the comparator duties and dead times with their benches, and predicts the set points and the loop's orbits.
 
     tclsh tool/mistyrail.tcl size [--vmin 0.75] [--vmax 1.0]
     tclsh tool/mistyrail.tcl netlist [CELL ...]
     tclsh tool/mistyrail.tcl layout [CELL ...]
     tclsh tool/mistyrail.tcl extract [CELL ...]
     tclsh tool/mistyrail.tcl fit [--netlist extracted] [--from SWEEP] [--compare]
-    tclsh tool/mistyrail.tcl predict [--frequency MHZ] [--corner NAME]
+    tclsh tool/mistyrail.tcl characterise
+    tclsh tool/mistyrail.tcl predict [--frequency MHZ] [--corner NAME] [--clocks FILE]
     tclsh tool/mistyrail.tcl all
 
 | command | does | writes |
@@ -134,8 +141,9 @@ The tool first sizes the delay line and writes the netlists and layouts, then ex
 | layout | runs the Magic generators, subcells first | build/layout/ |
 | extract | runs `signoff extract` on the drawn cells | build/extracted/ |
 | fit | sweeps one stage from 0.45 to 1.2 V at every corner, fits K and Vth of td = 2nKV/(V - Vth)^2 to each edge, and measures the level shift and set-up on the sensor | build/fit/ (sweep.csv, fit.csv, fit.txt, overhead.csv) |
-| predict | reference frequencies for 0.75, 0.9 and 1.0 V at every corner, the mean output that each printed frequency gives, and the set point at a given frequency | build/predict/predict.csv |
-| all | size, then netlist, layout and extract with the sized file, then fit and predict on the extracted netlists | all of the above |
+| characterise | runs the ramp comparator and dead time benches on the schematic | build/bench/ramp_compare.csv, build/bench/dead_time.csv |
+| predict | reference frequencies for 0.75, 0.9 and 1.0 V at every corner, the loop model's orbit at each of them at 2, 10 and 20 mA, with the paper's equations 3, 5 and 2 beside it, the mean output at 10 mA, and the set point at a given frequency | build/predict/ (predict.csv, orbit.csv, orbit.txt) |
+| all | size, then netlist, layout and extract with the sized file, then fit on the extracted netlists, characterise and predict | all of the above |
 
 | option | meaning | default |
 |---|---|---|
@@ -149,20 +157,25 @@ The tool first sizes the delay line and writes the netlists and layouts, then ex
 | --from FILE | fit an earlier sweep instead of simulating | none |
 | --compare | also check the fitted t20 at tt_hot against a 20-stage chain, within 10% | off |
 | --fit FILE, --overhead FILE | fit and overhead files that predict reads | build/fit/fit.csv, build/fit/overhead.csv |
+| --duties FILE, --dead-times FILE | the ramp comparator and dead time benches' tables that the loop model reads | build/bench/ramp_compare.csv, build/bench/dead_time.csv |
+| --switches FILE | switch resistances that the loop model reads | build/size/switches.csv |
+| --clocks FILE | take every corner's clocks from the f columns of another predict.csv | predict's own |
 | --frequency MHZ | reference frequency of the set point | none |
 | --corner NAME | predict one corner only | every corner |
 
 The corners and the reach limits (1 and 4 MHz) come from the limits file. The decision delay is 20 stages of the rising edge plus the level shift, measured on the sensor with the line bench's deck, and an estimate of 0.2 ns for the flop's set-up time. predict never reads the model outside its fitted range or above vg. When a corner has no set point there, it prints the corner as saturated or collapsed and exits non-zero. The delay model report in doc/ gives the figures of the default rail.
 
+predict then runs the loop model at each corner, rail and load, and writes the mean output at 10 mA, the regulate bench's load, as the vout columns of predict.csv. orbit.csv holds every orbit's mean, ripple, peak and least inductor current, cycle lengths, the state at a discharge onset and one period before it, from which the closed-loop runs start, and the paper's equations beside them. The loop model report in doc/ describes the model and compares it with the reference runs.
+
 size then simulates one 10 um finger of each power switch at every corner, for its on-resistance at full gate drive and its gate charge with the drain at 0.9 V. It estimates the efficiency at 0.9 V and 20 mA from the conduction, gate, body-diode and controller losses, with the ramp at the highest clock, 4 MHz, times `pulses_per_period` of the sizing file, and the controller at its 60 uW limit. It splits the fingers between the switches in the ratio that minimises the conduction loss at the worst corner, and takes the narrowest switches that reach the efficiency row's minimum plus the margin `sw_efficiency_margin` of the sizing file at every corner, and that keep the share `sw_headroom_share` of the pulse train's charge drive, 0.1 Vout at `--vmin`, over the switches' and inductor's drop at 20 mA. Each gate driver chain then widens by the same factor in each of its four stages, from a 0.9 um inverter to its switch. The power switch bench checks the predicted on-resistances.
 
-The tool prints its progress per step and per cell. It stops with a message and a non-zero exit on a missing template or generator, an unknown cell or corner, a garbled sizing, sweep, fit or limits file, a kit that is not on the machine, a missing Magic or any Magic error, including a Magic DRC error, a failed simulation, a length at which a reach limit fails, and an efficiency target that no switch width reaches. It writes into a scratch folder and moves the results into place only after the whole step has succeeded, so a failed run leaves the earlier results as they were.
+The tool prints its progress per step and per cell. It stops with a message and a non-zero exit on a missing template or generator, an unknown cell or corner, a garbled sizing, sweep, fit, overhead, comparator, dead time, switch or limits file, comparator duties that cannot move the output both ways, a clock at which the loop model finds no limit cycle, a kit that is not on the machine, a missing Magic or any Magic error, including a Magic DRC error, a failed simulation, a length at which a reach limit fails, and an efficiency target that no switch width reaches. It writes into a scratch folder and moves the results into place only after the whole step has succeeded, so a failed run leaves the earlier results as they were.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| tool/ | the mistyrail command, its delay model and simulation steps, and the default sizing file |
+| tool/ | the mistyrail command, its delay model, loop model and simulation steps, and the default sizing file |
 | spice/ | hand-written SPICE templates, one file for each cell |
 | layout/ | Magic Tcl generators, one file for each cell, and the shared drawing procedures |
 | bench/ | ngspice decks and their tclsh runners |
