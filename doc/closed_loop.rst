@@ -38,10 +38,15 @@ step cap at 0.9, 0.8 and 0.7 of its value in turn, back to the full cap
 at the next boundary. A stop repeats nothing, and a run fails after 12
 stops or a segment that makes no progress.
 
-Each run's first segment starts with uic from the predicted output, the
-inductor at the load current and every on-chip node at 0 V. The first sample reads the
-empty line, and the modulator enters the soft path at once, so no run
-starts with whole-period charging. The runner reads passed20 a quarter
+Each run's first segment starts from an operating point held at the
+loop model's state one period before a discharge onset, with the clock
+low so that the line is clear (Loop model, Running it). The first
+sample reads the empty line, and the modulator enters the soft path at
+once, which gives the charge pulse that the state leads into, so no
+run starts with whole-period charging. The reference runs of this
+report were made before the loop model, and each started with uic from
+the predicted output, the inductor at the load current and every
+on-chip node at 0 V. The runner reads passed20 a quarter
 period after every falling clock edge. A discharge onset is a discharge
 decision after a charge decision, and a limit cycle runs from one onset
 to the next. Efficiency is the output energy over the energy of all
@@ -211,8 +216,10 @@ periods from the predicted 0.9 V down to the loop's own level. Over it
 regulate gives 7.7 to 42.9 mV of ripple, and heavy 87.8 to 93.8%. The
 sign-off benches' own windows start 3 us in and hold the same
 transient, so as they stand they would fail the ripple row on a loop
-that meets it. A start on the loop's own orbit is the next issue's
-(design review, rows 29 and 33).
+that meets it (design review, rows 29 and 33). A regulate run at
+ss_hot started from the loop model's orbit settled from its first
+onset and gave 7.59 mV over the bench's own window (Loop model, A run
+from the predicted state).
 
 
 Simulator stops

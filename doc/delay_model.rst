@@ -68,10 +68,11 @@ level.
        rising fit and the overhead file, and finds the set point at a
        given frequency by bisection. It never reads the model outside
        0.45 to 1.2 V, and reports a corner as saturated or collapsed
-       where the set point lies outside.
+       where the set point lies outside. It then runs the loop model at
+       each clock (Loop model).
    * - ``mistyrail all``
      - Runs size, then netlist, layout and extract with the sized file,
-       then fit and predict on the extracted netlists.
+       then fit on the extracted netlists, characterise and predict.
 
 The sweep uses the deck of the stage delay bench. One stage under test
 sits between a shaping stage and a load stage, as in the line, with

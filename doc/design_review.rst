@@ -15,8 +15,10 @@ benches), cover parts of findings 1, 2, 3, 5, 8, 13, 15, 16 and 17. No
 other finding is covered yet by a test or run of this repository. A
 review of the controller blocks added findings 22 to 27, the
 closed-loop runs findings 28 to 32, the closed-loop cost review and
-the block runs at the clock findings 33 to 39, and the start-up and
-quarter_power_pmos runs findings 40 to 42, at the end.
+the block runs at the clock findings 33 to 39, the start-up and
+quarter_power_pmos runs findings 40 to 42, and the loop model findings
+43 to 45, at the end. The loop model and its tests now cover parts of
+findings 1, 7, 33 and 38.
 
 First review
 ------------
@@ -47,9 +49,11 @@ simple loop models, not simulations of the design.
        schematic, one pulse a period, gave 3.98 to 7.68 mV of ripple
        over settled spans at six corners, and the heavy ripple at ss_hot
        lies inside a hand figure from the current swing, the ESR and the
-       capacitor (Closed-loop benches). They run outside CI. Step 5 adds
-       the unit test of the tool's ripple.
-       Listed under controller:spec:ripple and plan:prediction.
+       capacitor (Closed-loop benches). They run outside CI. The tool's
+       loop model gives the regulate ripple within 14% of those runs at
+       six corners (Loop model, Against the reference runs), and
+       orbit-design, period-charge-rise and equation-two-hand in
+       tests/loop.test test it. Listed under controller:spec:ripple.
    * - 2
      - A 2 to 20 mA load step stays inside the window, so the tied-window
        fault changes nothing, recovery is zero in both modes, the ratio
@@ -96,8 +100,8 @@ simple loop models, not simulations of the design.
        samples at each tt corner, and the prediction counts the measured
        level shift (Line bench, Delay model). nineteen_stages moved the
        nominal set points down by 22 to 38 mV and is caught by setpoint_mc
-       at tt_hot. The limit-cycle offset is not in the prediction yet.
-       Step 5 adds it, listed under plan:prediction.
+       at tt_hot. The prediction now holds the loop model's limit-cycle
+       offset, 0.08 to 0.43 mV at 0.9 V and 10 mA (Loop model).
    * - 5
      - Each dead time with negative inductor current lifts lx to about
        1.9 V against the 1.5 V rating, and each dead time with positive
@@ -153,8 +157,12 @@ simple loop models, not simulations of the design.
        mismatch samples, and they pass (Line bench). The closed-loop
        reach reference runs on the schematic settle 23.7 to 29.1 mV
        below 0.75 V, three of them only in runs of 35 us (row 42), and
-       7.1 to 24.2 mV below 1.0 V (Closed-loop benches, row 29). Listed under controller:spec:band_low and
-       controller:spec:band_high.
+       7.1 to 24.2 mV below 1.0 V (Closed-loop benches, row 29). The
+       loop model refuses a clock that the corner cannot regulate
+       (parameters-unregulated-clock in tests/loop.test), and its orbits
+       at the 0.75 and 1.0 V clocks lie within 3.3 mV of the settled
+       reference means (Loop model). Listed under
+       controller:spec:band_low and controller:spec:band_high.
    * - 8
      - A transistor-level closed loop of the whole controller costs about
        15 to 20 s of one core per simulated microsecond, so the first
@@ -480,8 +488,9 @@ estimates, not circuit simulation.
        holds the paper's scheme and the soft path.
      - Not built yet. Step 5 builds the loop model's step table in the
        tool's report and the modes bench at tt_hot. Listed under
-       plan:modes_bench, plan:prediction, controller:spec:recovery_ratio
-       and controller:spec:reference_recovery.
+       plan:modes_bench, plan:stretch:recovery_ratio and
+       plan:stretch:reference_recovery. The loop model of step 5 is
+       built (Loop model), and its step table is the next issue's.
 
 Review of the controller blocks
 -------------------------------
@@ -724,8 +733,14 @@ because it changes no part of the architecture.
        predicts the orbit.
      - The reference runs at six corners and their window needs
        (Closed-loop benches), cycle-statistics-hand, settled-from and
-       window-need-uneven in tests/converter.test. The loop model's
-       starting state is the next issue's. Listed under plan:prediction.
+       window-need-uneven in tests/converter.test. Every run now starts
+       from the loop model's state one period before an onset. A
+       regulate run at ss_hot from it settled from its first onset, and
+       over 14.0 us, more than the 13.3 us that the reference runs call
+       for, gave a mean 0.24 mV and a ripple 1.2% from the reference
+       run's (Loop model, A run from the predicted state).
+       deck-orbit-start, orbit-start-read and orbit-lead-onset in
+       tests/converter.test and tests/loop.test.
    * - 34
      - The closed-loop budget was undercounted and left out the faults,
        the modes bench and retries.
@@ -777,7 +792,9 @@ because it changes no part of the architecture.
        benches), and the segment tests in tests/converter.test. The
        1.2 us probe started from 0 V, where the dividers had not yet
        charged, so it could not show that uic reset them at every
-       boundary (row 40).
+       boundary (row 40). The run from the predicted state at ss_hot
+       went through four segments without a stop, and its first
+       segment also starts from an operating point (Loop model).
    * - 39
      - With the ramp at the clock the comparators answer the slow ramp
        crossing later, and the skew from ramp crossing to pg reaches 2.2
@@ -853,12 +870,14 @@ case in the simulation, and whose other findings are in the row.
        the estimate gives 0.52 to 0.69 of the simulated PMOS loss, and
        the switches are sized on it.
      - medium
-     - Not fixed yet. The tool's loop model of step 5 gives the current
-       orbit, from which the sizing can take the RMS current. The
-       settled heavy spans still give 93.8 to 96.7%, against the 80% of
-       the row.
+     - Not fixed yet. The loop model now writes each orbit's RMS
+       current through each switch, but its orbit swings less than the
+       simulated one at 20 mA (row 45), so the sizing does not take it
+       yet. The settled heavy spans still give 93.8 to 96.7%, against
+       the 80% of the row.
      - The fault runs' span figures (Closed-loop benches, Fault
-       quarter_power_pmos). Listed under plan:prediction.
+       quarter_power_pmos). The RMS currents were not compared with the
+       simulated loss.
    * - 42
      - The reach runs at the 0.75 V clock start from 0.75 V, about
        25 mV above the loop's own level, and at tt_hot, ss_cold and
@@ -875,3 +894,60 @@ case in the simulation, and whose other findings are in the row.
      - The reach reference runs and the three 35 us runs of commit
        7fd5021 (Closed-loop benches). Listed under
        controller:spec:band_low.
+
+
+Loop model
+----------
+
+These cases came up while the tool's loop model was built and held
+against the reference runs (Loop model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 43
+     - The reference runs settle 19.7 to 29.2 mV below 0.9 V. They
+       simulate the controller's schematic, whose line is 3 to 5%
+       faster than the extracted one, while the prediction takes the
+       extracted sensor. The gap is the netlist's, not the loop's.
+     - medium
+     - ``make schematic-predict`` runs the loop model on a fit of the
+       schematic sensor at the product's clocks, and the reference runs
+       start from and are compared with it. The vout row stays pending
+       until the extracted top runs the bench, since against the
+       product's prediction the schematic runs print 20.1 to 24.4 mV.
+     - The comparison table and the vout budget (Loop model).
+       predict-clocks in tests/loop.test. Listed under
+       controller:spec:vout.
+   * - 44
+     - On the schematic, the fit of one stage over 0.45 to 1.2 V lies
+       0.4 to 1.5% off the sweep at 0.9 V and up to 4.2% at the rails,
+       so the fitted set point was 1.7 to 8.4 mV off at 0.9 V and up to
+       15 mV at the rails, and the model on the fit alone lay 4.5 to
+       10.5 mV above the regulate means.
+     - medium
+     - The loop model scales the fit to the sensor's measured arrival at
+       tap 20 at 0.75, 0.9 and 1.0 V, which the fit step measures, and
+       then lies within 3.3 mV of every settled mean. The frequency plan
+       still takes the fit alone, because the line bench measures the
+       set point it gives and passes.
+     - line-setpoint-slower, line-scales-read and line-scales-far in
+       tests/loop.test, and the comparison table (Loop model).
+   * - 45
+     - The model's orbit repeats a few cycle lengths, while the
+       simulated cycles vary and now and then hold one or two more
+       charge periods. The model gives the peak current 20 to 44% low
+       at nine of 24 runs and the ripple 22 to 27% low at three.
+     - low
+     - None yet. The misses stay listed in the report, and no factor
+       was fitted on the runs. The model leaves out a flop that
+       resolves late near the threshold, the duty's change within a
+       ramp cycle and lx's capacitance, any of which may spread the
+       cycles.
+     - The comparison table (Loop model).
