@@ -43,7 +43,7 @@ benches-extracted:
 	$(TCLSH) bench/dead_time.tcl --jobs $(JOBS) --netlist extracted
 
 # Run the closed-loop benches through signoff, outside CI for their time
-closed-loop: extract
+closed-loop: extract build/schematic/predict/orbit.csv
 	signoff run signoff/closed_loop.toml --only spec
 
 # Predict the schematic's orbits at the product's clocks
@@ -63,7 +63,9 @@ build/schematic/predict/orbit.csv: build/predict/predict.csv
 #
 # A run is BENCH_CORNER_TAG. The tag main runs the deck's own settings,
 # and the others the tolerance study, the pulse-count trade, a start at
-# twice the load current and one unbroken run.
+# twice the predicted inductor current and one unbroken run. The runs
+# of two and four pulses need orbits of that pulse count, which predict
+# writes only for the sizing file's.
 REFERENCE_CORNERS = tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
 REFERENCE_RUNS = \
 	$(foreach corner,$(REFERENCE_CORNERS),regulate_$(corner)_main heavy_$(corner)_main \

@@ -85,8 +85,9 @@ set num_threads=1
 *
 * ngspice's own control shortens the step at every switching edge. A
 * too-small time step ends the analysis and the block goes on, so the
-* runner starts the next segment from the last time point. The run's
-* first segment starts with uic, and every later one without.
+* runner starts the next segment from the last time point. Every
+* segment starts from an operating point, and only a start-up run's
+* first one with uic.
 tran ${step}n ${span}n ${start}
 
 * Write the waveforms for the runner

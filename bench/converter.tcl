@@ -129,21 +129,26 @@ proc converter::prediction {path corner} {
     fail "$path has no prediction for the corner $corner"
 }
 
-# Read the loop model's start of a run
-#
-# Takes the orbit file that predict writes and returns the capacitor
-# voltage and inductor current one period before a discharge onset, in
-# V and A, for a corner, rail and load.
-proc converter::orbit_start {path corner rail load} {
-    set text [bench::read_text converter $path]
-    set lines [lmap line [split [string trim $text] \n] {
+# Read a file's lines less its comment lines
+proc converter::data_lines {name path} {
+    return [lmap line [split [string trim [bench::read_text $name $path]] \n] {
         if {[string index $line 0] eq "#"} {
             continue
         }
         set line
     }]
+}
+
+# Read the loop model's start of a run
+#
+# Takes the orbit file that predict writes and returns the capacitor
+# voltage and inductor current one period before a discharge onset, in
+# V and A, for a corner, rail, load and pulse count. An orbit of another
+# pulse count fails, and an unsettled one is reported.
+proc converter::orbit_start {path corner rail load pulses} {
+    set lines [data_lines converter $path]
     set header [split [lindex $lines 0] ,]
-    set columns {corner rail_v load_ma lead_vc_v lead_il_ma}
+    set columns {corner rail_v load_ma pulses settled lead_vc_v lead_il_ma}
     foreach column $columns {
         if {$column ni $header} {
             fail "$path has no $column column, run `tclsh tool/mistyrail.tcl predict`"
@@ -155,8 +160,8 @@ proc converter::orbit_start {path corner rail load} {
             fail "$path has a garbled line: $line"
         }
         lassign [lmap column $columns {lindex $fields [lsearch -exact $header $column]}] \
-            name at current_load capacitor current
-        foreach value [list $at $current_load $capacitor $current] {
+            name at current_load count settled capacitor current
+        foreach value [list $at $current_load $count $settled $capacitor $current] {
             if {![bench::is_number $value]} {
                 fail "$path gives a garbled start for $name: $line"
             }
@@ -164,6 +169,12 @@ proc converter::orbit_start {path corner rail load} {
         if {$name eq $corner && abs($at - $rail) < 1e-6 && abs($current_load - $load) < 1e-6} {
             if {$capacitor <= 0} {
                 fail "$path gives a capacitor voltage of $capacitor V for $corner"
+            }
+            if {$count != $pulses} {
+                fail "$path holds orbits of $count pulses a period, and the run takes $pulses"
+            }
+            if {$settled != 1} {
+                say "$corner at $rail V and $load mA starts from an orbit whose onsets did not settle"
             }
             return [list $capacitor [expr {$current * 1e-3}]]
         }
@@ -1379,7 +1390,7 @@ proc converter::options {arguments} {
     set usage "usage: tclsh bench/converter.tcl regulate|step|heavy|reach \[--step NS\]\
         \[--settle US\] \[--window US\] \[--start-scale X\] \[--method gear|trap\]\
         \[--reltol X\] \[--segment US\] \[--pulses 1|2|4\] \[--statistics\] \[--reuse\]\
-        \[--prediction DIR\] \[--corner NAME --folder DIR\]"
+        \[--prediction DIR\] \[--start DIR\] \[--corner NAME --folder DIR\]"
     if {[llength $arguments] == 0} {
         fail "no bench named\n$usage"
     }
@@ -1389,7 +1400,7 @@ proc converter::options {arguments} {
     }
     set options [dict create bench $bench step $step_ns settle "" window "" start_scale 1.0 \
         method gear reltol $reltol segment $segment_us pulses "" statistics 0 reuse 0 \
-        corner "" folder "" prediction ""]
+        corner "" folder "" prediction "" start ""]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         if {$word in {--statistics --reuse}} {
@@ -1430,7 +1441,7 @@ proc converter::options {arguments} {
                 }
                 dict set options corner $value
             }
-            --folder - --prediction {
+            --folder - --prediction - --start {
                 dict set options [string range $word 2 end] $value
             }
             default {
@@ -1484,6 +1495,10 @@ proc converter::main {arguments} {
     if {[dict get $options prediction] ne ""} {
         set predicted [file normalize [dict get $options prediction]]
     }
+    set started $predicted
+    if {[dict get $options start] ne ""} {
+        set started [file normalize [dict get $options start]]
+    }
     set prediction [prediction [file join $predicted predict.csv] $::env(SIGNOFF_CORNER)]
     set pulses [dict get $options pulses]
     if {$pulses eq ""} {
@@ -1517,8 +1532,8 @@ proc converter::main {arguments} {
             }
         }
         dict set run start_scale [dict get $options start_scale]
-        dict set run start [orbit_start [file join $predicted orbit.csv] $::env(SIGNOFF_CORNER) \
-            [dict get $run rail] [lindex [dict get $run load] 0]]
+        dict set run start [orbit_start [file join $started orbit.csv] $::env(SIGNOFF_CORNER) \
+            [dict get $run rail] [lindex [dict get $run load] 0] $pulses]
         lappend results [run $folder $run $prediction \
             ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" $settings]
     }

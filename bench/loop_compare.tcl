@@ -34,15 +34,9 @@ proc loop_compare::fail {message} {
 
 # Read the orbit file into rows by corner, rail and load
 proc loop_compare::read_orbits {path} {
-    set text [bench::read_text loop_compare $path]
-    set lines [lmap line [split [string trim $text] \n] {
-        if {[string index $line 0] eq "#"} {
-            continue
-        }
-        set line
-    }]
+    set lines [converter::data_lines loop_compare $path]
     set header [split [lindex $lines 0] ,]
-    set needed {corner rail_v load_ma mean_v ripple_mv peak_ma cycle_least_us cycle_mean_us
+    set needed {corner rail_v load_ma settled mean_v ripple_mv peak_ma cycle_least_us cycle_mean_us
         cycle_greatest_us}
     foreach column $needed {
         if {$column ni $header} {
@@ -95,14 +89,19 @@ proc loop_compare::span {folder patterns corner prefix} {
 # Compare one orbit with one reference span
 #
 # Returns the differences, mean in mV and ripple and peak as shares of
-# the reference, and the list of missed targets.
+# the reference, and the list of missed targets. A figure on its target
+# meets it, within a rounding of 1e-9. An orbit whose onsets did not
+# settle is a miss of its own, since its figures stand for no one cycle.
 proc loop_compare::compare {orbit figures prefix} {
     variable mean_mv
     variable share
     set mean [expr {([dict get $orbit mean_v] - [dict get $figures ${prefix}_mean_v]) * 1000.0}]
     set result [dict create mean_mv $mean]
     set misses {}
-    if {abs($mean) > $mean_mv} {
+    if {[dict exists $orbit settled] && [dict get $orbit settled] != 1} {
+        lappend misses unsettled
+    }
+    if {abs($mean) > $mean_mv + 1e-9} {
         lappend misses mean
     }
     foreach {key column} {ripple ripple_mv peak peak_ma} {
@@ -112,7 +111,7 @@ proc loop_compare::compare {orbit figures prefix} {
         }
         set difference [expr {[dict get $orbit $column] / $reference - 1.0}]
         dict set result $key $difference
-        if {abs($difference) > $share} {
+        if {abs($difference) > $share + 1e-9} {
             lappend misses $key
         }
     }

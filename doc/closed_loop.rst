@@ -69,7 +69,8 @@ the four benches, the two conduction goals and the quarter_power_pmos
 fault added, outside CI. ``make -j6 reference`` makes the runs of this
 report, each in build/reference/BENCH_CORNER_TAG/. The tag main is the
 deck's own setting (reltol 1e-4, 5 ns cap), cap01 a 0.1 ns cap and
-start2 the inductor at twice the load. The tags reltol3cap1,
+start2 the inductor at twice its predicted current, which was the load
+in the runs of this report. The tags reltol3cap1,
 reltol3cap5, pulses2, pulses4 and whole still name the runs of the
 earlier tolerance study and pulse-count trade, which were not run again
 (Tolerance study). The README lists the runner's options.

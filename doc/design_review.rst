@@ -739,8 +739,9 @@ because it changes no part of the architecture.
        over 14.0 us, more than the 13.3 us that the reference runs call
        for, gave a mean 0.24 mV and a ripple 1.2% from the reference
        run's (Loop model, A run from the predicted state).
-       deck-orbit-start, orbit-start-read and orbit-lead-onset in
-       tests/converter.test and tests/loop.test.
+       deck-orbit-start, orbit-start-read, orbit-start-pulses,
+       orbit-lead-onset and soft-path-start in tests/converter.test and
+       tests/loop.test.
    * - 34
      - The closed-loop budget was undercounted and left out the faults,
        the modes bench and retries.
@@ -877,7 +878,7 @@ case in the simulation, and whose other findings are in the row.
        the 80% of the row.
      - The fault runs' span figures (Closed-loop benches, Fault
        quarter_power_pmos). The RMS currents were not compared with the
-       simulated loss.
+       simulated loss. Listed under plan:switch_loss.
    * - 42
      - The reach runs at the 0.75 V clock start from 0.75 V, about
        25 mV above the loop's own level, and at tt_hot, ss_cold and
@@ -918,8 +919,9 @@ against the reference runs (Loop model).
        extracted sensor. The gap is the netlist's, not the loop's.
      - medium
      - ``make schematic-predict`` runs the loop model on a fit of the
-       schematic sensor at the product's clocks, and the reference runs
-       start from and are compared with it. The vout row stays pending
+       schematic sensor at the product's clocks. The reference runs and
+       the sign-off closed-loop benches start from it, and the reference
+       runs are compared with it. The vout row stays pending
        until the extracted top runs the bench, since against the
        product's prediction the schematic runs print 20.1 to 24.4 mV.
      - The comparison table and the vout budget (Loop model).

@@ -57,7 +57,7 @@ the line at the rate that the sensed output gives, and a tap counts as
 passed when the progress by the falling edge, less the overhead, has
 reached it.
 
-An orbit starts at the fitted set point with the inductor at the load,
+An orbit starts at the sensor's set point with the inductor at the load,
 runs 100 us and then 60 us more, both as whole periods, and takes its
 figures over the whole limit cycles of the last 60 us. A discharge
 onset is a period whose samples say discharge after one whose samples
@@ -92,10 +92,11 @@ File                    Holds
 build/predict/          the clocks of 0.75, 0.9 and 1.0 V, the orbit's mean
 predict.csv             output at each at 10 mA (vout columns) and the fitted
                         set points (setpoint columns)
-build/predict/          one row for each corner, rail and load: clock, set
-orbit.csv               points, mean, offset, ripple, currents, cycle lengths,
-                        the state at an onset and one period before it,
-                        equations 3, 5 and 2 with t_loop and the RMS currents
+build/predict/          one row for each corner, rail and load: clock, pulse
+orbit.csv               count, set points, mean, offset, ripple, currents,
+                        cycle lengths, the state at an onset and one period
+                        before it, equations 3, 5 and 2 with t_loop and the
+                        RMS currents
 ======================  ======================================================
 
 build/predict/orbit.txt holds the printed table with the worst orbit of
@@ -295,5 +296,5 @@ the extracted ones. The RMS currents of orbit.csv were not compared
 with the simulated switch losses, and the sizing still takes the DC
 current (design review, row 41). Only one run started from the
 predicted state, regulate at ss_hot, and the sign-off benches of
-signoff/closed_loop.toml, which start from the product's orbits on the
-extracted sensor while they simulate the schematic, were not run.
+signoff/closed_loop.toml, which start from the schematic's orbits with
+``--start``, were not run.

@@ -136,23 +136,34 @@ test deck-no-start {a run without the model's start fails} -body {
 } -returnCodes error -match glob -result "*run regulate has no start from the loop model"
 
 test orbit-start-read {the start one period before an onset is read for a corner, rail and load} -body {
-    converter::orbit_start [file join $cases orbit_design.csv] ss_hot 0.9 10
-} -result {0.877463 0.0026473}
+    converter::orbit_start [file join $cases orbit_design.csv] ss_hot 0.9 10 1
+} -result {0.871974 0.002383}
+
+test orbit-start-pulses {an orbit of another pulse count fails} -body {
+    converter::orbit_start [file join $cases orbit_design.csv] ss_hot 0.9 10 2
+} -returnCodes error -match glob -result "*holds orbits of 1 pulses a period, and the run takes 2"
+
+test orbit-start-unsettled {an unsettled orbit still gives its start} -body {
+    set text [string trim [read [set channel [open [file join $cases orbit_design.csv]]]]]
+    close $channel
+    set path [makeFile [string map {,4.001,1,0.914, ,4.001,0,0.914,} $text] unsettled.csv]
+    converter::orbit_start $path ss_hot 0.9 10 1
+} -result {0.871974 0.002383}
 
 test orbit-start-missing {a missing orbit file fails} -body {
-    converter::orbit_start [file join $cases no_such_orbit.csv] ss_hot 0.9 10
+    converter::orbit_start [file join $cases no_such_orbit.csv] ss_hot 0.9 10 1
 } -returnCodes error -match glob -result "*no_such_orbit.csv is missing or unreadable"
 
 test orbit-start-garbled {a garbled start fails} -body {
-    converter::orbit_start [file join $cases orbit_garbled.csv] ss_hot 0.9 10
+    converter::orbit_start [file join $cases orbit_garbled.csv] ss_hot 0.9 10 1
 } -returnCodes error -match glob -result "*gives a garbled start for ss_hot*"
 
 test orbit-start-no-row {a load that the orbit file lacks fails} -body {
-    converter::orbit_start [file join $cases orbit_design.csv] ss_hot 0.9 20
+    converter::orbit_start [file join $cases orbit_design.csv] ss_hot 0.9 20 1
 } -returnCodes error -match glob -result "*has no orbit for ss_hot at 0.9 V and 20 mA"
 
 test orbit-start-no-column {a file without the lead columns fails} -body {
-    converter::orbit_start [file join $cases converter_predict.csv] ss_hot 0.9 10
+    converter::orbit_start [file join $cases converter_predict.csv] ss_hot 0.9 10 1
 } -returnCodes error -match glob -result "*has no rail_v column*"
 
 test deck-start-scale {a start scale multiplies the inductor's starting current} -body {

@@ -56,6 +56,30 @@ test propagate-short-charge {over 100 ns the PMOS raises the current by the hand
     format %.3f [expr {($current - 0.01) * 1000.0}]
 } -result 6.215
 
+test propagate-overdamped-step {a PMOS of 1.5 ohm takes the overdamped branch and agrees with a fine integration} -body {
+    # 1.5 + 0.1 + 0.1 ohm exceeds 2 sqrt(L / C) = 1.371 ohm, so the
+    # switch's state is overdamped. Integrate 1 us in 10000 steps of
+    # fourth-order Runge-Kutta beside it.
+    set parameters [bare rp 1.5 dcr 0.1 esr 0.1 load 0.01]
+    lassign [mistyrail::propagate $parameters -0.02 0.9 1.2 1.5 1e-6] current capacitor
+    set i -0.02
+    set v 0.9
+    set h 1e-10
+    set slope [list apply {{i v} {
+        list [expr {(1.2 - 1.7 * $i - $v + 0.1 * 0.01) / 4.7e-6}] [expr {($i - 0.01) / 10e-6}]
+    }}]
+    for {set step 0} {$step < 10000} {incr step} {
+        lassign [{*}$slope $i $v] a1 b1
+        lassign [{*}$slope [expr {$i + $h / 2 * $a1}] [expr {$v + $h / 2 * $b1}]] a2 b2
+        lassign [{*}$slope [expr {$i + $h / 2 * $a2}] [expr {$v + $h / 2 * $b2}]] a3 b3
+        lassign [{*}$slope [expr {$i + $h * $a3}] [expr {$v + $h * $b3}]] a4 b4
+        set i [expr {$i + $h / 6 * ($a1 + 2 * $a2 + 2 * $a3 + $a4)}]
+        set v [expr {$v + $h / 6 * ($b1 + 2 * $b2 + 2 * $b3 + $b4)}]
+    }
+    list [expr {abs($current - $i) < 1e-9}] [expr {abs($capacitor - $v) < 1e-9}] \
+        [expr {$current - -0.02 > 0.05}]
+} -result {1 1 1}
+
 test propagate-overdamped {a large resistance takes the overdamped branch and settles at its equilibrium} -body {
     # 0.2 mA into 100 ohm with the capacitor at 0.9 V: 1.2 - 100 x 0.2 mA = 1.18 V
     set parameters [bare load 0.0002]
@@ -68,6 +92,31 @@ test switch-source-diodes {with both switches off the current's sign picks the b
     list [mistyrail::switch_source $parameters 1 0 0.01] [mistyrail::switch_source $parameters 0 1 0.01] \
         [mistyrail::switch_source $parameters 0 0 0.01] [mistyrail::switch_source $parameters 0 0 -0.01]
 } -result {{1.2 0.5} {0.0 0.3} {-0.7 0.0} {1.9 0.0}}
+
+# Switch events
+
+test queue-edges-dead-times {a rise turns the NMOS off and the PMOS on one dead time later, a fall the reverse} -body {
+    # on_to_off 2 ns runs from the NMOS off to the PMOS on, off_to_on
+    # 0.5 ns from the PMOS off to the NMOS on
+    set parameters [bare on_to_off 2e-9 off_to_on 0.5e-9]
+    set run [dict create events {}]
+    mistyrail::queue_edges $parameters run {10e-9 1 100e-9 0}
+    lmap event [dict get $run events] {
+        lassign $event at switch level
+        format "%.1f %s %d" [expr {$at * 1e9}] $switch $level
+    }
+} -result {{10.0 nmos 0} {12.0 pmos 1} {102.0 pmos 0} {102.5 nmos 1}}
+
+test queue-edges-cancel {a rise before a queued NMOS turn-on cancels it} -body {
+    set parameters [bare on_to_off 2e-9 off_to_on 0.5e-9]
+    set run [dict create events {}]
+    mistyrail::queue_edges $parameters run {100e-9 0}
+    mistyrail::queue_edges $parameters run {102.2e-9 1}
+    lmap event [dict get $run events] {
+        lassign $event at switch level
+        format "%.1f %s %d" [expr {$at * 1e9}] $switch $level
+    }
+} -result {{102.0 pmos 0} {102.2 nmos 0} {104.2 pmos 1}}
 
 # The paper's equations
 
@@ -123,6 +172,13 @@ test duties-out-of-range {a duty of 1 or more fails} -body {
     mistyrail::read_duties $path $limits
 } -returnCodes error -match glob -result "*charge_duty must lie between 0 and 1, not 1.000"
 
+test duties-just-below-one {a duty just below 1 is read} -body {
+    set path [makeFile [string map {tt_cold,v075_1mhz,0.691 tt_cold,v075_1mhz,0.999} \
+        [string trim [read [set channel [open [file join $cases loop_duties.csv]]]]]] nearly.csv]
+    close $channel
+    lindex [dict get [mistyrail::read_duties $path $limits] tt_cold] 0 2
+} -result 0.999
+
 test duties-missing-corner {a table without a corner fails} -body {
     set channel [open [file join $cases loop_duties.csv]]
     set lines [lsearch -all -inline -not [split [string trim [read $channel]] \n] ff_hot,*]
@@ -136,6 +192,17 @@ test dead-times-garbled {a dead time that is not a number fails} -body {
     close $channel
     mistyrail::read_dead_times $path $limits
 } -returnCodes error -match glob -result "*off_to_on_ns is not a number: 0.3z4"
+
+test dead-times-just-past {a dead time just past 50 ns fails, and 50 ns is read} -body {
+    set text [string trim [read [set channel [open [file join $cases loop_dead_times.csv]]]]]
+    close $channel
+    set failed [catch {mistyrail::read_dead_times [makeFile [string map {tt_hot,1mhz,0.374 tt_hot,1mhz,50.1} \
+        $text] long.csv] $limits} message]
+    set read [mistyrail::read_dead_times [makeFile [string map {tt_hot,1mhz,0.374 tt_hot,1mhz,50} \
+        $text] edge.csv] $limits]
+    list $failed [string match "*off_to_on_ns must lie between 0 and 50 ns, not 50.1" $message] \
+        [lindex [dict get $read tt_hot] 0 1]
+} -result {1 1 50}
 
 test switches-missing {a missing switch file fails} -body {
     mistyrail::read_switches [file join $cases no_such_switches.csv] $limits
@@ -189,6 +256,22 @@ test line-scales-read {the scales give the measured arrival over the fitted 20 s
     set hand [expr {263.1 / [mistyrail::model_delay $k $vth 0.75 20]}]
     expr {abs([lindex [dict get $scales tt_cold] 0 1] - $hand) < 1e-9}
 } -result 1
+
+test line-scales-just-past {an arrival 1.26 of the fit fails and 1.24 is read} -body {
+    global cases limits
+    set model [mistyrail::read_fit [file join $cases fit_design.csv] $limits]
+    lassign [dict get $model tt_cold rise] k vth
+    set fitted [mistyrail::model_delay $k $vth 0.75 20]
+    set text [string trim [read [set channel [open [file join $cases overhead_design.csv]]]]]
+    close $channel
+    set results {}
+    foreach ratio {1.26 1.24} {
+        set tap [format %.4f [expr {$ratio * $fitted}]]
+        set path [makeFile [string map [list tt_cold,0.75,263.1, tt_cold,0.75,$tap,] $text] ratio$ratio.csv]
+        lappend results [catch {mistyrail::read_line_scales $path $limits $model}]
+    }
+    set results
+} -result {1 0}
 
 test line-scales-far {an arrival far from the fit fails} -body {
     global cases limits
@@ -280,12 +363,36 @@ test orbit-lead-onset {the lead state's period charges into the onset} -body {
     set parameters [mistyrail::loop_parameters [design_inputs] tt_hot 1.6848 10]
     set figures [mistyrail::orbit $parameters]
     lassign [dict get $figures lead] capacitor current
-    set run [mistyrail::loop_start $parameters $current $capacitor {1 1 1 0 0} 0 1]
+    set run [mistyrail::loop_start $parameters $current $capacitor {1 1 1 0 0} 0 0]
     mistyrail::loop_period $parameters run
     lassign [dict get $figures onset] onset_capacitor onset_current
     list [lindex [dict get $run taps] 3] \
         [expr {abs([dict get $run capacitor] - $onset_capacitor) < 1e-4}]
 } -result {1 1}
+
+test soft-path-start {an empty first sample runs the soft path and sets the soft flop, which a sample past tap 18 clears at the next middle} -body {
+    set parameters [mistyrail::loop_parameters [design_inputs] tt_hot 1.6848 10]
+    set run [mistyrail::loop_start $parameters 0.01 0.9 {0 0 0 0 0} 0 0]
+    set first [mistyrail::loop_period $parameters run]
+    set after_first [dict get $run soft]
+    dict set run taps {1 1 1 1 0}
+    set second [mistyrail::loop_period $parameters run]
+    list [dict get $first first] [dict get $first second] $after_first \
+        [dict get $second first] [dict get $second second] [dict get $run soft]
+} -result {soft soft 1 soft discharge 0}
+
+test soft-path-held {the soft flop holds the soft path while the samples miss tap 18} -body {
+    set parameters [mistyrail::loop_parameters [design_inputs] tt_hot 1.6848 10]
+    set run [mistyrail::loop_start $parameters 0.01 0.9 {1 0 0 0 0} 1 0]
+    set record [mistyrail::loop_period $parameters run]
+    list [dict get $record first] [dict get $record second] [dict get $run soft]
+} -result {soft soft 1}
+
+test dead-times-repeated {a clock given twice for a corner fails} -body {
+    set text [string trim [read [set channel [open [file join $cases loop_dead_times.csv]]]]]
+    close $channel
+    mistyrail::read_dead_times [makeFile "$text\ntt_hot,1mhz,9.0,1.477,0.302,1.417" repeat.csv] $limits
+} -returnCodes error -match glob -result "*repeats tt_hot at 1 MHz"
 
 test onsets-found {an onset follows a charge sample with a discharge one} -body {
     set records [lmap taps {{1 1 1 0 0} {1 1 1 1 0} {1 1 1 1 0} {1 1 1 0 0} {1 1 1 1 0}} {

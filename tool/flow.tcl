@@ -854,7 +854,7 @@ proc mistyrail::predict {} {
         append csv [join $row ,] \n
     }
     write_file $scratch predict.csv $csv
-    write_file $scratch orbit.csv [orbit_csv $orbits]
+    write_file $scratch orbit.csv [orbit_csv $orbits $fit_file]
     set table [orbit_table $orbits]
     write_file $scratch orbit.txt $table
     puts -nonewline $table

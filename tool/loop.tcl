@@ -43,7 +43,7 @@ namespace eval mistyrail {
         on_to_off_onset_ns}
 
     # Name the columns of the orbit file
-    variable orbit_header {corner rail_v load_ma mhz setpoint_v sensor_setpoint_v mean_v offset_mv ripple_mv
+    variable orbit_header {corner rail_v load_ma mhz pulses setpoint_v sensor_setpoint_v mean_v offset_mv ripple_mv
         peak_ma least_ma cycles cycle_least_us cycle_mean_us cycle_greatest_us settled
         onset_spread_mv onset_vc_v onset_il_ma lead_vc_v lead_il_ma charge_us charge_duty
         eq3_ma eq5_ma loop_us eq2_mv rms_p_ma rms_n_ma negative_share}
@@ -132,7 +132,11 @@ proc mistyrail::read_dead_times {path limits} {
                     fail "$where: $name must lie between 0 and 50 ns, not [set $name]"
                 }
             }
-            dict lappend dead $corner [list [scan $mhz %d] $off_to_on_ns $on_to_off_ns]
+            set clock [scan $mhz %d]
+            if {[dict exists $dead $corner] && $clock in [lmap entry [dict get $dead $corner] {lindex $entry 0}]} {
+                fail "$where repeats $corner at $clock MHz"
+            }
+            dict lappend dead $corner [list $clock $off_to_on_ns $on_to_off_ns]
         }
     }
     check_row_corners $limits "dead time file $path" [dict keys $dead]
@@ -162,6 +166,10 @@ proc mistyrail::read_line_scales {path limits model} {
             set ratio [expr {$tap_ns / [model_delay $k $vth $vsense_v $decision_stages]}]
             if {$ratio < 0.8 || $ratio > 1.25} {
                 fail "$where: the arrival $tap_ns ns is [format %.3f $ratio] of the fitted delay, beyond 0.8 to 1.25"
+            }
+            if {[dict exists $scales $corner]
+                    && $vsense_v in [lmap pair [dict get $scales $corner] {lindex $pair 0}]} {
+                fail "$where repeats $corner at $vsense_v V"
             }
             dict lappend scales $corner [list $vsense_v $ratio]
         }
@@ -870,7 +878,8 @@ proc mistyrail::orbit {parameters} {
     set loop_time [loop_delay $records [onset_indices $records]]
     lassign [paper_equations $parameters $charge_time $duty $vout $loop_time] eq3 eq5 eq2
     return [dict merge $figures [dict create charge_time $charge_time charge_duty $duty \
-        loop_time $loop_time eq3 $eq3 eq5 $eq5 eq2 $eq2 setpoint [dict get $parameters setpoint]]]
+        loop_time $loop_time eq3 $eq3 eq5 $eq5 eq2 $eq2 setpoint [dict get $parameters setpoint] \
+        pulses [dict get $parameters pulses]]]
 }
 
 # Read every input of the loop model
@@ -894,16 +903,17 @@ proc mistyrail::loop_inputs {limits model overhead overhead_file} {
 
 # Write the orbit file
 #
-# Takes entries of corner, rail, load, clock, set point and figures.
-proc mistyrail::orbit_csv {orbits} {
+# Takes entries of corner, rail, load, clock, set point and figures, and
+# the fit file, which the first line names.
+proc mistyrail::orbit_csv {orbits fit} {
     variable orbit_header
-    set text "# Written by mistyrail predict, the loop model's orbits\n[join $orbit_header ,]\n"
+    set text "# Written by mistyrail predict from $fit, the loop model's orbits\n[join $orbit_header ,]\n"
     foreach entry $orbits {
         lassign $entry corner rail load mhz supply figures
         dict with figures {
             lassign $onset onset_vc onset_il
             lassign $lead lead_vc lead_il
-            set row [list $corner $rail $load $mhz [format %.5f $supply] [format %.5f $setpoint] \
+            set row [list $corner $rail $load $mhz $pulses [format %.5f $supply] [format %.5f $setpoint] \
                 [format %.5f $mean] \
                 [format %.2f [expr {($mean - $setpoint) * 1e3}]] [format %.3f [expr {$ripple * 1e3}]] \
                 [format %.2f [expr {$peak * 1e3}]] [format %.2f [expr {$least * 1e3}]] $cycles \

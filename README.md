@@ -37,7 +37,7 @@ and the sign-off run with the closed-loop benches of the converter with
 
     make closed-loop
 
-which runs `signoff run signoff/closed_loop.toml --only spec`. That configuration is controller.toml with the regulate, step, heavy and reach benches added, two goals that hold each power switch's conduction loss in heavy within 25% of the loss that the tool's on-resistance gives for the simulated current, and the quarter_power_pmos fault. Those benches cost hours of core time at the six corners (Closed-loop benches in doc/), more than a 2-core CI run can hold, so their rows stay on the pending list. You run the long reference runs of the same benches, 30 us of regulate and heavy, 20 us at each band end and 15 us on each load of the step at six corners, with
+which writes the schematic's orbits (below) and runs `signoff run signoff/closed_loop.toml --only spec`. That configuration is controller.toml with the regulate, step, heavy and reach benches added, two goals that hold each power switch's conduction loss in heavy within 25% of the loss that the tool's on-resistance gives for the simulated current, and the quarter_power_pmos fault. Those benches cost hours of core time at the six corners (Closed-loop benches in doc/), more than a 2-core CI run can hold, so their rows stay on the pending list. You run the long reference runs of the same benches, 30 us of regulate and heavy, 20 us at each band end and 15 us on each load of the step at six corners, with
 
     make -j6 reference
 
@@ -56,6 +56,7 @@ which prints one line for each run and corner and lists every miss of the model'
 | --pulses 1\|2\|4 | ramp pulses a period | the sizing file's |
 | --start-scale X | inductor's starting current as a multiple of the loop model's | 1 |
 | --prediction DIR | folder of predict.csv and orbit.csv, the clocks, the predicted mean and the start | build/predict |
+| --start DIR | folder of the orbit.csv to start from, when it differs | the prediction's |
 | --statistics | print the cycle statistics of every span | off |
 | --reuse | judge the segments of an earlier run in the folder again | off |
 
