@@ -878,7 +878,9 @@ case in the simulation, and whose other findings are in the row.
        the 80% of the row.
      - The fault runs' span figures (Closed-loop benches, Fault
        quarter_power_pmos). The RMS currents were not compared with the
-       simulated loss. Listed under plan:switch_loss.
+       simulated loss. The locked pending list has no row for the
+       sizing's own estimate, so this row and the issue's closing note
+       keep it open.
    * - 42
      - The reach runs at the 0.75 V clock start from 0.75 V, about
        25 mV above the loop's own level, and at tt_hot, ss_cold and
