@@ -321,6 +321,13 @@ hold about 15 us of closed loop at 40 core-s per us on 2 cores, less
 than a fiftieth of the bill, so the benches stay outside CI and their
 rows stay pending.
 
+The 2-core CI run of commit 95359ee, timed the same way on a clean
+clone with the other cores idle, passed in 3411 s. The ramp comparator
+and dead time benches now run in ``mistyrail characterise`` inside the
+build, 1397 and 165 s of wall time in the run of commit b393df5, the
+other schematic benches took 324 s and signoff/controller.toml 1385 s.
+That leaves 189 s of the 60 minutes.
+
 
 Fault quarter_power_pmos
 ------------------------
