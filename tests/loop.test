@@ -216,8 +216,9 @@ test switches-garbled {a resistance that is not positive fails} -body {
 } -returnCodes error -match glob -result "*rp_ohm must be a positive number, not -1.54302"
 
 test pulses-missing {a sizing file without a pulse count fails} -body {
-    mistyrail::read_pulses [makeFile "set dl_l 3.01\n" no_pulses.tcl]
-} -returnCodes error -match glob -result "*does not set pulses_per_period"
+    set mistyrail::options(sizing) [makeFile "set dl_l 3.01\n" no_pulses.tcl]
+    mistyrail::pulse_count [mistyrail::read_sizing $mistyrail::options(sizing)]
+} -returnCodes error -match glob -result "*no_pulses.tcl does not set pulses_per_period"
 
 test interpolate-between-and-beyond {values between points are read linearly and held beyond} -body {
     lmap x {0.5 0.75 0.8 0.95 1.2} {format %.3f [mistyrail::interpolate {{0.75 1.0} {0.9 2.5} {1.0 4.0}} $x]}

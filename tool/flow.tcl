@@ -489,6 +489,16 @@ proc mistyrail::size_of {sizes name} {
     return [dict get $sizes $name]
 }
 
+# Read the pulse count of the sizes, 1, 2 or 4
+proc mistyrail::pulse_count {sizes} {
+    variable options
+    set pulses [size_of $sizes pulses_per_period]
+    if {$pulses ni {1 2 4}} {
+        fail "sizing file $options(sizing) sets pulses_per_period to $pulses, not 1, 2 or 4"
+    }
+    return $pulses
+}
+
 # Read the efficiency target of the switches
 #
 # Returns the target in percent, the efficiency row's minimum and the
@@ -520,10 +530,7 @@ proc mistyrail::size_switches {sizes limits scratch} {
     lassign [switch_target $sizes $limits] target minimum margin controller_mw
 
     # Run the ramp at the highest clock, the sizing file's pulses a period
-    set pulses [size_of $sizes pulses_per_period]
-    if {$pulses ni {1 2 4}} {
-        fail "sizing file $options(sizing) sets pulses_per_period to $pulses, not 1, 2 or 4"
-    }
+    set pulses [pulse_count $sizes]
     set ramp_mhz [expr {[spec_bound $limits reach_high max] * $pulses}]
     say [format "size: switch losses with the ramp at %g MHz, %d pulses a period" $ramp_mhz $pulses]
 

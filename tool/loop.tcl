@@ -202,19 +202,6 @@ proc mistyrail::read_switches {path limits} {
     return $switches
 }
 
-# Read the pulse count of a sizing file
-proc mistyrail::read_pulses {path} {
-    set sizes [read_sizing $path]
-    if {![dict exists $sizes pulses_per_period]} {
-        fail "sizing file $path does not set pulses_per_period"
-    }
-    set count [dict get $sizes pulses_per_period]
-    if {$count ni {1 2 4}} {
-        fail "sizing file $path sets pulses_per_period to $count, not 1, 2 or 4"
-    }
-    return $count
-}
-
 # Interpolate {x y} pairs sorted by x linearly, holding the end values
 proc mistyrail::interpolate {pairs x} {
     if {$x <= [lindex $pairs 0 0]} {
@@ -898,7 +885,7 @@ proc mistyrail::loop_inputs {limits model overhead overhead_file} {
         : [file join $root build size switches.csv]}]
     return [dict create limits $limits model $model overhead $overhead \
         scales [read_line_scales $overhead_file $limits $model] duties [read_duties $duties $limits] dead [read_dead_times $dead $limits] \
-        switches [read_switches $switches $limits] pulses [read_pulses $options(sizing)]]
+        switches [read_switches $switches $limits] pulses [pulse_count [read_sizing $options(sizing)]]]
 }
 
 # Write the orbit file
