@@ -4,13 +4,13 @@
 #             them, fit on the extracted netlists, run the comparator
 #             and dead time benches, and predict with the loop model
 # make test   run the unit tests, the schematic benches and both
-#             sign-off runs, as CI does
+#             sign-off runs with the closed-loop benches, as CI does
 
 TCLSH ?= tclsh
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all extract bench benches benches-extracted closed-loop schematic-predict reference startup test unit signoff clean
+.PHONY: all extract bench benches benches-extracted schematic-predict reference startup test unit signoff clean
 
 # Size, build netlists and layouts, extract, then fit and predict
 all:
@@ -42,15 +42,13 @@ benches-extracted:
 	$(TCLSH) bench/ramp_compare.tcl --jobs $(JOBS) --netlist extracted
 	$(TCLSH) bench/dead_time.tcl --jobs $(JOBS) --netlist extracted
 
-# Run the closed-loop benches through signoff, outside CI for their time
-closed-loop: extract build/schematic/predict/orbit.csv
-	signoff run signoff/closed_loop.toml --only spec
-
 # Predict the schematic's orbits at the product's clocks
 #
-# The reference runs simulate the controller's schematic, whose line is
-# 3 to 5% faster than the extracted one, so they start from the loop
-# model's orbit of the schematic fit at the clocks of build/predict.
+# The closed-loop benches and the reference runs simulate the
+# controller's schematic, whose line is 3 to 5% faster than the
+# extracted one, so they start from the loop model's orbit of the
+# schematic fit at the clocks of build/predict, and the vout row
+# compares with its mean.
 schematic-predict: build/schematic/predict/orbit.csv
 
 build/schematic/predict/orbit.csv: build/predict/predict.csv
@@ -72,13 +70,15 @@ REFERENCE_RUNS = \
 	  reach_$(corner)_main step_$(corner)_main) \
 	$(foreach corner,tt_hot ss_cold,regulate_$(corner)_cap01 regulate_$(corner)_reltol3cap1 \
 	  regulate_$(corner)_reltol3cap5) \
+	$(foreach corner,ss_hot tt_cold ff_hot,regulate_$(corner)_trap05) \
 	regulate_ss_hot_pulses2 regulate_ss_hot_pulses4 regulate_tt_hot_start2 regulate_tt_hot_whole
-REFERENCE_WINDOW_regulate = 30
-REFERENCE_WINDOW_heavy = 30
+REFERENCE_WINDOW_regulate = 36
+REFERENCE_WINDOW_heavy = 20
 REFERENCE_WINDOW_reach = 20
 REFERENCE_WINDOW_step = "15 15 15"
 REFERENCE_OPTIONS_main =
 REFERENCE_OPTIONS_cap01 = --step 0.1
+REFERENCE_OPTIONS_trap05 = --method trap
 REFERENCE_OPTIONS_reltol3cap1 = --reltol 1e-3 --step 1
 REFERENCE_OPTIONS_reltol3cap5 = --reltol 1e-3 --step 5
 REFERENCE_OPTIONS_pulses2 = --pulses 2
@@ -117,7 +117,7 @@ build/startup/%/row.txt:
 	mv build/startup/$*.part $@
 
 # Run every test, the benches, then both sign-off runs, and fail if any failed
-test: extract
+test: extract build/schematic/predict/orbit.csv
 	@status=0; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	start=$$(date +%s); \
@@ -135,7 +135,7 @@ unit:
 	$(TCLSH) tests/all.tcl
 
 # Run both sign-off configurations alone
-signoff:
+signoff: build/schematic/predict/orbit.csv
 	signoff run signoff/controller.toml
 	signoff run signoff/bitcell.toml
 

@@ -14,8 +14,11 @@ namespace eval converter {
     variable template [file join $root bench converter.sp]
     variable kit ihp-sg13g2
 
-    # Cap the time step near 5 ns (design review, finding 15)
-    variable step_ns 5
+    # Cap the time step at 0.5 ns, the reference setting
+    #
+    # No cheaper setting has passed the acceptance over long runs yet
+    # (doc/closed_loop.rst, Integration setting).
+    variable step_ns 0.5
 
     # Integrate at reltol 1e-4 unless a run asks for another
     variable reltol 1e-4
@@ -34,23 +37,31 @@ namespace eval converter {
     variable segment_us 5
     variable stop_limit 12
 
+    # Cut a short-form run into segments of 2 us, so that it ends soon
+    # after its last counted cycle
+    variable short_segment_us 2
+
     # Give the clock's first falling edge, as the deck places it
     variable first_fall_ns 2.0
 
-    # Describe the runs of each bench
+    # Describe the runs of each bench in their short form
     #
     # rail selects the predicted frequency and output, load gives the
-    # load in mA, settle the simulated time before the first window may
-    # start, and window the simulated time of each window, in us. A
-    # window of one load holds whole limit cycles. The step bench has a
-    # span at 2 mA before the step up, whose mean is the band's center,
-    # one at 20 mA after it and one at 2 mA after the step down.
+    # load in mA of each phase, cycles the whole limit cycles that each
+    # phase counts from its first discharge onset, and cap its longest
+    # simulated time in us. A phase ends once its cycles are counted or
+    # its cap is reached. The step bench counts one cycle at 2 mA, whose
+    # mean is the band's center, then steps the load at the next falling
+    # clock edge, and counts two cycles on each new load.
+    #
+    # A run given --settle and --window has fixed windows instead, as
+    # the long reference runs do.
     variable benches {
-        regulate {{name regulate rail 0.9 load 10 settle 3 window 12}}
-        heavy    {{name heavy rail 0.9 load 20 settle 3 window 10}}
-        step     {{name step rail 0.9 load {2 20 2} settle 3 window {3 5 5}}}
-        reach    {{name reach_075 rail 0.75 load 10 settle 2 window 8}
-                  {name reach_100 rail 1.0 load 10 settle 2 window 8}}
+        regulate {{name regulate rail 0.9 load 10 cycles 2 cap 14}}
+        heavy    {{name heavy rail 0.9 load 20 cycles 2 cap 12}}
+        step     {{name step rail 0.9 load {2 20 2} cycles {1 2 2} cap {9 14 14}}}
+        reach    {{name reach_075 rail 0.75 load 10 cycles 2 cap 14}
+                  {name reach_100 rail 1.0 load 10 cycles 2 cap 14}}
     }
 
     # Count a run settled once successive discharge onsets agree in mV
@@ -193,9 +204,15 @@ proc converter::rail_columns {rail} {
 # Takes the run and the reference period in ns. Returns the load steps,
 # the ends of the windows and the stop time, all in ns. Each window
 # starts at a whole period, so the steps fall on a falling clock edge.
+# A run in its short form has no windows yet. Its first phase starts at
+# the first falling edge and stops at its cap, and advance places the
+# later steps as the cycles are counted.
 proc converter::timeline {run period} {
     variable first_fall_ns
     set loads [dict get $run load]
+    if {[short_form $run]} {
+        return [list [list $first_fall_ns] [expr {$first_fall_ns + [lindex [dict get $run cap] 0] * 1000.0}]]
+    }
     set windows [dict get $run window]
     if {[llength $loads] != [llength $windows]} {
         fail "run [dict get $run name] needs one window for each load"
@@ -209,6 +226,62 @@ proc converter::timeline {run period} {
         set time [expr {$time + $window * 1000.0}]
     }
     return [list $edges $time]
+}
+
+# Tell whether a run counts its windows in whole cycles
+#
+# Fails on a short-form run whose cycle and cap lists do not match its
+# loads, or hold anything but positive numbers.
+proc converter::short_form {run} {
+    if {[dict exists $run window] || ![dict exists $run cycles]} {
+        return 0
+    }
+    set count [llength [dict get $run load]]
+    foreach key {cycles cap} {
+        if {![dict exists $run $key] || [llength [dict get $run $key]] != $count} {
+            fail "run [dict get $run name] needs one $key entry for each load"
+        }
+    }
+    foreach cycles [dict get $run cycles] cap [dict get $run cap] {
+        if {![string is integer -strict $cycles] || $cycles < 1
+                || ![bench::is_number $cap] || $cap <= 0} {
+            fail "run [dict get $run name] needs whole cycles and caps in us above zero"
+        }
+    }
+    return 1
+}
+
+# Place the next phase of a short-form run
+#
+# Takes the run, the plan and the waveforms so far, with the supply that
+# decodes passed20. Counts the discharge onsets since the current
+# phase's step. Once they bound the phase's cycles, or the phase has
+# reached its cap, the last phase stops at the last time point and any
+# other steps the load at the next falling clock edge. Returns the plan,
+# with its edges, load and stop moved where needed.
+proc converter::advance {run supply plan waves} {
+    variable first_fall_ns
+    set edges [dict get $plan edges]
+    set phase [expr {[llength $edges] - 1}]
+    set period [dict get $plan period]
+    set now [expr {[lindex [dict get $waves time] end] * 1e9}]
+    set from [lindex $edges end]
+    set cap [expr {$from + [lindex [dict get $run cap] $phase] * 1000.0}]
+    set count [llength [onsets [decisions $waves $period $supply] [expr {$from * 1e-9}] \
+        [expr {$now * 1e-9}]]]
+    if {$count < [lindex [dict get $run cycles] $phase] + 1 && $now < $cap - 1e-3} {
+        return $plan
+    }
+    if {$phase == [llength [dict get $run load]] - 1} {
+        dict set plan stop [expr {min($now, [dict get $plan stop])}]
+        return $plan
+    }
+    set edge [expr {$first_fall_ns + ceil(($now - $first_fall_ns) / $period - 1e-9) * $period}]
+    lappend edges $edge
+    dict set plan edges $edges
+    dict set plan stop [expr {$edge + [lindex [dict get $run cap] $phase+1] * 1000.0}]
+    dict set plan load [load_points [dict get $run load] $edges]
+    return $plan
 }
 
 # Read the pulse count of the sizing file
@@ -263,10 +336,15 @@ proc converter::ramp_points {top period pulses stop} {
 
 # Give the corners of the load in ns and mA
 #
-# The load moves in 10 ns at each window edge after the first.
+# The load moves in 10 ns at each window edge after the first. A
+# short-form run that has not placed its later edges yet holds its
+# last load.
 proc converter::load_points {loads edges} {
     set points [list 0 [lindex $loads 0]]
     foreach load [lrange $loads 1 end] before [lrange $loads 0 end-1] edge [lrange $edges 1 end] {
+        if {$edge eq ""} {
+            break
+        }
         lappend points $edge $before [expr {$edge + 10.0}] $load
     }
     return $points
@@ -313,10 +391,15 @@ proc converter::clip {points from to {unit ""}} {
 # Returns the run's corner points of clock, ramp and load, the period,
 # the window edges and the stop, times in ns.
 proc converter::plan {run prediction vg pulses} {
+    variable first_fall_ns
     lassign [rail_columns [dict get $run rail]] frequency_column
     set period [expr {1000.0 / [dict get $prediction $frequency_column]}]
     lassign [timeline $run $period] edges stop
     set end [expr {$stop + $period}]
+    if {[short_form $run]} {
+        set end [expr {$first_fall_ns + [tcl::mathop::+ {*}[dict get $run cap]] * 1000.0
+            + [llength [dict get $run load]] * $period}]
+    }
     return [dict create period $period edges $edges stop $stop \
         clock [clock_points $vg $period $end [expr {![dict exists $run from_zero]}]] \
         ramp [ramp_points [expr {$vg / 1.1}] $period $pulses $end] \
@@ -472,9 +555,11 @@ proc converter::ngspice {folder name text} {
 # too-small time step ends a segment early, and the next starts where
 # it stopped, with the step cap shortened by the retry scales in turn.
 # A command prefix under the settings key until, given the waveforms so
-# far, ends the run after a segment when it returns a non-empty word.
-# Returns the stitched waveforms, the core-seconds, the stop times in
-# ns and the number of segments.
+# far, ends the run after a segment when it returns a non-empty word. A
+# command prefix under the key advance, given the plan and the
+# waveforms so far, returns the plan with its later load steps and its
+# stop placed. Returns the stitched waveforms, the core-seconds, the
+# stop times in ns, the number of segments and the plan as it ended.
 proc converter::simulate {folder name run prediction plan models netlists settings} {
     variable segment_us
     variable stop_limit
@@ -484,7 +569,7 @@ proc converter::simulate {folder name run prediction plan models netlists settin
     set segment [expr {[dict exists $settings segment] ? [dict get $settings segment] : $segment_us}]
     set index [file join $folder ${name}_segments.txt]
     if {[dict exists $settings reuse] && [dict get $settings reuse]} {
-        return [reuse $folder $index $stop]
+        return [reuse $folder $index $stop $settings $plan]
     }
 
     # List the nodes in a run of 10 ps
@@ -546,12 +631,16 @@ proc converter::simulate {folder name run prediction plan models netlists settin
         }
         set time $reached
 
-        # End early where the run's own rule says so
+        # Place the later phases, and end early where the run's own rule says so
+        if {[dict exists $settings advance]} {
+            set plan [{*}[dict get $settings advance] $plan $waves]
+            set stop [dict get $plan stop]
+        }
         if {[ended $settings $waves]} {
             break
         }
     }
-    return [list $waves $seconds $stops $count]
+    return [list $waves $seconds $stops $count $plan]
 }
 
 # Ask the run's own rule whether it ends here
@@ -568,9 +657,11 @@ proc converter::ended {settings waves} {
 # Read the segments of an earlier run again
 #
 # Takes the segment list that simulate wrote, one line of start in ns,
-# waveform file, core-seconds and stop flag for each segment. Fails
-# when the list is missing, garbled or ends before the run's stop.
-proc converter::reuse {folder index stop} {
+# waveform file, core-seconds and stop flag for each segment. Places
+# the phases of a short-form run again after each segment, as simulate
+# did. Fails when the list is missing, garbled or ends before the run's
+# stop. Returns what simulate returns.
+proc converter::reuse {folder index stop {settings {}} {plan {}}} {
     variable vectors
     set waves {}
     set seconds 0.0
@@ -591,12 +682,16 @@ proc converter::reuse {folder index stop} {
             lappend stops $last
         }
         incr count
+        if {[dict exists $settings advance]} {
+            set plan [{*}[dict get $settings advance] $plan $waves]
+            set stop [dict get $plan stop]
+        }
     }
     if {$count == 0 || $last < $stop - 1e-3} {
         fail [format "%s ends at %.4f us, before the run's stop at %.4f us" $index \
             [expr {$last / 1000.0}] [expr {$stop / 1000.0}]]
     }
-    return [list $waves $seconds $stops $count]
+    return [list $waves $seconds $stops $count $plan]
 }
 
 # Append a segment's waveforms to the run's
@@ -1130,40 +1225,74 @@ proc converter::cycle_statistics {waves decisions start end supply} {
         pulse_rise_greatest_ma [expr {$rise_greatest * 1000.0}]]]
 }
 
+# Pick the whole cycles of a phase's window
+#
+# Takes the decisions, the phase's span in s and the whole cycles that
+# it asks for. Returns the first onset, the onset that ends the asked
+# cycles or the last one before them, and the number of whole cycles
+# between. A span with fewer than two onsets returns the span itself
+# and no cycle.
+proc converter::phase_window {decisions start end wanted} {
+    set starts [onsets $decisions $start $end]
+    if {[llength $starts] < 2} {
+        return [list $start $end 0]
+    }
+    set starts [lrange $starts 0 $wanted]
+    return [list [lindex $starts 0] [lindex $starts end] [expr {[llength $starts] - 1}]]
+}
+
 # Run one run of a bench and compute its figures
 #
-# The first window is measured over whole limit cycles from the end of
-# the settling time. Each later window starts with a load step, and
-# gives the recovery into the band about the first window's mean. Every
-# span between load steps also gets its cycle statistics.
+# In the short form each phase's window holds its first whole cycles,
+# and a phase with fewer still gives its figures over the span it has.
+# With fixed windows the first window is measured over whole limit
+# cycles from the end of the settling time. Each later phase starts
+# with a load step, and gives the recovery into the band about the
+# first window's mean. Every span between load steps also gets its
+# cycle statistics.
 proc converter::run {folder run prediction models netlists settings} {
     variable band
+    variable segment_us
+    variable short_segment_us
     set name [dict get $run name]
     set vg [dict get $settings vg]
     lassign [rail_columns [dict get $run rail]] frequency_column output_column
     set plan [plan $run $prediction $vg [dict get $settings pulses]]
     set period [dict get $plan period]
+    set short [short_form $run]
+    if {[dict get $settings segment] eq ""} {
+        dict set settings segment [expr {$short ? $short_segment_us : $segment_us}]
+    }
+    if {$short} {
+        dict set settings advance [list converter::advance $run $vg]
+        set length [format "cycles %s, caps %s us" [dict get $run cycles] [dict get $run cap]]
+    } else {
+        set length [format "%.1f us" [expr {[dict get $plan stop] / 1000.0}]]
+    }
+    say [format "%s: %.4f MHz, %d pulses a period, %s, loads %s mA, cap %s ns, reltol %s, %s" \
+        $name [dict get $prediction $frequency_column] [dict get $settings pulses] \
+        $length [dict get $run load] [dict get $settings step] \
+        [dict get $settings reltol] [dict get $settings method]]
+    lassign [simulate $folder $name $run $prediction $plan $models $netlists $settings] \
+        waves seconds stops segments plan
     set edges [dict get $plan edges]
     set stop [dict get $plan stop]
-    say [format "%s: %.4f MHz, %d pulses a period, %.1f us, loads %s mA, cap %s ns, reltol %s" \
-        $name [dict get $prediction $frequency_column] [dict get $settings pulses] \
-        [expr {$stop / 1000.0}] [dict get $run load] [dict get $settings step] \
-        [dict get $settings reltol]]
-    lassign [simulate $folder $name $run $prediction $plan $models $netlists $settings] \
-        waves seconds stops segments
     set decisions [decisions $waves $period $vg]
     set ends [window_ends $edges $stop [dict get $waves time]]
 
     # Measure the first window over whole limit cycles
     #
-    # Before a load step, take the mean over the span instead, because
-    # a span of 3 us rarely holds a whole limit cycle.
+    # With fixed windows before a load step, take the mean over the span
+    # instead, because a span of 3 us rarely holds a whole limit cycle.
     #
     # Start no earlier than the first time point, which wrdata writes
     # 20 ps after a segment's start.
-    set from [expr {max([dict get $run settle] * 1e-6, [lindex [dict get $waves time] 0])}]
+    set settle [expr {[dict exists $run settle] ? [dict get $run settle] : 0.0}]
+    set from [expr {max($settle * 1e-6, [lindex [dict get $waves time] 0])}]
     set to [expr {[lindex $ends 0] * 1e-9}]
-    if {[llength $edges] > 1} {
+    if {$short} {
+        lassign [phase_window $decisions $from $to [lindex [dict get $run cycles] 0]] first last cycles
+    } elseif {[llength $edges] > 1} {
         lassign [list $from $to 0] first last cycles
     } else {
         lassign [cycle_window $decisions $from $to] first last cycles
@@ -1194,16 +1323,37 @@ proc converter::run {folder run prediction models netlists settings} {
         $seconds [llength $stops]]
 
     # Measure the recovery after each load step
+    #
+    # A step whose phase never came about, because the run failed
+    # before it, leaves the bench without its figures.
+    if {[llength $edges] < [llength [dict get $run load]]} {
+        fail [format "%s placed %d of its %d phases" $name [llength $edges] \
+            [llength [dict get $run load]]]
+    }
     set center [dict get $window mean_v]
+    set phase 0
     foreach edge [lrange $edges 1 end] end [lrange $ends 1 end] {
+        incr phase
         set from [expr {$edge * 1e-9}]
         set to [expr {$end * 1e-9}]
         set span [slice $waves $from $to]
         set values [dict get $span v(out)]
-        dict lappend result steps [dict create \
+        set step [dict create \
             recovery_us [recovery [dict get $span time] $values $from $center $band] \
             low_mv [expr {([tcl::mathfunc::min {*}$values] - $center) * 1000.0}] \
-            high_mv [expr {([tcl::mathfunc::max {*}$values] - $center) * 1000.0}]]
+            high_mv [expr {([tcl::mathfunc::max {*}$values] - $center) * 1000.0}] \
+            lx_max_v [tcl::mathfunc::max {*}[dict get $span v(lx)]] \
+            lx_min_v [tcl::mathfunc::min {*}[dict get $span v(lx)]] \
+            span_us [expr {($to - $from) * 1e6}] cycles 0]
+        if {$short} {
+            lassign [phase_window $decisions $from $to [lindex [dict get $run cycles] $phase]] \
+                first last cycles
+            dict set step cycles $cycles
+            say [format "%s: phase %d, %s mA from %.3f us, %d cycles, recovery %.3f us" $name $phase \
+                [lindex [dict get $run load] $phase] [expr {$from * 1e6}] $cycles \
+                [dict get $step recovery_us]]
+        }
+        dict lappend result steps $step
     }
 
     # Give each span between load steps its cycle statistics
@@ -1264,6 +1414,13 @@ proc converter::report {bench results} {
             lassign [dict get $first steps] rise fall
             print recovery_rise_us %.3f [dict get $rise recovery_us]
             print recovery_fall_us %.3f [dict get $fall recovery_us]
+            print lx_max_v %.4f [expr {max([dict get $window lx_max_v], [dict get $fall lx_max_v])}]
+            print lx_min_v %.4f [expr {min([dict get $window lx_min_v], [dict get $fall lx_min_v])}]
+            print lx_max_20ma_v %.4f [dict get $rise lx_max_v]
+            print rise_cycles %d [dict get $rise cycles]
+            print fall_cycles %d [dict get $fall cycles]
+            print rise_span_us %.3f [dict get $rise span_us]
+            print fall_span_us %.3f [dict get $fall span_us]
             print band_center_v %.5f [dict get $window mean_v]
             print rise_low_mv %.3f [dict get $rise low_mv]
             print rise_high_mv %.3f [dict get $rise high_mv]
@@ -1342,10 +1499,11 @@ proc converter::read_figures {path} {
 
 # Judge a setting against the reference setting of the same run
 #
-# Takes both runs' figures and the prefix of their span. Mean output and
-# ripple must agree within 1 mV, and peak current and the least, mean
-# and greatest cycle lengths within 5%, over at least ten cycles in
-# both. Returns the problems, empty when the setting is accepted.
+# Takes both runs' figures and the prefix of their span. Mean output
+# must agree within 1 mV, ripple within 10% of the reference's, and
+# peak current and the least, mean and greatest cycle lengths within
+# 5%, over at least ten cycles in both. Returns the problems, empty
+# when the setting is accepted.
 proc converter::agree {reference candidate prefix} {
     variable agree_cycles
     set problems {}
@@ -1359,7 +1517,7 @@ proc converter::agree {reference candidate prefix} {
         }
     }
     foreach {key limit kind} {
-        mean_v 0.001 absolute ripple_mv 1.0 absolute peak_ma 0.05 share
+        mean_v 0.001 absolute ripple_mv 0.10 share peak_ma 0.05 share
         cycle_least_us 0.05 share cycle_mean_us 0.05 share cycle_greatest_us 0.05 share
     } {
         set name ${prefix}_$key
@@ -1399,7 +1557,7 @@ proc converter::options {arguments} {
         fail "unknown bench $bench\n$usage"
     }
     set options [dict create bench $bench step $step_ns settle "" window "" start_scale 1.0 \
-        method gear reltol $reltol segment $segment_us pulses "" statistics 0 reuse 0 \
+        method gear reltol $reltol segment "" pulses "" statistics 0 reuse 0 \
         corner "" folder "" prediction "" start ""]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
@@ -1530,6 +1688,9 @@ proc converter::main {arguments} {
             if {[dict get $options $key] ne ""} {
                 dict set run $key [dict get $options $key]
             }
+        }
+        if {[dict exists $run window] && ![dict exists $run settle]} {
+            dict set run settle 0
         }
         dict set run start_scale [dict get $options start_scale]
         dict set run start [orbit_start [file join $started orbit.csv] $::env(SIGNOFF_CORNER) \

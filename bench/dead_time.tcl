@@ -90,14 +90,29 @@ proc dead_time::judge {point values} {
     return [shortest $values $edges]
 }
 
-# Run hs at the 1 and 4 MHz clocks, past the fifth period
-lassign [dead_time::deck_fields] dead_time::measurements fields
-set dead_time::points {}
-foreach mhz {1 4} {
+# Give the fields of one clock, hs run past the fifth period
+proc dead_time::point_fields {fields mhz} {
     set period [expr {1000.0 / $mhz}]
-    lappend dead_time::points ${mhz}mhz [dict merge $fields [dict create \
+    return [dict merge $fields [dict create \
         period [format %.4f $period] high [format %.4f [expr {0.75 * $period - 0.2}]] \
         stop [format %.4f [expr {10.0 + 5.1 * $period}]]]]
+}
+
+# Make a corner's points at its own clocks, as the loop model takes them
+proc dead_time::clock_points {clocks} {
+    variable fields
+    set result {}
+    foreach {rail mhz} $clocks {
+        lappend result [format %.4f $mhz]mhz [point_fields $fields $mhz]
+    }
+    return $result
+}
+
+# Run hs at the 1 and 4 MHz clocks
+lassign [dead_time::deck_fields] dead_time::measurements dead_time::fields
+set dead_time::points {}
+foreach mhz {1 4} {
+    lappend dead_time::points ${mhz}mhz [dead_time::point_fields $dead_time::fields $mhz]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -58,9 +58,9 @@ proc bench::select_netlist {name netlists kind} {
 
 # Parse a runner's command line
 proc bench::parse_arguments {name arguments} {
-    set options [dict create jobs 4 compare 0 netlist schematic]
+    set options [dict create jobs 4 compare 0 netlist schematic clocks ""]
     set usage "usage: tclsh bench/$name.tcl \[--jobs N\] \[--compare\]\
-        \[--netlist schematic|extracted\]"
+        \[--netlist schematic|extracted\] \[--clocks FILE\]"
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         switch -- $word {
@@ -87,12 +87,61 @@ proc bench::parse_arguments {name arguments} {
                 }
                 dict set options netlist $value
             }
+            --clocks {
+                if {[llength $arguments] == 0} {
+                    fail $name "--clocks needs a file\n$usage"
+                }
+                set arguments [lassign $arguments value]
+                dict set options clocks $value
+            }
             default {
                 fail $name "unknown argument $word\n$usage"
             }
         }
     }
     return $options
+}
+
+# Read each corner's clocks for the three rails
+#
+# Takes a CSV with the columns corner, f_075_mhz, f_090_mhz and
+# f_100_mhz, as predict.csv has them. Returns, for each corner, pairs of
+# rail in V and clock in MHz. Fails on a missing file or column, a
+# garbled or non-positive clock, or a corner of the six that it lacks.
+proc bench::read_clocks {name path} {
+    variable corners
+    set lines [lmap line [split [string trim [read_text $name $path]] \n] {
+        expr {[string index $line 0] eq "#" ? [continue] : $line}
+    }]
+    set header [split [lindex $lines 0] ,]
+    set columns {}
+    foreach column {corner f_075_mhz f_090_mhz f_100_mhz} {
+        set index [lsearch -exact $header $column]
+        if {$index < 0} {
+            fail $name "clock file $path has no $column column"
+        }
+        lappend columns $index
+    }
+    set clocks [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        set corner [lindex $fields [lindex $columns 0]]
+        set pairs {}
+        foreach rail {0.75 0.9 1.0} index [lrange $columns 1 end] {
+            set mhz [lindex $fields $index]
+            if {![is_number $mhz] || $mhz <= 0} {
+                fail $name "clock file $path gives a garbled clock for $corner at $rail V: '$mhz'"
+            }
+            lappend pairs $rail $mhz
+        }
+        dict set clocks $corner $pairs
+    }
+    foreach corner [dict keys $corners] {
+        if {![dict exists $clocks $corner]} {
+            fail $name "clock file $path has no clocks for $corner"
+        }
+    }
+    return $clocks
 }
 
 # Set up a bench run and name its outputs
@@ -605,16 +654,30 @@ proc bench::block_main {name arguments} {
     set outputs [setup $name ihp-sg13g2 $template $netlist $hint $build $options $arguments]
 
     # Make the points, every runner point at every corner
+    #
+    # Given a clock file, take each corner's points at its own clocks
+    # from the runner's clock_points instead.
+    set clocks ""
+    if {[dict get $options clocks] ne ""} {
+        if {[info commands ${runner}::clock_points] eq ""} {
+            fail $name "--clocks is not a choice of this bench"
+        }
+        set clocks [read_clocks $name [dict get $options clocks]]
+    }
     set text [read_text $name $template]
     set points {}
     dict for {corner settings} $corners {
         lassign $settings section temp
-        foreach {suffix fields} [set ${runner}::points] {
+        set own [set ${runner}::points]
+        if {$clocks ne ""} {
+            set own [${runner}::clock_points [dict get $clocks $corner]]
+        }
+        foreach {suffix fields} $own {
             set point_name [expr {$suffix eq "" ? $corner : "${corner}_$suffix"}]
             set values [dict merge $fields [dict create \
                 models ".lib cornerMOSlv.lib $section\n.temp $temp" \
                 netlists [join $includes \n]]]
-            lappend points [dict create name $point_name corner $corner suffix $suffix \
+            lappend points [dict create name $point_name corner $corner suffix $suffix fields $fields \
                 label "$section, $temp C[expr {$suffix eq "" ? "" : ", $suffix"}]" \
                 deck [expand $name $text $values]]
         }

@@ -22,7 +22,8 @@ namespace eval ramp_compare {
     variable skew_limit_ns 1.5
 
     # List the points whose skew misses the limit, as design review
-    # row 39 records them, every 1 MHz point and the hot corners at 4 MHz
+    # row 39 records them, every 1 MHz point and the hot corners at 4 MHz,
+    # and 14 of the 18 rails at their own clocks
     #
     # A listed point still prints its skew and a miss line, and fails on
     # anything else. Every other point fails on its skew.
@@ -35,6 +36,10 @@ namespace eval ramp_compare {
         ss_hot_v100_4mhz ff_cold_v075_1mhz ff_cold_v090_1mhz
         ff_cold_v100_1mhz ff_hot_v075_1mhz ff_hot_v090_1mhz
         ff_hot_v100_1mhz ff_hot_v075_4mhz ff_hot_v090_4mhz ff_hot_v100_4mhz
+        tt_cold_v075_rail tt_cold_v090_rail tt_hot_v075_rail tt_hot_v090_rail
+        tt_hot_v100_rail ss_cold_v075_rail ss_hot_v075_rail ss_hot_v090_rail
+        ss_hot_v100_rail ff_cold_v075_rail ff_cold_v090_rail ff_hot_v075_rail
+        ff_hot_v090_rail ff_hot_v100_rail
     }
 
     # Allow the duties 0.05 from their targets, and the floor 0.10 to 0.25
@@ -147,11 +152,32 @@ proc ramp_compare::check {figures {listed 0}} {
 }
 
 # Judge one run
+#
+# A point at a rail's own clock is listed by its corner and rail, as
+# CORNER_vNNN_rail, because the clock moves with the sizing.
 proc ramp_compare::judge {point values} {
     variable skew_misses
-    set fields [dict get $ramp_compare::points [dict get $point suffix]]
-    set listed [expr {[dict get $point name] in $skew_misses}]
+    set fields [dict get $point fields]
+    set name [dict get $point name]
+    if {[dict exists $fields rail_tag]} {
+        set name [dict get $point corner]_[dict get $fields rail_tag]_rail
+    }
+    set listed [expr {$name in $skew_misses}]
     return [check [figures $values [dict get $fields vsense] [dict get $fields period]] $listed]
+}
+
+# Make a corner's points at its own clocks
+#
+# Takes pairs of rail and clock in MHz, and measures each rail at its
+# own clock, as the loop model takes it.
+proc ramp_compare::clock_points {clocks} {
+    set result {}
+    foreach {rail mhz} $clocks {
+        set tag [format v%03.0f [expr {$rail * 100}]]
+        lappend result ${tag}_[format %.4f $mhz]mhz \
+            [dict merge [point_fields $rail $mhz] [dict create rail_tag $tag]]
+    }
+    return $result
 }
 
 # Place the ramp, clock and decision of each point

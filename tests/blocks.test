@@ -192,11 +192,14 @@ test ramp-skew-listed-duty {a listed point still fails on its duty} -body {
         [ramp_values charge_fall [expr {1.0e-9 + 0.876 * 62.5e-9}]] 0.9 62.5] 1
 } -returnCodes error -match glob -result "*charge duty 0.8760 is 0.0510 from its target*"
 
-test ramp-skew-list-names {every listed miss names a point of the bench} -body {
+test ramp-skew-list-names {every listed miss names a point of the bench or a rail at its clock} -body {
     set names {}
     foreach corner [dict keys $bench::corners] {
         foreach suffix [dict keys $ramp_compare::points] {
             lappend names ${corner}_$suffix
+        }
+        foreach tag {v075 v090 v100} {
+            lappend names ${corner}_${tag}_rail
         }
     }
     lmap name $ramp_compare::skew_misses {expr {$name in $names ? [continue] : $name}}
@@ -209,6 +212,26 @@ test ramp-points-clocks {each point runs the ramp at its clock, 1 and 4 MHz} -bo
             [dict get $fields switch] [dict get $fields stop]
     }
 } -result {{0.75 1000.0000 998.9990 2400.0000 4800.0000} {1.00 250.0000 248.9990 600.0000 1200.0000}}
+
+test ramp-points-rails {each rail runs at its own clock, named by supply and clock} -body {
+    set points [ramp_compare::clock_points {0.75 1.0500 0.9 1.5600 1.0 1.9700}]
+    list [dict keys $points] [dict get $points v090_1.5600mhz vsense] \
+        [dict get $points v090_1.5600mhz period] [dict get $points v100_1.9700mhz rail_tag]
+} -result {{v075_1.0500mhz v090_1.5600mhz v100_1.9700mhz} 0.9 641.0256 v100}
+
+test ramp-judge-rail-listed {a rail point's skew miss is listed by corner and rail, whatever its clock} -body {
+    set fields [dict create vsense 0.9 period 62.5 rail_tag v090]
+    set values [ramp_values charge_pg_rise [expr {103e-9 + 1.51e-9}]]
+    list [dict get [ramp_compare::judge [dict create name tt_hot_v090_16.0000mhz corner tt_hot \
+        fields $fields] $values] skew_miss] \
+        [catch {ramp_compare::judge [dict create name tt_hot_v090_16.0000mhz corner tt_hot \
+            fields [dict merge $fields {rail_tag v095}]] $values}]
+} -result {1 1}
+
+test dead-points-rails {the dead time bench runs at each rail's clock} -body {
+    set points [dead_time::clock_points {0.75 1.0500 0.9 1.5600 1.0 1.9700}]
+    list [dict keys $points] [dict get $points 1.5600mhz period]
+} -result {{1.0500mhz 1.5600mhz 1.9700mhz} 641.0256}
 
 # Build dead time measurements, every edge the same unless given
 proc dead_values {args} {

@@ -418,10 +418,13 @@ test agree-mean-just-past {a mean 1.01 mV off fails, 0.99 mV passes} -body {
         [llength [converter::agree [reference_figures] [reference_figures regulate_mean_v 0.86901] regulate]]
 } -result {1 0}
 
-test agree-ripple-orders {a ripple 1.1 mV off fails whichever run is higher} -body {
-    list [llength [converter::agree [reference_figures] [reference_figures regulate_ripple_mv 8.4] regulate]] \
-        [llength [converter::agree [reference_figures regulate_ripple_mv 8.4] [reference_figures] regulate]]
-} -result {1 1}
+test agree-ripple-just-past {a ripple 10.1% off the reference's fails above or below it, 9.9% passes} -body {
+    # 7.3 mV x 1.101 = 8.037 mV, x 0.899 = 6.563 mV
+    list [llength [converter::agree [reference_figures] [reference_figures regulate_ripple_mv 8.038] regulate]] \
+        [llength [converter::agree [reference_figures] [reference_figures regulate_ripple_mv 6.562] regulate]] \
+        [llength [converter::agree [reference_figures] [reference_figures regulate_ripple_mv 8.022] regulate]] \
+        [llength [converter::agree [reference_figures] [reference_figures regulate_ripple_mv 6.578] regulate]]
+} -result {1 1 0 0}
 
 test agree-cycle-just-past {a cycle length 5.1% off fails, 4.9% passes} -body {
     list [converter::agree [reference_figures] [reference_figures regulate_cycle_greatest_us 3.7836] regulate] \
@@ -571,5 +574,119 @@ test main-outside-signoff {the runner fails outside signoff} -body {
     array set ::env $saved
     list $status $message
 } -match glob -result {1 *SIGNOFF_DIR is not set*}
+
+# Short form
+
+# Build passed20 from a decision for each falling edge, at 500 ns
+proc decision_waves {sequence} {
+    set times {0}
+    set levels [list [expr {[lindex $sequence 0] ? 1.2 : 0.0}]]
+    set index 0
+    foreach decision $sequence {
+        lappend times [expr {(2.0 + $index * 500.0 + 125.0) * 1e-9}]
+        lappend levels [expr {$decision ? 1.2 : 0.0}]
+        incr index
+    }
+    return [dict create time $times v(xdut.passed20) $levels]
+}
+
+# Onsets at edges 1, 4, 7 and 9
+set short_decisions {0 1 1 0 1 0 0 1 0 1 1 1}
+
+test phase-window-two {the window runs over the first two whole cycles} -body {
+    set decisions [converter::decisions [decision_waves $short_decisions] 500.0 1.2]
+    lmap value [converter::phase_window $decisions 0 6e-6 2] {format %.4g $value}
+} -result {5.02e-07 3.502e-06 2}
+
+test phase-window-one {one whole cycle where two are due gives one} -body {
+    set decisions [converter::decisions [decision_waves {0 1 1 0 1 0 0 0}] 500.0 1.2]
+    lindex [converter::phase_window $decisions 0 4e-6 2] 2
+} -result 1
+
+test phase-window-late {onsets before the phase's start are left out} -body {
+    set decisions [converter::decisions [decision_waves $short_decisions] 500.0 1.2]
+    lmap value [converter::phase_window $decisions 1e-6 6e-6 2] {format %.4g $value}
+} -result {2.002e-06 4.502e-06 2}
+
+test phase-window-none {a span with one onset gives the span and no cycle} -body {
+    set decisions [converter::decisions [decision_waves {0 1 1 1 1 1}] 500.0 1.2]
+    converter::phase_window $decisions 1e-7 3e-6 2
+} -result {1e-7 3e-6 0}
+
+test short-form-read {a run of cycles and caps is in the short form, one with a window is not} -body {
+    list [converter::short_form {name regulate load 10 cycles 2 cap 14}] \
+        [converter::short_form {name regulate load 10 cycles 2 cap 14 settle 0 window 30}] \
+        [converter::short_form {name regulate load 10 settle 0 window 30}]
+} -result {1 0 0}
+
+test short-form-mismatch {a cap list that does not match the loads fails} -body {
+    converter::short_form {name step load {2 20 2} cycles {1 2 2} cap {9 14}}
+} -returnCodes error -match glob -result "*needs one cap entry for each load"
+
+test short-form-garbled {a cycle count that is no whole number fails} -body {
+    converter::short_form {name regulate load 10 cycles 1.5 cap 14}
+} -returnCodes error -match glob -result "*needs whole cycles and caps*"
+
+test timeline-short {a short-form run starts its phase at the first edge and stops at its cap} -body {
+    converter::timeline {name regulate load 10 cycles 2 cap 14} 500.0
+} -result {2.0 14002.0}
+
+# Plan a short-form run at the 500 ns period
+proc short_plan {run} {
+    set prediction [dict create f_090_mhz 2.0 vout_090_v 0.9]
+    return [converter::plan $run $prediction 1.2 1]
+}
+
+test advance-waits {a phase short of its cycles and its cap is left as it is} -body {
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
+    set plan [short_plan $run]
+    set waves [decision_waves {0 1 1 0 1 0 0}]
+    expr {[converter::advance $run 1.2 $plan $waves] eq $plan}
+} -result 1
+
+test advance-last-stops {the last phase stops at the last point once its cycles are counted} -body {
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
+    set plan [converter::advance $run 1.2 [short_plan $run] [decision_waves $short_decisions]]
+    format %.1f [dict get $plan stop]
+} -result 5627.0
+
+test advance-steps {a counted phase steps the load at the next falling edge} -body {
+    set run {name step rail 0.9 load {2 20 2} cycles {1 2 2} cap {9 14 14}}
+    set waves [decision_waves {0 1 1 0 1 0}]
+    set plan [converter::advance $run 1.2 [short_plan $run] $waves]
+    list [dict get $plan edges] [format %.1f [dict get $plan stop]] [lrange [dict get $plan load] 2 end]
+} -result {{2.0 3002.0} 17002.0 {3002.0 2 3012.0 20}}
+
+test advance-cap-just-past {a phase that reaches its cap steps without its cycles, one just short waits} -body {
+    set run {name step rail 0.9 load {2 20 2} cycles {1 2 2} cap {2 14 14}}
+    set plan [short_plan $run]
+    set past [dict create time {0 2.0021e-6} v(xdut.passed20) {0 0}]
+    set short [dict create time {0 2.0009e-6} v(xdut.passed20) {0 0}]
+    list [dict get [converter::advance $run 1.2 $plan $past] edges] \
+        [dict get [converter::advance $run 1.2 $plan $short] edges]
+} -result {{2.0 2502.0} 2.0}
+
+test advance-no-passed20 {waveforms without the decision fail} -body {
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
+    converter::advance $run 1.2 [short_plan $run] [dict create time {0 1e-6} v(out) {0.9 0.9}]
+} -returnCodes error -match glob -result "*"
+
+test benches-short {every bench runs in the short form with two cycles a window, the step one before it} -body {
+    lmap {bench runs} $converter::benches {
+        lmap run $runs {list [dict get $run name] [dict get $run cycles] [converter::short_form $run]}
+    }
+} -result {{{regulate 2 1}} {{heavy 2 1}} {{step {1 2 2} 1}} {{reach_075 2 1} {reach_100 2 1}}}
+
+test goals-bound-cycles {controller.toml bounds every short-form window's cycles from below} -body {
+    set text [bench::read_text test [file join $root signoff controller.toml]]
+    set missing {}
+    foreach {figure count} {regulate.regulate_cycles 2 heavy.heavy_cycles 2 step.step_cycles 1
+            step.rise_cycles 2 step.fall_cycles 2 reach.reach_075_cycles 2 reach.reach_100_cycles 2} {
+        if {![regexp "figure = \"$figure\"\\s*\nmin = $count\\s*\n" $text]} {
+            lappend missing $figure
+        }
+    }
+    set missing
+} -result {}
 
 cleanupTests

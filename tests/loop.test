@@ -155,7 +155,36 @@ test duties-read {the comparator table gives every corner its grid} -body {
     set duties [mistyrail::read_duties [file join $cases loop_duties.csv] $limits]
     list [llength [dict get $duties ss_hot]] [lindex [dict get $duties ss_hot] 0 0] \
         [lindex [dict get $duties ss_hot] 0 1]
-} -result {6 0.75 1}
+} -result {6 0.75 1.0}
+
+test duties-rails-read {a table of each rail at its own clock gives each supply one clock} -body {
+    set duties [mistyrail::read_duties [file join $cases loop_duties_rails.csv] $limits]
+    lmap entry [dict get $duties ss_hot] {lrange $entry 0 1}
+} -result {{0.75 1.1119} {0.9 1.4995} {1.0 1.7627}}
+
+test duties-rails-at-clock {at a rail's own clock the charge duty is the measured one plus the skew} -body {
+    # ss_hot at 0.9 V and 1.4995 MHz: 0.832 + 3.292 ns / 666.89 ns
+    set duties [mistyrail::read_duties [file join $cases loop_duties_rails.csv] $limits]
+    set table [mistyrail::duty_table $duties ss_hot 1.4995 1.2]
+    format %.4f [mistyrail::duty_at $table charge 0.9 1.2]
+} -result 0.8369
+
+test duties-rails-other-supply {a corner measured at other supplies than the first fails} -body {
+    set text [viewFile loop_duties_rails.csv $cases]
+    set path [makeFile [string map {ss_hot,v100_1.7627mhz ss_hot,v095_1.7627mhz} $text] other.csv]
+    mistyrail::read_duties $path $limits
+} -returnCodes error -match glob -result "*measures ss_hot at other supplies than the first corner"
+
+test duties-rails-one-supply {a table of one supply fails} -body {
+    set lines [split [string trim [viewFile loop_duties_rails.csv $cases]] \n]
+    set kept [lrange $lines 0 1]
+    foreach line [lrange $lines 2 end] {
+        if {[string match *,v075_* $line]} {
+            lappend kept $line
+        }
+    }
+    mistyrail::read_duties [makeFile [join $kept \n] one.csv] $limits
+} -returnCodes error -match glob -result "*needs two supplies or more"
 
 test duties-missing {a missing comparator file fails} -body {
     mistyrail::read_duties [file join $cases no_such_duties.csv] $limits
@@ -393,7 +422,7 @@ test dead-times-repeated {a clock given twice for a corner fails} -body {
     set text [string trim [read [set channel [open [file join $cases loop_dead_times.csv]]]]]
     close $channel
     mistyrail::read_dead_times [makeFile "$text\ntt_hot,1mhz,9.0,1.477,0.302,1.417" repeat.csv] $limits
-} -returnCodes error -match glob -result "*repeats tt_hot at 1 MHz"
+} -returnCodes error -match glob -result "*repeats tt_hot at 1.0 MHz"
 
 test onsets-found {an onset follows a charge sample with a discharge one} -body {
     set records [lmap taps {{1 1 1 0 0} {1 1 1 1 0} {1 1 1 1 0} {1 1 1 0 0} {1 1 1 1 0}} {

@@ -272,6 +272,40 @@ test rst-table {a simple table is as wide as its widest cell} -body {
 
 # Report and exit non-zero on any failure
 set failed $::tcltest::numTests(Failed)
+# Clocks of each corner's rails
+
+test clocks-read {the clock file gives each corner its three rails' clocks} -body {
+    dict get [bench::read_clocks test [file join $cases clocks_rails.csv]] ss_hot
+} -result {0.75 1.0500 0.9 1.5600 1.0 1.9700}
+
+test clocks-missing {a missing clock file fails} -body {
+    bench::read_clocks test [file join $cases no_such_clocks.csv]
+} -returnCodes error -match glob -result "*no_such_clocks.csv*"
+
+test clocks-garbled {a garbled clock fails with its corner and rail} -body {
+    set text [bench::read_text test [file join $cases clocks_rails.csv]]
+    bench::read_clocks test [makeFile [string map {1.5600 1.5x00} $text] clocks_garbled.csv]
+} -returnCodes error -match glob -result "*garbled clock for ss_hot at 0.9 V: '1.5x00'"
+
+test clocks-zero {a clock of zero fails} -body {
+    set text [bench::read_text test [file join $cases clocks_rails.csv]]
+    bench::read_clocks test [makeFile [string map {2.6500 0} $text] clocks_zero.csv]
+} -returnCodes error -match glob -result "*garbled clock for ff_hot at 1.0 V: '0'"
+
+test clocks-no-corner {a file without one of the six corners fails} -body {
+    set lines [split [bench::read_text test [file join $cases clocks_rails.csv]] \n]
+    bench::read_clocks test [makeFile [join [lrange $lines 0 end-2] \n] clocks_short.csv]
+} -returnCodes error -match glob -result "*has no clocks for ff_hot"
+
+test clocks-no-column {a file without a rail's column fails} -body {
+    bench::read_clocks test [makeFile "corner,f_075_mhz,f_090_mhz\ntt_cold,1,2" clocks_two.csv]
+} -returnCodes error -match glob -result "*has no f_100_mhz column"
+
+test clocks-option {--clocks takes a file, and wants one} -body {
+    list [dict get [bench::parse_arguments test {--clocks c.csv}] clocks] \
+        [catch {bench::parse_arguments test {--clocks}}]
+} -result {c.csv 1}
+
 cleanupTests
 if {$failed > 0} {
     exit 1

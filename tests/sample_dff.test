@@ -292,11 +292,11 @@ test netlist-extracted-missing {a missing extracted netlist fails and names sign
 
 test arguments-default {the runner runs 4 jobs on the schematic without comparison by default} -body {
     bench::parse_arguments sample_dff {}
-} -result {jobs 4 compare 0 netlist schematic}
+} -result {jobs 4 compare 0 netlist schematic clocks {}}
 
 test arguments-given {the options are read} -body {
     bench::parse_arguments sample_dff {--netlist extracted --compare --jobs 3}
-} -result {jobs 3 compare 1 netlist extracted}
+} -result {jobs 3 compare 1 netlist extracted clocks {}}
 
 test arguments-bad-netlist {a netlist other than schematic or extracted fails} -body {
     bench::parse_arguments sample_dff {--netlist layout}

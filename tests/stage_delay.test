@@ -113,11 +113,11 @@ test point-name {a point is named by corner and supply} -body {
 
 test arguments-default {the runner runs 4 jobs on the schematic without comparison by default} -body {
     bench::parse_arguments stage_delay {}
-} -result {jobs 4 compare 0 netlist schematic}
+} -result {jobs 4 compare 0 netlist schematic clocks {}}
 
 test arguments-given {the options are read} -body {
     bench::parse_arguments stage_delay {--compare --jobs 2 --netlist extracted}
-} -result {jobs 2 compare 1 netlist extracted}
+} -result {jobs 2 compare 1 netlist extracted clocks {}}
 
 test arguments-bad-netlist {a netlist other than schematic or extracted fails} -body {
     bench::parse_arguments stage_delay {--netlist layout}

@@ -738,6 +738,36 @@ proc mistyrail::sizing_text {sizes source} {
     return $text
 }
 
+# Give the reference clock of a rail in MHz, as predict prints it
+proc mistyrail::rail_clock {model overhead corner rail} {
+    return [format %.4f [reference_mhz [decision_delay $model $overhead $corner $rail]]]
+}
+
+# Write every corner's clocks for the three rails
+#
+# The characterise step runs the ramp comparator and dead time benches
+# at these clocks, the ones that the loop model takes.
+proc mistyrail::write_clocks {path} {
+    variable options
+    variable rails
+    set limits [read_limits $options(limits)]
+    set model [read_fit [expr {$options(fit) ne "" ? $options(fit)
+        : [file join $options(build) fit fit.csv]}] $limits]
+    set overhead [read_overhead [expr {$options(overhead) ne "" ? $options(overhead)
+        : [file join $options(build) fit overhead.csv]}] $limits]
+    set text "corner,[join [lmap rail $rails {format f_%03.0f_mhz [expr {$rail * 100}]}] ,]\n"
+    foreach corner [dict keys [dict get $limits corners]] {
+        append text [join [list $corner {*}[lmap rail $rails {
+            rail_clock $model $overhead $corner $rail
+        }]] ,]\n
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    say "characterise: wrote the clocks to $path"
+}
+
 # Predict reference frequencies and set points
 proc mistyrail::predict {} {
     variable options
@@ -790,7 +820,7 @@ proc mistyrail::predict {} {
             if {$rail < $vmin || $rail > $vmax || $rail > $vg} {
                 fail "$rail V lies outside the fitted range $vmin to $vmax V of $corner"
             }
-            set mhz [format %.4f [reference_mhz [decision_delay $model $overhead $corner $rail]]]
+            set mhz [rail_clock $model $overhead $corner $rail]
             if {$clocks ne ""} {
                 set mhz [dict get $clocks $corner $rail]
             }

@@ -61,8 +61,8 @@ proc mistyrail::read_duties {path limits} {
     foreach {number row} $rows {
         set where "comparator file $path line $number"
         dict with row {
-            if {![regexp {^v([0-9]{3})_([0-9]+)mhz$} $point -> millivolts mhz]} {
-                fail "$where: point $point is not vNNN_NmhZ"
+            if {![regexp {^v([0-9]{3})_([0-9]+(?:\.[0-9]+)?)mhz$} $point -> millivolts mhz]} {
+                fail "$where: point $point is not vNNN_Nmhz"
             }
             foreach name {charge_duty discharge_duty floor_duty} {
                 number $where $name [set $name]
@@ -77,7 +77,7 @@ proc mistyrail::read_duties {path limits} {
                 }
             }
             set supply [expr {[scan $millivolts %d] / 100.0}]
-            set clock [scan $mhz %d]
+            set clock [expr {double($mhz)}]
             if {[dict exists $duties $corner]} {
                 foreach entry [dict get $duties $corner] {
                     if {[lindex $entry 0] == $supply && [lindex $entry 1] == $clock} {
@@ -91,22 +91,23 @@ proc mistyrail::read_duties {path limits} {
     }
     check_row_corners $limits "comparator file $path" [dict keys $duties]
 
-    # Ask for the same grid of two supplies or more at every corner
-    set grid ""
+    # Ask for the same two supplies or more at every corner
+    #
+    # A supply may hold one clock, each rail's own, or several, and
+    # duty_table reads between a supply's clocks.
+    set supplies ""
     dict for {corner entries} $duties {
         set entries [lsort -real -index 0 [lsort -real -index 1 $entries]]
         dict set duties $corner $entries
-        set points [lmap entry $entries {lrange $entry 0 1}]
-        if {$grid eq ""} {
-            set grid $points
-        } elseif {$points ne $grid} {
-            fail "comparator file $path measures $corner at other points than the first corner"
+        set own [lsort -unique -real [lmap entry $entries {lindex $entry 0}]]
+        if {$supplies eq ""} {
+            set supplies $own
+        } elseif {$own ne $supplies} {
+            fail "comparator file $path measures $corner at other supplies than the first corner"
         }
     }
-    set supplies [lsort -unique -real [lmap point $grid {lindex $point 0}]]
-    set clocks [lsort -unique -real [lmap point $grid {lindex $point 1}]]
-    if {[llength $supplies] < 2 || [llength $grid] != [llength $supplies] * [llength $clocks]} {
-        fail "comparator file $path needs every clock at two supplies or more"
+    if {[llength $supplies] < 2} {
+        fail "comparator file $path needs two supplies or more"
     }
     return $duties
 }
@@ -123,8 +124,8 @@ proc mistyrail::read_dead_times {path limits} {
     foreach {number row} $rows {
         set where "dead time file $path line $number"
         dict with row {
-            if {![regexp {^([0-9]+)mhz$} $point -> mhz]} {
-                fail "$where: point $point is not NmhZ"
+            if {![regexp {^([0-9]+(?:\.[0-9]+)?)mhz$} $point -> mhz]} {
+                fail "$where: point $point is not Nmhz"
             }
             foreach name {off_to_on_ns on_to_off_ns} {
                 number $where $name [set $name]
@@ -132,7 +133,7 @@ proc mistyrail::read_dead_times {path limits} {
                     fail "$where: $name must lie between 0 and 50 ns, not [set $name]"
                 }
             }
-            set clock [scan $mhz %d]
+            set clock [expr {double($mhz)}]
             if {[dict exists $dead $corner] && $clock in [lmap entry [dict get $dead $corner] {lindex $entry 0}]} {
                 fail "$where repeats $corner at $clock MHz"
             }

@@ -330,15 +330,19 @@ quit -noprompt
 
 # Run the block benches whose tables the loop model reads
 #
-# The ramp comparator and dead time benches run on the schematic, as CI
-# has always run them, and write their tables under build/bench.
+# The ramp comparator and dead time benches run on the schematic at
+# each corner's clocks for the three rails, the ones that the loop model
+# takes, and write their tables under build/bench. Their 1 and 4 MHz
+# points run in the block benches outside CI.
 proc mistyrail::characterise {} {
     variable options
     variable root
+    set clocks [file join $root build bench clocks.csv]
+    write_clocks $clocks
     foreach bench {ramp_compare dead_time} {
         say "characterise: running bench/$bench.tcl for the loop model"
         if {[catch {exec [info nameofexecutable] [file join $root bench $bench.tcl] \
-                --jobs $options(jobs) >@ stdout 2>@ stderr} message]} {
+                --jobs $options(jobs) --clocks $clocks >@ stdout 2>@ stderr} message]} {
             fail "characterise: bench/$bench.tcl failed: $message"
         }
     }
