@@ -117,6 +117,9 @@ build/startup/%/row.txt:
 	mv build/startup/$*.part $@
 
 # Run every test, the benches, then both sign-off runs, and fail if any failed
+#
+# The cycle check stands in for the goals on the closed-loop benches'
+# own figures, which signoff cannot read (signoff/pending).
 test: extract build/schematic/predict/orbit.csv
 	@status=0; \
 	$(TCLSH) tests/all.tcl || status=1; \
@@ -128,6 +131,7 @@ test: extract build/schematic/predict/orbit.csv
 	  signoff run signoff/$$config.toml || status=1; \
 	  echo "signoff run signoff/$$config.toml took $$(( $$(date +%s) - start )) s wall time"; \
 	done; \
+	$(TCLSH) bench/cycle_check.tcl build/signoff/controller || status=1; \
 	exit $$status
 
 # Run the unit tests alone

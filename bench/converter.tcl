@@ -58,7 +58,7 @@ namespace eval converter {
     # the long reference runs do.
     variable benches {
         regulate {{name regulate rail 0.9 load 10 cycles 2 cap 14}}
-        heavy    {{name heavy rail 0.9 load 20 cycles 2 cap 12}}
+        heavy    {{name heavy rail 0.9 load 20 cycles 2 cap 10}}
         step     {{name step rail 0.9 load {2 20 2} cycles {1 2 2} cap {9 14 14}}}
         reach    {{name reach_075 rail 0.75 load 10 cycles 2 cap 14}
                   {name reach_100 rail 1.0 load 10 cycles 2 cap 14}}

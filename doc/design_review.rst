@@ -955,3 +955,76 @@ against the reference runs (Loop model).
        ramp cycle and lx's capacitance, any of which may spread the
        cycles.
      - The comparison table (Loop model).
+
+Review of the closed loop's CI form and the start-up mend
+---------------------------------------------------------
+
+Findings 46 to 50 are those of the shared design review record, section
+Review of the closed loop's CI form and the start-up mend, where one
+reviewer with no part in the change read the requirements and the plan.
+Rows 48 and 49 are covered by the runs of the closed-loop benches in
+CI. Rows 46, 47 and 50 wait for the start-up mend (Order of work,
+step 7). Rows 51 and 52 came up in this project's runs of the short
+form, with no separate reviewer, because they change no part of the
+architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 46
+     - The soft path's duty is max(D_floor, Vout/Vramp), and the two
+       terms meet at 0.164 V. At the stall levels of the start-up runs
+       (0.124 to 0.158 V) the duty is the floor's whether the charge
+       comparator works or not, and a drive of 0.1 Vout beats the 22 to
+       56 mV of loss only above about 0.56 V, so a mended comparator
+       alone would stall at the same levels.
+     - high
+     - Not built yet. The soft path's duty is to be a fixed step above
+       the balance duty, (Vout + dV)/Vg, with dV above the measured
+       loss with margin, checked on the loop model at six corners for
+       a peak of at most 0.2 A before the circuit is drawn.
+     - Not built yet (Order of work, step 7). Listed under plan:startup
+       and plan:soft_path.
+   * - 47
+     - No single comparator input works from 0 V to 1.0 V on a 1.2 V
+       supply. An NMOS pair fails below about 0.3 to 0.45 V, and a PMOS
+       pair above about 0.75 to 0.9 V, where a PMOS-input charge
+       comparator would lower the output at every charge pulse.
+     - high
+     - Not built yet. The regulation comparators stay as built, and a
+       separate soft-path comparator whose inputs stay inside its range
+       from 0 V to the handover sets the soft path's duty, ORed into the
+       charge command only while the soft path is active.
+     - Not built yet (Order of work, step 7). Listed under
+       plan:soft_path.
+   * - 48
+     - The closed loop's CI bill was priced at 19 core-s per us, the
+       trapezoidal cost, a setting that had not passed its acceptance,
+       and it left out the fault re-runs and the top's sign-off steps,
+       so it reached 220 to 290 core-minutes against the 220 stated.
+     - high
+     - Fixed for the schematic. The benches run the reference setting,
+       Gear with a 0.5 ns cap at reltol 1e-4, since no cheaper setting
+       has passed the acceptance (Closed-loop benches, Integration
+       setting). The README's bill is priced from the measured times
+       of the short-form runs, the quarter_power_pmos re-run and every
+       other CI step. The top's own sign-off steps join it when the top
+       is drawn.
+     - The CI bill in the README and the timed runs of .ci/run.
+   * - 49
+     - A 110-minute allowance on 2 cores would ease the 60-minute CI
+       limit, so every landing on such a machine would pass after a run
+       that the limit forbids.
+     - high
+     - Fixed. .ci/run stops make and everything under it 60 minutes
+       after its own start, and fails with a message that names the
+       bill. The README gives the bill in core-minutes and the fewest
+       cores on which it fits in an hour.
+     - The timed runs of .ci/run on 4 cores and on all 8 (README, CI
+       bill).

@@ -27,32 +27,34 @@ and you run the unit tests and both sign-off runs with
 
     make test
 
-`make` writes build/sizing.tcl, build/netlist/ (SPICE), build/layout/ (Magic .mag and GDS), build/extracted/, build/fit/, build/bench/ and build/predict/. `make test` runs the tcltest files in tests/, runs the cell benches on the schematic, and ends with the verdict of each sign-off run. The line bench of the controller runs inside its sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test` and prints signoff/pending.
+`make` writes build/sizing.tcl, build/netlist/ (SPICE), build/layout/ (Magic .mag and GDS), build/extracted/, build/fit/, build/bench/ and build/predict/. `make test` also writes build/schematic/predict/ (below), runs the tcltest files in tests/, runs the cell benches on the schematic, and ends with the verdict of each sign-off run. The line bench and the closed-loop benches of the converter run inside the controller's sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test`, prints signoff/pending and stops itself after 60 minutes (CI bill, below).
 
-Three sets of runs stay outside CI for their time. You run the cell benches on the extracted netlists with
+The closed-loop benches regulate, step, heavy and reach close the loop on the controller's schematic at six corners in their short form. Each run starts from the loop model's orbit one clock period before a discharge onset and measures over its first two whole limit cycles, or one cycle at 2 mA before each load step of the step bench and two after it (Closed-loop benches in doc/). A run that reaches its cap with fewer cycles prints its figures over the span it has, and a goal on its cycle count fails it. The runs take the orbits and the predicted mean of build/schematic/predict/, which `make schematic-predict` writes from a fit of the schematic sensor at the clocks of build/predict/, because the schematic's line is 3 to 5% faster than the extracted one that the product's prediction takes.
+
+Two sets of runs stay outside CI for their time. You run the cell benches on the extracted netlists with
 
     make benches-extracted
 
-and the sign-off run with the closed-loop benches of the converter with
-
-    make closed-loop
-
-which writes the schematic's orbits (below) and runs `signoff run signoff/closed_loop.toml --only spec`. That configuration is controller.toml with the regulate, step, heavy and reach benches added, two goals that hold each power switch's conduction loss in heavy within 25% of the loss that the tool's on-resistance gives for the simulated current, and the quarter_power_pmos fault. Those benches cost hours of core time at the six corners (Closed-loop benches in doc/), more than a 2-core CI run can hold, so their rows stay on the pending list. You run the long reference runs of the same benches, 30 us of regulate and heavy, 20 us at each band end and 15 us on each load of the step at six corners, with
+and the long reference runs of the closed-loop benches, 36 us of regulate, 20 us of heavy, 20 us at each band end and 15 us on each load of the step at six corners, with
 
     make -j6 reference
 
-which writes each run's figures and cycle statistics to build/reference/RUN/figures.txt. The reference runs simulate the controller's schematic, so they start from the orbits that `make schematic-predict` writes to build/schematic/predict/, the loop model on a fit of the schematic sensor at the clocks of build/predict/. You compare the loop model with them with
+which writes each run's figures and cycle statistics to build/reference/RUN/figures.txt. You compare the loop model with them with
 
     tclsh bench/loop_compare.tcl build/schematic/predict/orbit.csv build/reference
 
-which prints one line for each run and corner and lists every miss of the model's targets. These options of `tclsh bench/converter.tcl BENCH` set up a run by hand.
+and the short form of a sign-off run with them with
+
+    tclsh bench/short_long.tcl build/signoff/controller/spec/values.csv build/reference --rows ripple,vout,controller_power,efficiency,band_low,band_high
+
+which prints each row's short and long figure at every corner and fails where the row's margin does not exceed their difference. These options of `tclsh bench/converter.tcl BENCH` set up a run by hand.
 
 | option | meaning | default |
 |---|---|---|
 | --corner NAME --folder DIR | run outside signoff on the schematic of build/netlist | under signoff |
-| --settle US, --window US | settling time, and one window for each load | the bench's own |
-| --segment US | simulated time of one segment, whose state the next takes over | 5 |
-| --step NS, --reltol X, --method gear\|trap | step cap, reltol and integration | 5, 1e-4, gear |
+| --settle US, --window US | fixed windows instead of the short form, settling time and one window for each load | the short form |
+| --segment US | simulated time of one segment, whose state the next takes over | 2 in the short form, 5 with windows |
+| --step NS, --reltol X, --method gear\|trap | step cap, reltol and integration | 0.5, 1e-4, gear |
 | --pulses 1\|2\|4 | ramp pulses a period | the sizing file's |
 | --start-scale X | inductor's starting current as a multiple of the loop model's | 1 |
 | --prediction DIR | folder of predict.csv and orbit.csv, the clocks, the predicted mean and the start | build/predict |
@@ -70,11 +72,12 @@ Each bench is an ngspice deck in bench/ with a tclsh runner that gives every run
 | `tclsh bench/sample_dff.tcl [--compare] [--netlist extracted]` | sampling on the falling edge and clock-to-q delay of sample_dff, six corners at 1.2 V, and a second measurement of clock to q from the waveform | Sample flop bench |
 | `tclsh bench/window.tcl [--netlist extracted]` | steady for all sixteen patterns of the samples of taps 18 to 21, six corners | Controller blocks |
 | `tclsh bench/modulator.tcl` | hs against the truth table of the three modes and the soft path, with the soft path entered before the flop takes the sample, 275 steps from either power-up state of the soft flop, six corners | Controller blocks |
-| `tclsh bench/ramp_compare.tcl [--netlist extracted]` | run by `make` for the loop model, charge, discharge and floor duties against their targets, comparator current and the path skew from ramp crossing to pg through modulator, dead time and drivers, at 0.75, 0.9 and 1.0 V with the ramp at the 1 and 4 MHz clocks, six corners | Controller blocks |
-| `tclsh bench/dead_time.tcl [--netlist extracted]` | run by `make` for the loop model, both dead times at the switch gates, at their 50% points and where each switch starts to conduct, at the 1 and 4 MHz clocks, six corners, failing on any overlap | Controller blocks |
+| `tclsh bench/ramp_compare.tcl [--netlist extracted] [--clocks FILE]` | charge, discharge and floor duties against their targets, comparator current and the path skew from ramp crossing to pg through modulator, dead time and drivers, at 0.75, 0.9 and 1.0 V with the ramp at the 1 and 4 MHz clocks, six corners, outside CI. With `--clocks`, as `make` runs it for the loop model, each rail at each corner's own clock from that file | Controller blocks |
+| `tclsh bench/dead_time.tcl [--netlist extracted] [--clocks FILE]` | both dead times at the switch gates, at their 50% points and where each switch starts to conduct, at the 1 and 4 MHz clocks, six corners, failing on any overlap, outside CI. With `--clocks`, as `make` runs it for the loop model, at each corner's clocks for the three rails | Controller blocks |
 | `tclsh bench/power_switch.tcl` | on-resistance of both switches of power_switch at 20 mA, six corners, against the prediction in build/size/switches.csv within 10% | Controller blocks |
-| regulate, step, heavy and reach, in `signoff run signoff/closed_loop.toml` | the closed loop on the controller's schematic with the inductor, capacitor and load of the brief, at the predicted clocks, in segments of 5 us, six corners, outside CI | Closed-loop benches |
-| `make -j6 reference` | the long reference runs of the same benches at six corners, with the cycle statistics of each run, the tolerance study and the pulse-count trade, outside CI | Closed-loop benches |
+| regulate, step, heavy and reach, in `signoff run signoff/controller.toml` | the closed loop on the controller's schematic with the inductor, capacitor and load of the brief, at the predicted clocks, in their short form in segments of 2 us, six corners, with the quarter_power_pmos fault | Closed-loop benches |
+| `make -j6 reference` | the long reference runs of the same benches at six corners, with the cycle statistics of each run, the setting study and the pulse-count trade, outside CI | Closed-loop benches |
+| `tclsh bench/short_long.tcl VALUES REFERENCE [--rows ROW,...]` | each converter row's short-form figure beside the long run's at six corners, failing where the row's margin does not exceed their difference | Closed-loop benches |
 | `tclsh bench/loop_compare.tcl ORBITS REFERENCE` | the loop model's mean, ripple, peak current and cycle lengths against the settled spans of the reference runs, with every miss of 10 mV or 20% listed | Loop model |
 | `tclsh bench/startup.tcl --corner C --mode M --stop US [--folder DIR] [--reuse]` | start-up from 0 V in one of the three modes, ending once the output is steady or at the stop, outside CI | Start-up runs |
 | `make -j9 startup` | the nine start-up runs, three modes at tt_cold, ss_hot and ff_cold, 60 us at most, outside CI | Start-up runs |
@@ -86,7 +89,7 @@ The reports are in doc/, together with the cells guide, the delay model report, 
 
 ## Cells
 
-These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl, where `mistyrail size` confirms the stage length and picks the switch and driver widths. All but two are drawn and pass DRC, LVS and extraction. power_switch and the controller top are schematics only, listed in signoff/controller.toml with no layout, and the closed-loop benches judge the top's schematic outside CI.
+These cells are built so far. Sizes are in micrometres, from tool/sizing.tcl, where `mistyrail size` confirms the stage length and picks the switch and driver widths. All but two are drawn and pass DRC, LVS and extraction. power_switch and the controller top are schematics only, listed in signoff/controller.toml with no layout, and the closed-loop benches judge the top's schematic.
 
 | cell | function | supply | devices |
 |---|---|---|---|
@@ -142,7 +145,7 @@ The tool first sizes the delay line and writes the netlists and layouts, then ex
 | layout | runs the Magic generators, subcells first | build/layout/ |
 | extract | runs `signoff extract` on the drawn cells | build/extracted/ |
 | fit | sweeps one stage from 0.45 to 1.2 V at every corner, fits K and Vth of td = 2nKV/(V - Vth)^2 to each edge, and measures the level shift and set-up on the sensor | build/fit/ (sweep.csv, fit.csv, fit.txt, overhead.csv) |
-| characterise | runs the ramp comparator and dead time benches on the schematic | build/bench/ramp_compare.csv, build/bench/dead_time.csv |
+| characterise | writes each corner's clocks for 0.75, 0.9 and 1.0 V from the fit, and runs the ramp comparator and dead time benches on the schematic at those clocks, each rail at its own | build/bench/clocks.csv, build/bench/ramp_compare.csv, build/bench/dead_time.csv |
 | predict | reference frequencies for 0.75, 0.9 and 1.0 V at every corner, the loop model's orbit at each of them at 2, 10 and 20 mA, with the paper's equations 3, 5 and 2 beside it, the mean output at 10 mA, and the set point at a given frequency | build/predict/ (predict.csv, orbit.csv, orbit.txt) |
 | all | size, then netlist, layout and extract with the sized file, then fit on the extracted netlists, characterise and predict | all of the above |
 
