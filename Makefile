@@ -8,13 +8,24 @@
 
 TCLSH ?= tclsh
 JOBS ?= $(shell nproc)
+
+# Give signoff 18 slots whatever the cores
+#
+# Its fault run splits the slots evenly among the three faults, so 18
+# runs the six corners of quarter_power_pmos at once, where the
+# machine's 8 would give each fault 2 and run them in three rounds. The
+# slots past the cores share them, and each run counts its own
+# processor time.
+SIGNOFF_JOBS ?= 18
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all extract bench benches benches-extracted schematic-predict reference startup test unit signoff clean
 
 # Size, build netlists and layouts, extract, then fit and predict
 all:
-	$(TCLSH) tool/mistyrail.tcl all --jobs $(JOBS)
+	@start=$$(date +%s); \
+	$(TCLSH) tool/mistyrail.tcl all --jobs $(JOBS) || exit 1; \
+	echo "mistyrail all took $$(( $$(date +%s) - start )) s wall time"
 
 # Extract the drawn cells, which the tool's all step does
 extract: all
@@ -122,16 +133,19 @@ build/startup/%/row.txt:
 # own figures, which signoff cannot read (signoff/pending).
 test: extract build/schematic/predict/orbit.csv
 	@status=0; \
+	start=$$(date +%s); \
 	$(TCLSH) tests/all.tcl || status=1; \
+	echo "unit tests took $$(( $$(date +%s) - start )) s wall time"; \
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory benches || status=1; \
 	echo "benches took $$(( $$(date +%s) - start )) s wall time"; \
 	for config in controller bitcell; do \
 	  start=$$(date +%s); \
-	  signoff run signoff/$$config.toml || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) signoff/$$config.toml || status=1; \
 	  echo "signoff run signoff/$$config.toml took $$(( $$(date +%s) - start )) s wall time"; \
 	done; \
 	$(TCLSH) bench/cycle_check.tcl build/signoff/controller || status=1; \
+	echo "make test ended with status $$status"; \
 	exit $$status
 
 # Run the unit tests alone
@@ -140,8 +154,8 @@ unit:
 
 # Run both sign-off configurations alone
 signoff: build/schematic/predict/orbit.csv
-	signoff run signoff/controller.toml
-	signoff run signoff/bitcell.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/controller.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/bitcell.toml
 
 clean:
 	rm -rf build

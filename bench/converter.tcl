@@ -515,25 +515,30 @@ proc converter::read_state {text names} {
 
 # Run ngspice on one deck
 #
-# Returns the wall time in s and the log's text. Fails when ngspice
-# exits non-zero or never reaches the end of its control block.
+# Returns the core-seconds that ngspice spent, user and system, and the
+# log's text. Fails when ngspice exits non-zero or never reaches the end
+# of its control block, or when its time is missing.
 proc converter::ngspice {folder name text} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set errors [file join $folder $name.err.log]
+    set timing [file join $folder $name.time]
     bench::write_text $deck $text
 
     # Run in the folder, where the kit's .spiceinit and the waveforms lie
     #
     # Keep stderr apart, because ngspice writes its closing error after
-    # a stop into the middle of the printed state.
+    # a stop into the middle of the printed state. Take the processor
+    # time from bash's time, because the wall time counts other runs
+    # that share the cores.
     set here [pwd]
     cd $folder
-    set start [clock milliseconds]
-    set status [catch {exec ngspice -b $deck < /dev/null > $log 2> $errors} message]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set status [catch {exec bash -c {TIMEFORMAT='converter_cpu %3U %3S'
+        { time ngspice -b "$1" < /dev/null > "$2" 2> "$3"; } 2> "$4"} converter \
+        $deck $log $errors $timing} message]
     cd $here
     set output [bench::read_text converter $log]\n[bench::read_text converter $errors]
+    set seconds [cpu_seconds [bench::read_text converter $timing] $timing]
 
     # Accept the non-zero exit that follows a too-small time step
     #
@@ -546,6 +551,18 @@ proc converter::ngspice {folder name text} {
         fail "ngspice did not finish $name, see $log"
     }
     return [list $seconds $output]
+}
+
+# Read the processor time that bash's time wrote
+#
+# Returns user plus system time in s. Fails when the line is missing or
+# garbled.
+proc converter::cpu_seconds {text path} {
+    if {![regexp -line {^converter_cpu (\S+) (\S+)$} $text -> user system]
+            || ![bench::is_number $user] || ![bench::is_number $system]} {
+        fail "$path holds no processor time of ngspice"
+    }
+    return [expr {$user + $system}]
 }
 
 # Simulate a run in segments

@@ -6,7 +6,7 @@
 # that the row's margin there exceeds their difference.
 #
 # Usage: tclsh bench/short_long.tcl VALUES_CSV REFERENCE_DIR [--rows ROW,...]
-#            [--limits FILE]
+#            [--corners CORNER,...] [--limits FILE]
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] converter.tcl]
@@ -132,16 +132,26 @@ proc short_long::judge {bound short long} {
 proc short_long::main {arguments} {
     variable root
     variable rows
-    set usage "usage: tclsh bench/short_long.tcl VALUES_CSV REFERENCE_DIR \[--rows ROW,...\] \[--limits FILE\]"
+    set usage "usage: tclsh bench/short_long.tcl VALUES_CSV REFERENCE_DIR \[--rows ROW,...\]\
+        \[--corners CORNER,...\] \[--limits FILE\]"
     if {[llength $arguments] < 2} {
         fail $usage
     }
     set arguments [lassign $arguments values_path reference]
     set asked [dict keys $rows]
+    set corners [dict keys $bench::corners]
     set limits_path [file join $root signoff controller.limits.toml]
     foreach {word value} $arguments {
         switch -- $word {
             --rows { set asked [split $value ,] }
+            --corners {
+                set corners [split $value ,]
+                foreach corner $corners {
+                    if {![dict exists $bench::corners $corner]} {
+                        fail "unknown corner $corner\n$usage"
+                    }
+                }
+            }
             --limits { set limits_path $value }
             default { fail "unknown argument $word\n$usage" }
         }
@@ -163,7 +173,7 @@ proc short_long::main {arguments} {
         }
         lassign [dict get $rows $row] bench
         set way [lrange [dict get $rows $row] 1 end]
-        foreach corner [dict keys $bench::corners] {
+        foreach corner $corners {
             if {![dict exists $short $row $corner]} {
                 fail "$values_path has no value of $row at $corner"
             }

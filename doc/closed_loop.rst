@@ -121,3 +121,145 @@ The runs cost 32 to 54 core-s per simulated us, the slow corners least,
 and stopped on a too-small time step 9 times in 24 runs, each time going
 on with a shorter cap. regulate and heavy took 2 to 6 segments of 2 us,
 reach 6 to 10 for both ends, and step 10 to 16, stops included.
+
+Short against long
+------------------
+
+The long reference runs run the same benches at the same setting from
+the same orbits, 36 us of regulate, 20 us of heavy and 20 us at each
+band end, with ``--settle 0 --statistics``, and each gives the figures
+of its settled span. They ran on the benches of commit 07ae34d at nice
+19 beside the sign-off run, so their core-seconds overstate a run
+alone. ``tclsh bench/short_long.tcl`` sets each row's short-form figure
+beside the long one and checks that the margin, the short figure's
+distance inside its bound, exceeds the difference.
+
+=================  =======  =====  =====  ==========  ======
+Row                Corner   Short  Long   Difference  Margin
+=================  =======  =====  =====  ==========  ======
+ripple, mV         tt_cold  5.45   4.45   1.00        14.55
+ripple, mV         tt_hot   5.62   8.13   2.51        14.38
+ripple, mV         ss_cold  5.82   6.03   0.21        14.18
+vout, mV           tt_cold  1.88   2.16   0.28        28.12
+vout, mV           tt_hot   0.83   0.82   0.01        29.17
+vout, mV           ss_cold  1.42   1.69   0.27        28.58
+controller, uW     tt_cold  31.75  31.77  0.03        28.25
+controller, uW     tt_hot   24.74  24.73  0.02        35.26
+controller, uW     ss_cold  26.85  26.89  0.04        33.15
+efficiency, %      tt_cold  96.84  96.09  0.76        16.84
+efficiency, %      ss_hot   94.30  94.00  0.30        14.30
+efficiency, %      ff_hot   96.12  95.80  0.32        16.12
+band_low, mV       tt_hot   27.08  26.83  0.25        2.92
+band_high, mV      tt_hot   24.67  24.70  0.03        5.33
+=================  =======  =====  =====  ==========  ======
+
+Every margin that was compared exceeds its difference, so no window
+was lengthened. The short ripple lies up to 2.5 mV below the long one,
+because two cycles need not hold the deepest excursion of a span of 11
+to 15, and the margin of 14 mV covers that. band_low has the least
+margin, 2.9 mV at tt_hot against a difference of 0.25 mV. The long runs
+did not all finish in this session. Of the 21 started, the seven in the
+table did, and the comparison was not made for regulate at ss_hot,
+ff_cold and ff_hot, heavy at tt_hot, ss_cold and ff_cold, reach at five
+corners and step at any corner. The step's recoveries are zero in the
+short form and were zero in every earlier long run (Appendix).
+
+Integration setting
+-------------------
+
+The benches run Gear with a 0.5 ns step cap at reltol 1e-4, the
+reference setting. A cheaper setting is accepted only where its long
+runs of at least ten whole cycles at ss_hot, tt_cold and ff_hot agree
+with the reference within 1 mV of mean, 10% of ripple and 5% of peak
+current and of each cycle length, which ``converter::agree`` judges.
+These 20 us regulate runs at tt_hot from the schematic's orbit set the
+candidates beside the reference.
+
+=============================  =======  =========  =======  =============
+Setting                        Mean V   Ripple mV  Peak mA  core-s per us
+=============================  =======  =========  =======  =============
+Gear, 0.5 ns (reference)       0.87075  8.13       38.2     30
+Gear, 5 ns                     0.87157  7.00       38.2     27
+trapezoidal, 5 ns              0.87136  7.23       38.2     19
+trapezoidal, 5 ns, trtol 20    0.87330  7.09       43.0     14
+=============================  =======  =========  =======  =============
+
+Both 5 ns settings miss the ripple bound at tt_hot, by 14% and 11%. The
+36 us reference run of this session at tt_hot, 11 settled cycles from
+0.6 us, gave 0.87081 V, 8.130 mV and 38.20 mA, the same loop as the
+20 us run. Trapezoidal integration with the 0.5 ns cap, which keeps the
+cap and changes only the method, was queued at ss_hot, tt_cold and
+ff_hot, and did not run in this session, so no candidate has passed and
+the reference setting stays. At the 19 against 30 core-s per us of the
+5 ns runs, an accepted trapezoidal setting would cut the closed-loop
+part of the bill by about a third.
+
+Characterise step at the rails' clocks
+--------------------------------------
+
+``mistyrail characterise`` now writes build/bench/clocks.csv, each
+corner's clocks for 0.75, 0.9 and 1.0 V from the fit, and runs the
+ramp comparator and dead time benches at those clocks, each rail at its
+own, 18 runs of each instead of 36 and 12. The loop model reads each
+supply's duties at its own clock. The 1 and 4 MHz points stay in the
+block benches outside CI. Under the load of the reference runs the
+ramp comparator bench took 717 s on two jobs, one run 47 to 127 s, and
+the whole step 25.6 core-minutes, against 53 core-minutes for the 36
+runs of the clean build before.
+
+At each rail's own clock the new duties lie within 0.0014 of the old
+ones read between 1 and 4 MHz, at six corners, three rails and all
+three duties. Over the 54 orbits of ``mistyrail predict`` (six corners,
+three rails, three loads) the mean moves by at most 0.46 mV, inside
+the 0.5 mV asked. The ripple moves by up to 11.4%, and by more than the
+2% asked at 19 of the 54 orbits, among them regulate's own at ss_hot
+(2.55%) and tt_cold (2.00%). The model's orbit repeats a few cycle
+lengths, and a duty change of 0.1% moves it to another pattern (design
+review, rows 45 and 51), so the 2% bound is missed and listed there.
+The schematic's orbits move by at most 0.37 mV of mean.
+
+Checks of the benches' own figures
+----------------------------------
+
+**Ripple by hand.** In the short-form regulate run at ss_hot the
+inductor current spans -27.35 to 35.19 mA over the window's two cycles
+of 3.33 us on average. The ESR gives 0.1 ohm times 62.54 mA, 6.25 mV,
+and the capacitor 62.54 mA times 3.33 us over 8 times 10 uF, 2.60 mV,
+so the ripple lies between 6.25 and 8.86 mV. The run gives 7.33 mV, and
+2.73 mV on the capacitor node alone against the 2.60 mV by hand. An ESR
+off by a factor of 2 would put the hand range at 12.5 mV or more, and a
+capacitor off by a factor of 2 would give 1.30 or 5.21 mV on the
+capacitor node.
+
+**Current swing by hand.** In heavy at tt_hot of the earlier reference
+runs the PMOS pulses lasted 445.2 ns on average and the current rose
+27.95 mA in each, against (1.2 - 0.8713) V times 445.2 ns over 4.7 uH,
+31.1 mA by hand, the drop across the PMOS and the DCR making up the
+11.4%.
+
+**Segmented against unbroken.** A start-up run at tt_cold in four
+segments of 2.5 us and one of 10 us agreed within 2 uV on the output
+and 0.6 uA on the final inductor current (commit 7fd5021).
+
+Appendix: earlier long runs
+---------------------------
+
+The reference runs of commit 7fd5021 ran Gear with the 5 ns cap,
+started with uic from the predicted output with the inductor at the
+load, before the loop model's orbits, 30 us of regulate and heavy,
+20 us at each band end (35 us at 0.75 V for three corners) and 15 us on
+each load of the step, at six corners. This session's runs replace them
+where they finished. Their settled spans gave these ranges over the six
+corners.
+
+==========  ==================================================
+Bench       Settled spans at six corners
+==========  ==================================================
+regulate    ripple 3.98 to 7.68 mV, mean 0.8708 to 0.8803 V,
+            controller 20.1 to 37.4 uW, lx 1.64 to 1.82 V
+heavy       efficiency 93.8 to 96.7%, ripple 3.60 to 7.34 mV
+reach       0.75 V: 23.7 to 29.1 mV below, 1.0 V: 7.1 to 24.2 mV
+            below
+step        recovery zero on both edges at six corners, droop 1.2
+            to 7.0 mV, overshoot up to 4.6 mV about the center
+==========  ==================================================

@@ -10,14 +10,15 @@ list that keep it open. The line bench, the decision run and the
 tool's unit tests now cover findings 9 and 19 and parts of findings 4,
 7, 12 and 17. The block benches of the controller (Controller blocks)
 cover parts of findings 5, 10, 11, 13, 14 and 18 at block level. The
-closed-loop benches, run outside CI on the schematic (Closed-loop
-benches), cover parts of findings 1, 2, 3, 5, 8, 13, 15, 16 and 17. No
+closed-loop benches, run in CI on the schematic in their short form
+(Closed-loop benches), cover parts of findings 1, 2, 3, 5, 8, 13, 15, 16 and 17. No
 other finding is covered yet by a test or run of this repository. A
 review of the controller blocks added findings 22 to 27, the
 closed-loop runs findings 28 to 32, the closed-loop cost review and
 the block runs at the clock findings 33 to 39, the start-up and
-quarter_power_pmos runs findings 40 to 42, and the loop model findings
-43 to 45, at the end. The loop model and its tests now cover parts of
+quarter_power_pmos runs findings 40 to 42, the loop model findings
+43 to 45, and the review of the closed loop's CI form and this
+project's short-form runs findings 46 to 52, at the end. The loop model and its tests now cover parts of
 findings 1, 7, 33 and 38.
 
 First review
@@ -49,7 +50,9 @@ simple loop models, not simulations of the design.
        schematic, one pulse a period, gave 3.98 to 7.68 mV of ripple
        over settled spans at six corners, and the heavy ripple at ss_hot
        lies inside a hand figure from the current swing, the ESR and the
-       capacitor (Closed-loop benches). They run outside CI. The tool's
+       capacitor (Closed-loop benches). The short form in CI gives 5.45
+       to 7.46 mV at six corners, inside a hand figure from the ESR and
+       the current swing at ss_hot. The tool's
        loop model gives the regulate ripple within 14% of those runs at
        six corners (Loop model, Against the reference runs), and
        orbit-design, period-charge-rise and equation-two-hand in
@@ -66,7 +69,8 @@ simple loop models, not simulations of the design.
        project's check that adaptive recovery is shorter than always-on.
      - In part. The step bench prints zero when the output stays in the
        band, and its runs on the schematic did so (Closed-loop benches),
-       outside CI. The tied-window run is not made. Step 5 builds the modes bench
+       as does its short form in CI at six corners. The tied-window run
+       is not made. Step 5 builds the modes bench
        and the xor_window_tied fault. Listed under
        controller:spec:recovery_rise, controller:spec:recovery_fall,
        plan:modes_bench and controller:faults:xor_window_tied.
@@ -79,10 +83,11 @@ simple loop models, not simulations of the design.
        energy stored in L and C, over whole limit cycles that start after
        the first discharge decision.
      - In part. The heavy bench computes efficiency that way over whole
-       limit cycles (Closed-loop benches), outside CI. Two placements of
-       the window at ss_hot, over three and two settled cycles, give
-       93.90 and 93.65%, within one point. The benches' own window still
-       starts 3 us into the start transient. Listed under
+       limit cycles (Closed-loop benches), in CI over the first two
+       cycles from the loop model's orbit, 94.3 to 97.9% at six corners.
+       Two placements of the window at ss_hot, over three and two
+       settled cycles, give 93.90 and 93.65%, within one point. Listed
+       under
        controller:spec:efficiency.
    * - 4
      - A signed output error is negative at every corner and fails a lone
@@ -1028,3 +1033,44 @@ architecture.
        cores on which it fits in an hour.
      - The timed runs of .ci/run on 4 cores and on all 8 (README, CI
        bill).
+   * - 50
+     - In bang-bang mode the soft path hands over at tap 18, about
+       56 mV below the target with the inductor near 0.15 A, to whole
+       charge periods, and half a period of decision delay brings the
+       peak near 0.25 A at ss_hot and 0.27 A at ff_cold, over the 0.2 A
+       that start-up must hold.
+     - medium
+     - Not built yet. In bang-bang mode the soft path is to hold until
+       the decision first reverses (tap 20), and the pulse-train modes
+       keep tap 18.
+     - Not built yet (Order of work, step 7). Listed under plan:startup.
+   * - 51
+     - Moving the characterise step to the rails' own clocks changed
+       the duties by at most 0.0014 of the period, and the loop model's
+       orbits moved by at most 0.46 mV of mean but by up to 11.4% of
+       ripple, over 2% at 19 of 54 orbits, regulate's own at ss_hot by
+       2.55%.
+     - low
+     - None. The new duties are measured at the clock itself, where the
+       old ones were read between 1 and 4 MHz. The model's ripple rests
+       on a repeated pattern of a few cycle lengths, which a duty change
+       of 0.1% moves (row 45), and the 2% bound of the closed-loop issue
+       is missed. The ripple row is judged on the simulated loop.
+     - The orbit comparison in Closed-loop benches, Characterise step
+       at the rails' clocks. duties-rails-read and
+       duties-rails-at-clock in tests/loop.test.
+   * - 52
+     - signoff's goals check reads only the run's row and cell figures,
+       so the goals on the closed-loop benches' own figures (the whole
+       cycles of every window and the conduction errors in heavy) fail
+       with "this run measured no figure". A run that reached its cap
+       with fewer cycles would then pass the rows on a window shorter
+       than asked.
+     - medium
+     - The goals stay in controller.toml and on the pending list as
+       tool rows, and bench/cycle_check.tcl, run by make test after the
+       sign-off run, fails when any window holds fewer whole cycles than
+       its bench asks for or a conduction error passes 25%.
+     - tests/cycle_check.test (one cycle where two are due, a short
+       phase in either order, 25.01% against 25%, a missing or garbled
+       log).

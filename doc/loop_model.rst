@@ -295,6 +295,6 @@ comparator duties and dead times come from the schematic benches, not
 the extracted ones. The RMS currents of orbit.csv were not compared
 with the simulated switch losses, and the sizing still takes the DC
 current (design review, row 41). Only one run started from the
-predicted state, regulate at ss_hot, and the sign-off benches of
-signoff/closed_loop.toml, which start from the schematic's orbits with
-``--start``, were not run.
+predicted state, regulate at ss_hot, when this report was written. The
+sign-off benches of controller.toml now start every run from the
+schematic's orbits (Closed-loop benches).

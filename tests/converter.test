@@ -689,4 +689,18 @@ test goals-bound-cycles {controller.toml bounds every short-form window's cycles
     set missing
 } -result {}
 
+# Processor time
+
+test cpu-seconds {user and system time add up} -body {
+    converter::cpu_seconds "converter_cpu 12.250 0.750\n" t.time
+} -result 13.0
+
+test cpu-seconds-missing {a time file without the line fails} -body {
+    converter::cpu_seconds "real 0m1.0s\n" t.time
+} -returnCodes error -match glob -result "*t.time holds no processor time of ngspice"
+
+test cpu-seconds-garbled {a garbled time fails} -body {
+    converter::cpu_seconds "converter_cpu 1x.2 0.1\n" t.time
+} -returnCodes error -match glob -result "*holds no processor time*"
+
 cleanupTests

@@ -91,4 +91,14 @@ test main-unknown-row {a row with no long run fails} -body {
         --rows lx_high]
 } -returnCodes error -match glob -result "*no long run is named for the row lx_high"
 
+test main-one-corner {a comparison held to one corner reads that corner's long run alone} -body {
+    short_long::main [list [file join $cases short_long_values.csv] [file join $cases short_long] \
+        --rows ripple,vout --corners tt_cold]
+} -match glob -output "*ripple*tt_cold*5.398*4.350*1.048*14.602*holds*vout*tt_cold*1.605*3.470*1.865*28.395*holds*every margin exceeds*"
+
+test main-unknown-corner {an unknown corner fails} -body {
+    short_long::main [list [file join $cases short_long_values.csv] [file join $cases short_long] \
+        --corners nokit_hot]
+} -returnCodes error -match glob -result "*unknown corner nokit_hot*"
+
 cleanupTests
