@@ -9,14 +9,15 @@
 TCLSH ?= tclsh
 JOBS ?= $(shell nproc)
 
-# Give signoff 18 slots whatever the cores
+# Give signoff 12 slots whatever the cores
 #
-# Its fault run splits the slots evenly among the three faults, so 18
-# runs the six corners of quarter_power_pmos at once, where the
-# machine's 8 would give each fault 2 and run them in three rounds. The
-# slots past the cores share them, and each run counts its own
-# processor time.
-SIGNOFF_JOBS ?= 18
+# Its fault run splits the slots evenly among the three faults, so 12
+# runs quarter_power_pmos four corners at a time, where 8 would give
+# each fault 2 and run it in three rounds. 18 slots ran all six at once
+# but stretched the closed-loop runs past their time-outs. The slots
+# past the cores share them, and each run counts its own processor
+# time.
+SIGNOFF_JOBS ?= 12
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all extract bench benches benches-extracted schematic-predict reference startup test unit signoff clean

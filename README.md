@@ -62,6 +62,12 @@ which prints each row's short and long figure at every corner and fails where th
 | --statistics | print the cycle statistics of every span | off |
 | --reuse | judge the segments of an earlier run in the folder again | off |
 
+## CI bill
+
+CI runs everything that `make test` runs on a clean clone. .ci/run stops make and everything under it 60 minutes after its own start, and then fails with a message that names this bill. signoff runs with 12 slots (`SIGNOFF_JOBS` in the Makefile), more than the cores, because its fault run splits the slots evenly among the three faults, and 12 lets quarter_power_pmos run four corners at a time where 8 would run two. Each closed-loop segment counts its own processor time, so its cost figures hold however many runs share the cores.
+
+@@BILL@@
+
 ## Benches
 
 Each bench is an ngspice deck in bench/ with a tclsh runner that gives every run its own folder under build/bench/, with the kit's .spiceinit beside the deck and one ngspice thread. A runner stops with a message and a non-zero exit on any failed run or missing, garbled or out-of-range figure.
