@@ -231,15 +231,46 @@ off by a factor of 2 would put the hand range at 12.5 mV or more, and a
 capacitor off by a factor of 2 would give 1.30 or 5.21 mV on the
 capacitor node.
 
-**Current swing by hand.** In heavy at tt_hot of the earlier reference
-runs the PMOS pulses lasted 445.2 ns on average and the current rose
-27.95 mA in each, against (1.2 - 0.8713) V times 445.2 ns over 4.7 uH,
-31.1 mA by hand, the drop across the PMOS and the DCR making up the
-11.4%.
+Fault quarter_power_pmos
+------------------------
 
-**Segmented against unbroken.** A start-up run at tt_cold in four
-segments of 2.5 us and one of 10 us agreed within 2 uV on the output
-and 0.6 uA on the final inductor current (commit 7fd5021).
+tests/faults/quarter_power_pmos.patch builds the power PMOS at a
+quarter of its fingers and width. signoff's fault run re-runs heavy
+alone on the faulted netlists. In the CI run of commit e501a08 the
+faulted heavy made no whole limit cycle in its 10 us cap at five
+corners and two at ff_cold, and the clean run's figures are those of
+Short form at six corners.
+
+=======  ===========  ============  ==============  ===============
+Corner   Clean eff.   Faulted eff.  Faulted cycles  Faulted PMOS
+         %            %                             loss over tool's
+=======  ===========  ============  ==============  ===============
+tt_cold  96.84        91.69         0               +320%
+tt_hot   95.21        89.74         0               +328%
+ss_cold  96.33        92.28         0               +326%
+ss_hot   94.30        90.34         0               +340%
+ff_cold  97.85        92.29         2               +314%
+ff_hot   96.12        90.10         0               +320%
+=======  ===========  ============  ==============  ===============
+
+The efficiency row would not catch the fault by value, and while the
+top has no layout the clean row fails too, so signoff reports that it
+can catch nothing. controller:faults:quarter_power_pmos stays pending
+with these figures. The entry quarter_power_pmos_switch_loss plants the
+same patch and runs the power switch bench, which found the PMOS 319
+to 339% over its predicted on-resistance at the corners that it
+printed, and signoff counts that as a catch. The heavy bench's conduction errors, 320 to 340% against
+the 25% that bench/cycle_check.tcl holds, would catch it a third way.
+
+Cost
+----
+
+The README's CI bill gives the whole of CI. The closed-loop part, from
+the processor time that every segment counts in the CI run of commit
+e501a08, was 38.5 core-minutes for regulate at six corners, 34.6 for
+heavy, 67.2 for reach and about 96 for step, with 48.0 for the faulted
+heavy runs. A run cost 37 to 66 core-s per simulated us, the cold
+corners most.
 
 Appendix: earlier long runs
 ---------------------------

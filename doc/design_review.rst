@@ -1019,8 +1019,9 @@ architecture.
        has passed the acceptance (Closed-loop benches, Integration
        setting). The README's bill is priced from the measured times
        of the short-form runs, the quarter_power_pmos re-run and every
-       other CI step. The top's own sign-off steps join it when the top
-       is drawn.
+       other CI step, about 380 core-minutes, which is over the 200
+       aimed for and fits in an hour on 8 cores but not on 4. The top's
+       own sign-off steps join it when the top is drawn.
      - The CI bill in the README and the timed runs of .ci/run.
    * - 49
      - A 110-minute allowance on 2 cores would ease the 60-minute CI
@@ -1031,8 +1032,12 @@ architecture.
        after its own start, and fails with a message that names the
        bill. The README gives the bill in core-minutes and the fewest
        cores on which it fits in an hour.
-     - The timed runs of .ci/run on 4 cores and on all 8 (README, CI
-       bill).
+     - The timed run of .ci/run on all 8 cores (README, CI bill). A
+       copy of .ci/run with the limit cut to 8 s, over a Makefile whose
+       test ran two sleeps, stopped at 8 s, left no sleep running and
+       failed with the bill's message. That probe is not committed. The
+       run on 4 cores, which the bill says would reach the stop, was not
+       made.
    * - 50
      - In bang-bang mode the soft path hands over at tap 18, about
        56 mV below the target with the inductor near 0.15 A, to whole

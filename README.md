@@ -66,7 +66,20 @@ which prints each row's short and long figure at every corner and fails where th
 
 CI runs everything that `make test` runs on a clean clone. .ci/run stops make and everything under it 60 minutes after its own start, and then fails with a message that names this bill. signoff runs with 12 slots (`SIGNOFF_JOBS` in the Makefile), more than the cores, because its fault run splits the slots evenly among the three faults, and 12 lets quarter_power_pmos run four corners at a time where 8 would run two. Each closed-loop segment counts its own processor time, so its cost figures hold however many runs share the cores.
 
-@@BILL@@
+This table prices each part of CI in core-minutes from the CI runs of commits e501a08 and 5ae4c2c on a clean clone with an empty HOME and all 8 cores. The closed-loop figures and the faulted heavy runs are the processor time that each segment counts. The others are the wall time of their step on 8 cores times the share of the cores that their runs kept busy, so they are estimates within a few core-minutes.
+
+| part | core-minutes | wall time on 8 cores |
+|---|---|---|
+| `mistyrail all`, with the ramp comparator and dead time benches at the rails' clocks | about 30 | 297 s |
+| schematic fit and orbits, unit tests, cell benches | about 10 | 150 s |
+| controller sign-off: line bench with its 80 mismatch samples | about 28 | within the next row |
+| controller sign-off: regulate, heavy, reach and step at six corners | 236 (38.5, 34.6, 67.2, about 96) | about 1,900 s for all of spec |
+| fault quarter_power_pmos, heavy at six corners | 48 | about 700 s for all three faults |
+| fault nineteen_stages, the line bench at its mismatch samples | about 25 | within the row above |
+| fault quarter_power_pmos_switch_loss, DRC, LVS, extraction, bitcell | about 4 | under 60 s |
+| total | about 380 | @@WALL@@ |
+
+About 380 core-minutes fit in an hour only on 7 cores or more at perfect packing, and the runs measured here fit on 8. The whole `.ci/run` took @@WALL@@ with `taskset -c 0-7` at commit 5ae4c2c (SIGNOFF OPEN for both blocks). The bill is over the 200 core-minutes that the architecture aims for, and over the 240 that 4 cores hold in an hour, so on 4 cores .ci/run stops itself at 60 minutes and fails. The timed run on 4 cores, `taskset -c 0-3`, was not made in the session that added the closed loop, for lack of time. Nothing was given up to fit: every corner, row, fault and window of two whole cycles stays in CI. The parts that do not fit 4 cores are the closed-loop benches and the quarter_power_pmos re-run, 284 core-minutes together. A trapezoidal setting that passes the acceptance would cut them by about a third (Closed-loop benches, Integration setting).
 
 ## Benches
 
