@@ -1019,7 +1019,7 @@ architecture.
        has passed the acceptance (Closed-loop benches, Integration
        setting). The README's bill is priced from the measured times
        of the short-form runs, the quarter_power_pmos re-run and every
-       other CI step, about 380 core-minutes, which is over the 200
+       other CI step, about 370 core-minutes, which is over the 200
        aimed for and fits in an hour on 8 cores but not on 4. The top's
        own sign-off steps join it when the top is drawn.
      - The CI bill in the README and the timed runs of .ci/run.

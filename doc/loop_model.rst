@@ -78,7 +78,8 @@ Running it
 
 ``make`` runs the model as the last part of ``mistyrail all``, after
 ``mistyrail characterise`` has run the ramp comparator and dead time
-benches on the schematic. You run it alone with
+benches on the schematic at each corner's clocks for the three rails,
+each rail's duties at its own clock. You run it alone with
 
 ::
 

@@ -77,9 +77,9 @@ This table prices each part of CI in core-minutes from the CI runs of commits e5
 | fault quarter_power_pmos, heavy at six corners | 48 | about 700 s for all three faults |
 | fault nineteen_stages, the line bench at its mismatch samples | about 25 | within the row above |
 | fault quarter_power_pmos_switch_loss, DRC, LVS, extraction, bitcell | about 4 | under 60 s |
-| total | about 380 | @@WALL@@ |
+| total | 369, the processor time of the whole run of 5ae4c2c | 3,504 s |
 
-About 380 core-minutes fit in an hour only on 7 cores or more at perfect packing, and the runs measured here fit on 8. The whole `.ci/run` took @@WALL@@ with `taskset -c 0-7` at commit 5ae4c2c (SIGNOFF OPEN for both blocks). The bill is over the 200 core-minutes that the architecture aims for, and over the 240 that 4 cores hold in an hour, so on 4 cores .ci/run stops itself at 60 minutes and fails. The timed run on 4 cores, `taskset -c 0-3`, was not made in the session that added the closed loop, for lack of time. Nothing was given up to fit: every corner, row, fault and window of two whole cycles stays in CI. The parts that do not fit 4 cores are the closed-loop benches and the quarter_power_pmos re-run, 284 core-minutes together. A trapezoidal setting that passes the acceptance would cut them by about a third (Closed-loop benches, Integration setting).
+About 370 core-minutes fit in an hour only on 7 cores or more at perfect packing, and the runs measured here fit on 8. The whole `.ci/run` took 3,504 s with `taskset -c 0-7` at commit 5ae4c2c and passed (SIGNOFF OPEN for both blocks), with 22,046 s of user and 115 s of system time. Six long reference runs that had not been stopped shared the cores for most of that run, so it overstates CI alone, and the margin to the hour was 96 s. Later commits change documents and the text of .ci/run's stop message only. The bill is over the 200 core-minutes that the architecture aims for, and over the 240 that 4 cores hold in an hour, so on 4 cores .ci/run stops itself at 60 minutes and fails. The timed run on 4 cores, `taskset -c 0-3`, was not made in the session that added the closed loop, for lack of time. Nothing was given up to fit: every corner, row, fault and window of two whole cycles stays in CI. The parts that do not fit 4 cores are the closed-loop benches and the quarter_power_pmos re-run, 284 core-minutes together. A trapezoidal setting that passes the acceptance would cut them by about a third (Closed-loop benches, Integration setting).
 
 ## Benches
 
