@@ -188,9 +188,9 @@ Both 5 ns settings miss the ripple bound at tt_hot, by 14% and 11%. The
 36 us reference run of this session at tt_hot, 11 settled cycles from
 0.6 us, gave 0.87081 V, 8.130 mV and 38.20 mA, the same loop as the
 20 us run. Trapezoidal integration with the 0.5 ns cap, which keeps the
-cap and changes only the method, was queued at ss_hot, tt_cold and
-ff_hot, and did not run in this session, so no candidate has passed and
-the reference setting stays. At the 19 against 30 core-s per us of the
+cap and changes only the method, was started at ss_hot, tt_cold and
+ff_hot late in this session and stopped before any run finished, so no
+candidate has passed and the reference setting stays. At the 19 against 30 core-s per us of the
 5 ns runs, an accepted trapezoidal setting would cut the closed-loop
 part of the bill by about a third.
 
