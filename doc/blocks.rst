@@ -97,6 +97,16 @@ charge, passed20 low. The soft flop holds the soft path.
      - any
      - charge pulse or floor pulse, a duty of max(D_floor, Vout/Vramp)
 
+The adaptive pulse train, with pt_enable and adaptive high, is the
+operating mode, and the specification's figures hold in it. The
+closed-loop benches of the sign-off run in it. Plain bang-bang and the
+always-on pulse train serve the comparison of the stretch rows
+ripple_ratio and recovery_ratio. Plain bang-bang fails the ripple row
+at ss_hot. A closed-loop run in that mode at 0.9 V, 1.4995 MHz and
+10 mA, on the extracted sensor and blocks with the schematic switches
+and top, gave 20.4 mV over a settled 40 us window against the row's
+20 mV.
+
 The soft flop takes the rising clk_ref edge, half a period after the
 samples settle. It is set by a sample in which tap 12 was not reached
 and cleared by one in which tap 18 was reached, so it needs no power-on
@@ -712,16 +722,30 @@ are those of the architecture.
      - output sense, powers the delay line and feeds the comparators
    * - clk_ref
      - input
-     - reference clock, 1 to 4 MHz
+     - reference clock, 1 to 4 MHz, with a 50% duty cycle. The line
+       launches at the rising edge and the flops sample at the falling
+       edge, so the set point follows the high time. A clock of duty D
+       at frequency f regulates where a 50% clock at f / (2D) does. At
+       0.9 V and ff_hot, the worst corner, each 1% of duty below 50%
+       raises the set point by 15 mV and each 1% above lowers it by
+       14 mV. The vout row's 30 mV therefore allows less than 2% of duty
+       error there, before the loop's own error is counted. A 45% clock raises the set
+       point by 45 to 82 mV over the six corners and fails the vout row.
+       These figures come from ``mistyrail predict --frequency`` on the
+       default rail's fit, at each corner's 0.9 V clock times 0.5 / D.
    * - ramp
      - input
-     - external sawtooth, 0 V to vg / 1.1, at four times clk_ref
+     - external sawtooth, 0 V to vg / 1.1, at clk_ref, one pulse a period
+       (pulses_per_period of the sizing file), reset at every falling
+       clk_ref edge
    * - pt_enable
      - input
-     - high enables the pulse train
+     - high enables the pulse train. Hold it high with adaptive for the
+       adaptive pulse train, the operating mode (Modes).
    * - adaptive
      - input
-     - high gates the pulse train with the window
+     - high gates the pulse train with the window. Hold it high with
+       pt_enable for the operating mode (Modes).
 
 signoff/controller.toml lists the top and the blocks that are not drawn
 with no layout, so signoff only notes them. Each is held to its

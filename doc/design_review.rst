@@ -18,7 +18,8 @@ closed-loop runs findings 28 to 32, the closed-loop cost review and
 the block runs at the clock findings 33 to 39, the start-up and
 quarter_power_pmos runs findings 40 to 42, the loop model findings
 43 to 45, and the review of the closed loop's CI form and this
-project's short-form runs findings 46 to 52, at the end. The loop model and its tests now cover parts of
+project's short-form runs findings 46 to 52, and a reading of the pin
+tables finding 53, at the end. The loop model and its tests now cover parts of
 findings 1, 7, 33 and 38.
 
 First review
@@ -1079,3 +1080,10 @@ architecture.
      - tests/cycle_check.test (one cycle where two are due, a short
        phase in either order, 25.01% against 25%, a missing or garbled
        log).
+   * - 53
+     - A 45% clk_ref duty put vout 44 mV over its prediction at tt_hot.
+       The pin table named no duty or mode and a ramp at four times
+       clk_ref.
+     - medium
+     - Stated in the pin, port and Modes tables.
+     - None, documents only.

@@ -50,8 +50,11 @@ The sensor
      - Description
    * - clk_ref
      - input
-     - reference clock at 1.2 V levels, launches the line and clocks the
-       flops
+     - reference clock at 1.2 V levels with a 50% duty cycle, launches
+       the line at the rising edge and clocks the flops at the falling
+       edge. The set point follows the high time, so a clock of duty D
+       at f regulates where a 50% clock at f / (2D) does, and a 45%
+       clock fails the vout row (Controller blocks, Controller top).
    * - passed12, passed18 to passed21
      - output
      - high when the edge had reached the tap by the falling clock edge.
