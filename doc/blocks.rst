@@ -729,8 +729,9 @@ are those of the architecture.
        0.9 V and ff_hot, the worst corner, each 1% of duty below 50%
        raises the set point by 15 mV and each 1% above lowers it by
        14 mV. The vout row's 30 mV therefore allows less than 2% of duty
-       error there, before the loop's own error is counted. A 45% clock raises the set
-       point by 45 to 82 mV over the six corners and fails the vout row.
+       error there, before the loop's own error is counted. A 45% clock
+       raises the set point by 45 to 82 mV over the six corners and
+       fails the vout row.
        These figures come from ``mistyrail predict --frequency`` on the
        default rail's fit, at each corner's 0.9 V clock times 0.5 / D.
    * - ramp
