@@ -9,18 +9,16 @@
 TCLSH ?= tclsh
 JOBS ?= $(shell nproc)
 
-# Give signoff 12 slots whatever the cores
+# Give signoff 18 slots whatever the cores
 #
-# Its fault run splits the slots evenly among the three faults, so 12
-# runs quarter_power_pmos four corners at a time, where 8 would give
-# each fault 2 and run it in three rounds. 18 slots ran all six at once
-# but stretched the closed-loop runs past their time-outs. The slots
-# past the cores share them, and each run counts its own processor
-# time.
-SIGNOFF_JOBS ?= 12
+# Its fault run splits the slots evenly among the three faults, so 18
+# runs quarter_power_pmos at all six corners at once, where 12 ran it
+# in two rounds of four and two with cores idle. The slots past the
+# cores share them, and each run counts its own processor time.
+SIGNOFF_JOBS ?= 18
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all extract bench benches benches-extracted schematic-predict reference startup test unit signoff clean
+.PHONY: all extract bench benches benches-extracted schematic-predict reference startup test controller-signoff side unit signoff clean
 
 # Size, build netlists and layouts, extract, then fit and predict
 all:
@@ -128,25 +126,48 @@ build/startup/%/row.txt:
 	  --folder $(@D) > build/startup/$*.part 2> build/startup/$*.progress.txt
 	mv build/startup/$*.part $@
 
-# Run every test, the benches, then both sign-off runs, and fail if any failed
+# Run every test, the benches and both sign-off runs, and fail if any failed
 #
-# The cycle check stands in for the goals on the closed-loop benches'
-# own figures, which signoff cannot read (signoff/pending).
+# Run the unit tests, the cell benches and the bitcell's sign-off beside
+# the controller's sign-off. They end within minutes, long before its
+# fault run copies the project and build/. The cycle check stands in for
+# the goals on the closed-loop benches' own figures, which signoff
+# cannot read (signoff/pending).
 test: extract build/schematic/predict/orbit.csv
 	@status=0; \
-	start=$$(date +%s); \
-	$(TCLSH) tests/all.tcl || status=1; \
-	echo "unit tests took $$(( $$(date +%s) - start )) s wall time"; \
-	start=$$(date +%s); \
-	$(MAKE) --no-print-directory benches || status=1; \
-	echo "benches took $$(( $$(date +%s) - start )) s wall time"; \
-	for config in controller bitcell; do \
-	  start=$$(date +%s); \
-	  signoff run -j $(SIGNOFF_JOBS) signoff/$$config.toml || status=1; \
-	  echo "signoff run signoff/$$config.toml took $$(( $$(date +%s) - start )) s wall time"; \
-	done; \
+	$(MAKE) --no-print-directory -k -j2 controller-signoff side || status=1; \
 	$(TCLSH) bench/cycle_check.tcl build/signoff/controller || status=1; \
 	echo "make test ended with status $$status"; \
+	exit $$status
+
+# Run the controller's sign-off
+controller-signoff:
+	@start=$$(date +%s); \
+	status=0; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/controller.toml || status=1; \
+	echo "signoff run signoff/controller.toml took $$(( $$(date +%s) - start )) s wall time"; \
+	exit $$status
+
+# Run the unit tests, the cell benches and the bitcell's sign-off
+#
+# Keep their output in build/test/side.log and print it at the end, so
+# that it does not mix with the controller's sign-off.
+side:
+	@mkdir -p build/test
+	@status=0; \
+	{ \
+	  start=$$(date +%s); \
+	  $(TCLSH) tests/all.tcl || status=1; \
+	  echo "unit tests took $$(( $$(date +%s) - start )) s wall time"; \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory benches || status=1; \
+	  echo "benches took $$(( $$(date +%s) - start )) s wall time"; \
+	  start=$$(date +%s); \
+	  signoff run -j $(SIGNOFF_JOBS) signoff/bitcell.toml || status=1; \
+	  echo "signoff run signoff/bitcell.toml took $$(( $$(date +%s) - start )) s wall time"; \
+	} > build/test/side.log 2>&1; \
+	echo "unit tests, cell benches and the bitcell's sign-off:"; \
+	cat build/test/side.log; \
 	exit $$status
 
 # Run the unit tests alone

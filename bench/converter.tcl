@@ -157,9 +157,42 @@ proc converter::data_lines {name path} {
 # V and A, for a corner, rail, load and pulse count. An orbit of another
 # pulse count fails, and an unsettled one is reported.
 proc converter::orbit_start {path corner rail load pulses} {
+    set row [orbit_row $path $corner $rail $load {pulses settled lead_vc_v lead_il_ma}]
+    lassign [lmap column {pulses settled lead_vc_v lead_il_ma} {dict get $row $column}] \
+        count settled capacitor current
+    if {$capacitor <= 0} {
+        fail "$path gives a capacitor voltage of $capacitor V for $corner"
+    }
+    if {$count != $pulses} {
+        fail "$path holds orbits of $count pulses a period, and the run takes $pulses"
+    }
+    if {$settled != 1} {
+        say "$corner at $rail V and $load mA starts from an orbit whose onsets did not settle"
+    }
+    return [list $capacitor [expr {$current * 1e-3}]]
+}
+
+# Read the loop model's least limit cycle
+#
+# Takes the orbit file, a corner, rail and load. Returns the least
+# cycle of that orbit in us.
+proc converter::orbit_cycle {path corner rail load} {
+    set least [dict get [orbit_row $path $corner $rail $load cycle_least_us] cycle_least_us]
+    if {$least <= 0} {
+        fail "$path gives a least cycle of $least us for $corner"
+    }
+    return $least
+}
+
+# Read one orbit of the orbit file
+#
+# Returns the numbers of the given columns for a corner, rail and load
+# as a dictionary. Fails on a missing column, a garbled line or number,
+# or a missing orbit.
+proc converter::orbit_row {path corner rail load columns} {
     set lines [data_lines converter $path]
     set header [split [lindex $lines 0] ,]
-    set columns {corner rail_v load_ma pulses settled lead_vc_v lead_il_ma}
+    set columns [concat {corner rail_v load_ma} $columns]
     foreach column $columns {
         if {$column ni $header} {
             fail "$path has no $column column, run `tclsh tool/mistyrail.tcl predict`"
@@ -170,24 +203,19 @@ proc converter::orbit_start {path corner rail load pulses} {
         if {[llength $fields] != [llength $header]} {
             fail "$path has a garbled line: $line"
         }
-        lassign [lmap column $columns {lindex $fields [lsearch -exact $header $column]}] \
-            name at current_load count settled capacitor current
-        foreach value [list $at $current_load $count $settled $capacitor $current] {
-            if {![bench::is_number $value]} {
-                fail "$path gives a garbled start for $name: $line"
+        set row [dict create]
+        foreach column $columns {
+            dict set row $column [lindex $fields [lsearch -exact $header $column]]
+        }
+        set name [dict get $row corner]
+        foreach column [lrange $columns 1 end] {
+            if {![bench::is_number [dict get $row $column]]} {
+                fail "$path gives a garbled orbit for $name: $line"
             }
         }
-        if {$name eq $corner && abs($at - $rail) < 1e-6 && abs($current_load - $load) < 1e-6} {
-            if {$capacitor <= 0} {
-                fail "$path gives a capacitor voltage of $capacitor V for $corner"
-            }
-            if {$count != $pulses} {
-                fail "$path holds orbits of $count pulses a period, and the run takes $pulses"
-            }
-            if {$settled != 1} {
-                say "$corner at $rail V and $load mA starts from an orbit whose onsets did not settle"
-            }
-            return [list $capacitor [expr {$current * 1e-3}]]
+        if {$name eq $corner && abs([dict get $row rail_v] - $rail) < 1e-6
+                && abs([dict get $row load_ma] - $load) < 1e-6} {
+            return $row
         }
     }
     fail "$path has no orbit for $corner at $rail V and $load mA"
@@ -282,6 +310,52 @@ proc converter::advance {run supply plan waves} {
     dict set plan stop [expr {$edge + [lindex [dict get $run cap] $phase+1] * 1000.0}]
     dict set plan load [load_points [dict get $run load] $edges]
     return $plan
+}
+
+# Expect the end of the current phase of a short-form run
+#
+# Takes the run, the supply that decodes passed20, the plan and the
+# waveforms so far. Adds the cycles still due, each as long as the
+# phase's least cycle so far, to its last onset, then 0.3 of a period,
+# since the runner reads each decision a quarter period after its edge.
+# With one onset so far it takes the loop model's least cycle for the
+# phase's load, where the run holds them under model_cycles. Returns
+# that time in ns, or one period after the last point once it has
+# passed, so that a later onset costs a short segment, not the rest of
+# a whole one. Returns an empty word while the phase has no onset, or
+# one and no model cycle, or all that it counts.
+proc converter::horizon {run supply plan waves} {
+    set edges [dict get $plan edges]
+    set phase [expr {[llength $edges] - 1}]
+    set period [dict get $plan period]
+    set now [expr {[lindex [dict get $waves time] end] * 1e9}]
+    set from [lindex $edges end]
+    set starts [onsets [decisions $waves $period $supply] [expr {$from * 1e-9}] \
+        [expr {$now * 1e-9}]]
+    set wanted [expr {[lindex [dict get $run cycles] $phase] + 1}]
+    set count [llength $starts]
+    if {$count == 0 || $count >= $wanted} {
+        return ""
+    }
+
+    # Find the least cycle in whole periods
+    set least ""
+    foreach earlier [lrange $starts 0 end-1] later [lrange $starts 1 end] {
+        set periods [expr {round(($later - $earlier) * 1e9 / $period)}]
+        if {$least eq "" || $periods < $least} {
+            set least $periods
+        }
+    }
+    if {$least eq ""} {
+        if {![dict exists $run model_cycles]} {
+            return ""
+        }
+        set cycle [lindex [dict get $run model_cycles] $phase]
+        set least [expr {max(1, round($cycle * 1000.0 / $period))}]
+    }
+    set last [expr {[lindex $starts end] * 1e9}]
+    set expected [expr {$last + ($wanted - $count) * $least * $period + 0.3 * $period}]
+    return [expr {max($expected, $now + $period)}]
 }
 
 # Read the pulse count of the sizing file
@@ -420,7 +494,14 @@ proc converter::deck {models netlists run prediction plan from to state printing
     set vg [dict get $settings vg]
 
     # Start from the prediction, from 0 V, or from the last segment
-    if {[dict size $state] > 0} {
+    #
+    # Skip the operating point of the node listing with uic, because the
+    # listing reads no waveform and its operating point from the bare
+    # prediction cost 3 to 22 core-s a run.
+    if {[dict exists $settings listing]} {
+        set start uic
+        set initial "* list the nodes without an operating point"
+    } elseif {[dict size $state] > 0} {
         set start ""
         set initial [join [lmap {name value} [dict get $state nodes] {
             format ".ic v(%s)=%.9g" $name $value
@@ -575,7 +656,9 @@ proc converter::cpu_seconds {text path} {
 # far, ends the run after a segment when it returns a non-empty word. A
 # command prefix under the key advance, given the plan and the
 # waveforms so far, returns the plan with its later load steps and its
-# stop placed. Returns the stitched waveforms, the core-seconds, the
+# stop placed. One under the key horizon, given the same, returns the
+# time in ns at which to end the next segment before its whole 2 or
+# 5 us, or an empty word. Returns the stitched waveforms, the core-seconds, the
 # stop times in ns, the number of segments and the plan as it ended.
 proc converter::simulate {folder name run prediction plan models netlists settings} {
     variable segment_us
@@ -590,7 +673,7 @@ proc converter::simulate {folder name run prediction plan models netlists settin
     }
 
     # List the nodes in a run of 10 ps
-    set listing [dict merge $settings [dict create step 0.001 waves ${name}_nodes.txt]]
+    set listing [dict merge $settings [dict create step 0.001 waves ${name}_nodes.txt listing 1]]
     set text [deck $models $netlists $run $prediction $plan 0.0 0.01 {} display $listing]
     lassign [ngspice $folder ${name}_nodes $text] seconds output
     set names [node_names $output]
@@ -608,6 +691,14 @@ proc converter::simulate {folder name run prediction plan models netlists settin
         set end [expr {min($stop, (floor($time / ($segment * 1000.0) + 1e-9) + 1) * $segment * 1000.0)}]
         if {$stop - $end < $segment * 250.0} {
             set end $stop
+        }
+
+        # End the segment where the run expects its phase to end
+        if {[dict exists $settings horizon] && $count > 0} {
+            set expected [{*}[dict get $settings horizon] $plan $waves]
+            if {$expected ne ""} {
+                set end [expr {min($end, $expected)}]
+            }
         }
         incr count
         set file ${name}_$count.txt
@@ -1282,6 +1373,7 @@ proc converter::run {folder run prediction models netlists settings} {
     }
     if {$short} {
         dict set settings advance [list converter::advance $run $vg]
+        dict set settings horizon [list converter::horizon $run $vg]
         set length [format "cycles %s, caps %s us" [dict get $run cycles] [dict get $run cap]]
     } else {
         set length [format "%.1f us" [expr {[dict get $plan stop] / 1000.0}]]
@@ -1712,6 +1804,12 @@ proc converter::main {arguments} {
         dict set run start_scale [dict get $options start_scale]
         dict set run start [orbit_start [file join $started orbit.csv] $::env(SIGNOFF_CORNER) \
             [dict get $run rail] [lindex [dict get $run load] 0] $pulses]
+        if {[short_form $run]} {
+            dict set run model_cycles [lmap load [dict get $run load] {
+                orbit_cycle [file join $started orbit.csv] $::env(SIGNOFF_CORNER) \
+                    [dict get $run rail] $load
+            }]
+        }
         lappend results [run $folder $run $prediction \
             ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" $settings]
     }

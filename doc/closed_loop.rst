@@ -29,6 +29,19 @@ the inductor modelled as a gyrator whose node il holds its current
 last good point, and the run goes on from there with the step cap at
 0.9, 0.8 and 0.7 of its value in turn. A run fails after 12 stops.
 
+In the short form a segment ends early where the runner expects the
+phase's last onset to be read. It adds the cycles still due to the
+phase's last onset, each as long as the phase's least cycle so far, or
+with one onset so far the loop model's least cycle for that load, and
+ends the segment 0.3 of a period after that. Where the onset has not
+come by then, each further segment runs one period until it comes. A
+reading of the segment waveforms of the last CI run of commit 02bb481
+on a clean clone, whose segments ended only at whole 2 us, found that
+the runs went on for up to 2.0 us after reading the onset that ended a
+phase, 40.6 us of the 320 us simulated in all. The node listing that
+precedes each run starts with uic, since it reads no waveform and its
+operating point cost 3 to 22 core-s.
+
 Every run starts from an operating point held at the loop model's
 state one clock period before a discharge onset, with the clock low so
 that the line is clear. The runner reads passed20 a quarter period
@@ -185,14 +198,33 @@ trapezoidal, 5 ns, trtol 20    0.87330  7.09       43.0     14
 =============================  =======  =========  =======  =============
 
 Both 5 ns settings miss the ripple bound at tt_hot, by 14% and 11%. The
-36 us reference run of this session at tt_hot, 11 settled cycles from
-0.6 us, gave 0.87081 V, 8.130 mV and 38.20 mA, the same loop as the
-20 us run. Trapezoidal integration with the 0.5 ns cap, which keeps the
-cap and changes only the method, was started at ss_hot, tt_cold and
-ff_hot late in this session and stopped before any run finished, so no
-candidate has passed and the reference setting stays. At the 19 against 30 core-s per us of the
-5 ns runs, an accepted trapezoidal setting would cut the closed-loop
-part of the bill by about a third.
+36 us reference run at tt_hot, 11 settled cycles from 0.6 us, gave
+0.87081 V, 8.130 mV and 38.20 mA, the same loop as the 20 us run.
+
+Trapezoidal integration with the 0.5 ns cap, which keeps the cap and
+changes only the method, failed the acceptance. These are 36 us
+regulate runs of ``make reference`` (tags main and trap05) on the
+benches of commit 5265b87, six at a time on eight cores, each over its
+settled span.
+
+=======  ============  ======  =======  ======  =====  ===================  ======
+Corner   Setting       Cycles  Mean V   Ripple  Peak   Cycle least, mean,   core-s
+                                        mV      mA     greatest, us         per us
+=======  ============  ======  =======  ======  =====  ===================  ======
+ss_hot   Gear          10      0.87233  7.766   37.99  2.668, 3.334, 4.001  40.8
+ss_hot   trapezoidal   11      0.87208  7.506   37.80  2.668, 3.153, 4.001  36.3
+ff_hot   Gear          12      0.86955  7.603   37.78  2.139, 2.941, 4.277  45.3
+ff_hot   trapezoidal   11      0.86888  6.242   35.27  2.139, 2.673, 3.208  40.2
+=======  ============  ======  =======  ======  =====  ===================  ======
+
+At ss_hot the mean cycle came out 5.4% short against the 5% bound. At
+ff_hot the ripple was 18% low, the peak current 6.6% low and the mean
+and greatest cycles 9% and 25% short. The runs at tt_cold were stopped
+before they finished, because two failed corners settle the matter.
+Trapezoidal integration saved only 11% of Gear's processor time at the
+0.5 ns cap, against 28% at 5 ns, so even an accepted trapezoidal
+setting would cut the closed-loop part by a tenth, not a third. The reference
+setting stays.
 
 Characterise step at the rails' clocks
 --------------------------------------

@@ -150,13 +150,28 @@ test orbit-start-unsettled {an unsettled orbit still gives its start} -body {
     converter::orbit_start $path ss_hot 0.9 10 1
 } -result {0.871974 0.002383}
 
+test orbit-cycle-read {the least cycle is read for a corner, rail and load} -body {
+    converter::orbit_cycle [file join $cases orbit_design.csv] ss_hot 0.9 10
+} -result 2.668
+
+test orbit-cycle-no-row {a load that the orbit file lacks fails} -body {
+    converter::orbit_cycle [file join $cases orbit_design.csv] ss_hot 0.9 20
+} -returnCodes error -match glob -result "*has no orbit for ss_hot at 0.9 V and 20 mA"
+
+test orbit-cycle-garbled {a garbled least cycle fails} -body {
+    set text [string trim [read [set channel [open [file join $cases orbit_design.csv]]]]]
+    close $channel
+    set path [makeFile [regsub {(ss_hot,0.9,10,[^\n]*?,)2.668,} $text {\1x.xx,}] garbled_cycle.csv]
+    converter::orbit_cycle $path ss_hot 0.9 10
+} -returnCodes error -match glob -result "*gives a garbled orbit for ss_hot*"
+
 test orbit-start-missing {a missing orbit file fails} -body {
     converter::orbit_start [file join $cases no_such_orbit.csv] ss_hot 0.9 10 1
 } -returnCodes error -match glob -result "*no_such_orbit.csv is missing or unreadable"
 
 test orbit-start-garbled {a garbled start fails} -body {
     converter::orbit_start [file join $cases orbit_garbled.csv] ss_hot 0.9 10 1
-} -returnCodes error -match glob -result "*gives a garbled start for ss_hot*"
+} -returnCodes error -match glob -result "*gives a garbled orbit for ss_hot*"
 
 test orbit-start-no-row {a load that the orbit file lacks fails} -body {
     converter::orbit_start [file join $cases orbit_design.csv] ss_hot 0.9 20 1
@@ -195,6 +210,16 @@ test deck-from-zero {a start-up deck starts with uic and holds no node} -body {
         {vg 1.2 method gear reltol 1e-4 step 5 waves w.txt}]
     list [regexp {tran 5n 5000.000000n uic\n} $text] [regexp -line {^\.ic } $text]
 } -result {1 0}
+
+test deck-listing {the node listing skips its operating point with uic and holds no node} -body {
+    set prediction [converter::prediction [file join $cases converter_predict.csv] tt_hot]
+    set run {name regulate rail 0.9 load 10 settle 2 window 8 start {0.8975 0.0123}}
+    set plan [converter::plan $run $prediction 1.2 1]
+    set text [converter::deck {* models} {* cells} $run $prediction $plan 0 0.01 {} display \
+        {vg 1.2 method gear reltol 1e-4 step 0.001 waves w.txt listing 1}]
+    list [regexp {tran 0.001n 0.010000n uic\n} $text] [regexp -line {^\.ic } $text] \
+        [regexp -line {^display$} $text]
+} -result {1 0 1}
 
 # Segment state
 
@@ -669,6 +694,67 @@ test advance-cap-just-past {a phase that reaches its cap steps without its cycle
 test advance-no-passed20 {waveforms without the decision fail} -body {
     set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
     converter::advance $run 1.2 [short_plan $run] [dict create time {0 1e-6} v(out) {0.9 0.9}]
+} -returnCodes error -match glob -result "*"
+
+test horizon-one-onset {a phase with one onset and no model cycle gives no horizon} -body {
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
+    converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 1 1 1}]
+} -result {}
+
+test horizon-model-cycle {with one onset the model's least cycle of the phase's load counts} -body {
+    # onset at 502 ns, two cycles of 4 periods due, read by 4652 ns
+    set run {name step rail 0.9 load {2 20 2} cycles {2 2 2} cap {9 14 14} model_cycles {2.0 3.0 2.5}}
+    format %.1f [converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 1 1 1}]]
+} -result 4652.0
+
+test horizon-model-cycle-later {the phase's own cycles take over from the model's} -body {
+    # onsets at 502 and 1502 ns, 2 periods apart, the third at 2502 ns
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14 model_cycles 2.0}
+    format %.1f [converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 1 0 1 0}]]
+} -result 2652.0
+
+test horizon-no-onset {a phase with no onset gives no horizon} -body {
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14 model_cycles 2.0}
+    converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 0 0 0}]
+} -result {}
+
+test horizon-two-onsets {two onsets 3 periods apart put the third 3 periods on, read 0.3 of a period later} -body {
+    # onsets at 502 and 2002 ns, third at 3502 ns, read by 3652 ns
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
+    format %.1f [converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 1 1 0 1 0}]]
+} -result 3652.0
+
+test horizon-least {the least cycle so far sets the rest, in either order} -body {
+    # cycles of 2 and 3 periods, onsets at 502, 1502 and 3002 ns or at
+    # 502, 2002 and 3002 ns, the fourth at 4002 ns, read by 4152 ns
+    set run {name regulate rail 0.9 load 10 cycles 3 cap 14}
+    list [format %.1f [converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 1 0 1 0 0 1 0}]]] \
+        [format %.1f [converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 1 0 0 1 0 1 0}]]]
+} -result {4152.0 4152.0}
+
+test horizon-late {a horizon already passed gives one period past the last point} -body {
+    # third onset due by 3652 ns, waveform to 4627 ns
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
+    format %.1f [converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 1 1 0 1 0 0 0 0 0}]]
+} -result 5127.0
+
+test horizon-counted {a phase with all its onsets gives no horizon} -body {
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
+    converter::horizon $run 1.2 [short_plan $run] [decision_waves $short_decisions]
+} -result {}
+
+test horizon-later-phase {only the onsets of the current phase count} -body {
+    # the step at 3002 ns leaves one onset, at 3502 ns, in the new phase,
+    # and two model cycles of 6 periods put its last onset at 9502 ns,
+    # read by 9652 ns
+    set run {name step rail 0.9 load {2 20 2} cycles {1 2 2} cap {9 14 14} model_cycles {2.0 3.0 2.5}}
+    set plan [converter::advance $run 1.2 [short_plan $run] [decision_waves {0 1 1 0 1 0}]]
+    format %.1f [converter::horizon $run 1.2 $plan [decision_waves {0 1 1 0 1 0 0 1 0}]]
+} -result 9652.0
+
+test horizon-no-passed20 {waveforms without the decision fail} -body {
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
+    converter::horizon $run 1.2 [short_plan $run] [dict create time {0 1e-6} v(out) {0.9 0.9}]
 } -returnCodes error -match glob -result "*"
 
 test benches-short {every bench runs in the short form with two cycles a window, the step one before it} -body {

@@ -27,7 +27,7 @@ and you run the unit tests and both sign-off runs with
 
     make test
 
-`make` writes build/sizing.tcl, build/netlist/ (SPICE), build/layout/ (Magic .mag and GDS), build/extracted/, build/fit/, build/bench/ and build/predict/. `make test` also writes build/schematic/predict/ (below), runs the tcltest files in tests/, runs the cell benches on the schematic, and ends with the verdict of each sign-off run. The line bench and the closed-loop benches of the converter run inside the controller's sign-off run. It prints the wall time of the benches and of each sign-off run. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test`, prints signoff/pending and stops itself after 60 minutes (CI bill, below).
+`make` writes build/sizing.tcl, build/netlist/ (SPICE), build/layout/ (Magic .mag and GDS), build/extracted/, build/fit/, build/bench/ and build/predict/. `make test` also writes build/schematic/predict/ (below) and runs the controller's sign-off. Beside it, it runs the tcltest files in tests/, the cell benches on the schematic and the bitcell's sign-off, whose output it keeps in build/test/side.log and prints once they end. The line bench and the closed-loop benches of the converter run inside the controller's sign-off run. It prints the wall time of the benches and of each sign-off run, and ends with the cycle check and its own status. CI runs `.ci/run`, which installs the Debian packages, builds everything from source, calls `make test`, prints signoff/pending and stops itself after 60 minutes (CI bill, below).
 
 The closed-loop benches regulate, step, heavy and reach close the loop on the controller's schematic at six corners in their short form. Each run starts from the loop model's orbit one clock period before a discharge onset and measures over its first two whole limit cycles, or one cycle at 2 mA before each load step of the step bench and two after it (Closed-loop benches in doc/). A run that reaches its cap with fewer cycles prints its figures over the span it has, and a goal on its cycle count fails it. The runs take the orbits and the predicted mean of build/schematic/predict/, which `make schematic-predict` writes from a fit of the schematic sensor at the clocks of build/predict/, because the schematic's line is 3 to 5% faster than the extracted one that the product's prediction takes.
 
@@ -64,7 +64,7 @@ which prints each row's short and long figure at every corner and fails where th
 
 ## CI bill
 
-CI runs everything that `make test` runs on a clean clone. .ci/run stops make and everything under it 60 minutes after its own start, and then fails with a message that names this bill. signoff runs with 12 slots (`SIGNOFF_JOBS` in the Makefile), more than the cores, because its fault run splits the slots evenly among the three faults, and 12 lets quarter_power_pmos run four corners at a time where 8 would run two. Each closed-loop segment counts its own processor time, so its cost figures hold however many runs share the cores.
+CI runs everything that `make test` runs on a clean clone. .ci/run stops make and everything under it 60 minutes after its own start, and then fails with a message that names this bill. signoff runs with 18 slots (`SIGNOFF_JOBS` in the Makefile), more than the cores, because its fault run splits the slots evenly among the three faults, and 18 lets quarter_power_pmos run all six corners at once where 12 ran them in two rounds with cores idle. Each closed-loop segment counts its own processor time, so its cost figures hold however many runs share the cores.
 
 This table prices each part of CI in core-minutes from the CI runs of commits e501a08 and 5ae4c2c on a clean clone with an empty HOME and all 8 cores. The closed-loop figures and the faulted heavy runs are the processor time that each segment counts. The others are the wall time of their step on 8 cores times the share of the cores that their runs kept busy, so they are estimates within a few core-minutes.
 
