@@ -320,9 +320,10 @@ proc converter::advance {run supply plan waves} {
 # since the runner reads each decision a quarter period after its edge.
 # With one onset so far it takes the loop model's least cycle for the
 # phase's load, where the run holds them under model_cycles. Returns
-# that time in ns, or one period after the last point once it has
-# passed, so that a later onset costs a short segment, not the rest of
-# a whole one. Returns an empty word while the phase has no onset, or
+# that time in ns, at least one period after the last point, or one
+# least cycle after the last point once it has passed, so that a phase
+# whose onsets stop, as under a fault, runs segments of a cycle and not
+# of a period. Returns an empty word while the phase has no onset, or
 # one and no model cycle, or all that it counts.
 proc converter::horizon {run supply plan waves} {
     set edges [dict get $plan edges]
@@ -355,6 +356,9 @@ proc converter::horizon {run supply plan waves} {
     }
     set last [expr {[lindex $starts end] * 1e9}]
     set expected [expr {$last + ($wanted - $count) * $least * $period + 0.3 * $period}]
+    if {$expected <= $now} {
+        set expected [expr {$now + $least * $period}]
+    }
     return [expr {max($expected, $now + $period)}]
 }
 

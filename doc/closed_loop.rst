@@ -33,8 +33,11 @@ In the short form a segment ends early where the runner expects the
 phase's last onset to be read. It adds the cycles still due to the
 phase's last onset, each as long as the phase's least cycle so far, or
 with one onset so far the loop model's least cycle for that load, and
-ends the segment 0.3 of a period after that. Where the onset has not
-come by then, each further segment runs one period until it comes. A
+ends the segment 0.3 of a period after that, and at least one period
+after its start. Where the onset has not
+come by then, each further segment runs one such cycle until it comes,
+so that a phase whose onsets stop, as under a fault, does not go on in
+segments of one period. A
 reading of the segment waveforms of the last CI run of commit 02bb481
 on a clean clone, whose segments ended only at whole 2 us, found that
 the runs went on for up to 2.0 us after reading the onset that ended a

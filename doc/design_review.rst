@@ -19,7 +19,8 @@ the block runs at the clock findings 33 to 39, the start-up and
 quarter_power_pmos runs findings 40 to 42, the loop model findings
 43 to 45, and the review of the closed loop's CI form and this
 project's short-form runs findings 46 to 52, and a reading of the pin
-tables finding 53, at the end. The loop model and its tests now cover parts of
+tables finding 53, and the CI runs that stopped at the hour finding 54,
+at the end. The loop model and its tests now cover parts of
 findings 1, 7, 33 and 38.
 
 First review
@@ -1087,3 +1088,16 @@ architecture.
      - medium
      - Stated in the pin, port and Modes tables.
      - None, documents only.
+   * - 54
+     - CI on a clean clone of commit 02bb481 stopped at its 60-minute
+       limit on 8 cores twice, in the quarter_power_pmos re-run, after
+       a spec stage of 2,367 and 2,468 s. Its segments ran 40.6 of 320
+       simulated us past the onsets that ended the phases, and the
+       faulted heavy ran in two rounds.
+     - high
+     - Segments end where the phase's last onset is expected, the node
+       listing skips its operating point, the side tests run beside the
+       controller's sign-off, and 18 slots run the faulted heavy in one
+       round. Trapezoidal integration failed its acceptance.
+     - horizon-* and deck-listing in tests/converter.test, and the CI
+       run of commit 1cee20a (README, CI bill).

@@ -732,11 +732,23 @@ test horizon-least {the least cycle so far sets the rest, in either order} -body
         [format %.1f [converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 1 0 0 1 0 1 0}]]]
 } -result {4152.0 4152.0}
 
-test horizon-late {a horizon already passed gives one period past the last point} -body {
-    # third onset due by 3652 ns, waveform to 4627 ns
+test horizon-late {a horizon already passed gives one least cycle past the last point} -body {
+    # third onset due by 3652 ns, waveform to 4627 ns, cycle of 3 periods
     set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
     format %.1f [converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 1 1 0 1 0 0 0 0 0}]]
-} -result 5127.0
+} -result 6127.0
+
+test horizon-close {a horizon less than a period ahead gives one period past the last point} -body {
+    # third onset due by 3652 ns, waveform to 3627 ns
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
+    format %.1f [converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 1 1 0 1 0 0 0}]]
+} -result 4127.0
+
+test horizon-late-model {with one onset long past, the model's least cycle sets the step} -body {
+    # onset at 502 ns, a model cycle of 2 periods, waveform to 4627 ns
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14 model_cycles 1.0}
+    format %.1f [converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 1 1 1 1 1 1 1 1 1}]]
+} -result 5627.0
 
 test horizon-counted {a phase with all its onsets gives no horizon} -body {
     set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
