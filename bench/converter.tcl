@@ -356,7 +356,7 @@ proc converter::horizon {run supply plan waves} {
     }
     set last [expr {[lindex $starts end] * 1e9}]
     set expected [expr {$last + ($wanted - $count) * $least * $period + 0.3 * $period}]
-    if {$expected <= $now} {
+    if {$expected <= $now + 1e-3} {
         set expected [expr {$now + $least * $period}]
     }
     return [expr {max($expected, $now + $period)}]

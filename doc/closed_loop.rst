@@ -302,10 +302,12 @@ Cost
 
 The README's CI bill gives the whole of CI. The closed-loop part, from
 the processor time that every segment counts in the CI run of commit
-e501a08, was 38.5 core-minutes for regulate at six corners, 34.6 for
-heavy, 67.2 for reach and about 96 for step, with 48.0 for the faulted
-heavy runs. A run cost 37 to 66 core-s per simulated us, the cold
-corners most.
+7b67d84, was 35.3 core-minutes for regulate at six corners, 30.5 for
+heavy, 64.4 for reach and 102.6 for step, with 42.9 for the faulted
+heavy runs. A run cost 35 to 62 core-s per simulated us. The same
+segment decks cost about 0.7 of their processor time in the CI runs of
+commit 02bb481 when run again 8 or 12 at a time at a faster hour, so a
+cost figure holds only for the hour that measured it.
 
 Appendix: earlier long runs
 ---------------------------

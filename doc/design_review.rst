@@ -1097,7 +1097,8 @@ architecture.
      - high
      - Segments end where the phase's last onset is expected, the node
        listing skips its operating point, the side tests run beside the
-       controller's sign-off, and 18 slots run the faulted heavy in one
-       round. Trapezoidal integration failed its acceptance.
+       controller's sign-off, 18 slots run the faulted heavy in one
+       round, and the shorter benches run at nice 5 or 10. Trapezoidal
+       integration failed its acceptance.
      - horizon-* and deck-listing in tests/converter.test, and the CI
-       run of commit 1cee20a (README, CI bill).
+       run of commit 7b67d84, 3,078 s (README, CI bill).

@@ -744,6 +744,16 @@ test horizon-close {a horizon less than a period ahead gives one period past the
     format %.1f [converter::horizon $run 1.2 [short_plan $run] [decision_waves {0 1 1 0 1 0 0 0}]]
 } -result 4127.0
 
+test horizon-reached {a segment that ended at its horizon without the onset goes on by a least cycle} -body {
+    # onsets at 502 and 2002 ns, the third due by 3652 ns, waveform to
+    # 10 fs short of it, as wrdata rounds the segment's last time
+    set run {name regulate rail 0.9 load 10 cycles 2 cap 14}
+    set waves [decision_waves {0 1 1 0 1 0 0}]
+    dict lappend waves time 3.65199999e-6
+    dict lappend waves v(xdut.passed20) 0.0
+    format %.1f [converter::horizon $run 1.2 [short_plan $run] $waves]
+} -result 5152.0
+
 test horizon-late-model {with one onset long past, the model's least cycle sets the step} -body {
     # onset at 502 ns, a model cycle of 2 periods, waveform to 4627 ns
     set run {name regulate rail 0.9 load 10 cycles 2 cap 14 model_cycles 1.0}

@@ -64,22 +64,23 @@ which prints each row's short and long figure at every corner and fails where th
 
 ## CI bill
 
-CI runs everything that `make test` runs on a clean clone. .ci/run stops make and everything under it 60 minutes after its own start, and then fails with a message that names this bill. signoff runs with 18 slots (`SIGNOFF_JOBS` in the Makefile), more than the cores, because its fault run splits the slots evenly among the three faults, and 18 lets quarter_power_pmos run all six corners at once where 12 ran them in two rounds with cores idle. Each closed-loop segment counts its own processor time, so its cost figures hold however many runs share the cores.
+CI runs everything that `make test` runs on a clean clone. .ci/run stops make and everything under it 60 minutes after its own start, and then fails with a message that names this bill. signoff runs with 18 slots (`SIGNOFF_JOBS` in the Makefile), more than the cores, because its fault run splits the slots evenly among the three faults, and 18 lets quarter_power_pmos run all six corners at once where 12 ran them in two rounds with cores idle. The regulate, heavy and reach benches run at nice 5 and the line bench at nice 10, so that step, the longest run, keeps most of a core in the sign-off run and the faulted heavy keeps one in the fault run. Each closed-loop segment counts its own processor time, so its cost figures hold however many runs share the cores.
 
-This table prices each part of CI in core-minutes from the CI runs of commits e501a08 and 5ae4c2c on a clean clone with an empty HOME and all 8 cores. The closed-loop figures and the faulted heavy runs are the processor time that each segment counts. The others are the wall time of their step on 8 cores times the share of the cores that their runs kept busy, so they are estimates within a few core-minutes.
+This table prices each part of CI from the CI run of commit 7b67d84 on a clean clone with an empty HOME and all 8 cores. The closed-loop figures and the faulted heavy runs are the processor time that each segment counts. The others are estimates from the wall time of their step and from single runs, within a few core-minutes.
 
 | part | core-minutes | wall time on 8 cores |
 |---|---|---|
-| `mistyrail all`, with the ramp comparator and dead time benches at the rails' clocks | about 30 | 297 s |
-| schematic fit and orbits, unit tests, cell benches | about 10 | 150 s |
-| controller sign-off: line bench with its 80 mismatch samples | about 28 | within the next row |
-| controller sign-off: regulate, heavy, reach and step at six corners | 236 (38.5, 34.6, 67.2, about 96) | about 1,900 s for all of spec |
-| fault quarter_power_pmos, heavy at six corners | 48 | about 700 s for all three faults |
-| fault nineteen_stages, the line bench at its mismatch samples | about 25 | within the row above |
-| fault quarter_power_pmos_switch_loss, DRC, LVS, extraction, bitcell | about 4 | under 60 s |
-| total | 369, the processor time of the whole run of 5ae4c2c | 3,504 s |
+| `mistyrail all`, with the ramp comparator and dead time benches at the rails' clocks | about 30 | 330 s |
+| schematic fit and orbits | about 3 | 29 s |
+| unit tests, cell benches and the bitcell's sign-off, beside the controller's sign-off | about 12 | 248 s, within the next rows |
+| controller sign-off: line bench with its 80 mismatch samples | about 20 | within the next row |
+| controller sign-off: regulate, heavy, reach and step at six corners | 233 (35.3, 30.5, 64.4, 102.6) | 2,158 s for all of spec |
+| fault quarter_power_pmos, heavy at six corners | 43 | 561 s for all three faults |
+| fault nineteen_stages, the line bench at its mismatch samples | about 18 | within the row above |
+| fault quarter_power_pmos_switch_loss, DRC, LVS, extraction | about 4 | under 60 s |
+| total | about 360 | 3,078 s of `make test` |
 
-About 370 core-minutes fit in an hour only on 7 cores or more at perfect packing, and the runs measured here fit on 8. The whole `.ci/run` took 3,504 s with `taskset -c 0-7` at commit 5ae4c2c and passed (SIGNOFF OPEN for both blocks), with 22,046 s of user and 115 s of system time. Six long reference runs that had not been stopped shared the cores for most of that run, so it overstates CI alone, and the margin to the hour was 96 s. Later commits change documents and the text of .ci/run's stop message only. The bill is over the 200 core-minutes that the architecture aims for, and over the 240 that 4 cores hold in an hour, so on 4 cores .ci/run stops itself at 60 minutes and fails. The timed run on 4 cores, `taskset -c 0-3`, was not made in the session that added the closed loop, for lack of time. Nothing was given up to fit: every corner, row, fault and window of two whole cycles stays in CI. The parts that do not fit 4 cores are the closed-loop benches and the quarter_power_pmos re-run, 284 core-minutes together. A trapezoidal setting that passes the acceptance would cut them by about a third (Closed-loop benches, Integration setting).
+About 360 core-minutes fit in an hour on 8 cores, and the run measured here ended 522 s inside the hour. The speed of this machine varies by about a third from hour to hour. `mistyrail all` took 247 s in the CI run of commit 1cee20a and 330 s in this one, and the two CI runs of commit 02bb481, at such a slow hour, stopped at the hour with 275 core-minutes in their closed loop and the faulted heavy still in its second round. Since then the short-form segments end where the phase's last onset is expected (Closed-loop benches, The benches), which cut the simulated time from 320 to 304 us, the fault run takes all six faulted heavy runs at once, and the side tests run beside the controller's sign-off. The bill is over the 240 core-minutes that 4 cores hold in an hour, so on 4 cores .ci/run stops itself at 60 minutes and fails. No run on 4 cores was made. Nothing was given up to fit: every corner, row, fault and window of two whole cycles stays in CI. Trapezoidal integration failed its acceptance and would have saved about a tenth of the closed loop (Closed-loop benches, Integration setting).
 
 ## Benches
 
