@@ -95,7 +95,7 @@ Each bench is an ngspice deck in bench/ with a tclsh runner that gives every run
 | `tclsh bench/ramp_compare.tcl [--netlist extracted] [--clocks FILE]` | charge, discharge and floor duties against their targets, comparator current and the path skew from ramp crossing to pg through modulator, dead time and drivers, at 0.75, 0.9 and 1.0 V with the ramp at the 1 and 4 MHz clocks, six corners, outside CI. With `--clocks`, as `make` runs it for the loop model, each rail at each corner's own clock from that file | Controller blocks |
 | `tclsh bench/dead_time.tcl [--netlist extracted] [--clocks FILE]` | both dead times at the switch gates, at their 50% points and where each switch starts to conduct, at the 1 and 4 MHz clocks, six corners, failing on any overlap, outside CI. With `--clocks`, as `make` runs it for the loop model, at each corner's clocks for the three rails | Controller blocks |
 | `tclsh bench/power_switch.tcl` | on-resistance of both switches of power_switch at 20 mA, six corners, against the prediction in build/size/switches.csv within 10% | Controller blocks |
-| regulate, step, heavy and reach, in `signoff run signoff/controller.toml` | the closed loop on the controller's schematic with the inductor, capacitor and load of the brief, at the predicted clocks, in their short form in segments of 2 us, six corners, with the quarter_power_pmos fault | Closed-loop benches |
+| regulate, step, heavy and reach, in `signoff run signoff/controller.toml` | the closed loop on the controller's schematic with the inductor, capacitor and load of the brief, at the predicted clocks, in their short form in segments of at most 2 us, six corners, with the quarter_power_pmos fault | Closed-loop benches |
 | `make -j6 reference` | the long reference runs of the same benches at six corners, with the cycle statistics of each run, the setting study and the pulse-count trade, outside CI | Closed-loop benches |
 | `tclsh bench/short_long.tcl VALUES REFERENCE [--rows ROW,...]` | each converter row's short-form figure beside the long run's at six corners, failing where the row's margin does not exceed their difference | Closed-loop benches |
 | `tclsh bench/loop_compare.tcl ORBITS REFERENCE` | the loop model's mean, ripple, peak current and cycle lengths against the settled spans of the reference runs, with every miss of 10 mV or 20% listed | Loop model |
