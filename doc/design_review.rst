@@ -1098,7 +1098,8 @@ architecture.
      - Segments end where the phase's last onset is expected, the node
        listing skips its operating point, the side tests run beside the
        controller's sign-off, 18 slots run the faulted heavy in one
-       round, and the shorter benches run at nice 5 or 10. Trapezoidal
+       round, and the line bench runs at nice 10. Trapezoidal
        integration failed its acceptance.
      - horizon-* and deck-listing in tests/converter.test, and the CI
-       run of commit 7b67d84, 3,078 s (README, CI bill).
+       runs of commits 7b67d84 and a77259f, 3,078 and 3,368 s (README,
+       CI bill).

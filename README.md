@@ -64,9 +64,9 @@ which prints each row's short and long figure at every corner and fails where th
 
 ## CI bill
 
-CI runs everything that `make test` runs on a clean clone. .ci/run stops make and everything under it 60 minutes after its own start, and then fails with a message that names this bill. signoff runs with 18 slots (`SIGNOFF_JOBS` in the Makefile), more than the cores, because its fault run splits the slots evenly among the three faults, and 18 lets quarter_power_pmos run all six corners at once where 12 ran them in two rounds with cores idle. The regulate, heavy and reach benches run at nice 5 and the line bench at nice 10, so that step, the longest run, keeps most of a core in the sign-off run and the faulted heavy keeps one in the fault run. Each closed-loop segment counts its own processor time, so its cost figures hold however many runs share the cores.
+CI runs everything that `make test` runs on a clean clone. .ci/run stops make and everything under it 60 minutes after its own start, and then fails with a message that names this bill. signoff runs with 18 slots (`SIGNOFF_JOBS` in the Makefile), more than the cores, because its fault run splits the slots evenly among the three faults, and 18 lets quarter_power_pmos run all six corners at once where 12 ran them in two rounds with cores idle. The line bench runs at nice 10, below the closed-loop benches, so that its many short runs fill the cores that the long runs leave and the faulted heavy keeps a core in the fault run. Each closed-loop segment counts its own processor time, so its cost figures hold however many runs share the cores.
 
-This table prices each part of CI from the CI run of commit 7b67d84 on a clean clone with an empty HOME and all 8 cores. The closed-loop figures and the faulted heavy runs are the processor time that each segment counts. The others are estimates from the wall time of their step and from single runs, within a few core-minutes.
+This table prices each part of CI from the CI run of commit 7b67d84 on a clean clone with an empty HOME and all 8 cores, in which regulate, heavy and reach also ran at nice 5. The closed-loop figures and the faulted heavy runs are the processor time that each segment counts. The others are estimates from the wall time of their step and from single runs, within a few core-minutes.
 
 | part | core-minutes | wall time on 8 cores |
 |---|---|---|
@@ -80,7 +80,7 @@ This table prices each part of CI from the CI run of commit 7b67d84 on a clean c
 | fault quarter_power_pmos_switch_loss, DRC, LVS, extraction | about 4 | under 60 s |
 | total | about 360 | 3,078 s of `make test` |
 
-About 360 core-minutes fit in an hour on 8 cores, and the run measured here ended 522 s inside the hour. The speed of this machine varies by about a third from hour to hour. `mistyrail all` took 247 s in the CI run of commit 1cee20a and 330 s in this one, and the two CI runs of commit 02bb481, at such a slow hour, stopped at the hour with 275 core-minutes in their closed loop and the faulted heavy still in its second round. Since then the short-form segments end where the phase's last onset is expected (Closed-loop benches, The benches), which cut the simulated time from 320 to 304 us, the fault run takes all six faulted heavy runs at once, and the side tests run beside the controller's sign-off. The bill is over the 240 core-minutes that 4 cores hold in an hour, so on 4 cores .ci/run stops itself at 60 minutes and fails. No run on 4 cores was made. Nothing was given up to fit: every corner, row, fault and window of two whole cycles stays in CI. Trapezoidal integration failed its acceptance and would have saved about a tenth of the closed loop (Closed-loop benches, Integration setting).
+About 360 core-minutes fit in an hour on 8 cores, and the run measured here ended 522 s inside the hour. The speed of this machine varies by about a third from hour to hour. `mistyrail all` took 247 s in the CI run of commit 1cee20a and 330 s in this one, and the two CI runs of commit 02bb481, at such a slow hour, stopped at the hour with 275 core-minutes in their closed loop and the faulted heavy still in its second round. Since then the short-form segments end where the phase's last onset is expected (Closed-loop benches, The benches), which cut the simulated time from 320 to 304 us, the fault run takes all six faulted heavy runs at once, and the side tests run beside the controller's sign-off. The CI run of commit a77259f, with the same settings at a still slower hour, passed in 3,368 s of `make test` with 267 core-minutes in its closed loop, but there regulate and heavy at nice 5 held their slots until 1,500 s into the spec stage, and reach started only then and ended last, 2,484 s in. So the closed-loop benches now run at normal priority. The bill is over the 240 core-minutes that 4 cores hold in an hour, so on 4 cores .ci/run stops itself at 60 minutes and fails. No run on 4 cores was made. Nothing was given up to fit: every corner, row, fault and window of two whole cycles stays in CI. Trapezoidal integration failed its acceptance and would have saved about a tenth of the closed loop (Closed-loop benches, Integration setting).
 
 ## Benches
 
